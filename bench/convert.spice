@@ -1,0 +1,86 @@
+Bobrec conversion, calibration and power, both ranges
+* ----------------------------------------------------------------------------
+* convert.spice    calibration, full scale and power, both ranges
+* ----------------------------------------------------------------------------
+.include ../spice/tgate.spice
+.include ../spice/rfc_ota.spice
+.include ../spice/sc_cmfb.spice
+.include ../spice/ota_core.spice
+.include ../spice/bias.spice
+.include ../spice/feedback.spice
+.include ../spice/excitation.spice
+.include ../spice/capdac.spice
+.include ../spice/comparator.spice
+.include ../spice/clockgen.spice
+.include ../spice/frontend.spice
+.include ../spice/bobrec.spice
+.include board.inc
+
+* ----------------------------------------------------------------------------
+* Pins
+* ----------------------------------------------------------------------------
+Vdd     vdd       0 {vdd}
+Vclk    clk_src   0 PULSE(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)
+Rclk    clk_src   clk 50
+Vrst    rst_src   0 PWL(0 0 230n 0 231n {vdd})
+Rrst    rst_src   rst_n 1k
+Vrange  range_src 0 PWL(0 0 2975n 0 2976n {vdd})
+Rrange  range_src range 1k
+
+* imbalance in units of 0.5 pF: 0.3 pF at rest, then +-0.5 pF and +-2 pF
+Vdcs dcs 0 PWL(0 0.6
++              2770n 0.6   2780n 1.6   2870n 1.6   2880n -0.4
++              2970n -0.4  2980n 0.6
++              4370n 0.6   4380n 4.6   4470n 4.6   4480n -3.4)
+
+.control
+save v(vdd) v(outp) v(outn) v(ready) i(vdd) i(vexc_src)
+tran 0.2n 4555n 0 0.2n
+
+* ----------------------------------------------------------------------------
+* Calibration sequence
+* ----------------------------------------------------------------------------
+* READY must be high before the points are taken, and low at some time
+* between the range change and the second calibration's end.
+meas tran ready_first  find v(ready) at=2650n
+meas tran ready_low    min  v(ready) from=3100n to=4000n
+meas tran ready_second find v(ready) at=4350n
+let vhalf = 0.5*v(vdd)[0]
+if (ready_first > vhalf) & (ready_low < vhalf) & (ready_second > vhalf)
+  echo "calibration_sequence = 1"
+else
+  echo "calibration sequence failed: READY at 2.65 us, low window, 4.35 us ="
+  print ready_first ready_low ready_second
+  echo "calibration_sequence = 0"
+end
+
+* ----------------------------------------------------------------------------
+* Output samples
+* ----------------------------------------------------------------------------
+* each taken 49 ns into the amplification phase
+meas tran vrb find v(outp,outn) at=1149n
+meas tran vr0 find v(outp,outn) at=2749n
+meas tran vp0 find v(outp,outn) at=2849n
+meas tran vn0 find v(outp,outn) at=2949n
+meas tran vp1 find v(outp,outn) at=4449n
+meas tran vn1 find v(outp,outn) at=4549n
+if (ready_first > vhalf) & (ready_low < vhalf) & (ready_second > vhalf)
+  echo "vrest_before_v = $&vrb"
+  echo "vrest_r0_v = $&vr0"
+  echo "vpos_r0_v = $&vp0"
+  echo "vneg_r0_v = $&vn0"
+  echo "vpos_r1_v = $&vp1"
+  echo "vneg_r1_v = $&vn1"
+end
+
+* ----------------------------------------------------------------------------
+* Supply power
+* ----------------------------------------------------------------------------
+* three cycles of normal operation after the first calibration; the
+* reference current is counted as drawn from VDD
+meas tran idd  avg i(vdd)      from=2600n to=2900n
+meas tran iexc avg i(vexc_src) from=2600n to=2900n
+let power = 1e3*(-idd*v(vdd)[0] - iexc*0.6 + 20e-6*v(vdd)[0])
+echo "power_mw = $&power"
+.endc
+.end

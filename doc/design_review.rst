@@ -1,0 +1,160 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    plan review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+Bobrec plan review
+==================
+
+1 Findings of the first review
+------------------------------
+
+The plan was read by reviewers who had no part in it, working concrete cases
+through it by hand. Each finding below was fixed in the plan before any
+circuit was drawn. The table gives the failing case, its severity, the fix and
+the bench or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Switched feedback units cut only at the summing node hang from the
+       outputs in the 0.5 pF range, so the load is 3.5 pF and settling takes
+       41 to 43 ns at the slow corner.
+     - serious
+     - Series switches at both plates, parked inner plate on VCMI and outer
+       plate on VCMO, output switch under 150 ohm at the cold corner.
+     - ``settle`` and ``loop`` with the parked units present in range 0;
+       ``loop`` in range 1; ``switches`` at the cold corner.
+   * - 2
+     - An inductor servo from output to input biases the PMOS inputs at VCMO,
+       where the tail has no headroom at the cold corner.
+     - serious
+     - The open-loop servo carries a VCMO - VCMI level shift, and closed-loop
+       benches set summing and control nodes through 1 GH inductors.
+     - ``ota_ac``, ``loop``, ``cmloop`` and ``noise`` print ``vcm_in_v``.
+   * - 3
+     - Minimum-length switches passing 0.57 V at 1.14 V and -40 C are off on
+       both sides.
+     - serious
+     - Every switch at a mid-rail level has long channels and at least
+       0.15 V of overdrive at the cold corner.
+     - ``switches`` at the cold corner; ``settle`` and ``convert`` at the
+       cold corner.
+   * - 4
+     - After a supply ramp the CMFB control node sits near VDD, so the
+       outputs start at ground and the first calibration sees a dead
+       amplifier.
+     - serious
+     - While RST_N is low the control node is held at VBCM and the sense
+       capacitors' output plates at VCMO.
+     - ``startup`` at every corner (``ready_us``, ``vocm_error_mv``,
+       ``first_offset_mv``).
+   * - 5
+     - The comparator is still integrating when the outputs are reset, so
+       later bits take stale decisions.
+     - serious
+     - Nothing moves the outputs until phi1, 8 to 20 ns after the strobe.
+       The logic is clocked by phi1, and the comparator must decide within
+       8 ns at the cold corner with 1 mV of input.
+     - ``comparator`` at the cold corner; ``clockgen`` at every corner;
+       ``convert`` (``offset_after_mv``) at the cold corner.
+   * - 6
+     - Long mirror channels put the doublet below the 2 pF range's
+       crossover.
+     - moderate
+     - M3a and M3b near 0.3 um; gain from long cascodes and sources.
+     - ``loop`` prints ``doublet_hz``; ``ota_ac`` at the slow corner.
+   * - 7
+     - The truncating search leaves up to one whole DAC step, and the unit
+       capacitor was 7 % large.
+     - moderate
+     - The budget takes a full step and a comparator offset under 3 mV rms.
+       The unit was later raised again (case 4 of the second review).
+     - ``convert`` (``offset_after_mv``, 16 samples); ``comparator``
+       (``offset_mv``).
+   * - 8
+     - The noise excess factor of the recycling mirrors was counted too low.
+     - moderate
+     - Mirrors and PMOS sources run at low gm/ID; the budget uses n near 4.5.
+     - ``noise`` at every corner.
+   * - 9
+     - A planted fault aimed at a row with mismatch samples pushes CI past
+       its limit.
+     - moderate
+     - Faults aim at short benches; the wait after a range change is two
+       cycles.
+     - The CI run's time. No faults are planted yet.
+   * - 10
+     - The first calibration ran before VEXC had settled behind its board
+       filter.
+     - moderate
+     - VEXC behind 1 ohm and 100 nF, and a 16-cycle wait after reset.
+     - ``startup``, which prints the offset after the first calibration.
+   * - 11
+     - Returning the excitation when phi2 falls collapses the outputs while
+       the comparator decides.
+     - minor
+     - The excitation drivers open on phi2 and return only on phi1.
+     - ``convert`` at every corner.
+
+2 Cases of the second review
+----------------------------
+
+A second reading of the plan raised four more cases. Each was checked with
+the shortest run that shows it, and the table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 1
+     - At a MIM corner the reference capacitors differ from the bench sensor,
+       so each phi2 puts common-mode charge on the summing nodes. Only the
+       output common mode is regulated, so the input common mode moves by
+       about 20 mV in the 0.5 pF range and 14 mV in the 2 pF range, and the
+       gain ratio errs by about 1 %.
+     - serious
+     - See section 3.
+     - ``convert`` (``ratio_error_pct``) at the fast and slow corners.
+   * - 2
+     - Phase margin and settling are judged on the schematic core, while the
+       specification binds them to the extracted core.
+     - serious
+     - Not built yet. The core is not drawn, so there is no extracted
+       netlist. When it is, ``loop`` and ``settle`` will include the
+       extracted ``ota_core`` and their rows go into its own configuration.
+     - Listed as open in the pending list.
+   * - 3
+     - With RANGE held at 1 through reset, a stored range that resets to 0
+       sees a false change on the first clock and starts the 2-cycle wait,
+       so the search runs before the CMFB and references settle.
+     - serious
+     - Fixed. The post-reset wait counts 16 cycles from reset release
+       whatever RANGE does, and the stored range follows the pin during it.
+     - ``sar_tb`` (reset with RANGE at 1, a change during the wait);
+       ``settle`` in range 1 holds RANGE high through reset.
+   * - 4
+     - With a 3.97 fF unit the DAC spans only +-0.45 pF at the fast MIM
+       corner, so a 0.5 pF rest imbalance is not cancelled.
+     - serious
+     - Fixed. The unit is 4.71 fF (1.72 um square), which spans +-0.59 pF
+       nominal and +-0.53 pF at the fast corner, with a 15 mV step in the
+       0.5 pF range.
+     - ``capdac`` at the fast corner (``span_neg_pf``, ``span_pos_pf``).
+
+3 Input common mode at the MIM corners
+--------------------------------------
+
+This section is completed from the ``convert`` runs at the slow and fast
+corners.

@@ -1,0 +1,85 @@
+// ----------------------------------------------------------------------------
+// sar.sv    6-bit successive-approximation offset calibration
+// ----------------------------------------------------------------------------
+module sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       range_in,
+    input  logic       cmp,
+    output logic [5:0] dac,
+    output logic       ready,
+    output logic       range_sel,
+    output logic       strobe_en
+);
+
+    localparam logic [4:0] RESET_WAIT = 5'd16;
+    localparam logic [4:0] RANGE_WAIT = 5'd2;
+    localparam logic [5:0] MIDSCALE   = 6'b100000;
+
+    logic       range_meta;
+    logic       range_sync;
+    logic       booting;
+    logic [4:0] wait_count;
+    logic [2:0] bit_index;
+    logic       range_change;
+
+    // ------------------------------------------------------------------------
+    // RANGE synchroniser
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            range_meta <= 1'b0;
+            range_sync <= 1'b0;
+        end else begin
+            range_meta <= range_in;
+            range_sync <= range_meta;
+        end
+    end
+
+    // A change seen during the post-reset wait only moves range_sel. The
+    // search still starts 16 cycles after reset, because the synchroniser
+    // leaves reset at 0 and would otherwise report a change when RANGE is
+    // held high through reset.
+    assign range_change = (range_sync != range_sel) && !booting;
+
+    // ------------------------------------------------------------------------
+    // Search
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dac        <= MIDSCALE;
+            ready      <= 1'b0;
+            range_sel  <= 1'b0;
+            strobe_en  <= 1'b0;
+            booting    <= 1'b1;
+            wait_count <= RESET_WAIT;
+            bit_index  <= 3'd5;
+        end else begin
+            range_sel <= range_sync;
+
+            if (range_change) begin
+                dac        <= MIDSCALE;
+                ready      <= 1'b0;
+                strobe_en  <= 1'b0;
+                wait_count <= RANGE_WAIT;
+                bit_index  <= 3'd5;
+            end else if (wait_count != 5'd0) begin
+                wait_count <= wait_count - 5'd1;
+                if (wait_count == 5'd1) begin
+                    booting   <= 1'b0;
+                    strobe_en <= 1'b1;
+                end
+            end else if (strobe_en) begin
+                dac[bit_index] <= cmp;
+                if (bit_index != 3'd0) begin
+                    dac[bit_index - 3'd1] <= 1'b1;
+                    bit_index             <= bit_index - 3'd1;
+                end else begin
+                    ready     <= 1'b1;
+                    strobe_en <= 1'b0;
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,22 @@
+// ----------------------------------------------------------------------------
+// sar_cosim.sv    one-vector wrapper of sar for d_cosim
+// ----------------------------------------------------------------------------
+// vlnggen orders the ports of the top module itself, so the wrapper keeps
+// exactly one input vector and one output vector.
+module sar_cosim (
+    input  logic [3:0] in,
+    output logic [8:0] out
+);
+
+    sar core (
+        .clk       (in[3]),
+        .rst_n     (in[2]),
+        .range_in  (in[1]),
+        .cmp       (in[0]),
+        .dac       (out[8:3]),
+        .ready     (out[2]),
+        .range_sel (out[1]),
+        .strobe_en (out[0])
+    );
+
+endmodule

@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------------
+# test_settle.py    settling time measurement
+# ----------------------------------------------------------------------------
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from settle_post import settle_file, settling_time  # noqa: E402
+from waveform import MeasurementError  # noqa: E402
+
+VDD   = 1.2
+EDGE  = 250e-9
+DELAY = 2e-9
+STEP  = 1e-11
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+def clock(time, edge=EDGE, vdd=VDD):
+    # 100 ns cycles up to the edge, whose high phase lasts to the end
+    level = np.where((time % 100e-9) < 50e-9, vdd, 0.0)
+    level[time >= edge - 100e-9] = 0.0
+    level[time >= edge] = vdd
+    return level
+
+
+def response(time, start, final, taus, weights, edge=EDGE):
+    x = np.clip(time - edge - DELAY, 0.0, None)
+    tail = sum(w * np.exp(-x / tau) for tau, w in zip(taus, weights))
+    return final + (start - final) * tail
+
+
+def record(length=500e-9, edge=EDGE):
+    return np.arange(0.0, edge + length + STEP / 2, 0.05e-9)
+
+
+def write(path, time, columns):
+    rows = []
+    for index in range(time.size):
+        fields = []
+        for column in columns:
+            fields += [f"{time[index]:.8e}", f"{column[index]:.8e}"]
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def last_crossing(taus, weights, band=1e-3):
+    # bisection on the analytic tail, which decreases monotonically
+    low, high = 0.0, 400e-9
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        tail = sum(w * math.exp(-middle / tau) for tau, w in zip(taus, weights))
+        low, high = (middle, high) if abs(tail) > band else (low, middle)
+    return DELAY + 0.5 * (low + high)
+
+
+# ----------------------------------------------------------------------------
+# Single pole
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("start, final", [(-0.4, 0.4), (0.4, -0.4), (0.05, 0.3)])
+def test_single_pole(start, final):
+    tau = 5e-9
+    time = record()
+    measured = settling_time(time, clock(time), response(time, start, final, [tau], [1.0]))
+    expected = DELAY + tau * math.log(1000)
+    assert measured == pytest.approx(expected, abs=0.1e-9)
+
+
+def test_edge_is_rising_not_falling():
+    # the previous falling edge sits 50 ns earlier and must not be taken
+    tau = 3e-9
+    time = record()
+    level = clock(time)
+    assert np.any(np.diff(level) < 0)
+    measured = settling_time(time, level, response(time, 0.0, 0.4, [tau], [1.0]))
+    assert measured == pytest.approx(DELAY + tau * math.log(1000), abs=0.1e-9)
+
+
+def test_edge_at_half_of_a_low_supply():
+    tau = 4e-9
+    time = record()
+    slow_clock = np.interp(time, [0, EDGE - 5e-9, EDGE + 5e-9, time[-1]], [0, 0, 1.14, 1.14])
+    measured = settling_time(time, slow_clock, response(time, 0.0, -0.4, [tau], [1.0]))
+    assert measured == pytest.approx(DELAY + tau * math.log(1000), abs=0.1e-9)
+
+
+def test_doublet_tail_is_late():
+    taus, weights = [2e-9, 30e-9], [0.99, 0.01]
+    time = record()
+    measured = settling_time(time, clock(time), response(time, -0.4, 0.4, taus, weights))
+    expected = last_crossing(taus, weights)
+    assert measured > 40e-9
+    assert measured == pytest.approx(expected, abs=0.2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+def test_truncated_record_fails():
+    time = record(length=200e-9)
+    with pytest.raises(MeasurementError, match="truncated"):
+        settling_time(time, clock(time), response(time, 0.0, 0.4, [5e-9], [1.0]))
+
+
+def test_no_rising_edge_fails():
+    time = record()
+    with pytest.raises(MeasurementError, match="no rising clock edge"):
+        settling_time(time, np.full(time.size, VDD) - time, np.zeros(time.size) + time)
+
+
+def test_drifting_output_fails():
+    time = record()
+    drift = response(time, 0.0, 0.4, [5e-9], [1.0]) + 1e5 * np.clip(time - EDGE, 0, None)
+    with pytest.raises(MeasurementError, match="outside the band"):
+        settling_time(time, clock(time), drift)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        settle_file(tmp_path / "settle_range0.txt")
+
+
+@pytest.mark.parametrize("content", [
+    "0.0 0.0 0.0 0.0\n1e-9 1.2 1e-9 oops\n",
+    "0.0 0.0 0.0\n1e-9 1.2 1e-9 0.1\n",
+    "",
+    "Index time v(clk)\n",
+])
+def test_garbled_file_fails(tmp_path, content):
+    path = tmp_path / "settle_range0.txt"
+    path.write_text(content)
+    with pytest.raises(MeasurementError):
+        settle_file(path)
+
+
+# ----------------------------------------------------------------------------
+# Post script
+# ----------------------------------------------------------------------------
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "settle_post.py")],
+                          capture_output=True, text=True, cwd=folder, env=environment)
+
+
+def test_post_prints_both_ranges(tmp_path):
+    time = record()
+    write(tmp_path / "settle_range0.txt", time,
+          [clock(time), response(time, -0.4, 0.4, [5e-9], [1.0])])
+    write(tmp_path / "settle_range1.txt", time,
+          [clock(time), response(time, 0.4, -0.4, [3e-9], [1.0])])
+    run = run_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    lines = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert set(lines) == {"range0_ns", "range1_ns"}
+    assert float(lines["range0_ns"]) == pytest.approx(2 + 5 * math.log(1000), abs=0.1)
+    assert float(lines["range1_ns"]) == pytest.approx(2 + 3 * math.log(1000), abs=0.1)
+
+
+def test_post_fails_on_one_missing_range(tmp_path):
+    time = record()
+    write(tmp_path / "settle_range0.txt", time,
+          [clock(time), response(time, -0.4, 0.4, [5e-9], [1.0])])
+    run = run_post(tmp_path)
+    assert run.returncode != 0
+    assert "settle_range1.txt" in run.stderr
+    assert "range0_ns" not in run.stdout
+
+
+# ----------------------------------------------------------------------------
+# Real wrdata layout
+# ----------------------------------------------------------------------------
+DECK = """\
+RC step for the settling measurement
+Vclk clk  0 PWL(0 0 50n 0 50.5n 1.2 100n 1.2 100.5n 0 150n 0 150.5n 1.2 200n 1.2
++ 200.5n 0 250n 0 250.5n 1.2 800n 1.2)
+R1   clk  outp 5k
+C1   outp 0    1p
+Vn   outn 0    0
+.control
+set num_threads=1
+tran 0.02n 800n 0 0.02n
+wrdata settle_range0.txt v(clk) v(outp,outn)
+wrdata settle_range1.txt v(clk) v(outp,outn)
+.endc
+.end
+"""
+
+
+def test_ngspice_rc_step(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice is not None, "ngspice not found"
+    (tmp_path / "rc.cir").write_text(DECK)
+    run = subprocess.run([ngspice, "-b", "rc.cir"], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    # a 0.5 ns ramp into 5 ns, measured from the ramp's middle
+    tau, rise = 5e-9, 0.5e-9
+    expected = tau * math.log(1000 * tau / rise * math.expm1(rise / tau)) - rise / 2
+    assert settle_file(tmp_path / "settle_range0.txt") == pytest.approx(expected, abs=0.1e-9)
+    post = run_post(tmp_path)
+    assert post.returncode == 0, post.stderr
+    lines = dict(line.split(" = ") for line in post.stdout.splitlines())
+    assert float(lines["range0_ns"]) == pytest.approx(expected * 1e9, abs=0.1)
