@@ -1,0 +1,125 @@
+Common-mode loop gain through the SC CMFB, phi2 state
+* ----------------------------------------------------------------------------
+* cmloop.spice    common-mode loop gain through the SC CMFB
+* ----------------------------------------------------------------------------
+.include ../spice/tgate.spice
+.include ../spice/rfc_ota.spice
+.include ../spice/sc_cmfb.spice
+.include ../spice/ota_core.spice
+.include ../spice/bias.spice
+.include ../spice/feedback.spice
+.include ../spice/excitation.spice
+.include ../spice/capdac.spice
+.include ../spice/comparator.spice
+
+* ----------------------------------------------------------------------------
+* Phi2 network of one range
+* ----------------------------------------------------------------------------
+* The loop is broken at the control node, which ota_core keeps inside, so the
+* amplifier and the CMFB are placed here as their own cells. CMFBS is the
+* CMFB's side of the break and CMFBG the gates of M9 and M10. The DAC holds
+* its reset code 100000 and the comparator is in reset.
+.subckt phi2net VDD VSS CMFBS CMFBG RNG RNGB
+IREF   VDD   IREF  20u
+RIREF  VDD   IREF  1meg
+VEXCS  VEXCS VSS   0.6
+REXC   VEXCS VEXC  1
+CEXC   VEXC  VSS   100n
+
+Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
+Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC CMFBG rfc_ota
+Xcmfb  VDD VSS OUTP OUTN VCMO VBCM CMFBS VSS VDD VDD VSS VSS VDD sc_cmfb
+Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
+Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
+Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD
++ capdac
+Xcmp   VDD VSS OUTP OUTN VSS CMPQ CMPQB comparator
+
+* sensor, pins and next stage
+CSENP  ROT   INP   1.5p
+CSENN  ROT   INN   1.5p
+CROT   ROT   VSS   1p
+CPINP  INP   VSS   0.5p
+CPINN  INN   VSS   0.5p
+CLP    OUTP  VSS   0.5p
+CLN    OUTN  VSS   0.5p
+
+* DC levels of the floating nodes
+LSP    INP   VCMI  1G
+LSN    INN   VCMI  1G
+ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
+LCM    SERVOC CMFBG  1G
+.ends phi2net
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+VDD    VDD   0     {vdd}
+VSS    VSS   0     0
+
+* ----------------------------------------------------------------------------
+* Both ranges, broken at the control node
+* ----------------------------------------------------------------------------
+X0     VDD VSS CMS0 CMG0 VSS VDD phi2net
+X1     VDD VSS CMS1 CMG1 VDD VSS phi2net
+
+VIJ0   CMG0  CMS0  DC 0 AC 1
+IIJ0   0     CMS0  DC 0 AC 0
+VIJ1   CMG1  CMS1  DC 0 AC 1
+IIJ1   0     CMS1  DC 0 AC 0
+
+.control
+save V(CMS0) V(CMG0) I(VIJ0) V(CMS1) V(CMG1) I(VIJ1)
++ V(X0.INP) V(X0.INN) V(X0.OUTP) V(X0.OUTN)
+op
+let vcm_in  = (V(X0.INP) + V(X0.INN))/2
+let vcm_out = (V(X0.OUTP) + V(X0.OUTN))/2
+echo "vcm_in_v = $&vcm_in"
+echo "vcm_out_v = $&vcm_out"
+
+* voltage injection
+ac dec 40 1k 10G
+let va0 = V(CMS0)
+let vb0 = V(CMG0)
+let is0 = -I(VIJ0)
+let va1 = V(CMS1)
+let vb1 = V(CMG1)
+let is1 = -I(VIJ1)
+
+* current injection
+alter VIJ0 acmag = 0
+alter VIJ1 acmag = 0
+alter IIJ0 acmag = 1
+alter IIJ1 acmag = 1
+ac dec 40 1k 10G
+let vc0 = V(CMS0)
+let ic0 = -I(VIJ0)
+let vc1 = V(CMS1)
+let ic1 = -I(VIJ1)
+
+* Tian's loop gain from the two injections
+let t0 = 1/(ac1.is0*vc0 + ac1.vb0 - ic0*ac1.va0) - 1
+let t1 = 1/(ac1.is1*vc1 + ac1.vb1 - ic1*ac1.va1) - 1
+let mag0 = db(t0)
+let mag1 = db(t1)
+let ph0 = 180/pi*cph(t0)
+let ph1 = 180/pi*cph(t1)
+meas ac cm_loop_gain_db find mag0 at=1e3
+meas ac cm_crossover_range0_hz when mag0=0 fall=1
+meas ac cm_crossover_range1_hz when mag1=0 fall=1
+meas ac phase0 find ph0 when mag0=0 fall=1
+meas ac phase1 find ph1 when mag1=0 fall=1
+let pm0 = 180 + phase0
+let pm1 = 180 + phase1
+let pm = pm0
+if pm1 < pm0
+  let pm = pm1
+end
+echo "cm_loop_gain_db = $&cm_loop_gain_db"
+echo "cm_crossover_range0_hz = $&cm_crossover_range0_hz"
+echo "cm_crossover_range1_hz = $&cm_crossover_range1_hz"
+echo "pm_range0_deg = $&pm0"
+echo "pm_range1_deg = $&pm1"
+echo "pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,73 @@
+RFC OTA open-loop gain, phi2 state
+* ----------------------------------------------------------------------------
+* ota_ac.spice    open-loop gain of the OTA with its CMFB
+* ----------------------------------------------------------------------------
+.include ../spice/rfc_ota.spice
+.include ../spice/sc_cmfb.spice
+.include ../spice/ota_core.spice
+.include ../spice/bias.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and reference current
+* ----------------------------------------------------------------------------
+VDD    VDD   0     {vdd}
+VSS    VSS   0     0
+IREF   VDD   IREF  20u
+RIREF  VDD   IREF  1meg
+
+* ----------------------------------------------------------------------------
+* Phi2 state
+* ----------------------------------------------------------------------------
+VPH1   PH1   0     0
+VPH1B  PH1B  0     {vdd}
+VPH2   PH2   0     {vdd}
+VPH2B  PH2B  0     0
+VRST   RST   0     0
+VRSTB  RSTB  0     {vdd}
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO PH1 PH1B PH2 PH2B
++ RST RSTB ota_core
+
+* 0.5 pF next stage and about 30 fF of comparator gates
+CLP    OUTP  0  0.53p
+CLN    OUTN  0  0.53p
+
+* ----------------------------------------------------------------------------
+* DC servo
+* ----------------------------------------------------------------------------
+* Each input follows half the differential output with the opposite sign,
+* shifted to VCMI, through 1 GH, so the inputs sit at VCMI. The control node, which has no DC path in phi2,
+* follows VBCM plus the output common-mode error, as the refresh makes it do.
+ESP    SERVOP  0  VOL='V(VCMI) + (V(OUTN) - V(OUTP))/2'
+ESN    SERVON  0  VOL='V(VCMI) + (V(OUTP) - V(OUTN))/2'
+LSP    SERVOP  INP  1G
+LSN    SERVON  INN  1G
+ECM    SERVOC  0  VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
+LCM    SERVOC  Xcore.VCMFB  1G
+
+* differential drive through 1 F
+VIN    DRIVE   0  DC 0 AC 1
+EIP    DRIVEP  0  VOL='V(DRIVE)/2'
+EIN    DRIVEN  0  VOL='-V(DRIVE)/2'
+CIP    DRIVEP  INP  1
+CIN    DRIVEN  INN  1
+
+.control
+save V(OUTP) V(OUTN) V(INP) V(INN)
+op
+let vcm_in  = (V(INP) + V(INN))/2
+let vcm_out = (V(OUTP) + V(OUTN))/2
+echo "vcm_in_v = $&vcm_in"
+echo "vcm_out_v = $&vcm_out"
+ac dec 20 1 10G
+let gain = vdb(OUTP, OUTN)
+meas ac dc_gain find gain at=10
+meas ac ugf_hz when gain=0 fall=1
+echo "dc_gain_db = $&dc_gain"
+echo "ugf_hz = $&ugf_hz"
+.endc
+.end

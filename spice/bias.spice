@@ -1,0 +1,68 @@
+* ----------------------------------------------------------------------------
+* bias.spice    reference mirror, cascode biases and common-mode dividers
+* ----------------------------------------------------------------------------
+* Every branch carries the 20 uA of IREF. The PMOS and NMOS replicas are
+* one ninth of the amplifier's branch devices (one eighteenth for the tail),
+* so the gate voltages track the amplifier over the corners.
+.subckt bias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO
+
+* ----------------------------------------------------------------------------
+* Reference mirror
+* ----------------------------------------------------------------------------
+XMN0   IREF   IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u              $ long for matching
+XMN1   VBP    IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u
+XMN2   VBCM   IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u
+XMN3   VBPC   IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u
+
+* ----------------------------------------------------------------------------
+* Tail bias
+* ----------------------------------------------------------------------------
+XMPB   VBP    VBP    VDD    VDD   sg13_lv_pmos w=8u  l=0.5u  ng=2      $ tail / 18
+
+* ----------------------------------------------------------------------------
+* CMFB control, nominal
+* ----------------------------------------------------------------------------
+* The replica of M9 sits under a replica of M7, so its drain voltage is the
+* amplifier's and VBCM is the gate voltage the CMFB needs.
+XMPM9  CMX    VBCM   VDD    VDD   sg13_lv_pmos w=12u l=1u    ng=3      $ M9 / 9
+XMPM7  VBCM   VBPC   CMX    VDD   sg13_lv_pmos w=16u l=1u    ng=4      $ M7 / 9
+
+* ----------------------------------------------------------------------------
+* PMOS cascode bias
+* ----------------------------------------------------------------------------
+* The upper device runs in triode with the cascode's gate voltage and sets
+* the drain voltage of M9.
+XMPC9  PCX    VBPC   VDD    VDD   sg13_lv_pmos w=2u   l=1u                $ triode, sets VSD of M9
+XMPC7  VBPC   VBPC   PCX    VDD   sg13_lv_pmos w=16u l=1u    ng=4      $ M7 / 9
+
+* ----------------------------------------------------------------------------
+* NMOS cascode bias
+* ----------------------------------------------------------------------------
+XMPN   VBNC   VBP    VDD    VDD   sg13_lv_pmos w=8u  l=0.5u  ng=2      $ 20 uA from the tail bias
+XMNC5  VBNC   VBNC   NCX    VSS   sg13_lv_nmos w=4u  l=0.7u            $ M5 / 9
+XMNC3  NCX    VBNC   VSS    VSS   sg13_lv_nmos w=1u  l=2u              $ triode, booster cascode headroom
+
+* ----------------------------------------------------------------------------
+* Common-mode dividers
+* ----------------------------------------------------------------------------
+* Four equal units of about 30 kohm a divider, about 10 uA each.
+XRI1   VDD    RI1    VSS   rppd w=0.5u l=57u b=0
+XRI2   RI1    RI2    VSS   rppd w=0.5u l=57u b=0
+XRI3   RI2    VCMI   VSS   rppd w=0.5u l=57u b=0
+XRI4   VCMI   VSS    VSS   rppd w=0.5u l=57u b=0
+
+XRO1   VDD    RO1    VSS   rppd w=0.5u l=57u b=0
+XRO2   RO1    VCMO   VSS   rppd w=0.5u l=57u b=0
+XRO3   VCMO   RO3    VSS   rppd w=0.5u l=57u b=0
+XRO4   RO3    VSS    VSS   rppd w=0.5u l=57u b=0
+
+* ----------------------------------------------------------------------------
+* Decoupling
+* ----------------------------------------------------------------------------
+XCDI   VCMI   VSS    cap_cmim w=50u l=50u                              $ 3.8 pF
+XCDO   VCMO   VSS    cap_cmim w=50u l=50u
+XCDP   VBP    VDD    cap_cmim w=20u l=20u                              $ 0.6 pF
+XCDM   VBCM   VDD    cap_cmim w=20u l=20u
+XCDC   VBPC   VDD    cap_cmim w=20u l=20u
+XCDN   VBNC   VSS    cap_cmim w=20u l=20u
+.ends bias

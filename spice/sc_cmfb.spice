@@ -1,0 +1,58 @@
+* ----------------------------------------------------------------------------
+* sc_cmfb.spice    switched-capacitor common-mode feedback
+* ----------------------------------------------------------------------------
+* Every switch passes a mid-rail level, so both devices are 1 um long for
+* enough overdrive at the cold corner.
+.subckt sc_cmfb VDD VSS OUTP OUTN VCMO VBCM VCMFB PH1 PH1B PH2 PH2B RST RSTB
+
+* ----------------------------------------------------------------------------
+* Sense capacitors
+* ----------------------------------------------------------------------------
+XCSP   VCMFB  OUTP   cap_cmim w=11.5u l=11.5u    $ 0.2 pF, bottom plate on the output
+XCSN   VCMFB  OUTN   cap_cmim w=11.5u l=11.5u
+
+* ----------------------------------------------------------------------------
+* Refresh capacitors
+* ----------------------------------------------------------------------------
+XCRP   TOPP   BOTP   cap_cmim w=8.1u  l=8.1u     $ 0.1 pF
+XCRN   TOPN   BOTN   cap_cmim w=8.1u  l=8.1u
+
+* phi1, charge to VCMO and VBCM
+XMR1NP  BOTP  PH1   VCMO   VSS  sg13_lv_nmos w=2u l=1u
+XMR1PP  BOTP  PH1B  VCMO   VDD  sg13_lv_pmos w=2u l=1u
+XMR2NP  TOPP  PH1   VBCM   VSS  sg13_lv_nmos w=2u l=1u
+XMR2PP  TOPP  PH1B  VBCM   VDD  sg13_lv_pmos w=2u l=1u
+XMR1NN  BOTN  PH1   VCMO   VSS  sg13_lv_nmos w=2u l=1u
+XMR1PN  BOTN  PH1B  VCMO   VDD  sg13_lv_pmos w=2u l=1u
+XMR2NN  TOPN  PH1   VBCM   VSS  sg13_lv_nmos w=2u l=1u
+XMR2PN  TOPN  PH1B  VBCM   VDD  sg13_lv_pmos w=2u l=1u
+
+* phi2, in parallel with the sense capacitors
+XMS1NP  BOTP  PH2   OUTP   VSS  sg13_lv_nmos w=2u l=1u
+XMS1PP  BOTP  PH2B  OUTP   VDD  sg13_lv_pmos w=2u l=1u
+XMS2NP  TOPP  PH2   VCMFB  VSS  sg13_lv_nmos w=2u l=1u
+XMS2PP  TOPP  PH2B  VCMFB  VDD  sg13_lv_pmos w=2u l=1u
+XMS1NN  BOTN  PH2   OUTN   VSS  sg13_lv_nmos w=2u l=1u
+XMS1PN  BOTN  PH2B  OUTN   VDD  sg13_lv_pmos w=2u l=1u
+XMS2NN  TOPN  PH2   VCMFB  VSS  sg13_lv_nmos w=2u l=1u
+XMS2PN  TOPN  PH2B  VCMFB  VDD  sg13_lv_pmos w=2u l=1u
+
+* ----------------------------------------------------------------------------
+* Reset hold
+* ----------------------------------------------------------------------------
+* While RST is high the control node sits on VBCM and both outputs on VCMO,
+* so whatever the capacitors held after a supply ramp the amplifier starts
+* biased. The output switches are wider to hold the outputs against the
+* amplifier's own imbalance.
+XMH1N   VCMFB  RST   VBCM   VSS  sg13_lv_nmos w=2u l=1u
+XMH1P   VCMFB  RSTB  VBCM   VDD  sg13_lv_pmos w=2u l=1u
+XMH2N   OUTP   RST   VCMO   VSS  sg13_lv_nmos w=4u l=1u
+XMH2P   OUTP   RSTB  VCMO   VDD  sg13_lv_pmos w=4u l=1u
+XMH3N   OUTN   RST   VCMO   VSS  sg13_lv_nmos w=4u l=1u
+XMH3P   OUTN   RSTB  VCMO   VDD  sg13_lv_pmos w=4u l=1u
+
+* ----------------------------------------------------------------------------
+* Wiring
+* ----------------------------------------------------------------------------
+Cwire_vcmfb  VCMFB  VSS  5f
+.ends sc_cmfb
