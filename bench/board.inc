@@ -1,8 +1,7 @@
 * ----------------------------------------------------------------------------
 * board.inc    bench pin network, sensor and loads
 * ----------------------------------------------------------------------------
-* The deck drives vdd, clk, rst_n, range and the imbalance node dcs, which
-* holds the sensor's imbalance in units of 0.5 pF.
+* The deck drives vdd, clk, rst_n and range, and places the sensor states.
 
 * ----------------------------------------------------------------------------
 * References
@@ -16,12 +15,19 @@ Riref    iref     0    1Meg
 * ----------------------------------------------------------------------------
 * Sensor
 * ----------------------------------------------------------------------------
-* Cs(inp) = 1.5 pF + dC/2 and Cs(inn) = 1.5 pF - dC/2; the imbalance is a
-* charge source so that dcs can move between cycles.
-Csens_p rot inp 1.5p
-Csens_n rot inn 1.5p
-Bsens_p rot inp I = ddt( 0.25e-12*v(dcs)*(v(rot)-v(inp)))
-Bsens_n rot inn I = ddt(-0.25e-12*v(dcs)*(v(rot)-v(inn)))
+* Each sensor state is a pair of bench capacitors from the rotor, joined to
+* the stators while its control node is high. The deck instantiates one a
+* state and moves between them in phi1 only, where the stators are held on
+* VCMI and a disconnected plate has kept exactly that level. A time-varying
+* capacitance written with ddt() in a B source was tried first and does not
+* conserve charge in ngspice; it gave a gain 17 % high and sign-dependent.
+.subckt sensor_state ROT INP INN CTL cp=1.5p cn=1.5p
+Cp    ROT  XP   {cp}
+Cn    ROT  XN   {cn}
+Sp    INP  XP   CTL 0 sensor_switch
+Sn    INN  XN   CTL 0 sensor_switch
+.model sensor_switch sw (vt=0.5 vh=0.1 ron=1 roff=1e9)
+.ends sensor_state
 
 * ----------------------------------------------------------------------------
 * Pads and loads

@@ -27,11 +27,17 @@ Rrst    rst_src   rst_n 1k
 Vrange  range_src 0 PWL(0 0 2975n 0 2976n {vdd})
 Rrange  range_src range 1k
 
-* imbalance in units of 0.5 pF: 0.3 pF at rest, then +-0.5 pF and +-2 pF
-Vdcs dcs 0 PWL(0 0.6
-+              2770n 0.6   2780n 1.6   2870n 1.6   2880n -0.4
-+              2970n -0.4  2980n 0.6
-+              4370n 0.6   4380n 4.6   4470n 4.6   4480n -3.4)
+* sensor: 0.3 pF at rest, then rest +-0.5 pF and rest +-2 pF, one cycle each
+Vrest  ctl_rest 0 PWL(0 1 2775n 1 2776n 0 2975n 0 2976n 1 4375n 1 4376n 0)
+Vpos0  ctl_pos0 0 PWL(0 0 2775n 0 2776n 1 2875n 1 2876n 0)
+Vneg0  ctl_neg0 0 PWL(0 0 2875n 0 2876n 1 2975n 1 2976n 0)
+Vpos1  ctl_pos1 0 PWL(0 0 4375n 0 4376n 1 4475n 1 4476n 0)
+Vneg1  ctl_neg1 0 PWL(0 0 4475n 0 4476n 1)
+Xrest  rot inp inn ctl_rest sensor_state cp=1.65p cn=1.35p
+Xpos0  rot inp inn ctl_pos0 sensor_state cp=1.9p  cn=1.1p
+Xneg0  rot inp inn ctl_neg0 sensor_state cp=1.4p  cn=1.6p
+Xpos1  rot inp inn ctl_pos1 sensor_state cp=2.65p cn=0.35p
+Xneg1  rot inp inn ctl_neg1 sensor_state cp=0.65p cn=2.35p
 
 .control
 save v(vdd) v(outp) v(outn) v(ready) i(vdd) i(vexc_src)

@@ -35,10 +35,16 @@ Rrst   rst_src rst_n 1k
 Vrange range_src 0 DC 0
 Rrange range_src range 1k
 
-* full-scale imbalance: 0.5 pF in range 0 (dgain 1), 2 pF in range 1 (dgain 4)
-Vdstep dstep 0 PWL(0 0 670n 0 680n 1)
-Vdgain dgain 0 DC 1
-Bdcs   dcs   0 V = v(dstep)*v(dgain)
+* sensor: balanced, then the full-scale step, 0.5 pF or 2 pF
+Vstep  step  0 PWL(0 0 675n 0 676n 1)
+Vsel0  sel0  0 DC 1
+Vsel1  sel1  0 DC 0
+Bctl0  ctl0  0 V = 1 - v(step)
+Bctl1  ctl1  0 V = v(step)*v(sel0)
+Bctl2  ctl2  0 V = v(step)*v(sel1)
+Xzero  rot inp inn ctl0 sensor_state cp=1.5p  cn=1.5p
+Xfull0 rot inp inn ctl1 sensor_state cp=1.75p cn=1.25p
+Xfull1 rot inp inn ctl2 sensor_state cp=2.5p  cn=0.5p
 
 .control
 save v(vdd) v(clk) v(outp) v(outn) v(xdut.xfe.rng)
@@ -57,7 +63,8 @@ wrdata settle_range0.txt v(clk) v(outp,outn)
 * ----------------------------------------------------------------------------
 * RANGE is held high through reset, as a board that strapped it would.
 alter vrange dc = $&vsup
-alter vdgain dc = 4
+alter vsel0 dc = 0
+alter vsel1 dc = 1
 tran 0.1n 1200n 0 0.1n
 meas tran rng1 find v(xdut.xfe.rng) at=690n
 echo "range1_select_v = $&rng1"

@@ -32,7 +32,8 @@ Vrange range_src 0 DC 0
 Rrange range_src range 1k
 
 * 0.3 pF at rest
-Vdcs dcs 0 DC 0.6
+Vrest ctl_rest 0 DC 1
+Xrest rot inp inn ctl_rest sensor_state cp=1.65p cn=1.35p
 
 .control
 save v(vdd) v(ready) v(outp) v(outn) v(xdut.xfe.vcmo)

@@ -12,7 +12,7 @@
 * ----------------------------------------------------------------------------
 Xbias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
 Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO PH1 PH1B PH2 PH2B
-+     RST RSTB ota_core
++     RST LRSTN ota_core
 Xfb   VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B RNG RNGB feedback
 Xexc  VDD VSS VEXC ROT EXC EXCB INP INN PH1 PH1B PH2 PH2B excitation
 Xdac  VDD VSS INP INN EXC EXCB D5 D4 D3 D2 D1 D0 D5B D4B D3B D2B D1B D0B capdac

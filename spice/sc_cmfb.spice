@@ -40,16 +40,13 @@ XMS2PN  TOPN  PH2B  VCMFB  VDD  sg13_lv_pmos w=2u l=1u
 * ----------------------------------------------------------------------------
 * Reset hold
 * ----------------------------------------------------------------------------
-* While RST is high the control node sits on VBCM and both outputs on VCMO,
-* so whatever the capacitors held after a supply ramp the amplifier starts
-* biased. The output switches are wider to hold the outputs against the
-* amplifier's own imbalance.
+* While RST is high the control node sits on VBCM, so the amplifier starts
+* biased whatever its capacitors held after a supply ramp. The outputs are
+* left free: holding them on VCMO pushed the amplifier's common-mode current
+* into the VCMO divider and moved it by 0.4 V. The refresh takes out the
+* sense capacitors' charge error by a third each cycle of the wait.
 XMH1N   VCMFB  RST   VBCM   VSS  sg13_lv_nmos w=2u l=1u
 XMH1P   VCMFB  RSTB  VBCM   VDD  sg13_lv_pmos w=2u l=1u
-XMH2N   OUTP   RST   VCMO   VSS  sg13_lv_nmos w=4u l=1u
-XMH2P   OUTP   RSTB  VCMO   VDD  sg13_lv_pmos w=4u l=1u
-XMH3N   OUTN   RST   VCMO   VSS  sg13_lv_nmos w=4u l=1u
-XMH3P   OUTN   RSTB  VCMO   VDD  sg13_lv_pmos w=4u l=1u
 
 * ----------------------------------------------------------------------------
 * Wiring
