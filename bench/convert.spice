@@ -64,12 +64,13 @@ end
 * Output samples
 * ----------------------------------------------------------------------------
 * each taken 49 ns into the amplification phase
-meas tran vrb find v(outp,outn) at=1149n
-meas tran vr0 find v(outp,outn) at=2749n
-meas tran vp0 find v(outp,outn) at=2849n
-meas tran vn0 find v(outp,outn) at=2949n
-meas tran vp1 find v(outp,outn) at=4449n
-meas tran vn1 find v(outp,outn) at=4549n
+let vod = v(outp) - v(outn)
+meas tran vrb find vod at=1149n
+meas tran vr0 find vod at=2749n
+meas tran vp0 find vod at=2849n
+meas tran vn0 find vod at=2949n
+meas tran vp1 find vod at=4449n
+meas tran vn1 find vod at=4549n
 if (ready_first > vhalf) & (ready_low < vhalf) & (ready_second > vhalf)
   echo "vrest_before_v = $&vrb"
   echo "vrest_r0_v = $&vr0"

@@ -19,55 +19,48 @@ Bobrec settling of a full-scale step, both ranges
 * ----------------------------------------------------------------------------
 * Pins
 * ----------------------------------------------------------------------------
-* Six normal cycles, then one amplification phase stretched to 500 ns. The
-* step falls in the post-reset wait, so the DAC code is its reset value.
+* Range 0 first: six normal cycles after reset, then a step whose
+* amplification phase is stretched to 500 ns. A second reset with RANGE high
+* starts range 1, which gets the same sequence. Both steps fall in the
+* post-reset wait, so the DAC holds its reset code. One transient carries
+* both, because d_cosim keeps the logic's state from an earlier analysis.
 Vdd    vdd     0 {vdd}
-Vclk   clk_src 0 PWL(0 0 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0
-+                    200n 0 200.5n {vdd} 250n {vdd} 250.5n 0
-+                    300n 0 300.5n {vdd} 350n {vdd} 350.5n 0
-+                    400n 0 400.5n {vdd} 450n {vdd} 450.5n 0
-+                    500n 0 500.5n {vdd} 550n {vdd} 550.5n 0
-+                    600n 0 600.5n {vdd} 650n {vdd} 650.5n 0
-+                    700n 0 700.5n {vdd} 1300n {vdd})
-Rclk   clk_src clk 50
-Vrst   rst_src 0 PWL(0 0 150n 0 151n {vdd})
-Rrst   rst_src rst_n 1k
-Vrange range_src 0 DC 0
+Vclk   clk_src 0 PWL(0 0 100n 0 100.5n {vdd} 150n {vdd}
++                    150.5n 0 200n 0 200.5n {vdd} 250n {vdd}
++                    250.5n 0 300n 0 300.5n {vdd} 350n {vdd}
++                    350.5n 0 400n 0 400.5n {vdd} 450n {vdd}
++                    450.5n 0 500n 0 500.5n {vdd} 550n {vdd}
++                    550.5n 0 600n 0 600.5n {vdd} 650n {vdd}
++                    650.5n 0 700n 0 700.5n {vdd} 1200n {vdd}
++                    1200.5n 0 1300n 0 1300.5n {vdd} 1350n {vdd}
++                    1350.5n 0 1400n 0 1400.5n {vdd} 1450n {vdd}
++                    1450.5n 0 1500n 0 1500.5n {vdd} 1550n {vdd}
++                    1550.5n 0 1600n 0 1600.5n {vdd} 1650n {vdd}
++                    1650.5n 0 1700n 0 1700.5n {vdd} 1750n {vdd}
++                    1750.5n 0 1800n 0 1800.5n {vdd} 1850n {vdd}
++                    1850.5n 0 1900n 0 1900.5n {vdd} 1950n {vdd}
++                    1950.5n 0 2000n 0 2000.5n {vdd} 2600n {vdd})
+Rclk   clk_src   clk 50
+Vrst   rst_src   0 PWL(0 0 150n 0 151n {vdd} 1210n {vdd} 1211n 0 1330n 0 1331n {vdd})
+Rrst   rst_src   rst_n 1k
+Vrange range_src 0 PWL(0 0 1210n 0 1211n {vdd})
 Rrange range_src range 1k
 
-* sensor: balanced, then the full-scale step, 0.5 pF or 2 pF
-Vstep  step  0 PWL(0 0 675n 0 676n 1)
-Vsel0  sel0  0 DC 1
-Vsel1  sel1  0 DC 0
-Bctl0  ctl0  0 V = 1 - v(step)
-Bctl1  ctl1  0 V = v(step)*v(sel0)
-Bctl2  ctl2  0 V = v(step)*v(sel1)
-Xzero  rot inp inn ctl0 sensor_state cp=1.5p  cn=1.5p
-Xfull0 rot inp inn ctl1 sensor_state cp=1.75p cn=1.25p
-Xfull1 rot inp inn ctl2 sensor_state cp=2.5p  cn=0.5p
+* sensor: balanced, the 0.5 pF step, balanced again, the 2 pF step
+Vzero  ctl_zero  0 PWL(0 1 675n 1 676n 0 1250n 0 1251n 1 1975n 1 1976n 0)
+Vfull0 ctl_full0 0 PWL(0 0 675n 0 676n 1 1250n 1 1251n 0)
+Vfull1 ctl_full1 0 PWL(0 0 1975n 0 1976n 1)
+Xzero  rot inp inn ctl_zero  sensor_state cp=1.5p  cn=1.5p
+Xfull0 rot inp inn ctl_full0 sensor_state cp=1.75p cn=1.25p
+Xfull1 rot inp inn ctl_full1 sensor_state cp=2.5p  cn=0.5p
 
 .control
-save v(vdd) v(clk) v(outp) v(outn) v(xdut.xfe.rng)
+save v(clk) v(outp) v(outn) v(xdut.xfe.rng)
+tran 0.1n 2500n 0 0.1n
 
-* ----------------------------------------------------------------------------
-* Range 0
-* ----------------------------------------------------------------------------
-tran 0.1n 1200n 0 0.1n
-meas tran rng0 find v(xdut.xfe.rng) at=690n
-let vsup = v(vdd)[0]
-echo "range0_select_v = $&rng0"
-wrdata settle_range0.txt v(clk) v(outp,outn)
-
-* ----------------------------------------------------------------------------
-* Range 1
-* ----------------------------------------------------------------------------
-* RANGE is held high through reset, as a board that strapped it would.
-alter vrange dc = $&vsup
-alter vsel0 dc = 0
-alter vsel1 dc = 1
-tran 0.1n 1200n 0 0.1n
-meas tran rng1 find v(xdut.xfe.rng) at=690n
-echo "range1_select_v = $&rng1"
-wrdata settle_range1.txt v(clk) v(outp,outn)
+* range select at each step
+meas tran range0_select_v find v(xdut.xfe.rng) at=690n
+meas tran range1_select_v find v(xdut.xfe.rng) at=1990n
+wrdata settle.txt v(clk) v(outp,outn)
 .endc
 .end

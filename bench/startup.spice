@@ -66,7 +66,8 @@ echo "vocm_error_mv = $&vocm_error_mv"
 
 * 49 ns into the next amplification phase
 let t_sample = 100e-9*(floor(t_ready/100e-9) + 1) + 49e-9
-meas tran voff find v(outp,outn) at=$&t_sample
+let vod = v(outp) - v(outn)
+meas tran voff find vod at=$&t_sample
 let first_offset_mv = 1e3*voff
 echo "first_offset_mv = $&first_offset_mv"
 .endc

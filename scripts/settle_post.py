@@ -12,6 +12,7 @@ from waveform import MeasurementError, fail, read_vectors, run_dir  # noqa: E402
 BAND          = 1e-3
 FINAL_WINDOW  = 20e-9
 MIN_RECORD    = 300e-9
+FALL_GUARD    = 1e-9
 
 
 def last_rising_edge(time, clock):
@@ -66,16 +67,53 @@ def settle_file(path):
         raise MeasurementError(f"{Path(path).name}: {error}")
 
 
+def step_windows(time, clock, minimum=MIN_RECORD):
+    """Index ranges of the record, one for each clock high phase of at least `minimum`.
+
+    Each range runs from the end of the one before to 1 ns ahead of the
+    falling edge that closes its long high phase, or to the end of the record.
+    """
+    middle = 0.5 * (clock.max() + clock.min())
+    high = clock >= middle
+    rising = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    falling = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    windows, start = [], 0
+    for edge in rising:
+        later = falling[falling > edge]
+        end = time.size
+        if later.size:
+            end = int(np.searchsorted(time, time[later[0]] - FALL_GUARD))
+        if time[end - 1] - time[edge] >= minimum:
+            windows.append((start, end))
+            start = end
+    return windows
+
+
+def settle_record(path, count=2):
+    """Settling time of each long high phase in a record, in order."""
+    time, (clock, output) = read_vectors(path, 2)
+    name = Path(path).name
+    windows = step_windows(time, clock)
+    if len(windows) != count:
+        raise MeasurementError(
+            f"{name}: {len(windows)} clock high phases of {MIN_RECORD * 1e9:.0f} ns or more, "
+            f"expected {count}")
+    results = []
+    for index, (start, end) in enumerate(windows):
+        try:
+            results.append(settling_time(time[start:end], clock[start:end], output[start:end]))
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}, step {index}: {error}")
+    return results
+
+
 def main():
     try:
-        folder = run_dir()
-        results = {}
-        for rng in (0, 1):
-            results[rng] = settle_file(folder / f"settle_range{rng}.txt")
+        results = settle_record(run_dir() / "settle.txt")
     except MeasurementError as error:
         fail(error)
-    for rng in (0, 1):
-        print(f"range{rng}_ns = {results[rng] * 1e9:.3f}")
+    for rng, seconds in enumerate(results):
+        print(f"range{rng}_ns = {seconds * 1e9:.3f}")
 
 
 if __name__ == "__main__":

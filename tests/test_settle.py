@@ -152,28 +152,49 @@ def run_post(folder):
                           capture_output=True, text=True, cwd=folder, env=environment)
 
 
-def test_post_prints_both_ranges(tmp_path):
-    time = record()
-    write(tmp_path / "settle_range0.txt", time,
-          [clock(time), response(time, -0.4, 0.4, [5e-9], [1.0])])
-    write(tmp_path / "settle_range1.txt", time,
-          [clock(time), response(time, 0.4, -0.4, [3e-9], [1.0])])
+def two_steps(tau0, tau1, second_length=500e-9):
+    # range 0 step at EDGE with a 500 ns high phase, then normal cycles and
+    # the range 1 step 400 ns after the first high phase ends
+    first = record()
+    second_edge = first[-1] + 400e-9
+    time = np.arange(0.0, second_edge + second_length + STEP / 2, 0.05e-9)
+    level = clock(time)
+    level[time > first[-1]] = 0.0
+    later = time - first[-1]
+    normal = (later > 100e-9) & (later < 400e-9) & ((later % 100e-9) < 50e-9)
+    level[normal] = VDD
+    level[time >= second_edge] = VDD
+    output = np.where(time <= first[-1],
+                      response(time, -0.4, 0.4, [tau0], [1.0]),
+                      response(time, 0.4, -0.4, [tau1], [1.0], edge=second_edge))
+    return time, level, output
+
+
+@pytest.mark.parametrize("tau0, tau1", [(5e-9, 3e-9), (3e-9, 5e-9)])
+def test_post_prints_both_ranges_in_order(tmp_path, tau0, tau1):
+    time, level, output = two_steps(tau0, tau1)
+    write(tmp_path / "settle.txt", time, [level, output])
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
     lines = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert set(lines) == {"range0_ns", "range1_ns"}
-    assert float(lines["range0_ns"]) == pytest.approx(2 + 5 * math.log(1000), abs=0.1)
-    assert float(lines["range1_ns"]) == pytest.approx(2 + 3 * math.log(1000), abs=0.1)
+    assert float(lines["range0_ns"]) == pytest.approx(2 + tau0 * 1e9 * math.log(1000), abs=0.1)
+    assert float(lines["range1_ns"]) == pytest.approx(2 + tau1 * 1e9 * math.log(1000), abs=0.1)
 
 
-def test_post_fails_on_one_missing_range(tmp_path):
-    time = record()
-    write(tmp_path / "settle_range0.txt", time,
-          [clock(time), response(time, -0.4, 0.4, [5e-9], [1.0])])
+def test_post_fails_on_truncated_second_step(tmp_path):
+    time, level, output = two_steps(5e-9, 3e-9, second_length=200e-9)
+    write(tmp_path / "settle.txt", time, [level, output])
     run = run_post(tmp_path)
     assert run.returncode != 0
-    assert "settle_range1.txt" in run.stderr
+    assert "expected 2" in run.stderr
     assert "range0_ns" not in run.stdout
+
+
+def test_post_fails_on_missing_record(tmp_path):
+    run = run_post(tmp_path)
+    assert run.returncode != 0
+    assert "settle.txt" in run.stderr
 
 
 # ----------------------------------------------------------------------------
@@ -182,15 +203,14 @@ def test_post_fails_on_one_missing_range(tmp_path):
 DECK = """\
 RC step for the settling measurement
 Vclk clk  0 PWL(0 0 50n 0 50.5n 1.2 100n 1.2 100.5n 0 150n 0 150.5n 1.2 200n 1.2
-+ 200.5n 0 250n 0 250.5n 1.2 800n 1.2)
++ 200.5n 0 250n 0 250.5n 1.2 800n 1.2 800.5n 0 900n 0 900.5n 1.2 1400n 1.2)
 R1   clk  outp 5k
 C1   outp 0    1p
 Vn   outn 0    0
 .control
 set num_threads=1
-tran 0.02n 800n 0 0.02n
-wrdata settle_range0.txt v(clk) v(outp,outn)
-wrdata settle_range1.txt v(clk) v(outp,outn)
+tran 0.02n 1400n 0 0.02n
+wrdata settle.txt v(clk) v(outp,outn)
 .endc
 .end
 """
@@ -206,8 +226,9 @@ def test_ngspice_rc_step(tmp_path):
     # a 0.5 ns ramp into 5 ns, measured from the ramp's middle
     tau, rise = 5e-9, 0.5e-9
     expected = tau * math.log(1000 * tau / rise * math.expm1(rise / tau)) - rise / 2
-    assert settle_file(tmp_path / "settle_range0.txt") == pytest.approx(expected, abs=0.1e-9)
+    assert settle_file(tmp_path / "settle.txt") == pytest.approx(expected, abs=0.1e-9)
     post = run_post(tmp_path)
     assert post.returncode == 0, post.stderr
     lines = dict(line.split(" = ") for line in post.stdout.splitlines())
     assert float(lines["range0_ns"]) == pytest.approx(expected * 1e9, abs=0.1)
+    assert float(lines["range1_ns"]) == pytest.approx(expected * 1e9, abs=0.1)
