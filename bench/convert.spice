@@ -39,8 +39,12 @@ Xneg0  rot inp inn ctl_neg0 sensor_state cp=1.4p  cn=1.6p
 Xpos1  rot inp inn ctl_pos1 sensor_state cp=2.65p cn=0.35p
 Xneg1  rot inp inn ctl_neg1 sensor_state cp=0.65p cn=2.35p
 
+* The sparse solver's operating point fails at the fast corner, where KLU
+* converges at once. KLU is kept out of the .noise deck, where it is wrong.
+.option klu
+
 .control
-save v(vdd) v(outp) v(outn) v(ready) i(vdd) i(vexc_src)
+save v(vdd) v(outp) v(outn) v(ready) i(vdd) i(vexc_src) v(inp) v(inn) v(xdut.xfe.vcmi)
 tran 0.2n 4555n 0 0.2n
 
 * ----------------------------------------------------------------------------
@@ -79,6 +83,18 @@ if (ready_first > vhalf) & (ready_low < vhalf) & (ready_second > vhalf)
   echo "vpos_r1_v = $&vp1"
   echo "vneg_r1_v = $&vn1"
 end
+
+* ----------------------------------------------------------------------------
+* Input common mode
+* ----------------------------------------------------------------------------
+* shift of the summing nodes' common mode from VCMI late in phi2, at rest
+let vicm = 0.5*(v(inp) + v(inn)) - v(xdut.xfe.vcmi)
+meas tran shift0 find vicm at=2749n
+meas tran shift1 find vicm at=4349n
+let input_cm_shift_r0_mv = 1e3*shift0
+let input_cm_shift_r1_mv = 1e3*shift1
+echo "input_cm_shift_r0_mv = $&input_cm_shift_r0_mv"
+echo "input_cm_shift_r1_mv = $&input_cm_shift_r1_mv"
 
 * ----------------------------------------------------------------------------
 * Supply power

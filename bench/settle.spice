@@ -54,6 +54,10 @@ Xzero  rot inp inn ctl_zero  sensor_state cp=1.5p  cn=1.5p
 Xfull0 rot inp inn ctl_full0 sensor_state cp=1.75p cn=1.25p
 Xfull1 rot inp inn ctl_full1 sensor_state cp=2.5p  cn=0.5p
 
+* The sparse solver's operating point fails at the fast corner, where KLU
+* converges at once. KLU is kept out of the .noise deck, where it is wrong.
+.option klu
+
 .control
 save v(clk) v(outp) v(outn) v(xdut.xfe.rng)
 tran 0.1n 2500n 0 0.1n

@@ -35,6 +35,10 @@ Rrange range_src range 1k
 Vrest ctl_rest 0 DC 1
 Xrest rot inp inn ctl_rest sensor_state cp=1.65p cn=1.35p
 
+* The sparse solver's operating point fails at the fast corner, where KLU
+* converges at once. KLU is kept out of the .noise deck, where it is wrong.
+.option klu
+
 .control
 save v(vdd) v(ready) v(outp) v(outn) v(xdut.xfe.vcmo)
 tran 0.2n 4u 0 0.2n uic
