@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * bias.spice    reference mirror, cascode biases and common-mode dividers
 * ----------------------------------------------------------------------------
-* Every branch carries the 20 uA of IREF. The PMOS and NMOS replicas are
-* one ninth of the amplifier's branch devices (one eighteenth for the tail),
-* so the gate voltages track the amplifier over the corners.
+* The mirror branches carry the 20 uA of IREF. The cascode bias replicas are
+* one ninth of the amplifier's branch devices (one eighteenth for the tail)
+* and the CMFB control replica is one eighth of one amplifier half, so the
+* gate voltages track the amplifier over the corners.
 .subckt bias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO
 
 * ----------------------------------------------------------------------------
@@ -11,7 +12,6 @@
 * ----------------------------------------------------------------------------
 XMN0   IREF   IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u              $ long for matching
 XMN1   VBP    IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u
-XMN2   VBCM   IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u
 XMN3   VBPC   IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u
 
 * ----------------------------------------------------------------------------
@@ -20,12 +20,27 @@ XMN3   VBPC   IREF   VSS    VSS   sg13_lv_nmos w=4u  l=2u
 XMPB   VBP    VBP    VDD    VDD   sg13_lv_pmos w=8u  l=0.5u  ng=2      $ tail / 18
 
 * ----------------------------------------------------------------------------
-* CMFB control, nominal
+* CMFB control replica
 * ----------------------------------------------------------------------------
-* The replica of M9 sits under a replica of M7, so its drain voltage is the
-* amplifier's and VBCM is the gate voltage the CMFB needs.
-XMPM9  CMX    VBCM   VDD    VDD   sg13_lv_pmos w=12u l=1u    ng=3      $ M9 / 9
-XMPM7  VBCM   VBPC   CMX    VDD   sg13_lv_pmos w=16u l=1u    ng=4      $ M7 / 9
+* One eighth of one amplifier half, inputs at VCMI, with its booster at one
+* quarter. VBCM is the drain of the M5 and M7 replicas tied to the gate of
+* the M9 replica, so it carries the net folding current of the real 1:3
+* mirrors, whose output units sit about 0.1 V below their diode.
+XMRT   RTAIL  VBP    VDD    VDD    sg13_lv_pmos w=9u    l=0.5u  ng=2   $ M0 / 16, one half
+XMR1a  RFOLD  VCMI   RTAIL  RTAIL  sg13_lv_pmos w=8u    l=0.35u ng=2   $ M1a / 8
+XMR1b  RMIR   VCMI   RTAIL  RTAIL  sg13_lv_pmos w=8u    l=0.35u ng=2   $ M1b / 8
+XMR3b  RMIR   RMIR   VSS    VSS    sg13_lv_nmos w=2u    l=0.3u         $ M3b / 8
+XMR3a1 RFOLD  RMIR   VSS    VSS    sg13_lv_nmos w=2u    l=0.3u
+XMR3a2 RFOLD  RMIR   VSS    VSS    sg13_lv_nmos w=2u    l=0.3u
+XMR3a3 RFOLD  RMIR   VSS    VSS    sg13_lv_nmos w=2u    l=0.3u
+XMR5   VBCM   RBOOST RFOLD  VSS    sg13_lv_nmos w=4.5u  l=0.7u         $ M5 / 8
+XMR7   VBCM   VBPC   RUP    VDD    sg13_lv_pmos w=18u   l=1u    ng=4   $ M7 / 8
+XMR9   RUP    VBCM   VDD    VDD    sg13_lv_pmos w=13.5u l=1u    ng=3   $ M9 / 8
+
+* booster, holds RFOLD where the amplifier holds its folding nodes
+XMRB   RCAS   RFOLD  VSS    VSS    sg13_lv_nmos w=4u    l=0.5u         $ MB5 / 4
+XMRC   RBOOST VBNC   RCAS   VSS    sg13_lv_nmos w=1u    l=0.5u         $ MC5 / 4
+XMRL   RBOOST VBP    VDD    VDD    sg13_lv_pmos w=2u    l=0.5u         $ ML5 / 4
 
 * ----------------------------------------------------------------------------
 * PMOS cascode bias

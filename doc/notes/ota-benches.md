@@ -11,3 +11,7 @@ The noise testbench first aborted with "Too many iterations without convergence"
 ## 3 Poly resistor noise
 
 A divider of two rppd units (w = 0.5 um, l = 57 um) was run in .noise at typical. Its white floor of 15.6 nV/sqrt(Hz) matches 4kT of 14.6 kohm, which is half of the 29.2 kohm unit, so rppd makes thermal noise in .noise. Flicker noise shows below 10 kHz.
+
+## 4 Common-mode recovery after reset
+
+The cmreset testbench runs the amplifier in its switched-capacitor network with the real clock generator, from an operating point with 150 ns of reset. It prints the output common-mode error against VCMO 48 ns into phi2 of cycles 6 and 16 after release and of cycle 28 as the final value, together with the input common mode. Each figure starts at an out-of-range value, so a measure that fails shows as a failure and never as zero.

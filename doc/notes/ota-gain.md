@@ -12,13 +12,13 @@ With M7 to M10 at 72 um the slow corner gave 60.8 dB. At 1.14 V and 105 C both P
 
 ## 3 Results
 
-The figures below were taken on the schematic with the ota_ac testbench.
+The figures below were taken on the schematic with the ota_ac testbench, after the CMFB control replica of the note on CMFB accuracy and reset recovery.
 
 | corner | dc_gain_db | ugf_hz | vcm_in_v | vcm_out_v |
 |---|---|---|---|---|
-| typical | 76.8 | 6.8e8 | 0.300 | 0.618 |
-| slow | 68.6 | 5.2e8 | 0.285 | 0.594 |
-| cold | 76.0 | 7.7e8 | 0.285 | 0.588 |
-| fast | 79.5 | 8.6e8 | 0.315 | 0.644 |
+| typical | 77.7 | 6.9e8 | 0.300 | 0.599 |
+| slow | 71.6 | 5.4e8 | 0.285 | 0.569 |
+| cold | 76.3 | 7.9e8 | 0.285 | 0.569 |
+| fast | 79.9 | 8.5e8 | 0.315 | 0.629 |
 
-The output common mode lies 13 to 24 mV above VCMO, which is the error of the VBCM replica. The boosters add 40 uA, so the amplifier with its bias and dividers draws 0.88 mA at typical (1.06 mW), slightly above its share of the power budget.
+The output common mode of the operating point lies within 1.5 mV of VCMO. The boosters add 40 uA and the CMFB control replica about 50 uA, so the amplifier with its bias and dividers draws 0.91 mA at typical (1.09 mW).
