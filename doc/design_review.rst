@@ -125,8 +125,9 @@ the shortest run that shows it, and the table gives the outcome.
        about 20 mV in the 0.5 pF range and 14 mV in the 2 pF range, and the
        gain ratio errs by about 1 %.
      - serious
-     - See section 3.
-     - ``convert`` (``ratio_error_pct``) at the fast and slow corners.
+     - Still open. Section 3 gives the runs.
+     - ``convert`` (``ratio_error_pct``, ``input_cm_shift_r0_mv``) at every
+       corner; listed in the pending list.
    * - 2
      - Phase margin and settling are judged on the schematic core, while the
        specification binds them to the extracted core.
@@ -158,8 +159,11 @@ the shortest run that shows it, and the table gives the outcome.
 
 Case 1 of the second review was checked with ``convert``, which prints the
 shift of the summing nodes' common mode from VCMI late in phi2 with the sensor
-at rest (``input_cm_shift_r0_mv``, ``input_cm_shift_r1_mv``). The table gives
-the schematic runs at one corner each, nominal devices.
+at rest (``input_cm_shift_r0_mv``, ``input_cm_shift_r1_mv``). The column
+before the rework comes from single ``convert`` runs made while the output
+common mode was still 40 to 57 mV high and moved by up to 12 mV between
+phases. The other columns come from ``signoff run signoff/bobrec.toml`` after
+the rework. All are schematic runs with nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -167,29 +171,35 @@ the schematic runs at one corner each, nominal devices.
    * - Corner
      - Shift, 0.5 pF range
      - Shift, 2 pF range
-     - ``ratio_error_pct``
+     - ``ratio_error_pct`` before the rework
+     - ``ratio_error_pct`` after it
    * - typical
-     - 0.7 mV
+     - 0.8 mV
      - 1.1 mV
      - 0.74
-   * - fast (MIM 10 % low)
-     - 22.4 mV
-     - 18.4 mV
-     - 1.06
+     - 0.46
    * - slow (MIM 10 % high)
-     - not printed in that run
-     - not printed in that run
+     - -18.3 mV
+     - -13.8 mV
      - 0.00
+     - 0.09
    * - cold (MIM 10 % high)
-     - not printed in that run
-     - not printed in that run
+     - -18.5 mV
+     - -14.2 mV
      - 0.80
+     - 0.04
+   * - fast (MIM 10 % low)
+     - 22.3 mV
+     - 18.1 mV
+     - 1.06
+     - 0.96
 
 The case holds. At the fast corner the references carry 10 % less charge than
 the bench sensor, and the summing nodes rise by about 20 mV, close to the
-19.8 mV and 13.7 mV that the case worked out by hand. The gain ratio then
-misses its 1 % limit. At the slow corners the shift has the other sign and
-moves the ratio the other way. The ratio also carries a systematic error of
-about -0.7 % at the typical corner, where the shift is small, and the cause
-of that part has not been found yet. Input common-mode feedback is not built,
-so the gain ratio rows stand in the pending list with this reason.
+19.8 mV and 13.7 mV that the case worked out by hand. The output common
+mode's movement between phases reaches the summing nodes through the
+feedback capacitors by the same path, four times more strongly in the 2 pF
+range, which explains the rest of the ratio error. After the CMFB rework the
+ratio is met at every corner, but only by 0.04 % at the fast corner, with no
+mismatch sampled there. Input common-mode feedback is not built, so the case
+is still open and stands in the pending list.

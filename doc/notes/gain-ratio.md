@@ -6,4 +6,4 @@ The common mode of the summing nodes follows the output common mode through the 
 
 At the MIM corners the same path carries the reference capacitors' common-mode charge (case 1 of the second plan review), which adds about 0.3 % at the fast corner.
 
-Two fixes are open. The output common mode can be made to hold through the phase (a CMFB that senses with less attenuation, an output stage whose common-mode current does not change with swing), or the summing nodes' common mode can be held directly by input common-mode feedback. Neither is built yet, so the gain ratio rows stand in the pending list.
+The CMFB rework described in the note on CMFB reset (replica VBCM, larger refresh capacitors) brought the ratio to 0.46 % at the typical corner and 0.96 % at the fast corner, which meets the limit with almost no margin (`signoff run signoff/bobrec.toml`, schematic). Two further fixes are open. The output common mode can be made to hold through the phase (a CMFB that senses with less attenuation, an output stage whose common-mode current does not change with swing), or the summing nodes' common mode can be held directly by input common-mode feedback. Neither is built yet, and the pending list carries the input common-mode feedback.

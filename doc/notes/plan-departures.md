@@ -1,0 +1,13 @@
+# Departures from the plan
+
+The circuit follows the plan of the architecture document, with the changes below. Each was made after a simulation showed the planned form failing, and the note named in the table holds the figures.
+
+| block | plan | as built | reason | note |
+|---|---|---|---|---|
+| `rfc_ota` | plain NMOS cascodes M5 and M6, boosting only if the slow corner fell under 63 dB | M5 and M6 gain-boosted by small cascoded common-source stages | the schematic reached 48.7 dB at the typical corner without boosting | ota-gain |
+| `sc_cmfb` | control node on VBCM and sense capacitors' output plates on VCMO during reset | control node on VBCM only, outputs free | holding the outputs on VCMO pushed the amplifier's common-mode current into the VCMO divider and moved it by 0.4 V | cmfb-reset |
+| `sc_cmfb` | separate refresh capacitors | 0.1 pF sense and 0.2 pF refresh capacitors, the refresh pair on one top plate | recovery after reset took 10 % of the error a cycle, and the narrow top switches keep charge injection small | cmfb-reset |
+| `bias` | VBCM as the nominal CMFB control | VBCM from a one-eighth replica of one amplifier half | the simple replica left the output common mode 40 to 57 mV above VCMO | cmfb-reset |
+| `comparator` | PMOS input pair of about 12 um2 a device | NMOS input pair of 24.5 um2 a device, W/L 50 | a PMOS pair has almost no overdrive at 0.57 V at the cold corner, and 12.5 um2 gave 2.45 mV rms of offset | comparator-offset |
+| `capdac` | 3.97 fF unit | 4.71 fF unit (1.72 um square), 18.9 fF step, 15.1 mV in the 0.5 pF range | the 3.97 fF unit spans only +-0.45 pF at the fast MIM corner | design review table, case 4 |
+| `tgate` | parameters named ln and lp | lnmos and lpmos | ngspice reads ln as its logarithm function | tgate-parameters |
