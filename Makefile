@@ -47,7 +47,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the whole circuit at the typical corner
 sim: cosim
-	signoff sim signoff/bobrec.toml convert --corner typical
+	signoff sim signoff/bobrec.toml convert --corner typical --samples 0
 
 # every configuration, whole; the pending list is printed either way
 test: cosim check

@@ -48,7 +48,7 @@ XMcq2p LCMP  CMPD  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Logic receivers
 * ----------------------------------------------------------------------------
-* DAC bits, each into one plate switch
+* DAC bits, each into four plate switches
 XMd5an D5B LD5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMd5ap D5B LD5 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMd5bn D5  D5B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -74,7 +74,7 @@ XMd0ap D0B LD0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMd0bn D0  D0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMd0bp D0  D0B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 
-* range select, into twelve long-channel feedback switches
+* range select, about 1.4 pF of feedback switch gates; it moves only in phi1
 XMrs1n RNGB LRSEL VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 XMrs1p RNGB LRSEL VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
 XMrs2n RNG  RNGB  VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
