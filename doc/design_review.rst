@@ -51,10 +51,11 @@ the bench or test that shows it.
        outputs start at ground and the first calibration sees a dead
        amplifier.
      - serious
-     - While RST_N is low the control node is held at VBCM and the sense
-       capacitors' output plates at VCMO.
+     - While RST_N is low the control node is held at VBCM. The outputs are
+       left free, because the planned hold on VCMO moved the VCMO divider by
+       0.4 V, and the CMFB recovers within about five cycles after reset.
      - ``startup`` at every corner (``ready_us``, ``vocm_error_mv``,
-       ``first_offset_mv``).
+       ``first_offset_mv``); ``cmreset`` at every corner.
    * - 5
      - The comparator is still integrating when the outputs are reset, so
        later bits take stale decisions.

@@ -59,14 +59,6 @@ def settling_time(time, clock, output, band=BAND):
     return float(t_low + fraction * (t_high - t_low) - edge)
 
 
-def settle_file(path):
-    time, (clock, output) = read_vectors(path, 2)
-    try:
-        return settling_time(time, clock, output)
-    except MeasurementError as error:
-        raise MeasurementError(f"{Path(path).name}: {error}")
-
-
 def step_windows(time, clock, minimum=MIN_RECORD):
     """Index ranges of the record, one for each clock high phase of at least `minimum`.
 

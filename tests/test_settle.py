@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from settle_post import settle_file, settling_time  # noqa: E402
+from settle_post import settle_record, settling_time  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
 VDD   = 1.2
@@ -127,7 +127,7 @@ def test_drifting_output_fails():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
-        settle_file(tmp_path / "settle_range0.txt")
+        settle_record(tmp_path / "settle.txt")
 
 
 @pytest.mark.parametrize("content", [
@@ -137,10 +137,10 @@ def test_missing_file_fails(tmp_path):
     "Index time v(clk)\n",
 ])
 def test_garbled_file_fails(tmp_path, content):
-    path = tmp_path / "settle_range0.txt"
+    path = tmp_path / "settle.txt"
     path.write_text(content)
     with pytest.raises(MeasurementError):
-        settle_file(path)
+        settle_record(path)
 
 
 # ----------------------------------------------------------------------------
@@ -226,7 +226,8 @@ def test_ngspice_rc_step(tmp_path):
     # a 0.5 ns ramp into 5 ns, measured from the ramp's middle
     tau, rise = 5e-9, 0.5e-9
     expected = tau * math.log(1000 * tau / rise * math.expm1(rise / tau)) - rise / 2
-    assert settle_file(tmp_path / "settle.txt") == pytest.approx(expected, abs=0.1e-9)
+    for seconds in settle_record(tmp_path / "settle.txt"):
+        assert seconds == pytest.approx(expected, abs=0.1e-9)
     post = run_post(tmp_path)
     assert post.returncode == 0, post.stderr
     lines = dict(line.split(" = ") for line in post.stdout.splitlines())
