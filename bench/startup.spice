@@ -40,7 +40,7 @@ Xrest rot inp inn ctl_rest sensor_state cp=1.65p cn=1.35p
 .option klu
 
 .control
-save v(vdd) v(ready) v(outp) v(outn) v(xdut.xfe.vcmo)
+save v(vdd) v(ready) v(outp) v(outn) v(xdut.xfe.vcmo) v(inp) v(inn) v(xdut.xfe.vcmi)
 tran 0.2n 4u 0 0.2n uic
 
 * ----------------------------------------------------------------------------
@@ -74,5 +74,11 @@ let vod = v(outp) - v(outn)
 meas tran voff find vod at=$&t_sample
 let first_offset_mv = 1e3*voff
 echo "first_offset_mv = $&first_offset_mv"
+
+* summing nodes against VCMI at the same instant
+let vicm = 0.5*(v(inp) + v(inn)) - v(xdut.xfe.vcmi)
+meas tran icm_first find vicm at=$&t_sample
+let input_cm_ready_mv = 1e3*icm_first
+echo "input_cm_ready_mv = $&input_cm_ready_mv"
 .endc
 .end

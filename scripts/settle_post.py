@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# settle_post.py    settling time after the step edge, both ranges
+# settle_post.py    settling time and common modes after the step edge
 # ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -13,6 +13,10 @@ BAND          = 1e-3
 FINAL_WINDOW  = 20e-9
 MIN_RECORD    = 300e-9
 FALL_GUARD    = 1e-9
+PROBE_DELAY   = 40e-9
+
+# clock, differential output, output common mode, input common mode against VCMI
+VECTORS = 4
 
 
 def last_rising_edge(time, clock):
@@ -29,16 +33,24 @@ def last_rising_edge(time, clock):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def settling_time(time, clock, output, band=BAND):
-    """Seconds from the last rising clock edge to the last exit from the band."""
+def checked_edge(time, clock):
     edge = last_rising_edge(time, clock)
     if time[-1] - edge < MIN_RECORD:
         raise MeasurementError(
             f"record truncated: {(time[-1] - edge) * 1e9:.1f} ns after the edge, "
             f"{MIN_RECORD * 1e9:.0f} ns needed")
+    return edge
 
+
+def final_value(time, vector):
     window = time >= time[-1] - FINAL_WINDOW
-    final = np.trapezoid(output[window], time[window]) / (time[window][-1] - time[window][0])
+    return float(np.trapezoid(vector[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def settling_time(time, clock, output, band=BAND):
+    """Seconds from the last rising clock edge to the last exit from the band."""
+    edge = checked_edge(time, clock)
+    final = final_value(time, output)
     start = float(np.interp(edge, time, output))
     step = final - start
     if step == 0:
@@ -57,6 +69,28 @@ def settling_time(time, clock, output, band=BAND):
     fraction = (low - limit) / (low - high)
     t_low, t_high = time[after[last]], time[after[last + 1]]
     return float(t_low + fraction * (t_high - t_low) - edge)
+
+
+def probe_figures(time, clock, output, output_cm, input_cm, delay=PROBE_DELAY):
+    """Errors `delay` after the last rising clock edge.
+
+    The differential error is in percent of the step, the output common mode
+    in millivolts against its own final value, and the input common mode
+    (already taken against VCMI) in millivolts at the probe and at the end.
+    """
+    edge = checked_edge(time, clock)
+    probe = edge + delay
+    final = final_value(time, output)
+    step = final - float(np.interp(edge, time, output))
+    if step == 0:
+        raise MeasurementError("no step at the edge")
+    error = (float(np.interp(probe, time, output)) - final) / abs(step)
+    return {
+        "error_40ns_pct": 100 * error,
+        "ocm_40ns_mv":    1e3 * (float(np.interp(probe, time, output_cm)) - final_value(time, output_cm)),
+        "icm_40ns_mv":    1e3 * float(np.interp(probe, time, input_cm)),
+        "icm_end_mv":     1e3 * final_value(time, input_cm),
+    }
 
 
 def step_windows(time, clock, minimum=MIN_RECORD):
@@ -82,8 +116,8 @@ def step_windows(time, clock, minimum=MIN_RECORD):
 
 
 def settle_record(path, count=2):
-    """Settling time of each long high phase in a record, in order."""
-    time, (clock, output) = read_vectors(path, 2)
+    """Settling time and probe figures of each long high phase, in order."""
+    time, (clock, output, output_cm, input_cm) = read_vectors(path, VECTORS)
     name = Path(path).name
     windows = step_windows(time, clock)
     if len(windows) != count:
@@ -92,10 +126,14 @@ def settle_record(path, count=2):
             f"expected {count}")
     results = []
     for index, (start, end) in enumerate(windows):
+        part = slice(start, end)
         try:
-            results.append(settling_time(time[start:end], clock[start:end], output[start:end]))
+            figures = {"ns": 1e9 * settling_time(time[part], clock[part], output[part])}
+            figures.update(probe_figures(time[part], clock[part], output[part],
+                                         output_cm[part], input_cm[part]))
         except MeasurementError as error:
             raise MeasurementError(f"{name}, step {index}: {error}")
+        results.append(figures)
     return results
 
 
@@ -104,8 +142,9 @@ def main():
         results = settle_record(run_dir() / "settle.txt")
     except MeasurementError as error:
         fail(error)
-    for rng, seconds in enumerate(results):
-        print(f"range{rng}_ns = {seconds * 1e9:.3f}")
+    for rng, figures in enumerate(results):
+        for name, value in figures.items():
+            print(f"range{rng}_{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

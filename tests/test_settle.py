@@ -14,11 +14,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from settle_post import settle_record, settling_time  # noqa: E402
+from settle_post import probe_figures, settle_record, settling_time  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
 VDD   = 1.2
 EDGE  = 250e-9
+FIGURES = ("ns", "error_40ns_pct", "ocm_40ns_mv", "icm_40ns_mv", "icm_end_mv")
 DELAY = 2e-9
 STEP  = 1e-11
 
@@ -104,6 +105,42 @@ def test_doublet_tail_is_late():
 
 
 # ----------------------------------------------------------------------------
+# Figures 40 ns into the step
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("start, final, sign", [(-0.4, 0.4, -1), (0.4, -0.4, 1)])
+def test_probe_error_keeps_its_sign(start, final, sign):
+    tau = 10e-9
+    time = record()
+    output = response(time, start, final, [tau], [1.0])
+    flat = np.zeros(time.size)
+    figures = probe_figures(time, clock(time), output, flat, flat)
+    expected = sign * 100 * math.exp(-(40e-9 - DELAY) / tau)
+    assert figures["error_40ns_pct"] == pytest.approx(expected, rel=5e-3)
+
+
+def test_probe_common_modes():
+    time = record()
+    output = response(time, 0.0, 0.4, [2e-9], [1.0])
+    output_cm = response(time, 0.605, 0.6, [20e-9], [1.0])
+    input_cm = response(time, -0.0203, -0.0003, [5e-9], [1.0])
+    figures = probe_figures(time, clock(time), output, output_cm, input_cm)
+    assert figures["ocm_40ns_mv"] == pytest.approx(5 * math.exp(-38 / 20), rel=5e-3)
+    assert figures["icm_40ns_mv"] == pytest.approx(-0.3 - 20 * math.exp(-38 / 5), rel=5e-3)
+    assert figures["icm_end_mv"] == pytest.approx(-0.3, rel=1e-3)
+
+
+def test_probe_measures_from_the_edge():
+    # the same tail shifted by 10 ns reads exp(-1) larger
+    tau = 10e-9
+    time = record()
+    flat = np.zeros(time.size)
+    early = probe_figures(time, clock(time), response(time, 0, 0.4, [tau], [1.0]), flat, flat)
+    late = probe_figures(time, clock(time),
+                         response(time, 0, 0.4, [tau], [1.0], edge=EDGE + 10e-9), flat, flat)
+    assert late["error_40ns_pct"] / early["error_40ns_pct"] == pytest.approx(math.e, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
 def test_truncated_record_fails():
@@ -131,8 +168,9 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("content", [
-    "0.0 0.0 0.0 0.0\n1e-9 1.2 1e-9 oops\n",
-    "0.0 0.0 0.0\n1e-9 1.2 1e-9 0.1\n",
+    "0 0 0 0 0 0 0 0\n1e-9 1.2 1e-9 0.1 1e-9 0.6 1e-9 oops\n",
+    "0 0 0 0 0 0 0\n1e-9 1.2 1e-9 0.1 1e-9 0.6 1e-9\n",
+    "0.0 0.0 0.0 0.0\n1e-9 1.2 1e-9 0.1\n",
     "",
     "Index time v(clk)\n",
 ])
@@ -173,18 +211,18 @@ def two_steps(tau0, tau1, second_length=500e-9):
 @pytest.mark.parametrize("tau0, tau1", [(5e-9, 3e-9), (3e-9, 5e-9)])
 def test_post_prints_both_ranges_in_order(tmp_path, tau0, tau1):
     time, level, output = two_steps(tau0, tau1)
-    write(tmp_path / "settle.txt", time, [level, output])
+    write(tmp_path / "settle.txt", time, [level, output, 0.6 + 0 * time, 0 * time])
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
     lines = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert set(lines) == {"range0_ns", "range1_ns"}
+    assert set(lines) == {f"range{rng}_{name}" for rng in (0, 1) for name in FIGURES}
     assert float(lines["range0_ns"]) == pytest.approx(2 + tau0 * 1e9 * math.log(1000), abs=0.1)
     assert float(lines["range1_ns"]) == pytest.approx(2 + tau1 * 1e9 * math.log(1000), abs=0.1)
 
 
 def test_post_fails_on_truncated_second_step(tmp_path):
     time, level, output = two_steps(5e-9, 3e-9, second_length=200e-9)
-    write(tmp_path / "settle.txt", time, [level, output])
+    write(tmp_path / "settle.txt", time, [level, output, 0 * time, 0 * time])
     run = run_post(tmp_path)
     assert run.returncode != 0
     assert "expected 2" in run.stderr
@@ -210,7 +248,9 @@ Vn   outn 0    0
 .control
 set num_threads=1
 tran 0.02n 1400n 0 0.02n
-wrdata settle.txt v(clk) v(outp,outn)
+let ocm = 0.5*(v(outp) + v(outn))
+let icm = v(outn)
+wrdata settle.txt v(clk) v(outp,outn) ocm icm
 .endc
 .end
 """
@@ -226,8 +266,8 @@ def test_ngspice_rc_step(tmp_path):
     # a 0.5 ns ramp into 5 ns, measured from the ramp's middle
     tau, rise = 5e-9, 0.5e-9
     expected = tau * math.log(1000 * tau / rise * math.expm1(rise / tau)) - rise / 2
-    for seconds in settle_record(tmp_path / "settle.txt"):
-        assert seconds == pytest.approx(expected, abs=0.1e-9)
+    for figures in settle_record(tmp_path / "settle.txt"):
+        assert figures["ns"] == pytest.approx(expected * 1e9, abs=0.1)
     post = run_post(tmp_path)
     assert post.returncode == 0, post.stderr
     lines = dict(line.split(" = ") for line in post.stdout.splitlines())
