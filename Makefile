@@ -58,3 +58,70 @@ test: cosim check
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Crossings and long mismatch runs, outside CI
+# ----------------------------------------------------------------------------
+CROSSING_CONFIG  := crossings/bobrec.toml
+CROSSING_CORNERS := cold fast_hot slow_bcs fast_wcs
+CROSSING_BENCHES := convert settle cmreset clockgen switches comparator loop \
+                    cmloop capdac noise ota_ac
+CROSSING_DIR     := build/crossings
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS), \
+                      $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(corner)/$(bench).status))
+
+MISMATCH_CONFIG  := signoff/bobrec.toml
+MISMATCH_CORNERS := fast cold
+MISMATCH_SAMPLES := 16
+MISMATCH_DIR     := build/mismatch
+MISMATCH_COMMAND  = signoff sim $(MISMATCH_CONFIG) convert --corner $(1) \
+                      --samples $(MISMATCH_SAMPLES) -j 3 --out $(MISMATCH_DIR)/$(1)/convert
+
+PARALLEL         := 3
+TIME             := /usr/bin/time -f "%e %U %S"
+
+.PHONY: crossings crossings-table mismatch mismatch-table
+
+# every bench at every crossing, three at a time, then doc/crossings.md
+crossings: cosim
+	rm -rf $(CROSSING_DIR)
+	mkdir -p $(CROSSING_DIR)
+	touch $(CROSSING_DIR)/started
+	$(MAKE) -j$(PARALLEL) crossings-table
+
+crossings-table: $(CROSSING_RUNS)
+	$(PYTHON) scripts/collect_figures.py crossings --config $(CROSSING_CONFIG) \
+	    --runs $(CROSSING_DIR) --corners $(CROSSING_CORNERS) \
+	    --benches $(CROSSING_BENCHES) --command "make crossings" \
+	    --output doc/crossings.md
+
+# A run that misses a row exits non-zero, so the status is kept for the
+# collector and the recipe itself always succeeds.
+$(CROSSING_DIR)/%.status:
+	mkdir -p $(@D)
+	$(TIME) -o $(CROSSING_DIR)/$*.time \
+	    signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(@D)) \
+	    --samples 0 -j 1 --out $(CROSSING_DIR)/$* \
+	    > $(CROSSING_DIR)/$*.log 2>&1; echo $$? > $@
+
+# convert with mismatch samples at each corner, one corner after the other
+mismatch: cosim
+	rm -rf $(MISMATCH_DIR)
+	mkdir -p $(MISMATCH_DIR)
+	touch $(MISMATCH_DIR)/started
+	for corner in $(MISMATCH_CORNERS); do \
+	    mkdir -p $(MISMATCH_DIR)/$$corner; \
+	    $(TIME) -o $(MISMATCH_DIR)/$$corner/convert.time \
+	        $(call MISMATCH_COMMAND,$$corner) \
+	        > $(MISMATCH_DIR)/$$corner/convert.log 2>&1; \
+	    echo $$? > $(MISMATCH_DIR)/$$corner/convert.status; \
+	done
+	$(MAKE) mismatch-table
+
+mismatch-table:
+	$(PYTHON) scripts/collect_figures.py mismatch --bench convert \
+	    --runs $(MISMATCH_DIR) --corners $(MISMATCH_CORNERS) \
+	    --samples $(MISMATCH_SAMPLES) \
+	    --command "make mismatch MISMATCH_CORNERS='$(MISMATCH_CORNERS)'" \
+	    $(foreach corner,$(MISMATCH_CORNERS),--run-command "$(call MISMATCH_COMMAND,$(corner))") \
+	    --output doc/mismatch.md
