@@ -71,7 +71,8 @@ CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS), \
                       $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(corner)/$(bench).status))
 
 MISMATCH_CONFIG  := signoff/bobrec.toml
-MISMATCH_CORNERS := fast cold
+MISMATCH_ALL     := fast cold
+MISMATCH_CORNERS := $(MISMATCH_ALL)
 MISMATCH_SAMPLES := 16
 MISMATCH_DIR     := build/mismatch
 MISMATCH_COMMAND  = signoff sim $(MISMATCH_CONFIG) convert --corner $(1) \
@@ -122,6 +123,7 @@ mismatch-table:
 	$(PYTHON) scripts/collect_figures.py mismatch --bench convert \
 	    --runs $(MISMATCH_DIR) --corners $(MISMATCH_CORNERS) \
 	    --samples $(MISMATCH_SAMPLES) \
-	    --command "make mismatch MISMATCH_CORNERS='$(MISMATCH_CORNERS)'" \
+	    --command "make mismatch$(if $(filter-out $(MISMATCH_CORNERS),$(MISMATCH_ALL)), MISMATCH_CORNERS='$(MISMATCH_CORNERS)')" \
 	    $(foreach corner,$(MISMATCH_CORNERS),--run-command "$(call MISMATCH_COMMAND,$(corner))") \
+	    --left-out $(filter-out $(MISMATCH_CORNERS),$(MISMATCH_ALL)) \
 	    --output doc/mismatch.md

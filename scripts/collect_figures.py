@@ -226,14 +226,11 @@ def crossing_report(results, corners, benches, rows, aims):
             run = results[bench, corner]
             text = cell(bench, corner, name)
             verdict = run["rows"].get(row["name"])
-            if run["failure"] or name not in run["figures"]:
-                pass
-            elif verdict is None:
+            judged = not run["failure"] and name in run["figures"] and corner in row.get("corners", [corner])
+            if judged and verdict is None:
                 problems.append(f"NO VERDICT: row {row['name']} at {corner}")
                 text += " (no verdict)"
-            elif "corners" in row and corner not in row["corners"]:
-                pass
-            elif verdict != "met":
+            elif judged and verdict != "met":
                 text = f"**{text} {verdict}**"
                 kind = "stretch row" if row.get("stretch") else "row"
                 problems.append(f"{verdict.upper()} {kind}: {row['name']} at {corner}, {row['figure']} = "
@@ -344,11 +341,12 @@ def mismatch_report(run, rows, bench, corner):
     limits = {}
     for row in rows:
         row_bench, name = split_figure(row["figure"])
-        if row_bench == bench:
+        if row_bench == bench and corner in row.get("corners", [corner]):
             limits.setdefault(name, []).append(row)
     for row in rows:
         verdict = run["rows"].get(row["name"])
-        if row.get("samples") and split_figure(row["figure"])[0] == bench and verdict not in (None, "met"):
+        if (row.get("samples") and split_figure(row["figure"])[0] == bench
+                and verdict not in (None, "met", "measured")):
             kind = "stretch row" if row.get("stretch") else "row"
             problems.append(f"{verdict.upper()} {kind}: {row['name']} over the samples ({bound_text(row)})")
 
@@ -394,14 +392,19 @@ def mismatch_report(run, rows, bench, corner):
     return {"samples": "\n".join(sample_lines), "worst": "\n".join(worst_lines), "problems": problems}
 
 
-def mismatch_document(sections, bench, count, command, run_commands, cpu, wall):
+def mismatch_document(sections, bench, count, command, run_commands, cpu, wall, left_out):
+    skipped = ""
+    if left_out:
+        names = " and ".join(left_out)
+        skipped = (f"\nThe corner {names} was left out of this record to keep its wall time near half an hour,\n"
+                   f"and `make mismatch` with no setting runs it as well.\n")
     parts = [f"""# Bobrec mismatch runs at the corners
 
 The whole circuit runs the `{bench}` bench with {count} fixed-seed mismatch
 samples at each corner below. The locked rows with samples are judged at the
 typical corner, so these runs are a record outside CI. Every figure below
 comes from the schematic (transistors with estimated wire loads).
-"""]
+{skipped}"""]
     for number, (corner, report) in enumerate(sections, 1):
         parts.append(f"""## {number} Corner {corner}
 
@@ -425,8 +428,9 @@ The run ended with the following failures and misses.
     listed = "\n".join(f"- `{line}`" for line in run_commands)
     parts.append(f"""## {len(sections) + 1} Run
 
-The tables were made by `{command}`, which runs the commands below one after
-the other and collects the figures with `scripts/collect_figures.py`.
+The tables were made by `{command}`, which runs the commands
+below one after the other and collects the figures with
+`scripts/collect_figures.py`.
 
 {listed}
 
@@ -502,7 +506,7 @@ def mismatch(arguments):
         problems += [f"{corner}: {problem}" for problem in report["problems"]]
         cpu += run["cpu"]
     text = mismatch_document(sections, arguments.bench, arguments.samples, arguments.command,
-                             arguments.run_command, cpu, wall_time(arguments.runs))
+                             arguments.run_command, cpu, wall_time(arguments.runs), arguments.left_out)
     return text, problems
 
 
@@ -516,6 +520,7 @@ def main():
     mismatches.add_argument("--bench", required=True)
     mismatches.add_argument("--samples", type=int, required=True)
     mismatches.add_argument("--run-command", action="append", default=[])
+    mismatches.add_argument("--left-out", nargs="*", default=[])
     for sub in (crossing, mismatches):
         sub.add_argument("--runs", type=Path, required=True)
         sub.add_argument("--corners", nargs="+", required=True)

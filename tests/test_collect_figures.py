@@ -218,3 +218,14 @@ def test_row_of_the_typical_corner_is_printed_without_a_verdict(tmp_path):
                                           ([2.0, 1.0], "1..2")])
 def test_repeated_figure_is_shown_as_its_range(values, text):
     assert value_text(values) == text
+
+
+def test_mismatch_ignores_rows_of_other_corners_and_quoted_rows(tmp_path):
+    rows = ROWS + [{"name": "power", "figure": "convert.power_mw", "max": 1.0, "corners": ["typical"]},
+                   {"name": "before", "figure": "convert.offset_before_mv", "samples": 16, "stretch": True}]
+    stem = write_samples(tmp_path, "fast", [11.6, 12.0])
+    log = stem.with_suffix(".log")
+    log.write_text(log.read_text() + "row before, measured on the schematic: 270 mV (no limit) at fast sample 1\n")
+    report = mismatch_report(read_samples(stem, "convert", "fast", 2), rows, "convert", "fast")
+    assert report["problems"] == []
+    assert "| power_mw | - | 1.08 | 1 |" in report["worst"]
