@@ -23,7 +23,8 @@ RCLK  clks  clk  50
 VEN   ens   0  pwl(0 {vdd} 180n {vdd} 181n 0)
 REN   ens   en   1k
 
-XCG  vdd  0  clk  en  ph1e  ph1eb  ph1  ph1b  ph2  ph2b  strb  clockgen
+XCG  vdd  0  clk  en  ph1e  ph1eb  ph1  ph1b  ph2  ph2b  phs  phsb  phh  phhb  strb
++    clockgen
 
 * ----------------------------------------------------------------------------
 * Switch gate loads
@@ -52,9 +53,13 @@ CWPH1B   ph1b  0  50f
 CWPH2    ph2   0  50f
 CWPH2B   ph2b  0  50f
 CWSTRB   strb  0  20f
+CWPHS    phs   0  25f
+CWPHSB   phsb  0  15f
+CWPHH    phh   0  15f
+CWPHHB   phhb  0  10f
 
 .control
-save v(clk) v(ph1e) v(ph1) v(ph1b) v(ph2) v(ph2b) v(strb)
+save v(clk) v(ph1e) v(ph1) v(ph1b) v(ph2) v(ph2b) v(strb) v(phs)
 tran 0.01n 300n
 let vh = 0.5*@vdd[dc]
 let vlo = 0.1*@vdd[dc]
@@ -90,6 +95,10 @@ meas tran tr1b  when v(ph1)=vhi rise=2
 meas tran tf1a  when v(ph1)=vhi fall=2
 meas tran tf1b  when v(ph1)=vlo fall=2
 
+* correction window, second cycle
+meas tran tqr   when v(phs)=vh  rise=2
+meas tran tqf   when v(phs)=vh  fall=2
+
 * third cycle, EN low
 meas tran strbmax max v(strb) from=205n to=300n
 
@@ -115,6 +124,9 @@ let ph2_rise_edge_ns = (tr2b - tr2a)*1e9
 let ph1_rise_edge_ns = (tr1b - tr1a)*1e9
 let ph1_fall_edge_ns = (tf1b - tf1a)*1e9
 let strb_gated_v = strbmax
+let phs_open_ns    = (tqr - tcr)*1e9
+let phs_close_ns   = (tqf - tcr)*1e9
+let phs_lead_ns    = (tsr - tqf)*1e9
 
 echo "ph1_delay_ns = $&ph1_delay_ns"
 echo "ph1e_delay_ns = $&ph1e_delay_ns"
@@ -134,5 +146,8 @@ echo "ph2_rise_edge_ns = $&ph2_rise_edge_ns"
 echo "ph1_rise_edge_ns = $&ph1_rise_edge_ns"
 echo "ph1_fall_edge_ns = $&ph1_fall_edge_ns"
 echo "strb_gated_v = $&strb_gated_v"
+echo "phs_open_ns = $&phs_open_ns"
+echo "phs_close_ns = $&phs_close_ns"
+echo "phs_lead_ns = $&phs_lead_ns"
 .endc
 .end

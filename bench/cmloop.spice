@@ -5,6 +5,7 @@ Common-mode loop gain through the SC CMFB, phi2 state
 .include ../spice/tgate.spice
 .include ../spice/rfc_ota.spice
 .include ../spice/sc_cmfb.spice
+.include ../spice/icmfb.spice
 .include ../spice/ota_core.spice
 .include ../spice/bias.spice
 .include ../spice/feedback.spice
@@ -16,9 +17,9 @@ Common-mode loop gain through the SC CMFB, phi2 state
 * Phi2 network of one range
 * ----------------------------------------------------------------------------
 * The loop is broken at the control node, which ota_core keeps inside, so the
-* amplifier and the CMFB are placed here as their own cells. CMFBS is the
-* CMFB's side of the break and CMFBG the gates of M9 and M10. The DAC holds
-* its reset code 100000 and the comparator is in reset.
+* amplifier, the CMFB and the input correction are placed here as their own
+* cells. CMFBS is the CMFB's side of the break and CMFBG the gates of M9 and
+* M10. The DAC holds its reset code 100000 and the comparator is in reset.
 .subckt phi2net VDD VSS CMFBS CMFBG RNG RNGB
 IREF   VDD   IREF  20u
 RIREF  VDD   IREF  1meg
@@ -26,9 +27,10 @@ VEXCS  VEXCS VSS   0.6
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
+Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
 Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC CMFBG rfc_ota
 Xcmfb  VDD VSS OUTP OUTN VCMO VBCM CMFBS VSS VDD VDD VSS VSS VDD sc_cmfb
+Xicm   VDD VSS INP INN VCMI VICR VBP VSS VDD VSS VDD VSS VDD VDD icmfb
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD
@@ -49,6 +51,7 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC CMFBG  1G
+LVL    Xicm.VL  VICR  1G
 .ends phi2net
 
 * ----------------------------------------------------------------------------
@@ -109,8 +112,15 @@ meas ac cm_crossover_range0_hz when mag0=0 fall=1
 meas ac cm_crossover_range1_hz when mag1=0 fall=1
 meas ac phase0 find ph0 when mag0=0 fall=1
 meas ac phase1 find ph1 when mag1=0 fall=1
+* the phase is wrapped into one turn before the margin is taken
 let pm0 = 180 + phase0
 let pm1 = 180 + phase1
+if pm0 > 180
+  let pm0 = pm0 - 360
+end
+if pm1 > 180
+  let pm1 = pm1 - 360
+end
 let pm = pm0
 if pm1 < pm0
   let pm = pm1

@@ -5,6 +5,7 @@ Output common mode after a reset, 0.5 pF range
 .include ../spice/tgate.spice
 .include ../spice/rfc_ota.spice
 .include ../spice/sc_cmfb.spice
+.include ../spice/icmfb.spice
 .include ../spice/ota_core.spice
 .include ../spice/bias.spice
 .include ../spice/feedback.spice
@@ -42,17 +43,18 @@ XMR2P    RSTB  RST    VDD  VDD  sg13_lv_pmos w=2u   l=0.13u
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-* 0.5 pF range, DAC at its reset code 100000, strobe enabled
-Xbias    VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
-Xcore    VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO PH1 PH1B PH2 PH2B
-+        RST RSTB ota_core
+* 0.5 pF range, DAC at its reset code 100000, strobe enabled, READY low
+Xbias    VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
+Xcore    VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B PH2 PH2B
++        PHS PHSB PHH PHHB RST RSTB VSS ota_core
 Xfb      VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B VSS VDD
 +        feedback
 Xexc     VDD VSS VEXC ROT EXC EXCB INP INN PH1 PH1B PH2 PH2B excitation
 Xdac     VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD
 +        capdac
 Xcmp     VDD VSS OUTP OUTN STRB CMPQ CMPQB comparator
-Xclk     VDD VSS CLK VDD PH1E PH1EB PH1 PH1B PH2 PH2B STRB clockgen
+Xclk     VDD VSS CLK VDD PH1E PH1EB PH1 PH1B PH2 PH2B PHS PHSB PHH PHHB STRB
++        clockgen
 
 * ----------------------------------------------------------------------------
 * Sensor and board loads

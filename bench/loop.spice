@@ -5,6 +5,7 @@ Differential loop gain of both ranges, phi2 state
 .include ../spice/tgate.spice
 .include ../spice/rfc_ota.spice
 .include ../spice/sc_cmfb.spice
+.include ../spice/icmfb.spice
 .include ../spice/ota_core.spice
 .include ../spice/bias.spice
 .include ../spice/feedback.spice
@@ -25,9 +26,9 @@ VEXCS  VEXCS VSS   0.6
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
-Xcore  VDD VSS INP INN OAP OAN VBP VBPC VBNC VBCM VCMO VSS VDD VDD VSS
-+ VSS VDD ota_core
+Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OAP OAN VBP VBPC VBNC VBCM VCMO VCMI VICR VSS VDD VDD VSS
++ VSS VDD VSS VDD VSS VDD VDD ota_core
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD
@@ -48,6 +49,7 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OAP) + V(OAN))/2 - V(VCMO)'
 LCM    SERVOC Xcore.VCMFB  1G
+LVL    Xcore.Xicm.VL  VICR  1G
 .ends phi2net
 
 * ----------------------------------------------------------------------------

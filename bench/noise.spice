@@ -5,6 +5,7 @@ Differential output noise, 0.5 pF range, phi2 state
 .include ../spice/tgate.spice
 .include ../spice/rfc_ota.spice
 .include ../spice/sc_cmfb.spice
+.include ../spice/icmfb.spice
 .include ../spice/ota_core.spice
 .include ../spice/bias.spice
 .include ../spice/feedback.spice
@@ -33,9 +34,9 @@ VEXCS  VEXCS VSS   DC 0.6 AC 1
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
-Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VSS VDD VDD VSS
-+ VSS VDD ota_core
+Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR VSS VDD VDD VSS
++ VSS VDD VSS VDD VSS VDD VDD ota_core
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD
@@ -56,6 +57,7 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC Xcore.VCMFB  1G
+LVL    Xcore.Xicm.VL  VICR  1G
 
 .control
 op

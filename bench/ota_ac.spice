@@ -4,6 +4,7 @@ RFC OTA open-loop gain, phi2 state
 * ----------------------------------------------------------------------------
 .include ../spice/rfc_ota.spice
 .include ../spice/sc_cmfb.spice
+.include ../spice/icmfb.spice
 .include ../spice/ota_core.spice
 .include ../spice/bias.spice
 
@@ -22,15 +23,20 @@ VPH1   PH1   0     0
 VPH1B  PH1B  0     {vdd}
 VPH2   PH2   0     {vdd}
 VPH2B  PH2B  0     0
+VPHS   PHS   0     0
+VPHSB  PHSB  0     {vdd}
+VPHH   PHH   0     0
+VPHHB  PHHB  0     {vdd}
 VRST   RST   0     0
 VRSTB  RSTB  0     {vdd}
+VRDY   LREADY 0    {vdd}
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
-Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO PH1 PH1B PH2 PH2B
-+ RST RSTB ota_core
+Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B PH2 PH2B
++ PHS PHSB PHH PHHB RST RSTB LREADY ota_core
 
 * 0.5 pF next stage and about 30 fF of comparator gates
 CLP    OUTP  0  0.53p
@@ -48,6 +54,9 @@ LSP    SERVOP  INP  1G
 LSN    SERVON  INN  1G
 ECM    SERVOC  0  VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC  Xcore.VCMFB  1G
+
+* learned correction at zero, so VIC sits at its phi1 level
+LVL    Xcore.Xicm.VL  VICR  1G
 
 * differential drive through 1 F
 VIN    DRIVE   0  DC 0 AC 1

@@ -5,7 +5,7 @@
 * one ninth of the amplifier's branch devices (one eighteenth for the tail)
 * and the CMFB control replica is one eighth of one amplifier half, so the
 * gate voltages track the amplifier over the corners.
-.subckt bias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO
+.subckt bias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR
 
 * ----------------------------------------------------------------------------
 * Reference mirror
@@ -35,10 +35,10 @@ XMR3a2 RFOLD  RMIR   VSS    VSS    sg13_lv_nmos w=2u    l=0.3u
 XMR3a3 RFOLD  RMIR   VSS    VSS    sg13_lv_nmos w=2u    l=0.3u
 XMR5   VBCM   RBOOST RFOLD  VSS    sg13_lv_nmos w=4.5u  l=0.7u         $ M5 / 8
 XMR7   VBCM   VBPC   RUP    VDD    sg13_lv_pmos w=18u   l=1u    ng=4   $ M7 / 8
-XMR9   RUP    VBCM   VDD    VDD    sg13_lv_pmos w=13.5u l=1u    ng=3   $ M9 / 8
+XMR9   RUP    VBCM   VDD    VDD    sg13_lv_pmos w=5u    l=0.35u ng=2   $ M9 / 8
 
 * booster, holds RFOLD where the amplifier holds its folding nodes
-XMRB   RCAS   RFOLD  VSS    VSS    sg13_lv_nmos w=4u    l=0.5u         $ MB5 / 4
+XMRB   RCAS   RFOLD  VSS    VSS    sg13_lv_nmos w=12u   l=0.5u  ng=3   $ MB5 / 4
 XMRC   RBOOST VBNC   RCAS   VSS    sg13_lv_nmos w=1u    l=0.5u         $ MC5 / 4
 XMRL   RBOOST VBP    VDD    VDD    sg13_lv_pmos w=2u    l=0.5u         $ ML5 / 4
 
@@ -47,7 +47,7 @@ XMRL   RBOOST VBP    VDD    VDD    sg13_lv_pmos w=2u    l=0.5u         $ ML5 / 4
 * ----------------------------------------------------------------------------
 * The upper device runs in triode with the cascode's gate voltage and sets
 * the drain voltage of M9.
-XMPC9  PCX    VBPC   VDD    VDD   sg13_lv_pmos w=2u   l=1u                $ triode, sets VSD of M9
+XMPC9  PCX    VBPC   VDD    VDD   sg13_lv_pmos w=4u   l=1u                $ triode, sets VSD of M9
 XMPC7  VBPC   VBPC   PCX    VDD   sg13_lv_pmos w=16u l=1u    ng=4      $ M7 / 9
 
 * ----------------------------------------------------------------------------
@@ -60,7 +60,10 @@ XMNC3  NCX    VBNC   VSS    VSS   sg13_lv_nmos w=1u  l=2u              $ triode,
 * ----------------------------------------------------------------------------
 * Common-mode dividers
 * ----------------------------------------------------------------------------
-* Four equal units of about 30 kohm a divider, about 10 uA each.
+* Four equal units of about 30 kohm a divider, about 10 uA each. VICR, the
+* phi1 level of the input correction's follower, has a divider of its own,
+* because the follower's gate capacitance kicks its reference every time VIC
+* steps, and on VCMI that kick moved the level the summing nodes reset to.
 XRI1   VDD    RI1    VSS   rppd w=0.5u l=57u b=0
 XRI2   RI1    RI2    VSS   rppd w=0.5u l=57u b=0
 XRI3   RI2    VCMI   VSS   rppd w=0.5u l=57u b=0
@@ -71,11 +74,17 @@ XRO2   RO1    VCMO   VSS   rppd w=0.5u l=57u b=0
 XRO3   VCMO   RO3    VSS   rppd w=0.5u l=57u b=0
 XRO4   RO3    VSS    VSS   rppd w=0.5u l=57u b=0
 
+XRV1   VDD    RV1    VSS   rppd w=0.5u l=57u b=0
+XRV2   RV1    RV2    VSS   rppd w=0.5u l=57u b=0
+XRV3   RV2    VICR   VSS   rppd w=0.5u l=57u b=0
+XRV4   VICR   VSS    VSS   rppd w=0.5u l=57u b=0
+
 * ----------------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------------
 XCDI   VCMI   VSS    cap_cmim w=50u l=50u                              $ 3.8 pF
 XCDO   VCMO   VSS    cap_cmim w=50u l=50u
+XCDV   VICR   VSS    cap_cmim w=36.5u l=36.5u                          $ 2 pF
 XCDP   VBP    VDD    cap_cmim w=20u l=20u                              $ 0.6 pF
 XCDM   VBCM   VDD    cap_cmim w=20u l=20u
 XCDC   VBPC   VDD    cap_cmim w=20u l=20u

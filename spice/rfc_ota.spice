@@ -37,20 +37,21 @@ XM5    OUTN   BOOSTN FOLDN  VSS   sg13_lv_nmos w=36u  l=0.7u  ng=9
 XM6    OUTP   BOOSTP FOLDP  VSS   sg13_lv_nmos w=36u  l=0.7u  ng=9
 XM7    OUTN   VBPC   UPN    VDD   sg13_lv_pmos w=144u l=1u    ng=36   $ 9x the bias replica
 XM8    OUTP   VBPC   UPP    VDD   sg13_lv_pmos w=144u l=1u    ng=36
-XM9    UPN    VCMFB  VDD    VDD   sg13_lv_pmos w=108u l=1u    ng=27   $ 9x the bias replica
-XM10   UPP    VCMFB  VDD    VDD   sg13_lv_pmos w=108u l=1u    ng=27
+XM9    UPN    VCMFB  VDD    VDD   sg13_lv_pmos w=40u  l=0.35u ng=20   $ 8x the bias replica
+XM10   UPP    VCMFB  VDD    VDD   sg13_lv_pmos w=40u  l=0.35u ng=20
 
 * ----------------------------------------------------------------------------
 * Gain boosting of M5 and M6
 * ----------------------------------------------------------------------------
 * The mirror outputs leave only a few kohm at the folding nodes, which the
 * NMOS cascodes alone cannot lift to the gain target. A cascoded
-* common-source booster holds each folding node near 0.3 V, the gate voltage
-* of its input device.
-XMB5   CASN   FOLDN  VSS    VSS   sg13_lv_nmos w=16u  l=0.5u  ng=4
+* common-source booster holds each folding node at the gate voltage of its
+* input device. That device is wide, so the folding node sits low
+* enough for M5 and M6 to stay out of triode at full swing on 1.14 V.
+XMB5   CASN   FOLDN  VSS    VSS   sg13_lv_nmos w=48u  l=0.5u  ng=12
 XMC5   BOOSTN VBNC   CASN   VSS   sg13_lv_nmos w=4u   l=0.5u
 XML5   BOOSTN VBP    VDD    VDD   sg13_lv_pmos w=8u   l=0.5u  ng=2    $ 20 uA, tail / 18
-XMB6   CASP   FOLDP  VSS    VSS   sg13_lv_nmos w=16u  l=0.5u  ng=4
+XMB6   CASP   FOLDP  VSS    VSS   sg13_lv_nmos w=48u  l=0.5u  ng=12
 XMC6   BOOSTP VBNC   CASP   VSS   sg13_lv_nmos w=4u   l=0.5u
 XML6   BOOSTP VBP    VDD    VDD   sg13_lv_pmos w=8u   l=0.5u  ng=2
 

@@ -11,3 +11,8 @@ The circuit follows the plan of the architecture document, with the changes belo
 | `comparator` | PMOS input pair of about 12 um2 a device | NMOS input pair of 24.5 um2 a device, W/L 50 | a PMOS pair has almost no overdrive at 0.57 V at the cold corner, and 12.5 um2 gave 2.45 mV rms of offset | comparator-offset |
 | `capdac` | 3.97 fF unit | 4.71 fF unit (1.72 um square), 18.9 fF step, 15.1 mV in the 0.5 pF range | the 3.97 fF unit spans only +-0.45 pF at the fast MIM corner | design review table, case 4 |
 | `tgate` | parameters named ln and lp | lnmos and lpmos | ngspice reads ln as its logarithm function | tgate-parameters |
+| `sc_cmfb` | one refresh bank, charged in phi1 | two banks that take turns, each charged in the phase the other senses, with 4 um top switches | the control node floated on the sense capacitors in phi1, so the output common mode moved between phases by several times the control change that full swing needs | output-common-mode |
+| `rfc_ota` | M9 and M10 108 um / 1 um, boosters 16 um / 0.5 um | M9 and M10 40 um / 0.35 um, booster inputs 48 um / 1 um | less gate on the control node, and headroom for M5 and M6 at full swing on 1.14 V at -40 C | output-common-mode |
+| `bias` | VCMI and VCMO dividers | a third divider for VICR, the phi1 level of the input correction's follower | the follower's gate kicked VCMI each time VIC stepped | input-common-mode |
+| `icmfb` | Cic near 0.33 pF | 0.4 pF a side, stepped by a pair of matched PMOS followers, VIC held from the window to phi1 | the follower loses its gate-source voltage at one end of the range, and 0.33 pF left too little range at the slow corner | input-common-mode |
+| `clockgen` | phases phi1e, phi1, phi2 and the strobe | a correction window PHS, about 21 ns to 36 ns after the clock rises at the typical corner | the input correction must sample after the settling and before the strobe | input-common-mode |
