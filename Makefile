@@ -56,5 +56,26 @@ test: cosim check
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := build/layout
+
+.PHONY: layout
+
+layout: $(LAYOUT)/ota_core.gds
+
+# Magic loads a stale .mag of the same name in place of drawing afresh, so
+# the folder is emptied first.
+$(LAYOUT)/ota_core.gds: layout/ota_core.tcl
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/ota_core.tcl < /dev/null > magic.log 2>&1 \
+	    || { cat magic.log; exit 1; }
+	test -f $@ || { cat $(LAYOUT)/magic.log; exit 1; }
+
 clean:
 	rm -rf build

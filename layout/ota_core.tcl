@@ -1,0 +1,552 @@
+# ----------------------------------------------------------------------------
+# ota_core.tcl    drawn core of the RFC amplifier
+# ----------------------------------------------------------------------------
+# Run from the output folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ota_core.tcl
+
+# ----------------------------------------------------------------------------
+# Drawing rules used below
+# ----------------------------------------------------------------------------
+# Every device is drawn with 4 um fingers. Seen from the centre of its
+# Activ, the kit's generator puts the source and drain strips (Metal1,
+# 0.26 um wide) l + 0.38 um apart, ending 1.93 um above and below the centre,
+# and the gate pads 2.14 um to 2.30 um away on the contacted side.
+set finger_w     4.0
+set strip_half   0.13
+set strip_end    1.93
+set pad_in       2.14
+set bar_out      2.42
+set activ_end    0.15
+set unit_gap     0.40
+set track_w      0.36
+set column_w     0.36
+set tap_h        1.00
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pitch {l} {
+    return [expr {$l + 0.38}]
+}
+
+proc strip_x {cx l nf k} {
+    return [expr {$cx + ($k - $nf / 2.0) * [pitch $l]}]
+}
+
+proc finger_x {cx l nf k} {
+    return [expr {$cx + ($k + 0.5 - $nf / 2.0) * [pitch $l]}]
+}
+
+proc activ_width {l nf} {
+    return [expr {$nf * [pitch $l] + 2 * $::activ_end}]
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+}
+
+# Via1 and Via2 on a gate bar, landing on a Metal3 column
+proc bar_stack {x y} {
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.12}] [expr {$x + 0.15}] [expr {$y + 0.12}]
+    rect m2   [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc track {x1 x2 y} {
+    set half [expr {$::track_w / 2.0}]
+    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc column {x y1 y2} {
+    set half [expr {$::column_w / 2.0}]
+    rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc pin {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# One transistor from the kit's generator, placed by the centre of its Activ
+proc device {name type l nf cx cy side} {
+    set topc [expr {$side eq "top"}]
+    set botc [expr {$side eq "bottom"}]
+    set cell [magic::gencell_makecell sg13g2::$type w $::finger_w l $l nf $nf \
+                  viasrc 0 viadrn 0 viagate 0 doports 0 topc $topc botc $botc]
+    set oy [expr {$cy + 0.095 * ($topc - $botc)}]
+    box [um $cx] [um $oy] [um $cx] [um $oy]
+    getcell $cell child 0 0 parent [um $cx] [um $oy]
+    identify $name
+}
+
+# Substrate or well tie: a contact row on a 1 um diffusion, Metal1 and Metal2
+proc tie {diff cont x1 x2 y} {
+    set half [expr {$::tap_h / 2.0}]
+    rect $diff $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    rect $cont [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
+    track $x1 $x2 $y
+    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 1.5}]} {
+        via1 $x $y
+    }
+}
+
+# A row of transistors side by side. Each unit is {name gate drain source
+# side ?l nf?}, taking the row's l and nf unless it gives its own. A unit
+# named DUMMY* has every terminal on its source and its gate tied to the
+# outer strip on the side given by its drain field (left or right). Odd
+# strips are drains and even strips sources. Tracks map nets to Metal2
+# tracks over the Activ, as offsets from its centre.
+proc unit_row {type l nf cx cy units tracks} {
+    set total [expr {-$::unit_gap}]
+    foreach unit $units {
+        lassign [lrange $unit 5 6] ul unf
+        if {$ul eq ""} { set ul $l; set unf $nf }
+        set total [expr {$total + [activ_width $ul $unf] + $::unit_gap}]
+    }
+    set left [expr {$cx - $total / 2.0}]
+    set bars [dict create]
+    set runs 0
+
+    set x $left
+    foreach unit $units {
+        lassign $unit name gate drain source side ul unf
+        if {$ul eq ""} { set ul $l; set unf $nf }
+        set aw [activ_width $ul $unf]
+        set ux [expr {$x + $aw / 2.0}]
+        set x [expr {$x + $aw + $::unit_gap}]
+        device $name $type $ul $unf $ux $cy $side
+        set dummy [string match DUMMY* $name]
+
+        # Strips to tracks
+        for {set k 0} {$k <= $unf} {incr k} {
+            set net [expr {($k % 2 && !$dummy) ? $drain : $source}]
+            foreach offset [dict get $tracks $net] {
+                via1 [strip_x $ux $ul $unf $k] [expr {$cy + $offset}]
+            }
+        }
+
+        # Gate pads gathered into bars, one for each run of a gate net on a side
+        set gate_net [expr {$dummy ? $name : $gate}]
+        if {![info exists last($side)] || $last($side) ne $gate_net} {
+            set last($side) $gate_net
+            set run($side) [incr runs]
+        }
+        set key "$gate_net $run($side) $side"
+        set half_pad [expr {$ul / 2.0 - 0.02}]
+        for {set k 0} {$k < $unf} {incr k} {
+            set fx [finger_x $ux $ul $unf $k]
+            dict lappend bars $key [expr {$fx - $half_pad}] [expr {$fx + $half_pad}]
+        }
+
+        # Dummy gate to its outer strip
+        if {$dummy} {
+            set sx [strip_x $ux $ul $unf [expr {$drain eq "left" ? 0 : $unf}]]
+            set sign [expr {$side eq "top" ? 1 : -1}]
+            set y1 [expr {$cy + $sign * ($::strip_end - 0.2)}]
+            set y2 [expr {$cy + $sign * $::bar_out}]
+            rect m1 [expr {$sx - $::strip_half}] [expr {min($y1, $y2)}] \
+                    [expr {$sx + $::strip_half}] [expr {max($y1, $y2)}]
+            dict lappend bars $key [expr {$sx - $::strip_half}] [expr {$sx + $::strip_half}]
+        }
+    }
+
+    # Gate bars
+    dict for {key spans} $bars {
+        set side [lindex $key end]
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set y1 [expr {$cy + $sign * $::pad_in}]
+        set y2 [expr {$cy + $sign * $::bar_out}]
+        rect m1 [tcl::mathfunc::min {*}$spans] [expr {min($y1, $y2)}] \
+                [tcl::mathfunc::max {*}$spans] [expr {max($y1, $y2)}]
+    }
+
+    # Tracks
+    set x1 [expr {$left + $::activ_end - $::strip_half}]
+    set x2 [expr {$left + $total - $::activ_end + $::strip_half}]
+    dict for {net offsets} $tracks {
+        foreach offset $offsets {
+            track $x1 $x2 [expr {$cy + $offset}]
+        }
+    }
+    return [list $left [expr {$left + $total}]]
+}
+
+proc bar_y {cy side} {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    return [expr {$cy + $sign * ($::pad_in + $::bar_out) / 2.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# Rows from the bottom: substrate tie, NMOS cascodes and boosters, substrate
+# tie, the two 1:3 mirrors side by side, the input pair in two rows with its
+# TAIL well and tie, then the VDD well with the tail source, a tie, the PMOS
+# cascodes in two rows, the PMOS sources and booster loads in two rows and a
+# last tie. Rows in one well are 6 um apart.
+load ota_core
+set xc          30.0
+set y_ptap_low  -4.4
+set y_cascode   -1.2
+set y_ptap       2.0
+set y_mirror     5.2
+set y_pair2     11.4
+set y_pair1     17.4
+set y_tailtap   20.8
+set y_tail      26.1
+set y_vddtap    29.5
+set y_pcas1     32.9
+set y_pcas2     38.9
+set y_source1   44.9
+set y_source2   50.9
+set y_vddtop    54.3
+set y_bottom    [expr {$y_ptap_low - 1.5}]
+set y_top       [expr {$y_vddtop + 1.5}]
+
+# Metal3 columns, as offsets from the centre line (negative side shown)
+set col_input    0.4
+set col_vbnc     1.5
+set col_vbpc     3.0
+set col_vss_in   3.5
+set col_casgate  5.0
+set col_mirror   6.0
+set col_up       7.0
+set col_fold     8.0
+set col_out     10.0
+set col_boost   12.0
+set col_vdd     13.0
+set col_tail    15.0
+set col_vss_out 16.0
+
+# ----------------------------------------------------------------------------
+# Input pair M1a M1b M2a M2b
+# ----------------------------------------------------------------------------
+# Two rows of units, ABCD DCBA over CDAB BADC, with A = M1a, B = M1b,
+# C = M2a, D = M2b. Every device has two units in each row placed
+# symmetrically about the centre line. The dummies are two fingers wide.
+set pair_l      0.35
+set pair_nf     16
+set pair_units  4
+set pair_unit_nf [expr {$pair_nf / $pair_units}]
+set pair_tracks {TAIL {1.55 -1.55} FOLDN {0.93} MIRA {0.31} FOLDP {-0.31} MIRB {-0.93}}
+array set pair_unit {
+    A {INP FOLDN TAIL top}
+    B {INP MIRB  TAIL top}
+    C {INN FOLDP TAIL bottom}
+    D {INN MIRA  TAIL bottom}
+}
+array set pair_name {A XM1a B XM1b C XM2a D XM2b}
+
+foreach {row y pattern} [list 1 $y_pair1 {A B C D D C B A} 2 $y_pair2 {C D A B B A D C}] {
+    set units [list [list DUMMY_P${row}L TAIL left TAIL top]]
+    set position 0
+    foreach letter $pattern {
+        lappend units [list $pair_name($letter)_${row}$position {*}$pair_unit($letter)]
+        incr position
+    }
+    lappend units [list DUMMY_P${row}R TAIL right TAIL top]
+    set pair_span [unit_row sg13_lv_pmos $pair_l $pair_unit_nf $xc $y $units $pair_tracks]
+}
+
+# ----------------------------------------------------------------------------
+# Mirrors M3 and M4
+# ----------------------------------------------------------------------------
+# Each 1:3 mirror is one row of two-finger halves, a1 a2 a3 b b a3 a2 a1,
+# with a dummy at either end.
+set mirror_l      0.3
+set mirror_nf     4
+set mirror_offset 11.2
+set mirror_half_nf [expr {$mirror_nf / 2}]
+
+foreach {side sign diode out} {N -1 MIRA FOLDN P 1 MIRB FOLDP} {
+    set unit_b [expr {$side eq "N" ? "XM3b" : "XM4b"}]
+    set unit_a [expr {$side eq "N" ? "XM3a" : "XM4a"}]
+    set units [list [list DUMMY_M${side}L VSS left VSS top]]
+    foreach half {1 2} order {{1 2 3} {3 2 1}} {
+        if {$half == 2} {
+            lappend units [list ${unit_b}_1 $diode $diode VSS top]
+            lappend units [list ${unit_b}_2 $diode $diode VSS top]
+        }
+        foreach n $order {
+            lappend units [list ${unit_a}${n}_$half $diode $out VSS top]
+        }
+    }
+    lappend units [list DUMMY_M${side}R VSS right VSS top]
+    set tracks [dict create VSS {1.55 -1.55} $out {0.62} $diode {-0.62}]
+    set mirror_span($side) [unit_row sg13_lv_nmos $mirror_l $mirror_half_nf \
+        [expr {$xc + $sign * $mirror_offset}] $y_mirror $units $tracks]
+}
+
+# ----------------------------------------------------------------------------
+# Tail M0
+# ----------------------------------------------------------------------------
+set tail_l   0.5
+set tail_nf  36
+set tail_tracks {VDD {1.55 0.31 -0.93} TAIL {0.93 -0.31 -1.55}}
+set tail_span [unit_row sg13_lv_pmos $tail_l $tail_nf $xc $y_tail \
+    [list [list XM0 VBP TAIL VDD top]] $tail_tracks]
+
+# ----------------------------------------------------------------------------
+# NMOS cascodes M5 M6 and boosters MB MC
+# ----------------------------------------------------------------------------
+# One row of two mirrored groups, M5 MB5 MC5 and MC6 MB6 M6, whose VBNC
+# gates meet across the centre.
+set ncas_l       0.7
+set ncas_nf      9
+set booster_l    0.5
+set booster_nf   4
+set boostcas_l   0.5
+set boostcas_nf  1
+set ncas_gap     1.5
+
+foreach {side sign out fold boost cas} {N -1 OUTN FOLDN BOOSTN CASN P 1 OUTP FOLDP BOOSTP CASP} {
+    set number [expr {$side eq "N" ? 5 : 6}]
+    set units [list \
+        [list XM$number  $boost $out   $fold top $ncas_l     $ncas_nf] \
+        [list XMB$number $fold  $cas   VSS   top $booster_l  $booster_nf] \
+        [list XMC$number VBNC   $boost $cas  top $boostcas_l $boostcas_nf]]
+    if {$sign > 0} { set units [lreverse $units] }
+    set tracks [dict create $out {1.55} $fold {0.93 -0.93} $boost {0.31} $cas {-0.31} VSS {-1.55}]
+    set width [expr {[activ_width $ncas_l $ncas_nf] + [activ_width $booster_l $booster_nf] \
+                     + [activ_width $boostcas_l $boostcas_nf] + 2 * $unit_gap}]
+    set cascode_span($side) [unit_row sg13_lv_nmos 0 0 \
+        [expr {$xc + $sign * ($ncas_gap + $width / 2.0)}] $y_cascode $units $tracks]
+}
+set vbnc_reach [expr {$ncas_gap + [activ_width $boostcas_l $boostcas_nf] - $activ_end}]
+rect m1 [expr {$xc - $vbnc_reach}] [expr {$y_cascode + $pad_in}] \
+        [expr {$xc + $vbnc_reach}] [expr {$y_cascode + $bar_out}]
+
+# ----------------------------------------------------------------------------
+# PMOS cascodes M7 M8
+# ----------------------------------------------------------------------------
+# Two rows, M7 M8 over M8 M7, each device split into equal units.
+set pcas_l      1.0
+set pcas_nf     36
+set pcas_units  2
+set pcas_unit_nf [expr {$pcas_nf / $pcas_units}]
+set pcas_tracks {UPN {1.55 -0.31} OUTN {0.93} UPP {0.31 -1.55} OUTP {-0.93}}
+
+foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
+    set units {}
+    foreach number $pattern {
+        set side [expr {$number == 7 ? "N" : "P"}]
+        lappend units [list XM${number}_$row VBPC OUT$side UP$side top]
+    }
+    set pcas_span [unit_row sg13_lv_pmos $pcas_l $pcas_unit_nf $xc $y $units $pcas_tracks]
+}
+
+# ----------------------------------------------------------------------------
+# PMOS sources M9 M10 and booster loads ML5 ML6
+# ----------------------------------------------------------------------------
+# Two rows of units, ABA over BAB with A = M9 and B = M10, and the booster
+# loads at the ends of the lower row.
+set source_l      1.0
+set source_nf     27
+set source_units  3
+set source_unit_nf [expr {$source_nf / $source_units}]
+set load_l        0.5
+set load_nf       2
+set source_tracks {VDD {1.55 -1.55} UPN {0.93} UPP {0.31} BOOSTN {-0.31} BOOSTP {-0.93}}
+set y_vbp_line [expr {$y_source1 + 3.0}]
+
+foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
+    set units {}
+    set position 0
+    foreach number $pattern {
+        set side [expr {$number == 9 ? "N" : "P"}]
+        lappend units [list XM${number}_$row$position VCMFB UP$side VDD top]
+        incr position
+    }
+    if {$row == 1} {
+        set units [list [list XML5 VBP BOOSTN VDD top $load_l $load_nf] {*}$units \
+                        [list XML6 VBP BOOSTP VDD top $load_l $load_nf]]
+        set load_span [unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units $source_tracks]
+    } else {
+        unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units $source_tracks
+    }
+}
+
+# VBP to the booster loads, on Metal2 between the source rows
+set load_x(N) [expr {[lindex $load_span 0] + [activ_width $load_l $load_nf] / 2.0}]
+set load_x(P) [expr {[lindex $load_span 1] - [activ_width $load_l $load_nf] / 2.0}]
+track $load_x(N) $load_x(P) $y_vbp_line
+foreach side {N P} {
+    column $load_x($side) [expr {[bar_y $y_source1 top] - 0.2}] [expr {$y_vbp_line + 0.2}]
+    bar_stack $load_x($side) [bar_y $y_source1 top]
+    via2 $load_x($side) $y_vbp_line
+}
+
+# ----------------------------------------------------------------------------
+# Ties and wells
+# ----------------------------------------------------------------------------
+set pair_left  [lindex $pair_span 0]
+set pair_right [lindex $pair_span 1]
+set nmos_left  [expr {min([lindex $mirror_span(N) 0], [lindex $cascode_span(N) 0]) - 0.5}]
+set nmos_right [expr {max([lindex $mirror_span(P) 1], [lindex $cascode_span(P) 1]) + 0.5}]
+set vdd_left   [expr {min([lindex $tail_span 0], [lindex $pcas_span 0], [lindex $load_span 0]) - 0.3}]
+set vdd_right  [expr {max([lindex $tail_span 1], [lindex $pcas_span 1], [lindex $load_span 1]) + 0.3}]
+
+tie psd psc $nmos_left $nmos_right $y_ptap_low
+tie psd psc $nmos_left $nmos_right $y_ptap
+tie nsd nsc [expr {$pair_left - 0.3}] [expr {$pair_right + 0.3}] $y_tailtap
+tie nsd nsc $vdd_left $vdd_right $y_vddtap
+tie nsd nsc $vdd_left $vdd_right $y_vddtop
+
+rect nwell [expr {$pair_left - 0.8}] [expr {$y_pair2 - 2.8}] \
+           [expr {$pair_right + 0.8}] [expr {$y_tailtap + 0.8}]
+rect nwell [expr {$vdd_left - 0.5}] [expr {$y_tail - 2.7}] \
+           [expr {$vdd_right + 0.5}] [expr {$y_vddtop + 0.8}]
+
+# ----------------------------------------------------------------------------
+# Metal3 columns
+# ----------------------------------------------------------------------------
+# TAIL: tail drain, TAIL tie and both pair rows
+foreach sign {-1 1} {
+    set x [expr {$xc + $sign * $col_tail}]
+    column $x [expr {$y_pair2 - 1.8}] [expr {$y_tail + 1.2}]
+    foreach y [list $y_pair2 $y_pair1] {
+        via2 $x [expr {$y + 1.55}]
+        via2 $x [expr {$y - 1.55}]
+    }
+    via2 $x $y_tailtap
+    foreach offset {0.93 -0.31} { via2 $x [expr {$y_tail + $offset}] }
+}
+
+# VDD: tail, sources, loads and the three VDD ties
+foreach sign {-1 1} {
+    set x [expr {$xc + $sign * $col_vdd}]
+    column $x [expr {$y_tail - 1.2}] [expr {$y_vddtop + 0.3}]
+    foreach offset {1.55 0.31 -0.93} { via2 $x [expr {$y_tail + $offset}] }
+    foreach y [list $y_source1 $y_source2] {
+        via2 $x [expr {$y + 1.55}]
+        via2 $x [expr {$y - 1.55}]
+    }
+    via2 $x $y_vddtap
+    via2 $x $y_vddtop
+}
+
+# VSS: mirror and booster sources and both substrate ties
+foreach sign {-1 1} {
+    foreach offset [list $col_vss_out $col_vss_in] {
+        set x [expr {$xc + $sign * $offset}]
+        column $x [expr {$y_ptap_low - 0.3}] [expr {$y_mirror + 1.8}]
+        via2 $x $y_ptap_low
+        via2 $x $y_ptap
+        via2 $x [expr {$y_mirror + 1.55}]
+        via2 $x [expr {$y_mirror - 1.55}]
+        via2 $x [expr {$y_cascode - 1.55}]
+    }
+}
+
+# Folding nodes, mirror diodes and booster inputs
+foreach {sign fold diode} {-1 FOLDN MIRA 1 FOLDP MIRB} {
+    set xf [expr {$xc + $sign * $col_fold}]
+    set xd [expr {$xc + $sign * $col_mirror}]
+    set xb [expr {$xc + $sign * $col_casgate}]
+    column $xf [expr {$y_cascode - 1.2}] [expr {$y_pair1 + 1.2}]
+    column $xd [expr {$y_mirror - 1.0}] [expr {$y_pair1 + 1.2}]
+    foreach y [list $y_pair2 $y_pair1] {
+        via2 $xf [expr {$y + [dict get $pair_tracks $fold]}]
+        via2 $xd [expr {$y + [dict get $pair_tracks $diode]}]
+    }
+    via2 $xf [expr {$y_mirror + 0.62}]
+    via2 $xd [expr {$y_mirror - 0.62}]
+    bar_stack $xd [bar_y $y_mirror top]
+    via2 $xf [expr {$y_cascode + 0.93}]
+    via2 $xf [expr {$y_cascode - 0.93}]
+    column $xb [expr {$y_cascode + 0.7}] [expr {[bar_y $y_cascode top] + 0.2}]
+    via2 $xb [expr {$y_cascode + 0.93}]
+    bar_stack $xb [bar_y $y_cascode top]
+}
+
+# Outputs: NMOS cascode drains to the PMOS cascode drains
+foreach {sign side} {-1 N 1 P} {
+    set x [expr {$xc + $sign * $col_out}]
+    column $x [expr {$y_cascode + 1.2}] [expr {$y_pcas2 + 1.2}]
+    via2 $x [expr {$y_cascode + 1.55}]
+    foreach y [list $y_pcas1 $y_pcas2] {
+        via2 $x [expr {$y + [dict get $pcas_tracks OUT$side]}]
+    }
+    set out_column($side) $x
+}
+
+# Boosters: MC drain and ML drain to the cascode gate
+foreach {sign side} {-1 N 1 P} {
+    set x [expr {$xc + $sign * $col_boost}]
+    column $x [expr {$y_cascode + 0.1}] [expr {$y_source1 + 0.1}]
+    via2 $x [expr {$y_cascode + 0.31}]
+    bar_stack $x [bar_y $y_cascode top]
+    via2 $x [expr {$y_source1 + [dict get $source_tracks BOOST$side]}]
+}
+
+# UPN and UPP: cascode sources to source drains
+foreach {sign side} {-1 N 1 P} {
+    set x [expr {$xc + $sign * $col_up}]
+    column $x [expr {$y_pcas1 - 1.8}] [expr {$y_source2 + 1.2}]
+    foreach y [list $y_pcas1 $y_pcas2] {
+        foreach offset [dict get $pcas_tracks UP$side] { via2 $x [expr {$y + $offset}] }
+    }
+    foreach y [list $y_source1 $y_source2] {
+        via2 $x [expr {$y + [dict get $source_tracks UP$side]}]
+    }
+}
+
+# Inputs and VBNC leave at the bottom, between the mirrors and the cascodes
+set x_inp  [expr {$xc - $col_input}]
+set x_inn  [expr {$xc + $col_input}]
+set x_vbnc [expr {$xc - $col_vbnc}]
+column $x_inp $y_bottom [expr {[bar_y $y_pair1 top] + 0.2}]
+column $x_inn $y_bottom [expr {[bar_y $y_pair1 bottom] + 0.2}]
+foreach y [list $y_pair1 $y_pair2] {
+    bar_stack $x_inp [bar_y $y top]
+    bar_stack $x_inn [bar_y $y bottom]
+}
+column $x_vbnc $y_bottom [expr {[bar_y $y_cascode top] + 0.2}]
+bar_stack $x_vbnc [bar_y $y_cascode top]
+
+# VBP, VBPC and VCMFB leave at the top
+set x_vbpc  [expr {$xc - $col_vbpc}]
+set x_vcmfb [expr {$xc + $col_vbpc}]
+column $xc [expr {[bar_y $y_tail top] - 0.2}] $y_top
+bar_stack $xc [bar_y $y_tail top]
+via2 $xc $y_vbp_line
+column $x_vbpc [expr {[bar_y $y_pcas1 top] - 0.2}] $y_top
+column $x_vcmfb [expr {[bar_y $y_source1 top] - 0.2}] $y_top
+foreach y [list $y_pcas1 $y_pcas2] { bar_stack $x_vbpc [bar_y $y top] }
+foreach y [list $y_source1 $y_source2] { bar_stack $x_vcmfb [bar_y $y top] }
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+pin VSS   metal2 [expr {$nmos_left + 1.0}] $y_ptap_low
+pin VDD   metal2 [expr {$vdd_left + 1.0}] $y_vddtop
+pin INP   metal3 $x_inp  [expr {$y_bottom + 0.2}]
+pin INN   metal3 $x_inn  [expr {$y_bottom + 0.2}]
+pin VBNC  metal3 $x_vbnc [expr {$y_bottom + 0.2}]
+pin VBP   metal3 $xc      [expr {$y_top - 0.2}]
+pin VBPC  metal3 $x_vbpc  [expr {$y_top - 0.2}]
+pin VCMFB metal3 $x_vcmfb [expr {$y_top - 0.2}]
+pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
+pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+writeall force ota_core {*}[cellname list children ota_core]
+gds write ota_core.gds
+quit -noprompt
