@@ -377,7 +377,8 @@ foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
                         [list XML6 VBP BOOSTP VDD top $load_l $load_nf]]
         set load_span [unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units $source_tracks]
     } else {
-        unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units $source_tracks
+        unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units \
+            [dict remove $source_tracks BOOSTN BOOSTP]
     }
 }
 
