@@ -186,6 +186,21 @@ proc unit_row {type l nf cx cy units tracks} {
     return [list $left [expr {$left + $total}]]
 }
 
+# Metal3 column through via2 landings and gate bar stacks
+proc riser {x vias {stacks {}}} {
+    set ys [concat $vias $stacks]
+    column $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    foreach y $vias { via2 $x $y }
+    foreach y $stacks { bar_stack $x $y }
+}
+
+# Absolute heights of the tracks of a net in a row
+proc tracks_of {cy tracks net} {
+    set ys {}
+    foreach offset [dict get $tracks $net] { lappend ys [expr {$cy + $offset}] }
+    return $ys
+}
+
 proc bar_y {cy side} {
     set sign [expr {$side eq "top" ? 1 : -1}]
     return [expr {$cy + $sign * ($::pad_in + $::bar_out) / 2.0}]
@@ -243,7 +258,7 @@ set pair_l      0.35
 set pair_nf     16
 set pair_units  4
 set pair_unit_nf [expr {$pair_nf / $pair_units}]
-set pair_tracks {TAIL {1.55 -1.55} FOLDN {0.93} MIRA {0.31} FOLDP {-0.31} MIRB {-0.93}}
+set pair_tracks {FOLDN {1.55} MIRA {0.775} TAIL {0} MIRB {-0.775} FOLDP {-1.55}}
 array set pair_unit {
     A {INP FOLDN TAIL top}
     B {INP MIRB  TAIL top}
@@ -287,9 +302,9 @@ foreach {side sign diode out} {N -1 MIRA FOLDN P 1 MIRB FOLDP} {
         }
     }
     lappend units [list DUMMY_M${side}R VSS right VSS top]
-    set tracks [dict create VSS {1.55 -1.55} $out {0.62} $diode {-0.62}]
+    set mirror_tracks($side) [dict create VSS {1.55 -1.55} $out {0.62} $diode {-0.62}]
     set mirror_span($side) [unit_row sg13_lv_nmos $mirror_l $mirror_half_nf \
-        [expr {$xc + $sign * $mirror_offset}] $y_mirror $units $tracks]
+        [expr {$xc + $sign * $mirror_offset}] $y_mirror $units $mirror_tracks($side)]
 }
 
 # ----------------------------------------------------------------------------
@@ -321,11 +336,11 @@ foreach {side sign out fold boost cas} {N -1 OUTN FOLDN BOOSTN CASN P 1 OUTP FOL
         [list XMB$number $fold  $cas   VSS   top $booster_l  $booster_nf] \
         [list XMC$number VBNC   $boost $cas  top $boostcas_l $boostcas_nf]]
     if {$sign > 0} { set units [lreverse $units] }
-    set tracks [dict create $out {1.55} $fold {0.93 -0.93} $boost {0.31} $cas {-0.31} VSS {-1.55}]
+    set cascode_tracks($side) [dict create $out {1.55} $fold {0.75} $boost {-0.05} $cas {-0.85} VSS {-1.55}]
     set width [expr {[activ_width $ncas_l $ncas_nf] + [activ_width $booster_l $booster_nf] \
                      + [activ_width $boostcas_l $boostcas_nf] + 2 * $unit_gap}]
     set cascode_span($side) [unit_row sg13_lv_nmos 0 0 \
-        [expr {$xc + $sign * ($ncas_gap + $width / 2.0)}] $y_cascode $units $tracks]
+        [expr {$xc + $sign * ($ncas_gap + $width / 2.0)}] $y_cascode $units $cascode_tracks($side)]
 }
 set vbnc_reach [expr {$ncas_gap + [activ_width $boostcas_l $boostcas_nf] - $activ_end}]
 rect m1 [expr {$xc - $vbnc_reach}] [expr {$y_cascode + $pad_in}] \
@@ -339,7 +354,7 @@ set pcas_l      1.0
 set pcas_nf     36
 set pcas_units  2
 set pcas_unit_nf [expr {$pcas_nf / $pcas_units}]
-set pcas_tracks {UPN {1.55 -0.31} OUTN {0.93} UPP {0.31 -1.55} OUTP {-0.93}}
+set pcas_tracks {UPN {1.55} OUTN {0.52} OUTP {-0.52} UPP {-1.55}}
 
 foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
     set units {}
@@ -361,7 +376,7 @@ set source_units  3
 set source_unit_nf [expr {$source_nf / $source_units}]
 set load_l        0.5
 set load_nf       2
-set source_tracks {VDD {1.55 -1.55} UPN {0.93} UPP {0.31} BOOSTN {-0.31} BOOSTP {-0.93}}
+set source_tracks {VDD {1.55} UPN {0.75} UPP {-0.05} BOOSTN {-0.85} BOOSTP {-1.55}}
 set y_vbp_line [expr {$y_source1 + 3.0}]
 
 foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
@@ -416,95 +431,51 @@ rect nwell [expr {$vdd_left - 0.5}] [expr {$y_tail - 2.7}] \
 # ----------------------------------------------------------------------------
 # Metal3 columns
 # ----------------------------------------------------------------------------
-# TAIL: tail drain, TAIL tie and both pair rows
-foreach sign {-1 1} {
+foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
     set x [expr {$xc + $sign * $col_tail}]
-    column $x [expr {$y_pair2 - 1.8}] [expr {$y_tail + 1.2}]
-    foreach y [list $y_pair2 $y_pair1] {
-        via2 $x [expr {$y + 1.55}]
-        via2 $x [expr {$y - 1.55}]
-    }
-    via2 $x $y_tailtap
-    foreach offset {0.93 -0.31} { via2 $x [expr {$y_tail + $offset}] }
-}
+    riser $x [concat [tracks_of $y_pair2 $pair_tracks TAIL] [tracks_of $y_pair1 $pair_tracks TAIL] \
+                     $y_tailtap [tracks_of $y_tail $tail_tracks TAIL]]
 
-# VDD: tail, sources, loads and the three VDD ties
-foreach sign {-1 1} {
+    # VDD to the tail, the sources, the loads and the three ties
     set x [expr {$xc + $sign * $col_vdd}]
-    column $x [expr {$y_tail - 1.2}] [expr {$y_vddtop + 0.3}]
-    foreach offset {1.55 0.31 -0.93} { via2 $x [expr {$y_tail + $offset}] }
-    foreach y [list $y_source1 $y_source2] {
-        via2 $x [expr {$y + 1.55}]
-        via2 $x [expr {$y - 1.55}]
-    }
-    via2 $x $y_vddtap
-    via2 $x $y_vddtop
-}
+    riser $x [concat [tracks_of $y_tail $tail_tracks VDD] $y_vddtap \
+                     [tracks_of $y_source1 $source_tracks VDD] \
+                     [tracks_of $y_source2 $source_tracks VDD] $y_vddtop]
 
-# VSS: mirror and booster sources and both substrate ties
-foreach sign {-1 1} {
+    # VSS to the mirror and booster sources and both substrate ties
     foreach offset [list $col_vss_out $col_vss_in] {
         set x [expr {$xc + $sign * $offset}]
-        column $x [expr {$y_ptap_low - 0.3}] [expr {$y_mirror + 1.8}]
-        via2 $x $y_ptap_low
-        via2 $x $y_ptap
-        via2 $x [expr {$y_mirror + 1.55}]
-        via2 $x [expr {$y_mirror - 1.55}]
-        via2 $x [expr {$y_cascode - 1.55}]
+        riser $x [concat $y_ptap_low [tracks_of $y_cascode $cascode_tracks($side) VSS] \
+                         $y_ptap [tracks_of $y_mirror $mirror_tracks($side) VSS]]
     }
-}
 
-# Folding nodes, mirror diodes and booster inputs
-foreach {sign fold diode} {-1 FOLDN MIRA 1 FOLDP MIRB} {
-    set xf [expr {$xc + $sign * $col_fold}]
-    set xd [expr {$xc + $sign * $col_mirror}]
-    set xb [expr {$xc + $sign * $col_casgate}]
-    column $xf [expr {$y_cascode - 1.2}] [expr {$y_pair1 + 1.2}]
-    column $xd [expr {$y_mirror - 1.0}] [expr {$y_pair1 + 1.2}]
-    foreach y [list $y_pair2 $y_pair1] {
-        via2 $xf [expr {$y + [dict get $pair_tracks $fold]}]
-        via2 $xd [expr {$y + [dict get $pair_tracks $diode]}]
-    }
-    via2 $xf [expr {$y_mirror + 0.62}]
-    via2 $xd [expr {$y_mirror - 0.62}]
-    bar_stack $xd [bar_y $y_mirror top]
-    via2 $xf [expr {$y_cascode + 0.93}]
-    via2 $xf [expr {$y_cascode - 0.93}]
-    column $xb [expr {$y_cascode + 0.7}] [expr {[bar_y $y_cascode top] + 0.2}]
-    via2 $xb [expr {$y_cascode + 0.93}]
-    bar_stack $xb [bar_y $y_cascode top]
-}
+    # Folding node, mirror diode and booster input
+    riser [expr {$xc + $sign * $col_fold}] \
+        [concat [tracks_of $y_cascode $cascode_tracks($side) $fold] \
+                [tracks_of $y_mirror $mirror_tracks($side) $fold] \
+                [tracks_of $y_pair2 $pair_tracks $fold] [tracks_of $y_pair1 $pair_tracks $fold]]
+    riser [expr {$xc + $sign * $col_mirror}] \
+        [concat [tracks_of $y_mirror $mirror_tracks($side) $diode] \
+                [tracks_of $y_pair2 $pair_tracks $diode] [tracks_of $y_pair1 $pair_tracks $diode]] \
+        [bar_y $y_mirror top]
+    riser [expr {$xc + $sign * $col_casgate}] [tracks_of $y_cascode $cascode_tracks($side) $fold] \
+        [bar_y $y_cascode top]
 
-# Outputs: NMOS cascode drains to the PMOS cascode drains
-foreach {sign side} {-1 N 1 P} {
-    set x [expr {$xc + $sign * $col_out}]
-    column $x [expr {$y_cascode + 1.2}] [expr {$y_pcas2 + 1.2}]
-    via2 $x [expr {$y_cascode + 1.55}]
-    foreach y [list $y_pcas1 $y_pcas2] {
-        via2 $x [expr {$y + [dict get $pcas_tracks OUT$side]}]
-    }
-    set out_column($side) $x
-}
+    # Output, NMOS cascode drain to PMOS cascode drains
+    set out_column($side) [expr {$xc + $sign * $col_out}]
+    riser $out_column($side) [concat [tracks_of $y_cascode $cascode_tracks($side) OUT$side] \
+        [tracks_of $y_pcas1 $pcas_tracks OUT$side] [tracks_of $y_pcas2 $pcas_tracks OUT$side]]
 
-# Boosters: MC drain and ML drain to the cascode gate
-foreach {sign side} {-1 N 1 P} {
-    set x [expr {$xc + $sign * $col_boost}]
-    column $x [expr {$y_cascode + 0.1}] [expr {$y_source1 + 0.1}]
-    via2 $x [expr {$y_cascode + 0.31}]
-    bar_stack $x [bar_y $y_cascode top]
-    via2 $x [expr {$y_source1 + [dict get $source_tracks BOOST$side]}]
-}
+    # Booster output, MC drain and ML drain to the cascode gate
+    riser [expr {$xc + $sign * $col_boost}] \
+        [concat [tracks_of $y_cascode $cascode_tracks($side) BOOST$side] \
+                [tracks_of $y_source1 $source_tracks BOOST$side]] \
+        [bar_y $y_cascode top]
 
-# UPN and UPP: cascode sources to source drains
-foreach {sign side} {-1 N 1 P} {
-    set x [expr {$xc + $sign * $col_up}]
-    column $x [expr {$y_pcas1 - 1.8}] [expr {$y_source2 + 1.2}]
-    foreach y [list $y_pcas1 $y_pcas2] {
-        foreach offset [dict get $pcas_tracks UP$side] { via2 $x [expr {$y + $offset}] }
-    }
-    foreach y [list $y_source1 $y_source2] {
-        via2 $x [expr {$y + [dict get $source_tracks UP$side]}]
-    }
+    # Cascode source to source drain
+    riser [expr {$xc + $sign * $col_up}] \
+        [concat [tracks_of $y_pcas1 $pcas_tracks UP$side] [tracks_of $y_pcas2 $pcas_tracks UP$side] \
+                [tracks_of $y_source1 $source_tracks UP$side] [tracks_of $y_source2 $source_tracks UP$side]]
 }
 
 # Inputs and VBNC leave at the bottom, between the mirrors and the cascodes
@@ -548,6 +519,12 @@ pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
+# Lower left corner to the origin
+select top cell
+select area
+move to 0 0
+select clear
+
 writeall force ota_core {*}[cellname list children ota_core]
 gds write ota_core.gds
 quit -noprompt
