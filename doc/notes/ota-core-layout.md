@@ -1,0 +1,125 @@
+# OTA core layout
+
+## 1 Design
+
+The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. Every device uses 4 um fingers, so all rows have the same height. Each size is a variable at the top of its section, and a device with more than one unit gives its total finger count and its number of units.
+
+The cell is 52.28 um wide and 61.7 um high (3226 um2) and holds the whole of `rfc_ota`. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+
+## 2 Floorplan
+
+The rows are listed below from the bottom of the cell. Rows in one well are 6 um apart, and gate pads sit on the top side of every row except the M2a and M2b units of the input pair.
+
+| row | devices | well |
+|---|---|---|
+| substrate tie | VSS, p+ on Metal1 and Metal2 | substrate |
+| NMOS cascodes | M5 MB5 MC5, then MC6 MB6 M6, mirrored about the centre line | substrate |
+| substrate tie | VSS | substrate |
+| mirrors | M3 array left, M4 array right | substrate |
+| input pair, rows 2 and 1 | M1a M1b M2a M2b | TAIL |
+| well tie | TAIL, 1 um n+ | TAIL |
+| tail | M0, 36 fingers | VDD |
+| well tie | VDD | VDD |
+| PMOS cascodes, rows 1 and 2 | M7 and M8 | VDD |
+| PMOS sources, rows 1 and 2 | M9 and M10, with ML5 and ML6 at the ends of row 1 | VDD |
+| well tie | VDD | VDD |
+
+The Metal3 columns are mirrored about the centre line. The inputs and VBNC leave at the bottom between the two mirror arrays and between the two cascode groups. VBP, VBPC and VCMFB leave at the top. Each output column runs from the NMOS cascode drain track to the drain tracks of both PMOS cascode rows.
+
+## 3 Matching
+
+The input devices are split into four units of four fingers (16 um, l = 0.35 um), and each row carries two units of every device. The table gives the order from left to right, with A = M1a, B = M1b, C = M2a, D = M2b and d a two-finger dummy.
+
+| row | order |
+|---|---|
+| 1 | d A B C D D C B A d |
+| 2 | d C D A B B A D C d |
+
+Every device has its centroid on the centre line and between the two rows. A and B take their gates from a bar on the top side, C and D from one on the bottom side, so INP and INN never cross on Metal1.
+
+Each 1:3 mirror is one row of two-finger halves (8 um, l = 0.3 um). The three output units a1 to a3 and the diode b are each split into two halves, placed as follows.
+
+| mirror | order |
+|---|---|
+| M3 (diode MIRA, output FOLDN) | d a1 a2 a3 b b a3 a2 a1 d |
+| M4 (diode MIRB, output FOLDP) | d a1 a2 a3 b b a3 a2 a1 d |
+
+The diode, the three units together and each unit alone are centred on the middle of their array.
+
+The other pairs are cross-coupled. M7 and M8 are each two units of 18 fingers, in the order M7 M8 over M8 M7. M9 and M10 are each three units of 9 fingers, in the order M9 M10 M9 over M10 M9 M10, which centres both in x but leaves M9 1 um below the middle of the two rows and M10 1 um above it. M5 and M6, MB5 and MB6, MC5 and MC6 and ML5 and ML6 are placed as mirror images about the centre line.
+
+Every dummy has its source, drain and gate on one net (TAIL for the input pair, VSS for the mirrors), with the gate tied to its outer strip on Metal1, so the extraction drops it as a shorted device and the schematic needs none.
+
+## 4 Wells and ties
+
+The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1, which matches the bulk of M1a to M2b in the schematic. The VDD well holds M0, M7 to M10 and ML5 and ML6 and is tied to VDD below the cascodes and at the top. The two wells are 1.8 um apart, as rule NW.b1 requires between wells on different nets. Two p+ substrate ties run the full width of the NMOS rows, one between the cascodes and the mirrors and one below the cascodes, so every NMOS Activ lies within 5 um of a tie. The kit's deck measures rule LU.b (20 um) and LU.a on the drawn cell.
+
+No Metal1 is wider than 0.3 um and no Metal2 or Metal3 is wider than 0.36 um, except 0.4 um pads at via stacks, so the wide-metal spacing rules do not apply anywhere.
+
+## 5 Ports
+
+The ports are labelled on metal in the top cell with the names of the schematic, as the table shows.
+
+| port | layer | place |
+|---|---|---|
+| VDD | Metal2 | top VDD tie |
+| VSS | Metal2 | bottom substrate tie |
+| INP, INN, VBNC | Metal3 | bottom edge, near the centre line |
+| VBP, VBPC, VCMFB | Metal3 | top edge, near the centre line |
+| OUTN, OUTP | Metal3 | output columns, above the middle substrate tie |
+
+VCMFB is a port only while `sc_cmfb` is not drawn. Once it is, VCMFB becomes an inner net and the ports VBCM, VCMO, PH1, PH1B, PH2, PH2B, RST and RSTB are added, with the pins of `icmfb`.
+
+## 6 Status
+
+The whole of `rfc_ota` is drawn (25 devices) from the sizes in the current netlist. `sc_cmfb` and `icmfb` are not drawn, because their sizes are not final. Their capacitors are to be drawn as matched pairs from the kit's cap_cmim generator, which puts the bottom plate on Metal5 and the top plate on TopMetal1.
+
+## 7 Checks
+
+The checks were run with a development configuration of kind "analog" kept under `build/dev/`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the three corners of the project, and a schematic that is `rfc_ota` renamed to `ota_core` with its wiring capacitors dropped, made by
+
+```
+sed -e 's/^\.subckt rfc_ota/.subckt ota_core/' -e 's/^\.ends rfc_ota/.ends ota_core/' \
+    -e '/^Cwire/d' spice/rfc_ota.spice > build/dev/ota_core.spice
+```
+
+The results below came from `make layout` followed by `signoff run build/dev/dev.toml --only drc,lvs,faults` on the drawn layout.
+
+| check | result |
+|---|---|
+| drc, kit's KLayout deck with LU.b and the wide-metal rules | no violation |
+| lvs | 25 devices and 10 ports match |
+| faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
+
+The fault removes the via from each folding-node column to its mirror's output track, so the output units of M3 and M4 are drawn but not joined to FOLDN and FOLDP. The same result is reached by hand on a copy:
+
+```
+git archive --prefix=copy/ HEAD | tar x -C /tmp && cd /tmp/copy
+mkdir -p build/dev && cp <project>/build/dev/* build/dev/
+patch -p1 < tests/faults/mirror_output_open.patch
+make layout && signoff run build/dev/dev.toml --only drc,lvs
+```
+
+LVS then reports 23 nets in the layout against 21 in the schematic, with FOLDN and FOLDP unmatched, while DRC stays clean.
+
+`signoff extract build/dev/dev.toml ota_core` gave the wiring capacitance below on the extracted netlist, as the sum of every extracted capacitor on the net. It is well above the estimated wiring capacitors of the schematic (10 fF on each output, 5 fF on the folding nodes and inputs).
+
+| net | wiring capacitance (fF) |
+|---|---|
+| OUTN, OUTP | 39.2, 38.8 |
+| FOLDN, FOLDP | 41.6, 41.1 |
+| INP, INN | 22.5, 21.5 |
+| INP or INN to OUTN or OUTP | 0.04 to 0.06 each |
+| INP to INN | 3.3 |
+
+The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2.
+
+## 8 Design failures
+
+**VBP shorted to VCMFB.** LVS found the two ports on one net. The gate bars were drawn one per gate net in each row, so the bar of ML5 and ML6, which sit at both ends of the lower source row, ran over the VCMFB pads of M9 and M10. The bars are now drawn for each run of units with the same gate net on one side.
+
+**Input bars cut at the centre.** The next run failed DRC on Metal1 area (M1.d) at the input via stacks and LVS on the input nets. The runs were numbered over both sides, so a run of A and B units broken by C and D units, whose pads are on the other side, restarted and left the stack on the centre line without a bar. The run number is now kept for each side.
+
+**Floating tracks.** The first extraction showed two floating Metal2 nets of 15 fF each. The upper source row drew the BOOSTN and BOOSTP tracks, which no device in that row uses. They are now left out of that row.
+
+**Coupling between adjacent tracks.** The same extraction gave 63 fF on each output, 24 fF from OUTN to UPN and 38 fF from UPN to UPP, because six tracks 0.26 um apart ran the 50 um length of the PMOS cascode rows. The PMOS cascode rows now carry four tracks 0.67 um apart, the source and cascode rows carry five, and the input pair rows carry five in the order FOLDN MIRA TAIL MIRB FOLDP, which gives both folding nodes the same neighbours. The output wiring fell to 39 fF.
