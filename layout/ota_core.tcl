@@ -209,13 +209,16 @@ proc bar_y {cy side} {
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# Rows from the bottom: substrate tie, NMOS cascodes and boosters, substrate
-# tie, the two 1:3 mirrors side by side, the input pair in two rows with its
-# TAIL well and tie, then the VDD well with the tail source, a tie, the PMOS
-# cascodes in two rows, the PMOS sources and booster loads in two rows and a
-# last tie. Rows in one well are 6 um apart.
+# Rows from the bottom: a VDD well with its tie and the booster loads,
+# substrate tie, NMOS cascodes and boosters, substrate tie, the two 1:3
+# mirrors side by side, the input pair in two rows with its TAIL well and
+# tie, then the VDD well with the tail source, a tie, the PMOS cascodes in
+# two rows, the PMOS sources in two rows and a last tie. Rows in one well
+# are 6 um apart.
 load ota_core
 set xc          30.0
+set y_vddlow   -12.4
+set y_load      -8.0
 set y_ptap_low  -4.4
 set y_cascode   -1.2
 set y_ptap       2.0
@@ -230,12 +233,14 @@ set y_pcas2     38.9
 set y_source1   44.9
 set y_source2   50.9
 set y_vddtop    54.3
-set y_bottom    [expr {$y_ptap_low - 1.5}]
+set y_bottom    [expr {$y_vddlow - 1.5}]
+set y_vbp_line  [expr {$y_load - 3.0}]
 set y_top       [expr {$y_vddtop + 1.5}]
 
 # Metal3 columns, as offsets from the centre line (negative side shown)
 set col_input    0.4
 set col_vbnc     1.5
+set col_vbp      1.5
 set col_vbpc     3.0
 set col_vss_in   3.5
 set col_casgate  5.0
@@ -244,6 +249,7 @@ set col_up       7.0
 set col_fold     8.0
 set col_out     10.0
 set col_boost   12.0
+set col_load    12.5
 set col_vdd     13.0
 set col_tail    15.0
 set col_vss_out 16.0
@@ -366,18 +372,14 @@ foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
 }
 
 # ----------------------------------------------------------------------------
-# PMOS sources M9 M10 and booster loads ML5 ML6
+# PMOS sources M9 M10
 # ----------------------------------------------------------------------------
-# Two rows of units, ABA over BAB with A = M9 and B = M10, and the booster
-# loads at the ends of the lower row.
+# Two rows of units, ABA over BAB with A = M9 and B = M10.
 set source_l      1.0
 set source_nf     27
 set source_units  3
 set source_unit_nf [expr {$source_nf / $source_units}]
-set load_l        0.5
-set load_nf       2
-set source_tracks {VDD {1.55} UPN {0.75} UPP {-0.05} BOOSTN {-0.85} BOOSTP {-1.55}}
-set y_vbp_line [expr {$y_source1 + 3.0}]
+set source_tracks {VDD {1.55 -1.55} UPN {0.52} UPP {-0.52}}
 
 foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
     set units {}
@@ -387,25 +389,28 @@ foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
         lappend units [list XM${number}_$row$position VCMFB UP$side VDD top]
         incr position
     }
-    if {$row == 1} {
-        set units [list [list XML5 VBP BOOSTN VDD top $load_l $load_nf] {*}$units \
-                        [list XML6 VBP BOOSTP VDD top $load_l $load_nf]]
-        set load_span [unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units $source_tracks]
-    } else {
-        unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units \
-            [dict remove $source_tracks BOOSTN BOOSTP]
-    }
+    set source_span [unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units $source_tracks]
 }
 
-# VBP to the booster loads, on Metal2 between the source rows
-set load_x(N) [expr {[lindex $load_span 0] + [activ_width $load_l $load_nf] / 2.0}]
-set load_x(P) [expr {[lindex $load_span 1] - [activ_width $load_l $load_nf] / 2.0}]
-track $load_x(N) $load_x(P) $y_vbp_line
-foreach side {N P} {
-    column $load_x($side) [expr {[bar_y $y_source1 top] - 0.2}] [expr {$y_vbp_line + 0.2}]
-    bar_stack $load_x($side) [bar_y $y_source1 top]
-    via2 $load_x($side) $y_vbp_line
+# ----------------------------------------------------------------------------
+# Booster loads ML5 ML6
+# ----------------------------------------------------------------------------
+# Each load sits under its own booster, in a VDD well of its own, so that
+# the booster output stays short. Its gate pads face away from the cascodes
+# and meet VBP on a Metal2 line below.
+set load_l    0.5
+set load_nf   2
+
+foreach {sign side} {-1 N 1 P} {
+    set x [expr {$xc + $sign * $col_load}]
+    set load_tracks($side) [dict create VDD {1.55 -1.55} BOOST$side {0}]
+    set load_span($side) [unit_row sg13_lv_pmos $load_l $load_nf $x $y_load \
+        [list [list XML[expr {$side eq "N" ? 5 : 6}] VBP BOOST$side VDD bottom]] $load_tracks($side)]
+    rect via1 [expr {$x - 0.15}] [expr {[bar_y $y_load bottom] - 0.12}] \
+              [expr {$x + 0.15}] [expr {[bar_y $y_load bottom] + 0.12}]
+    rect m2 [expr {$x - 0.2}] [expr {$y_vbp_line - 0.18}] [expr {$x + 0.2}] [expr {[bar_y $y_load bottom] + 0.2}]
 }
+track [expr {$xc - $col_load - 0.2}] [expr {$xc + $col_load + 0.2}] $y_vbp_line
 
 # ----------------------------------------------------------------------------
 # Ties and wells
@@ -414,19 +419,24 @@ set pair_left  [lindex $pair_span 0]
 set pair_right [lindex $pair_span 1]
 set nmos_left  [expr {min([lindex $mirror_span(N) 0], [lindex $cascode_span(N) 0]) - 0.5}]
 set nmos_right [expr {max([lindex $mirror_span(P) 1], [lindex $cascode_span(P) 1]) + 0.5}]
-set vdd_left   [expr {min([lindex $tail_span 0], [lindex $pcas_span 0], [lindex $load_span 0]) - 0.3}]
-set vdd_right  [expr {max([lindex $tail_span 1], [lindex $pcas_span 1], [lindex $load_span 1]) + 0.3}]
+set vdd_left   [expr {min([lindex $tail_span 0], [lindex $pcas_span 0], [lindex $source_span 0]) - 0.3}]
+set vdd_right  [expr {max([lindex $tail_span 1], [lindex $pcas_span 1], [lindex $source_span 1]) + 0.3}]
+set load_left  [expr {[lindex $load_span(N) 0] - 0.3}]
+set load_right [expr {[lindex $load_span(P) 1] + 0.3}]
 
 tie psd psc $nmos_left $nmos_right $y_ptap_low
 tie psd psc $nmos_left $nmos_right $y_ptap
 tie nsd nsc [expr {$pair_left - 0.3}] [expr {$pair_right + 0.3}] $y_tailtap
 tie nsd nsc $vdd_left $vdd_right $y_vddtap
 tie nsd nsc $vdd_left $vdd_right $y_vddtop
+tie nsd nsc $load_left $load_right $y_vddlow
 
 rect nwell [expr {$pair_left - 0.8}] [expr {$y_pair2 - 2.8}] \
            [expr {$pair_right + 0.8}] [expr {$y_tailtap + 0.8}]
 rect nwell [expr {$vdd_left - 0.5}] [expr {$y_tail - 2.7}] \
            [expr {$vdd_right + 0.5}] [expr {$y_vddtop + 0.8}]
+rect nwell [expr {$load_left - 0.5}] [expr {$y_vddlow - 0.9}] \
+           [expr {$load_right + 0.5}] [expr {$y_load + 2.7}]
 
 # ----------------------------------------------------------------------------
 # Metal3 columns
@@ -436,9 +446,10 @@ foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
     riser $x [concat [tracks_of $y_pair2 $pair_tracks TAIL] [tracks_of $y_pair1 $pair_tracks TAIL] \
                      $y_tailtap [tracks_of $y_tail $tail_tracks TAIL]]
 
-    # VDD to the tail, the sources, the loads and the three ties
+    # VDD to the loads, the tail, the sources and the four ties
     set x [expr {$xc + $sign * $col_vdd}]
-    riser $x [concat [tracks_of $y_tail $tail_tracks VDD] $y_vddtap \
+    riser $x [concat $y_vddlow [tracks_of $y_load $load_tracks($side) VDD] \
+                     [tracks_of $y_tail $tail_tracks VDD] $y_vddtap \
                      [tracks_of $y_source1 $source_tracks VDD] \
                      [tracks_of $y_source2 $source_tracks VDD] $y_vddtop]
 
@@ -469,7 +480,7 @@ foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
     # Booster output, MC drain and ML drain to the cascode gate
     riser [expr {$xc + $sign * $col_boost}] \
         [concat [tracks_of $y_cascode $cascode_tracks($side) BOOST$side] \
-                [tracks_of $y_source1 $source_tracks BOOST$side]] \
+                [tracks_of $y_load $load_tracks($side) BOOST$side]] \
         [bar_y $y_cascode top]
 
     # Cascode source to source drain
@@ -478,7 +489,7 @@ foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
                 [tracks_of $y_source1 $source_tracks UP$side] [tracks_of $y_source2 $source_tracks UP$side]]
 }
 
-# Inputs and VBNC leave at the bottom, between the mirrors and the cascodes
+# Inputs, VBNC and VBP leave at the bottom, between the mirrors and the cascodes
 set x_inp  [expr {$xc - $col_input}]
 set x_inn  [expr {$xc + $col_input}]
 set x_vbnc [expr {$xc - $col_vbnc}]
@@ -490,13 +501,14 @@ foreach y [list $y_pair1 $y_pair2] {
 }
 column $x_vbnc $y_bottom [expr {[bar_y $y_cascode top] + 0.2}]
 bar_stack $x_vbnc [bar_y $y_cascode top]
+set x_vbp [expr {$xc + $col_vbp}]
+column $x_vbp $y_bottom [expr {[bar_y $y_tail top] + 0.2}]
+via2 $x_vbp $y_vbp_line
+bar_stack $x_vbp [bar_y $y_tail top]
 
-# VBP, VBPC and VCMFB leave at the top
+# VBPC and VCMFB leave at the top
 set x_vbpc  [expr {$xc - $col_vbpc}]
 set x_vcmfb [expr {$xc + $col_vbpc}]
-column $xc [expr {[bar_y $y_tail top] - 0.2}] $y_top
-bar_stack $xc [bar_y $y_tail top]
-via2 $xc $y_vbp_line
 column $x_vbpc [expr {[bar_y $y_pcas1 top] - 0.2}] $y_top
 column $x_vcmfb [expr {[bar_y $y_source1 top] - 0.2}] $y_top
 foreach y [list $y_pcas1 $y_pcas2] { bar_stack $x_vbpc [bar_y $y top] }
@@ -510,7 +522,7 @@ pin VDD   metal2 [expr {$vdd_left + 1.0}] $y_vddtop
 pin INP   metal3 $x_inp  [expr {$y_bottom + 0.2}]
 pin INN   metal3 $x_inn  [expr {$y_bottom + 0.2}]
 pin VBNC  metal3 $x_vbnc [expr {$y_bottom + 0.2}]
-pin VBP   metal3 $xc      [expr {$y_top - 0.2}]
+pin VBP   metal3 $x_vbp  [expr {$y_bottom + 0.2}]
 pin VBPC  metal3 $x_vbpc  [expr {$y_top - 0.2}]
 pin VCMFB metal3 $x_vcmfb [expr {$y_top - 0.2}]
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
