@@ -4,7 +4,7 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. Every device uses 4 um fingers, so all rows have the same height. Each size is a variable at the top of its section, and a device with more than one unit gives its total finger count and its number of units.
 
-The cell is 52.28 um wide and 61.7 um high (3226 um2) and holds the whole of `rfc_ota`. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+The cell is 52.28 um wide and 69.7 um high (3644 um2) and holds the whole of `rfc_ota`. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
 ## 2 Floorplan
 
@@ -12,19 +12,21 @@ The rows are listed below from the bottom of the cell. Rows in one well are 6 um
 
 | row | devices | well |
 |---|---|---|
+| well tie | VDD, 1 um n+ | VDD, lower |
+| booster loads | ML5 and ML6, under M5 and M6 | VDD, lower |
 | substrate tie | VSS, p+ on Metal1 and Metal2 | substrate |
 | NMOS cascodes | M5 MB5 MC5, then MC6 MB6 M6, mirrored about the centre line | substrate |
 | substrate tie | VSS | substrate |
 | mirrors | M3 array left, M4 array right | substrate |
 | input pair, rows 2 and 1 | M1a M1b M2a M2b | TAIL |
 | well tie | TAIL, 1 um n+ | TAIL |
-| tail | M0, 36 fingers | VDD |
-| well tie | VDD | VDD |
-| PMOS cascodes, rows 1 and 2 | M7 and M8 | VDD |
-| PMOS sources, rows 1 and 2 | M9 and M10, with ML5 and ML6 at the ends of row 1 | VDD |
-| well tie | VDD | VDD |
+| tail | M0, 36 fingers | VDD, upper |
+| well tie | VDD | VDD, upper |
+| PMOS cascodes, rows 1 and 2 | M7 and M8 | VDD, upper |
+| PMOS sources, rows 1 and 2 | M9 and M10 | VDD, upper |
+| well tie | VDD | VDD, upper |
 
-The Metal3 columns are mirrored about the centre line. The inputs and VBNC leave at the bottom between the two mirror arrays and between the two cascode groups. VBP, VBPC and VCMFB leave at the top. Each output column runs from the NMOS cascode drain track to the drain tracks of both PMOS cascode rows.
+The Metal3 columns are mirrored about the centre line. The inputs, VBNC and VBP leave at the bottom between the two mirror arrays and between the two cascode groups, and VBP reaches the gates of ML5 and ML6 on a Metal2 line below them. VBPC and VCMFB leave at the top. Each output column runs from the NMOS cascode drain track to the drain tracks of both PMOS cascode rows. Two VDD columns run the full height and join the four VDD ties.
 
 ## 3 Matching
 
@@ -52,7 +54,7 @@ Every dummy has its source, drain and gate on one net (TAIL for the input pair, 
 
 ## 4 Wells and ties
 
-The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1, which matches the bulk of M1a to M2b in the schematic. The VDD well holds M0, M7 to M10 and ML5 and ML6 and is tied to VDD below the cascodes and at the top. The two wells are 1.8 um apart, as rule NW.b1 requires between wells on different nets. Two p+ substrate ties run the full width of the NMOS rows, one between the cascodes and the mirrors and one below the cascodes, so every NMOS Activ lies within 5 um of a tie. The kit's deck measures rule LU.b (20 um) and LU.a on the drawn cell.
+The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1, which matches the bulk of M1a to M2b in the schematic. The upper VDD well holds M0 and M7 to M10 and is tied to VDD below the cascodes and at the top. It is 1.8 um from the TAIL well, as rule NW.b1 requires between wells on different nets. The lower VDD well holds ML5 and ML6 and its own tie. Two p+ substrate ties run the full width of the NMOS rows, one between the cascodes and the mirrors and one below the cascodes, so every NMOS Activ lies within 5 um of a tie. The kit's deck measures rule LU.b (20 um) and LU.a on the drawn cell.
 
 No Metal1 is wider than 0.3 um and no Metal2 or Metal3 is wider than 0.36 um, except 0.4 um pads at via stacks, so the wide-metal spacing rules do not apply anywhere.
 
@@ -64,8 +66,8 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 |---|---|---|
 | VDD | Metal2 | top VDD tie |
 | VSS | Metal2 | bottom substrate tie |
-| INP, INN, VBNC | Metal3 | bottom edge, near the centre line |
-| VBP, VBPC, VCMFB | Metal3 | top edge, near the centre line |
+| INP, INN, VBNC, VBP | Metal3 | bottom edge, near the centre line |
+| VBPC, VCMFB | Metal3 | top edge, near the centre line |
 | OUTN, OUTP | Metal3 | output columns, above the middle substrate tie |
 
 VCMFB is a port only while `sc_cmfb` is not drawn. Once it is, VCMFB becomes an inner net and the ports VBCM, VCMO, PH1, PH1B, PH2, PH2B, RST and RSTB are added, with the pins of `icmfb`.
@@ -106,13 +108,24 @@ LVS then reports 23 nets in the layout against 21 in the schematic, with FOLDN a
 
 | net | wiring capacitance (fF) |
 |---|---|
-| OUTN, OUTP | 39.2, 38.8 |
-| FOLDN, FOLDP | 41.6, 41.1 |
-| INP, INN | 22.5, 21.5 |
-| INP or INN to OUTN or OUTP | 0.04 to 0.06 each |
-| INP to INN | 3.3 |
+| OUTN, OUTP | 38.8, 38.5 |
+| FOLDN, FOLDP | 41.8, 41.3 |
+| MIRA, MIRB | 39.5, 39.3 |
+| BOOSTN, BOOSTP | 13.8, 13.9 |
+| INP, INN | 23.9, 23.5 |
+| INP or INN to OUTN or OUTP | 0.05 to 0.06 each |
+| INP to INN | 4.1 |
 
 The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2.
+
+The ota_ac testbench was run at the typical corner on the schematic of `rfc_ota` and on its extracted netlist, with every other cell as schematic. The extracted run used a second development configuration, a copy of the project's own with a `[[cell]]` entry for `rfc_ota` pointing at the drawn GDS renamed to `rfc_ota` and a schematic without the wiring capacitors.
+
+| netlist of rfc_ota | DC gain (dB) | unity-gain frequency (MHz) |
+|---|---|---|
+| schematic, estimated wiring capacitors | 77.7 | 687 |
+| extracted | 77.7 | 608 |
+
+Removing every extracted wiring capacitor of `rfc_ota` from the deck by hand gave 691 MHz, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each account for 20 to 35 MHz of it. The loop testbench does not run on the extracted netlist, because it probes the mirror devices by their schematic names (XM3b, XM3a1, XM2b) to print the doublet frequency, and the extraction renumbers them.
 
 ## 8 Design failures
 
@@ -122,4 +135,6 @@ The stray capacitance from a summing node to an output stays far under the 5 fF 
 
 **Floating tracks.** The first extraction showed two floating Metal2 nets of 15 fF each. The upper source row drew the BOOSTN and BOOSTP tracks, which no device in that row uses. They are now left out of that row.
 
-**Coupling between adjacent tracks.** The same extraction gave 63 fF on each output, 24 fF from OUTN to UPN and 38 fF from UPN to UPP, because six tracks 0.26 um apart ran the 50 um length of the PMOS cascode rows. The PMOS cascode rows now carry four tracks 0.67 um apart, the source and cascode rows carry five, and the input pair rows carry five in the order FOLDN MIRA TAIL MIRB FOLDP, which gives both folding nodes the same neighbours. The output wiring fell to 39 fF.
+**Booster wiring.** With ML5 and ML6 at the ends of the lower source row, each booster output ran about 50 um of Metal3 and 44 um of Metal2 and carried 27 fF. The extracted unity-gain frequency was 578 MHz, and removing the booster wiring from the deck by hand raised it to 641 MHz. The loads now sit in a small VDD well under their own boosters, which cut the booster wiring to 14 fF and gave 608 MHz.
+
+**Coupling between adjacent tracks.** The same extraction gave 63 fF on each output, 24 fF from OUTN to UPN and 38 fF from UPN to UPP, because six tracks 0.26 um apart ran the 50 um length of the PMOS cascode rows. The PMOS cascode and source rows now carry four tracks at least 0.67 um apart, the NMOS cascode groups five, and the input pair rows five in the order FOLDN MIRA TAIL MIRB FOLDP, which gives both folding nodes the same neighbours. The output wiring fell to 39 fF.
