@@ -8,7 +8,7 @@ The cell is 52.28 um wide and 69.7 um high (3644 um2) and holds the whole of `rf
 
 ## 2 Floorplan
 
-The rows are listed below from the bottom of the cell. Rows in one well are 6 um apart, and gate pads sit on the top side of every row except the M2a and M2b units of the input pair.
+The rows are listed below from the bottom of the cell. Rows in one well are 6 um apart, and gate pads sit on the top side of every row except the M2a and M2b units of the input pair and the booster loads.
 
 | row | devices | well |
 |---|---|---|
@@ -135,6 +135,6 @@ Removing every extracted wiring capacitor of `rfc_ota` from the deck by hand gav
 
 **Floating tracks.** The first extraction showed two floating Metal2 nets of 15 fF each. The upper source row drew the BOOSTN and BOOSTP tracks, which no device in that row uses. They are now left out of that row.
 
-**Booster wiring.** With ML5 and ML6 at the ends of the lower source row, each booster output ran about 50 um of Metal3 and 44 um of Metal2 and carried 27 fF. The extracted unity-gain frequency was 578 MHz, and removing the booster wiring from the deck by hand raised it to 641 MHz. The loads now sit in a small VDD well under their own boosters, which cut the booster wiring to 14 fF and gave 608 MHz.
-
 **Coupling between adjacent tracks.** The same extraction gave 63 fF on each output, 24 fF from OUTN to UPN and 38 fF from UPN to UPP, because six tracks 0.26 um apart ran the 50 um length of the PMOS cascode rows. The PMOS cascode and source rows now carry four tracks at least 0.67 um apart, the NMOS cascode groups five, and the input pair rows five in the order FOLDN MIRA TAIL MIRB FOLDP, which gives both folding nodes the same neighbours. The output wiring fell to 39 fF.
+
+**Booster wiring.** With ML5 and ML6 at the ends of the lower source row, each booster output ran about 50 um of Metal3 and 44 um of Metal2 and carried 27 fF. The extracted unity-gain frequency was 578 MHz, and removing the booster wiring from the deck by hand raised it to 641 MHz. The loads now sit in a small VDD well under their own boosters, which cut the booster wiring to 14 fF and gave 608 MHz.
