@@ -46,6 +46,19 @@ proc finger_x {cx l nf k} {
     return [expr {$cx + ($k + 0.5 - $nf / 2.0) * [pitch $l]}]
 }
 
+# Fingers of each unit of a device of total width w with ng fingers. Every
+# row is laid out for 4 um fingers, so another finger width stops the script
+# rather than drawing a row whose tracks miss its strips.
+proc fingers {w ng {units 1}} {
+    if {abs($w / $ng - $::finger_w) > 1e-6} {
+        error "w = $w um over $ng fingers is not $::finger_w um a finger"
+    }
+    if {$ng % $units} {
+        error "$ng fingers do not split into $units equal units"
+    }
+    return [expr {$ng / $units}]
+}
+
 proc activ_width {l nf} {
     return [expr {$nf * [pitch $l] + 2 * $::activ_end}]
 }
@@ -260,10 +273,11 @@ set col_vss_out 16.0
 # Two rows of units, ABCD DCBA over CDAB BADC, with A = M1a, B = M1b,
 # C = M2a, D = M2b. Every device has two units in each row placed
 # symmetrically about the centre line. The dummies are two fingers wide.
+set pair_w      64.0
 set pair_l      0.35
-set pair_nf     16
+set pair_ng     16
 set pair_units  4
-set pair_unit_nf [expr {$pair_nf / $pair_units}]
+set pair_unit_nf [fingers $pair_w $pair_ng $pair_units]
 set pair_tracks {FOLDN {1.55} MIRA {0.775} TAIL {0} MIRB {-0.775} FOLDP {-1.55}}
 array set pair_unit {
     A {INP FOLDN TAIL top}
@@ -289,10 +303,11 @@ foreach {row y pattern} [list 1 $y_pair1 {A B C D D C B A} 2 $y_pair2 {C D A B B
 # ----------------------------------------------------------------------------
 # Each 1:3 mirror is one row of two-finger halves, a1 a2 a3 b b a3 a2 a1,
 # with a dummy at either end.
+set mirror_w      16.0
 set mirror_l      0.3
-set mirror_nf     4
+set mirror_ng     4
 set mirror_offset 11.2
-set mirror_half_nf [expr {$mirror_nf / 2}]
+set mirror_half_nf [fingers $mirror_w $mirror_ng 2]
 
 foreach {side sign diode out} {N -1 MIRA FOLDN P 1 MIRB FOLDP} {
     set unit_b [expr {$side eq "N" ? "XM3b" : "XM4b"}]
@@ -316,8 +331,10 @@ foreach {side sign diode out} {N -1 MIRA FOLDN P 1 MIRB FOLDP} {
 # ----------------------------------------------------------------------------
 # Tail M0
 # ----------------------------------------------------------------------------
+set tail_w   144.0
 set tail_l   0.5
-set tail_nf  36
+set tail_ng  36
+set tail_nf  [fingers $tail_w $tail_ng]
 set tail_tracks {VDD {1.55 0.31 -0.93} TAIL {0.93 -0.31 -1.55}}
 set tail_span [unit_row sg13_lv_pmos $tail_l $tail_nf $xc $y_tail \
     [list [list XM0 VBP TAIL VDD top]] $tail_tracks]
@@ -327,12 +344,18 @@ set tail_span [unit_row sg13_lv_pmos $tail_l $tail_nf $xc $y_tail \
 # ----------------------------------------------------------------------------
 # One row of two mirrored groups, M5 MB5 MC5 and MC6 MB6 M6, whose VBNC
 # gates meet across the centre.
+set ncas_w       36.0
 set ncas_l       0.7
-set ncas_nf      9
+set ncas_ng      9
+set booster_w    16.0
 set booster_l    0.5
-set booster_nf   4
+set booster_ng   4
+set boostcas_w   4.0
 set boostcas_l   0.5
-set boostcas_nf  1
+set boostcas_ng  1
+set ncas_nf      [fingers $ncas_w $ncas_ng]
+set booster_nf   [fingers $booster_w $booster_ng]
+set boostcas_nf  [fingers $boostcas_w $boostcas_ng]
 set ncas_gap     1.5
 
 foreach {side sign out fold boost cas} {N -1 OUTN FOLDN BOOSTN CASN P 1 OUTP FOLDP BOOSTP CASP} {
@@ -356,10 +379,11 @@ rect m1 [expr {$xc - $vbnc_reach}] [expr {$y_cascode + $pad_in}] \
 # PMOS cascodes M7 M8
 # ----------------------------------------------------------------------------
 # Two rows, M7 M8 over M8 M7, each device split into equal units.
+set pcas_w      144.0
 set pcas_l      1.0
-set pcas_nf     36
+set pcas_ng     36
 set pcas_units  2
-set pcas_unit_nf [expr {$pcas_nf / $pcas_units}]
+set pcas_unit_nf [fingers $pcas_w $pcas_ng $pcas_units]
 set pcas_tracks {UPN {1.55} OUTN {0.52} OUTP {-0.52} UPP {-1.55}}
 
 foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
@@ -375,10 +399,11 @@ foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
 # PMOS sources M9 M10
 # ----------------------------------------------------------------------------
 # Two rows of units, ABA over BAB with A = M9 and B = M10.
+set source_w      108.0
 set source_l      1.0
-set source_nf     27
+set source_ng     27
 set source_units  3
-set source_unit_nf [expr {$source_nf / $source_units}]
+set source_unit_nf [fingers $source_w $source_ng $source_units]
 set source_tracks {VDD {1.55 -1.55} UPN {0.52} UPP {-0.52}}
 
 foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
@@ -398,8 +423,10 @@ foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
 # Each load sits under its own booster, in a VDD well of its own, so that
 # the booster output stays short. Its gate pads face away from the cascodes
 # and meet VBP on a Metal2 line below.
+set load_w    8.0
 set load_l    0.5
-set load_nf   2
+set load_ng   2
+set load_nf   [fingers $load_w $load_ng]
 
 foreach {sign side} {-1 N 1 P} {
     set x [expr {$xc + $sign * $col_load}]
