@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. Every device uses 4 um fingers, so all rows have the same height. Each size is a variable at the top of its section, and a device with more than one unit gives its total finger count and its number of units.
+The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. Every device uses 4 um fingers, so all rows have the same height. The w, l and ng of each device, as the netlist gives them, are variables at the top of its section, with its number of units where it is split. A size with another finger width stops the script, because the tracks of a row are placed for 4 um strips.
 
 The cell is 52.28 um wide and 69.7 um high (3644 um2) and holds the whole of `rfc_ota`. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
