@@ -7,15 +7,14 @@
 # ----------------------------------------------------------------------------
 # Drawing rules used below
 # ----------------------------------------------------------------------------
-# Every device is drawn with 4 um fingers. Seen from the centre of its
-# Activ, the kit's generator puts the source and drain strips (Metal1,
-# 0.26 um wide) l + 0.38 um apart, ending 1.93 um above and below the centre,
-# and the gate pads 2.14 um to 2.30 um away on the contacted side.
-set finger_w     4.0
+# Seen from the centre of its Activ, the kit's generator puts the source and
+# drain strips (Metal1, 0.26 um wide) l + 0.38 um apart, ending 0.07 um
+# inside the Activ, and the gate pads 0.14 um to 0.30 um outside it on the
+# contacted side. Gate bars reach 0.42 um outside it.
 set strip_half   0.13
-set strip_end    1.93
-set pad_in       2.14
-set bar_out      2.42
+set strip_in     0.07
+set pad_out      0.14
+set bar_far      0.42
 set activ_end    0.15
 set unit_gap     0.40
 set track_w      0.36
@@ -46,18 +45,17 @@ proc finger_x {cx l nf k} {
     return [expr {$cx + ($k + 0.5 - $nf / 2.0) * [pitch $l]}]
 }
 
-# Fingers of each unit of a device of total width w with ng fingers. Every
-# row is laid out for 4 um fingers, so another finger width stops the script
-# rather than drawing a row whose tracks miss its strips.
-proc fingers {w ng {units 1}} {
-    if {abs($w / $ng - $::finger_w) > 1e-6} {
-        error "w = $w um over $ng fingers is not $::finger_w um a finger"
-    }
+# Fingers of each unit of a device with ng fingers
+proc fingers {ng {units 1}} {
     if {$ng % $units} {
         error "$ng fingers do not split into $units equal units"
     }
     return [expr {$ng / $units}]
 }
+
+proc strip_end {w} { return [expr {$w / 2.0 - $::strip_in}] }
+proc pad_in {w}    { return [expr {$w / 2.0 + $::pad_out}] }
+proc bar_out {w}   { return [expr {$w / 2.0 + $::bar_far}] }
 
 proc activ_width {l nf} {
     return [expr {$nf * [pitch $l] + 2 * $::activ_end}]
@@ -95,10 +93,10 @@ proc pin {name layer x y} {
 }
 
 # One transistor from the kit's generator, placed by the centre of its Activ
-proc device {name type l nf cx cy side} {
+proc device {name type w l nf cx cy side} {
     set topc [expr {$side eq "top"}]
     set botc [expr {$side eq "bottom"}]
-    set cell [magic::gencell_makecell sg13g2::$type w $::finger_w l $l nf $nf \
+    set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
                   viasrc 0 viadrn 0 viagate 0 doports 0 topc $topc botc $botc]
     set oy [expr {$cy + 0.095 * ($topc - $botc)}]
     box [um $cx] [um $oy] [um $cx] [um $oy]
@@ -122,9 +120,10 @@ proc tie {diff cont x1 x2 y} {
 # side ?l nf?}, taking the row's l and nf unless it gives its own. A unit
 # named DUMMY* has every terminal on its source and its gate tied to the
 # outer strip on the side given by its drain field (left or right). Odd
-# strips are drains and even strips sources. Tracks map nets to Metal2
-# tracks over the Activ, as offsets from its centre.
-proc unit_row {type l nf cx cy units tracks} {
+# strips are drains and even strips sources. Every unit has fingers w wide.
+# Tracks map nets to Metal2 tracks over the Activ, as offsets from its
+# centre.
+proc unit_row {type w l nf cx cy units tracks} {
     set total [expr {-$::unit_gap}]
     foreach unit $units {
         lassign [lrange $unit 5 6] ul unf
@@ -142,13 +141,16 @@ proc unit_row {type l nf cx cy units tracks} {
         set aw [activ_width $ul $unf]
         set ux [expr {$x + $aw / 2.0}]
         set x [expr {$x + $aw + $::unit_gap}]
-        device $name $type $ul $unf $ux $cy $side
+        device $name $type $w $ul $unf $ux $cy $side
         set dummy [string match DUMMY* $name]
 
         # Strips to tracks
         for {set k 0} {$k <= $unf} {incr k} {
             set net [expr {($k % 2 && !$dummy) ? $drain : $source}]
             foreach offset [dict get $tracks $net] {
+                if {abs($offset) > [strip_end $w] - 0.15} {
+                    error "$name: a track $offset um from the centre misses its $w um strips"
+                }
                 via1 [strip_x $ux $ul $unf $k] [expr {$cy + $offset}]
             }
         }
@@ -170,8 +172,8 @@ proc unit_row {type l nf cx cy units tracks} {
         if {$dummy} {
             set sx [strip_x $ux $ul $unf [expr {$drain eq "left" ? 0 : $unf}]]
             set sign [expr {$side eq "top" ? 1 : -1}]
-            set y1 [expr {$cy + $sign * ($::strip_end - 0.2)}]
-            set y2 [expr {$cy + $sign * $::bar_out}]
+            set y1 [expr {$cy + $sign * ([strip_end $w] - 0.2)}]
+            set y2 [expr {$cy + $sign * [bar_out $w]}]
             rect m1 [expr {$sx - $::strip_half}] [expr {min($y1, $y2)}] \
                     [expr {$sx + $::strip_half}] [expr {max($y1, $y2)}]
             dict lappend bars $key [expr {$sx - $::strip_half}] [expr {$sx + $::strip_half}]
@@ -182,8 +184,8 @@ proc unit_row {type l nf cx cy units tracks} {
     dict for {key spans} $bars {
         set side [lindex $key end]
         set sign [expr {$side eq "top" ? 1 : -1}]
-        set y1 [expr {$cy + $sign * $::pad_in}]
-        set y2 [expr {$cy + $sign * $::bar_out}]
+        set y1 [expr {$cy + $sign * [pad_in $w]}]
+        set y2 [expr {$cy + $sign * [bar_out $w]}]
         rect m1 [tcl::mathfunc::min {*}$spans] [expr {min($y1, $y2)}] \
                 [tcl::mathfunc::max {*}$spans] [expr {max($y1, $y2)}]
     }
@@ -214,9 +216,9 @@ proc tracks_of {cy tracks net} {
     return $ys
 }
 
-proc bar_y {cy side} {
+proc bar_y {cy side w} {
     set sign [expr {$side eq "top" ? 1 : -1}]
-    return [expr {$cy + $sign * ($::pad_in + $::bar_out) / 2.0}]
+    return [expr {$cy + $sign * ([pad_in $w] + [bar_out $w]) / 2.0}]
 }
 
 # ----------------------------------------------------------------------------
@@ -277,7 +279,8 @@ set pair_w      64.0
 set pair_l      0.35
 set pair_ng     16
 set pair_units  4
-set pair_unit_nf [fingers $pair_w $pair_ng $pair_units]
+set pair_unit_nf [fingers $pair_ng $pair_units]
+set pair_finger  [expr {$pair_w / $pair_ng}]
 set pair_tracks {FOLDN {1.55} MIRA {0.775} TAIL {0} MIRB {-0.775} FOLDP {-1.55}}
 array set pair_unit {
     A {INP FOLDN TAIL top}
@@ -295,7 +298,7 @@ foreach {row y pattern} [list 1 $y_pair1 {A B C D D C B A} 2 $y_pair2 {C D A B B
         incr position
     }
     lappend units [list DUMMY_P${row}R TAIL right TAIL top]
-    set pair_span [unit_row sg13_lv_pmos $pair_l $pair_unit_nf $xc $y $units $pair_tracks]
+    set pair_span [unit_row sg13_lv_pmos $pair_finger $pair_l $pair_unit_nf $xc $y $units $pair_tracks]
 }
 
 # ----------------------------------------------------------------------------
@@ -307,7 +310,8 @@ set mirror_w      16.0
 set mirror_l      0.3
 set mirror_ng     4
 set mirror_offset 11.2
-set mirror_half_nf [fingers $mirror_w $mirror_ng 2]
+set mirror_half_nf [fingers $mirror_ng 2]
+set mirror_finger  [expr {$mirror_w / $mirror_ng}]
 
 foreach {side sign diode out} {N -1 MIRA FOLDN P 1 MIRB FOLDP} {
     set unit_b [expr {$side eq "N" ? "XM3b" : "XM4b"}]
@@ -324,7 +328,7 @@ foreach {side sign diode out} {N -1 MIRA FOLDN P 1 MIRB FOLDP} {
     }
     lappend units [list DUMMY_M${side}R VSS right VSS top]
     set mirror_tracks($side) [dict create VSS {1.55 -1.55} $out {0.62} $diode {-0.62}]
-    set mirror_span($side) [unit_row sg13_lv_nmos $mirror_l $mirror_half_nf \
+    set mirror_span($side) [unit_row sg13_lv_nmos $mirror_finger $mirror_l $mirror_half_nf \
         [expr {$xc + $sign * $mirror_offset}] $y_mirror $units $mirror_tracks($side)]
 }
 
@@ -334,9 +338,9 @@ foreach {side sign diode out} {N -1 MIRA FOLDN P 1 MIRB FOLDP} {
 set tail_w   144.0
 set tail_l   0.5
 set tail_ng  36
-set tail_nf  [fingers $tail_w $tail_ng]
+set tail_finger [expr {$tail_w / $tail_ng}]
 set tail_tracks {VDD {1.55 0.31 -0.93} TAIL {0.93 -0.31 -1.55}}
-set tail_span [unit_row sg13_lv_pmos $tail_l $tail_nf $xc $y_tail \
+set tail_span [unit_row sg13_lv_pmos $tail_finger $tail_l $tail_ng $xc $y_tail \
     [list [list XM0 VBP TAIL VDD top]] $tail_tracks]
 
 # ----------------------------------------------------------------------------
@@ -353,27 +357,28 @@ set booster_ng   4
 set boostcas_w   4.0
 set boostcas_l   0.5
 set boostcas_ng  1
-set ncas_nf      [fingers $ncas_w $ncas_ng]
-set booster_nf   [fingers $booster_w $booster_ng]
-set boostcas_nf  [fingers $boostcas_w $boostcas_ng]
+set ncas_finger  [expr {$ncas_w / $ncas_ng}]
+if {$booster_w / $booster_ng != $ncas_finger || $boostcas_w / $boostcas_ng != $ncas_finger} {
+    error "M5, MB5 and MC5 share a row and need one finger width"
+}
 set ncas_gap     1.5
 
 foreach {side sign out fold boost cas} {N -1 OUTN FOLDN BOOSTN CASN P 1 OUTP FOLDP BOOSTP CASP} {
     set number [expr {$side eq "N" ? 5 : 6}]
     set units [list \
-        [list XM$number  $boost $out   $fold top $ncas_l     $ncas_nf] \
-        [list XMB$number $fold  $cas   VSS   top $booster_l  $booster_nf] \
-        [list XMC$number VBNC   $boost $cas  top $boostcas_l $boostcas_nf]]
+        [list XM$number  $boost $out   $fold top $ncas_l     $ncas_ng] \
+        [list XMB$number $fold  $cas   VSS   top $booster_l  $booster_ng] \
+        [list XMC$number VBNC   $boost $cas  top $boostcas_l $boostcas_ng]]
     if {$sign > 0} { set units [lreverse $units] }
     set cascode_tracks($side) [dict create $out {1.55} $fold {0.75} $boost {-0.05} $cas {-0.85} VSS {-1.55}]
-    set width [expr {[activ_width $ncas_l $ncas_nf] + [activ_width $booster_l $booster_nf] \
-                     + [activ_width $boostcas_l $boostcas_nf] + 2 * $unit_gap}]
-    set cascode_span($side) [unit_row sg13_lv_nmos 0 0 \
+    set width [expr {[activ_width $ncas_l $ncas_ng] + [activ_width $booster_l $booster_ng] \
+                     + [activ_width $boostcas_l $boostcas_ng] + 2 * $unit_gap}]
+    set cascode_span($side) [unit_row sg13_lv_nmos $ncas_finger 0 0 \
         [expr {$xc + $sign * ($ncas_gap + $width / 2.0)}] $y_cascode $units $cascode_tracks($side)]
 }
-set vbnc_reach [expr {$ncas_gap + [activ_width $boostcas_l $boostcas_nf] - $activ_end}]
-rect m1 [expr {$xc - $vbnc_reach}] [expr {$y_cascode + $pad_in}] \
-        [expr {$xc + $vbnc_reach}] [expr {$y_cascode + $bar_out}]
+set vbnc_reach [expr {$ncas_gap + [activ_width $boostcas_l $boostcas_ng] - $activ_end}]
+rect m1 [expr {$xc - $vbnc_reach}] [expr {$y_cascode + [pad_in $ncas_finger]}] \
+        [expr {$xc + $vbnc_reach}] [expr {$y_cascode + [bar_out $ncas_finger]}]
 
 # ----------------------------------------------------------------------------
 # PMOS cascodes M7 M8
@@ -383,7 +388,8 @@ set pcas_w      144.0
 set pcas_l      1.0
 set pcas_ng     36
 set pcas_units  2
-set pcas_unit_nf [fingers $pcas_w $pcas_ng $pcas_units]
+set pcas_unit_nf [fingers $pcas_ng $pcas_units]
+set pcas_finger  [expr {$pcas_w / $pcas_ng}]
 set pcas_tracks {UPN {1.55} OUTN {0.52} OUTP {-0.52} UPP {-1.55}}
 
 foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
@@ -392,7 +398,7 @@ foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
         set side [expr {$number == 7 ? "N" : "P"}]
         lappend units [list XM${number}_$row VBPC OUT$side UP$side top]
     }
-    set pcas_span [unit_row sg13_lv_pmos $pcas_l $pcas_unit_nf $xc $y $units $pcas_tracks]
+    set pcas_span [unit_row sg13_lv_pmos $pcas_finger $pcas_l $pcas_unit_nf $xc $y $units $pcas_tracks]
 }
 
 # ----------------------------------------------------------------------------
@@ -403,7 +409,8 @@ set source_w      108.0
 set source_l      1.0
 set source_ng     27
 set source_units  3
-set source_unit_nf [fingers $source_w $source_ng $source_units]
+set source_unit_nf [fingers $source_ng $source_units]
+set source_finger  [expr {$source_w / $source_ng}]
 set source_tracks {VDD {1.55 -1.55} UPN {0.52} UPP {-0.52}}
 
 foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
@@ -414,7 +421,7 @@ foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
         lappend units [list XM${number}_$row$position VCMFB UP$side VDD top]
         incr position
     }
-    set source_span [unit_row sg13_lv_pmos $source_l $source_unit_nf $xc $y $units $source_tracks]
+    set source_span [unit_row sg13_lv_pmos $source_finger $source_l $source_unit_nf $xc $y $units $source_tracks]
 }
 
 # ----------------------------------------------------------------------------
@@ -426,16 +433,16 @@ foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
 set load_w    8.0
 set load_l    0.5
 set load_ng   2
-set load_nf   [fingers $load_w $load_ng]
+set load_finger [expr {$load_w / $load_ng}]
 
 foreach {sign side} {-1 N 1 P} {
     set x [expr {$xc + $sign * $col_load}]
     set load_tracks($side) [dict create VDD {1.55 -1.55} BOOST$side {0}]
-    set load_span($side) [unit_row sg13_lv_pmos $load_l $load_nf $x $y_load \
+    set load_span($side) [unit_row sg13_lv_pmos $load_finger $load_l $load_ng $x $y_load \
         [list [list XML[expr {$side eq "N" ? 5 : 6}] VBP BOOST$side VDD bottom]] $load_tracks($side)]
-    rect via1 [expr {$x - 0.15}] [expr {[bar_y $y_load bottom] - 0.12}] \
-              [expr {$x + 0.15}] [expr {[bar_y $y_load bottom] + 0.12}]
-    rect m2 [expr {$x - 0.2}] [expr {$y_vbp_line - 0.18}] [expr {$x + 0.2}] [expr {[bar_y $y_load bottom] + 0.2}]
+    rect via1 [expr {$x - 0.15}] [expr {[bar_y $y_load bottom $load_finger] - 0.12}] \
+              [expr {$x + 0.15}] [expr {[bar_y $y_load bottom $load_finger] + 0.12}]
+    rect m2 [expr {$x - 0.2}] [expr {$y_vbp_line - 0.18}] [expr {$x + 0.2}] [expr {[bar_y $y_load bottom $load_finger] + 0.2}]
 }
 track [expr {$xc - $col_load - 0.2}] [expr {$xc + $col_load + 0.2}] $y_vbp_line
 
@@ -495,9 +502,9 @@ foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
     riser [expr {$xc + $sign * $col_mirror}] \
         [concat [tracks_of $y_mirror $mirror_tracks($side) $diode] \
                 [tracks_of $y_pair2 $pair_tracks $diode] [tracks_of $y_pair1 $pair_tracks $diode]] \
-        [bar_y $y_mirror top]
+        [bar_y $y_mirror top $mirror_finger]
     riser [expr {$xc + $sign * $col_casgate}] [tracks_of $y_cascode $cascode_tracks($side) $fold] \
-        [bar_y $y_cascode top]
+        [bar_y $y_cascode top $ncas_finger]
 
     # Output, NMOS cascode drain to PMOS cascode drains
     set out_column($side) [expr {$xc + $sign * $col_out}]
@@ -508,7 +515,7 @@ foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
     riser [expr {$xc + $sign * $col_boost}] \
         [concat [tracks_of $y_cascode $cascode_tracks($side) BOOST$side] \
                 [tracks_of $y_load $load_tracks($side) BOOST$side]] \
-        [bar_y $y_cascode top]
+        [bar_y $y_cascode top $ncas_finger]
 
     # Cascode source to source drain
     riser [expr {$xc + $sign * $col_up}] \
@@ -520,26 +527,26 @@ foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
 set x_inp  [expr {$xc - $col_input}]
 set x_inn  [expr {$xc + $col_input}]
 set x_vbnc [expr {$xc - $col_vbnc}]
-column $x_inp $y_bottom [expr {[bar_y $y_pair1 top] + 0.2}]
-column $x_inn $y_bottom [expr {[bar_y $y_pair1 bottom] + 0.2}]
+column $x_inp $y_bottom [expr {[bar_y $y_pair1 top $pair_finger] + 0.2}]
+column $x_inn $y_bottom [expr {[bar_y $y_pair1 bottom $pair_finger] + 0.2}]
 foreach y [list $y_pair1 $y_pair2] {
-    bar_stack $x_inp [bar_y $y top]
-    bar_stack $x_inn [bar_y $y bottom]
+    bar_stack $x_inp [bar_y $y top $pair_finger]
+    bar_stack $x_inn [bar_y $y bottom $pair_finger]
 }
-column $x_vbnc $y_bottom [expr {[bar_y $y_cascode top] + 0.2}]
-bar_stack $x_vbnc [bar_y $y_cascode top]
+column $x_vbnc $y_bottom [expr {[bar_y $y_cascode top $ncas_finger] + 0.2}]
+bar_stack $x_vbnc [bar_y $y_cascode top $ncas_finger]
 set x_vbp [expr {$xc + $col_vbp}]
-column $x_vbp $y_bottom [expr {[bar_y $y_tail top] + 0.2}]
+column $x_vbp $y_bottom [expr {[bar_y $y_tail top $tail_finger] + 0.2}]
 via2 $x_vbp $y_vbp_line
-bar_stack $x_vbp [bar_y $y_tail top]
+bar_stack $x_vbp [bar_y $y_tail top $tail_finger]
 
 # VBPC and VCMFB leave at the top
 set x_vbpc  [expr {$xc - $col_vbpc}]
 set x_vcmfb [expr {$xc + $col_vbpc}]
-column $x_vbpc [expr {[bar_y $y_pcas1 top] - 0.2}] $y_top
-column $x_vcmfb [expr {[bar_y $y_source1 top] - 0.2}] $y_top
-foreach y [list $y_pcas1 $y_pcas2] { bar_stack $x_vbpc [bar_y $y top] }
-foreach y [list $y_source1 $y_source2] { bar_stack $x_vcmfb [bar_y $y top] }
+column $x_vbpc [expr {[bar_y $y_pcas1 top $pcas_finger] - 0.2}] $y_top
+column $x_vcmfb [expr {[bar_y $y_source1 top $source_finger] - 0.2}] $y_top
+foreach y [list $y_pcas1 $y_pcas2] { bar_stack $x_vbpc [bar_y $y top $pcas_finger] }
+foreach y [list $y_source1 $y_source2] { bar_stack $x_vcmfb [bar_y $y top $source_finger] }
 
 # ----------------------------------------------------------------------------
 # Ports

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. Every device uses 4 um fingers, so all rows have the same height. The w, l and ng of each device, as the netlist gives them, are variables at the top of its section, with its number of units where it is split. A size with another finger width stops the script, because the tracks of a row are placed for 4 um strips.
+The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The w, l and ng of each device, as the netlist gives them, are variables at the top of its section, with its number of units where it is split. Each row takes its finger width from them (every device now has 4 um fingers), and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
 The cell is 52.28 um wide and 69.7 um high (3644 um2) and holds the whole of `rfc_ota`. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
