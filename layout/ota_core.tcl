@@ -263,8 +263,8 @@ set col_mirror   6.0
 set col_up       7.0
 set col_fold     8.0
 set col_out     10.0
-set col_boost   12.0
-set col_load    12.5
+set col_boost   19.0
+set col_load    19.5
 set col_vdd     13.0
 set col_tail    15.0
 set col_vss_out 16.0
@@ -351,9 +351,9 @@ set tail_span [unit_row sg13_lv_pmos $tail_finger $tail_l $tail_ng $xc $y_tail \
 set ncas_w       36.0
 set ncas_l       0.7
 set ncas_ng      9
-set booster_w    16.0
+set booster_w    48.0
 set booster_l    0.5
-set booster_ng   4
+set booster_ng   12
 set boostcas_w   4.0
 set boostcas_l   0.5
 set boostcas_ng  1
@@ -404,16 +404,17 @@ foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
 # ----------------------------------------------------------------------------
 # PMOS sources M9 M10
 # ----------------------------------------------------------------------------
-# Two rows of units, ABA over BAB with A = M9 and B = M10.
-set source_w      108.0
-set source_l      1.0
-set source_ng     27
-set source_units  3
+# Two rows, M9 M10 over M10 M9, each device split into equal units. The
+# VDD track runs on to the VDD columns.
+set source_w      40.0
+set source_l      0.35
+set source_ng     20
+set source_units  2
 set source_unit_nf [fingers $source_ng $source_units]
 set source_finger  [expr {$source_w / $source_ng}]
-set source_tracks {VDD {1.55 -1.55} UPN {0.52} UPP {-0.52}}
+set source_tracks {UPN {0.62} VDD {0} UPP {-0.62}}
 
-foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
+foreach {row y pattern} [list 1 $y_source1 {9 10} 2 $y_source2 {10 9}] {
     set units {}
     set position 0
     foreach number $pattern {
@@ -422,6 +423,9 @@ foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
         incr position
     }
     set source_span [unit_row sg13_lv_pmos $source_finger $source_l $source_unit_nf $xc $y $units $source_tracks]
+    foreach y_track [tracks_of $y $source_tracks VDD] {
+        track [expr {$xc - $col_vdd - 0.3}] [expr {$xc + $col_vdd + 0.3}] $y_track
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -429,7 +433,8 @@ foreach {row y pattern} [list 1 $y_source1 {9 10 9} 2 $y_source2 {10 9 10}] {
 # ----------------------------------------------------------------------------
 # Each load sits under its own booster, in a VDD well of its own, so that
 # the booster output stays short. Its gate pads face away from the cascodes
-# and meet VBP on a Metal2 line below.
+# and meet VBP on a Metal2 line below, and its VDD tracks run on to the VDD
+# column.
 set load_w    8.0
 set load_l    0.5
 set load_ng   2
@@ -443,6 +448,10 @@ foreach {sign side} {-1 N 1 P} {
     rect via1 [expr {$x - 0.15}] [expr {[bar_y $y_load bottom $load_finger] - 0.12}] \
               [expr {$x + 0.15}] [expr {[bar_y $y_load bottom $load_finger] + 0.12}]
     rect m2 [expr {$x - 0.2}] [expr {$y_vbp_line - 0.18}] [expr {$x + 0.2}] [expr {[bar_y $y_load bottom $load_finger] + 0.2}]
+    set x_vdd [expr {$xc + $sign * $col_vdd}]
+    foreach y_track [tracks_of $y_load $load_tracks($side) VDD] {
+        track [expr {min($x, $x_vdd) - 0.2}] [expr {max($x, $x_vdd) + 0.2}] $y_track
+    }
 }
 track [expr {$xc - $col_load - 0.2}] [expr {$xc + $col_load + 0.2}] $y_vbp_line
 
