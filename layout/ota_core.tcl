@@ -123,12 +123,13 @@ proc tie {diff cont x1 x2 y} {
 # strips are drains and even strips sources. Every unit has fingers w wide.
 # Tracks map nets to Metal2 tracks over the Activ, as offsets from its
 # centre.
-proc unit_row {type w l nf cx cy units tracks} {
-    set total [expr {-$::unit_gap}]
+proc unit_row {type w l nf cx cy units tracks {gap {}}} {
+    if {$gap eq ""} { set gap $::unit_gap }
+    set total [expr {-$gap}]
     foreach unit $units {
         lassign [lrange $unit 5 6] ul unf
         if {$ul eq ""} { set ul $l; set unf $nf }
-        set total [expr {$total + [activ_width $ul $unf] + $::unit_gap}]
+        set total [expr {$total + [activ_width $ul $unf] + $gap}]
     }
     set left [expr {$cx - $total / 2.0}]
     set bars [dict create]
@@ -140,7 +141,7 @@ proc unit_row {type w l nf cx cy units tracks} {
         if {$ul eq ""} { set ul $l; set unf $nf }
         set aw [activ_width $ul $unf]
         set ux [expr {$x + $aw / 2.0}]
-        set x [expr {$x + $aw + $::unit_gap}]
+        set x [expr {$x + $aw + $gap}]
         device $name $type $w $ul $unf $ux $cy $side
         set dummy [string match DUMMY* $name]
 
@@ -216,6 +217,30 @@ proc tracks_of {cy tracks net} {
     return $ys
 }
 
+# Via1, Metal2 pad and Via2 on a source or drain strip
+proc strip_stack {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.22}] [expr {$x + 0.18}] [expr {$y + 0.22}]
+    via2 $x $y
+}
+
+# Metal3 to Metal5 through Via3 and Via4
+proc stack_m5 {x y} {
+    rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m4   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# A MIM capacitor from the kit's generator, placed by its centre. Its bottom
+# plate (Metal5) reaches 0.6 um beyond the MIM and its top plate
+# (TopMetal1) stops 0.2 um inside it.
+proc mim {name w cx cy} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w doports 0]
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    getcell $cell child 0 0 parent [um $cx] [um $cy]
+    identify $name
+}
+
 proc bar_y {cy side w} {
     set sign [expr {$side eq "top" ? 1 : -1}]
     return [expr {$cy + $sign * ([pad_in $w] + [bar_out $w]) / 2.0}]
@@ -248,9 +273,20 @@ set y_pcas2     38.9
 set y_source1   44.9
 set y_source2   50.9
 set y_vddtop    54.3
+set y_pswitch   57.7
+set y_ptap_top  61.2
+set y_nswitch   64.2
+set y_channel   67.4
+set y_caps      78.5
 set y_bottom    [expr {$y_vddlow - 1.5}]
 set y_vbp_line  [expr {$y_load - 3.0}]
-set y_top       [expr {$y_vddtop + 1.5}]
+set y_vbpc_line [expr {$y_pcas2 + 3.8}]
+
+# Metal2 lines of the CMFB channel, from the bottom
+set channel_nets {PH1B PH2B RSTB PH1 PH2 RST VCMO VBCM BOTAP BOTAN BOTBP BOTBN TOPA TOPB OUTP OUTN VCMFB}
+proc channel_y {net} {
+    return [expr {$::y_channel + 0.62 * [lsearch -exact $::channel_nets $net]}]
+}
 
 # Metal3 columns, as offsets from the centre line (negative side shown)
 set col_input    0.4
@@ -477,7 +513,7 @@ tie nsd nsc $load_left $load_right $y_vddlow
 rect nwell [expr {$pair_left - 0.8}] [expr {$y_pair2 - 2.8}] \
            [expr {$pair_right + 0.8}] [expr {$y_tailtap + 0.8}]
 rect nwell [expr {$vdd_left - 0.5}] [expr {$y_tail - 2.7}] \
-           [expr {$vdd_right + 0.5}] [expr {$y_vddtop + 0.8}]
+           [expr {$vdd_right + 0.5}] [expr {$y_pswitch + 2.6}]
 rect nwell [expr {$load_left - 0.5}] [expr {$y_vddlow - 0.9}] \
            [expr {$load_right + 0.5}] [expr {$y_load + 2.7}]
 
@@ -518,7 +554,8 @@ foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
     # Output, NMOS cascode drain to PMOS cascode drains
     set out_column($side) [expr {$xc + $sign * $col_out}]
     riser $out_column($side) [concat [tracks_of $y_cascode $cascode_tracks($side) OUT$side] \
-        [tracks_of $y_pcas1 $pcas_tracks OUT$side] [tracks_of $y_pcas2 $pcas_tracks OUT$side]]
+        [tracks_of $y_pcas1 $pcas_tracks OUT$side] [tracks_of $y_pcas2 $pcas_tracks OUT$side] \
+        [channel_y OUT$side]]
 
     # Booster output, MC drain and ML drain to the cascode gate
     riser [expr {$xc + $sign * $col_boost}] \
@@ -549,13 +586,163 @@ column $x_vbp $y_bottom [expr {[bar_y $y_tail top $tail_finger] + 0.2}]
 via2 $x_vbp $y_vbp_line
 bar_stack $x_vbp [bar_y $y_tail top $tail_finger]
 
-# VBPC and VCMFB leave at the top
+# VBPC leaves at the left edge on Metal2 between the cascodes and the sources
 set x_vbpc  [expr {$xc - $col_vbpc}]
 set x_vcmfb [expr {$xc + $col_vbpc}]
-column $x_vbpc [expr {[bar_y $y_pcas1 top $pcas_finger] - 0.2}] $y_top
-column $x_vcmfb [expr {[bar_y $y_source1 top $source_finger] - 0.2}] $y_top
-foreach y [list $y_pcas1 $y_pcas2] { bar_stack $x_vbpc [bar_y $y top $pcas_finger] }
+riser $x_vbpc $y_vbpc_line [list [bar_y $y_pcas1 top $pcas_finger] [bar_y $y_pcas2 top $pcas_finger]]
 foreach y [list $y_source1 $y_source2] { bar_stack $x_vcmfb [bar_y $y top $source_finger] }
+
+# ----------------------------------------------------------------------------
+# Switched-capacitor CMFB
+# ----------------------------------------------------------------------------
+# Each switch is a transmission gate: its PMOS half sits in the VDD well
+# with its gate pads below, its NMOS half straight above with its gate
+# pads on top, so that one Metal3 column on each strip joins both halves and
+# runs on to the net's Metal2 line in the channel above. Gates meet their
+# lines through columns in the gaps of each run. The capacitors sit above the
+# channel in three rows of matched pairs, mirrored about the centre line,
+# with the shared top plates bridged on TopMetal1.
+set switch_l      0.5
+set switch_w      4.0
+set refresh_l     1.0
+set refresh_w     1.0
+set switch_gap    1.0
+set sense_cap     8.1
+set refresh_cap   11.5
+set cap_gap       3.0
+
+
+# Groups of gates: {name gate source drain} for each switch, the PMOS gate
+# being the complement of the NMOS gate
+set switch_groups [list \
+    [list -18.3 $switch_w $switch_l {
+        {SA1P PH2 BOTAP OUTP} {SA2 PH2 TOPA VCMFB} {SA1N PH2 BOTAN OUTN}
+        {SB1P PH1 BOTBP OUTP} {SB2 PH1 TOPB VCMFB} {SB1N PH1 BOTBN OUTN}}] \
+    [list -3.5 $refresh_w $refresh_l {
+        {RA1P PH1 BOTAP VCMO} {RA2 PH1 TOPA VBCM} {RA1N PH1 BOTAN VCMO}}] \
+    [list 16.5 $refresh_w $refresh_l {
+        {RB1P PH2 BOTBP VCMO} {RB2 PH2 TOPB VBCM} {RB1N PH2 BOTBN VCMO}
+        {H1 RST VCMFB VBCM}}]]
+array set device_name {
+    SA1P {XSA1NP XSA1PP} SA2 {XSA2N XSA2P} SA1N {XSA1NN XSA1PN}
+    SB1P {XSB1NP XSB1PP} SB2 {XSB2N XSB2P} SB1N {XSB1NN XSB1PN}
+    RA1P {XRA1NP XRA1PP} RA2 {XRA2N XRA2P} RA1N {XRA1NN XRA1PN}
+    RB1P {XRB1NP XRB1PP} RB2 {XRB2N XRB2P} RB1N {XRB1NN XRB1PN}
+    H1   {XMH1N XMH1P}
+}
+
+set switch_left  $xc
+set switch_right $xc
+foreach group $switch_groups {
+    lassign $group offset w l switches
+    set gx [expr {$xc + $offset}]
+    set nmos {}
+    set pmos {}
+    set tracks [dict create]
+    foreach switch $switches {
+        lassign $switch name gate source drain
+        lassign $device_name($name) nname pname
+        lappend nmos [list $nname $gate $drain $source top]
+        lappend pmos [list $pname ${gate}B $drain $source bottom]
+        dict set tracks $source {}
+        dict set tracks $drain {}
+    }
+    set span [unit_row sg13_lv_nmos $w $l 1 $gx $y_nswitch $nmos $tracks $switch_gap]
+    unit_row sg13_lv_pmos $w $l 1 $gx $y_pswitch $pmos $tracks $switch_gap
+    set switch_left  [expr {min($switch_left, [lindex $span 0])}]
+    set switch_right [expr {max($switch_right, [lindex $span 1])}]
+
+    # Strips to their lines
+    set aw [activ_width $l 1]
+    set count [llength $switches]
+    set index 0
+    foreach switch $switches {
+        lassign $switch name gate source drain
+        set ux [expr {[lindex $span 0] + $aw / 2.0 + $index * ($aw + $switch_gap)}]
+        foreach k {0 1} net [list $source $drain] {
+            set sx [strip_x $ux $l 1 $k]
+            strip_stack $sx $y_pswitch
+            strip_stack $sx $y_nswitch
+            riser $sx [list $y_pswitch $y_nswitch [channel_y $net]]
+        }
+
+        # Gates: PMOS in the gap to the left, NMOS in the gap to the right
+        set previous [expr {$index > 0 ? [lindex $switches $index-1 1] : ""}]
+        set next [expr {$index < $count - 1 ? [lindex $switches $index+1 1] : ""}]
+        set first [expr {$previous ne $gate}]
+        set last [expr {$next ne $gate}]
+        set left_gap [expr {$ux - $aw / 2.0 - $switch_gap / 2.0}]
+        set right_gap [expr {$ux + $aw / 2.0 + $switch_gap / 2.0}]
+        set half_pad [expr {$l / 2.0 - 0.02}]
+        if {!$first && $next ne $gate || $first && $last} {
+            set y [bar_y $y_pswitch bottom $w]
+            if {$first && $last} {
+                rect m1 [expr {$left_gap - 0.2}] [expr {$y_pswitch - [bar_out $w]}] \
+                        [expr {$ux - $half_pad}] [expr {$y_pswitch - [pad_in $w]}]
+            }
+            riser $left_gap [channel_y ${gate}B] $y
+        }
+        if {$first && !$last || $first && $last} {
+            set y [bar_y $y_nswitch top $w]
+            if {$first && $last} {
+                rect m1 [expr {$ux + $half_pad}] [expr {$y_nswitch + [pad_in $w]}] \
+                        [expr {$right_gap + 0.2}] [expr {$y_nswitch + [bar_out $w]}]
+            }
+            riser $right_gap [channel_y $gate] $y
+        }
+        incr index
+    }
+}
+tie psd psc [expr {$switch_left - 0.3}] [expr {$switch_right + 0.3}] $y_ptap_top
+
+# VSS to the switch tie, from the mirror row
+set x_vss_top [expr {$xc + 9.0}]
+riser $x_vss_top [list [lindex [tracks_of $y_mirror $mirror_tracks(P) VSS] 0] $y_ptap_top]
+
+# VCMFB from the source gates
+riser $x_vcmfb [channel_y VCMFB] [list [bar_y $y_source1 top $source_finger]]
+
+# Capacitors, bottom plates out to the sides beyond the switches and top
+# plates down the middle
+set tab_base [expr {max($xc - $switch_left, $switch_right - $xc) + 1.5}]
+set y_row $y_caps
+foreach {row size top bottom_n bottom_p drop} [list \
+        1 $sense_cap   VCMFB OUTP  OUTN  0.0 \
+        2 $refresh_cap TOPA  BOTAP BOTAN -0.8 \
+        3 $refresh_cap TOPB  BOTBP BOTBN 0.8] {
+    set plate [expr {$size + 1.2}]
+    set y_row [expr {$y_row + $plate / 2.0}]
+    set cap_names [dict get {1 {XCSP XCSN} 2 {XCAP XCAN} 3 {XCBP XCBN}} $row]
+    foreach sign {-1 1} name $cap_names bottom [list $bottom_n $bottom_p] {
+        set cx [expr {$xc + $sign * ($cap_gap / 2.0 + $plate / 2.0)}]
+        mim $name $size $cx $y_row
+        set x_tab [expr {$xc + $sign * ($tab_base + 0.8 * ($row - 1))}]
+        rect m5 [expr {min($cx, $x_tab) - 0.3}] [expr {$y_row - 0.5}] \
+                [expr {max($cx, $x_tab) + 0.3}] [expr {$y_row + 0.5}]
+        stack_m5 $x_tab $y_row
+        riser $x_tab [channel_y $bottom]
+        column $x_tab [channel_y $bottom] [expr {$y_row + 0.25}]
+    }
+
+    # Shared top plate
+    set x_drop [expr {$xc + $drop}]
+    set reach [expr {$cap_gap / 2.0 + $plate / 2.0}]
+    rect m6 [expr {$xc - $reach}] [expr {$y_row - 0.82}] [expr {$xc + $reach}] [expr {$y_row + 0.82}]
+    rect m5 [expr {$x_drop - 0.41}] [expr {$y_row - 0.41}] [expr {$x_drop + 0.41}] [expr {$y_row + 0.41}]
+    rect via5 [expr {$x_drop - 0.31}] [expr {$y_row - 0.31}] [expr {$x_drop + 0.31}] [expr {$y_row + 0.31}]
+    stack_m5 $x_drop $y_row
+    riser $x_drop [channel_y $top]
+    column $x_drop [channel_y $top] [expr {$y_row + 0.25}]
+    set y_row [expr {$y_row + $plate / 2.0 + 2.0}]
+}
+set y_top [expr {$y_row - 2.0}]
+
+# Channel lines across the whole width
+set x_edge [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4)}]
+foreach net $channel_nets {
+    track $x_edge [expr {$xc + $tab_base + 2.0}] [channel_y $net]
+}
+track $x_edge [expr {$x_vbpc + 0.2}] $y_vbpc_line
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -566,8 +753,10 @@ pin INP   metal3 $x_inp  [expr {$y_bottom + 0.2}]
 pin INN   metal3 $x_inn  [expr {$y_bottom + 0.2}]
 pin VBNC  metal3 $x_vbnc [expr {$y_bottom + 0.2}]
 pin VBP   metal3 $x_vbp  [expr {$y_bottom + 0.2}]
-pin VBPC  metal3 $x_vbpc  [expr {$y_top - 0.2}]
-pin VCMFB metal3 $x_vcmfb [expr {$y_top - 0.2}]
+pin VBPC  metal2 [expr {$x_edge + 0.3}] $y_vbpc_line
+foreach net {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM} {
+    pin $net metal2 [expr {$x_edge + 0.3}] [channel_y $net]
+}
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
 pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
 
