@@ -283,9 +283,18 @@ set y_vbp_line  [expr {$y_load - 3.0}]
 set y_vbpc_line [expr {$y_pcas2 + 3.8}]
 
 # Metal2 lines of the CMFB channel, from the bottom
-set channel_nets {PH1B PH2B RSTB PH1 PH2 RST VCMO VBCM BOTAP BOTAN BOTBP BOTBN TOPA TOPB OUTP OUTN VCMFB}
+# from the bottom. The outputs have VCMFB between them and a quiet line on
+# their other side.
+set channel_nets {PH1B PH2B RSTB PH1 PH2 RST BOTAP BOTAN BOTBP BOTBN TOPA TOPB VCMO OUTP VCMFB OUTN VBCM}
 proc channel_y {net} {
     return [expr {$::y_channel + 0.62 * [lsearch -exact $::channel_nets $net]}]
+}
+
+# Column from x down or up to the line of a net, through vias and stacks,
+# noted so that each line spans only its own columns
+proc to_channel {x net {vias {}} {stacks {}}} {
+    riser $x [concat $vias [channel_y $net]] $stacks
+    lappend ::channel_x($net) $x
 }
 
 # Metal3 columns, as offsets from the centre line (negative side shown)
@@ -553,9 +562,8 @@ foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
 
     # Output, NMOS cascode drain to PMOS cascode drains
     set out_column($side) [expr {$xc + $sign * $col_out}]
-    riser $out_column($side) [concat [tracks_of $y_cascode $cascode_tracks($side) OUT$side] \
-        [tracks_of $y_pcas1 $pcas_tracks OUT$side] [tracks_of $y_pcas2 $pcas_tracks OUT$side] \
-        [channel_y OUT$side]]
+    to_channel $out_column($side) OUT$side [concat [tracks_of $y_cascode $cascode_tracks($side) OUT$side] \
+        [tracks_of $y_pcas1 $pcas_tracks OUT$side] [tracks_of $y_pcas2 $pcas_tracks OUT$side]]
 
     # Booster output, MC drain and ML drain to the cascode gate
     riser [expr {$xc + $sign * $col_boost}] \
@@ -663,7 +671,7 @@ foreach group $switch_groups {
             set sx [strip_x $ux $l 1 $k]
             strip_stack $sx $y_pswitch
             strip_stack $sx $y_nswitch
-            riser $sx [list $y_pswitch $y_nswitch [channel_y $net]]
+            to_channel $sx $net [list $y_pswitch $y_nswitch]
         }
 
         # Gates: PMOS in the gap to the left, NMOS in the gap to the right
@@ -680,7 +688,7 @@ foreach group $switch_groups {
                 rect m1 [expr {$left_gap - 0.2}] [expr {$y_pswitch - [bar_out $w]}] \
                         [expr {$ux - $half_pad}] [expr {$y_pswitch - [pad_in $w]}]
             }
-            riser $left_gap [channel_y ${gate}B] $y
+            to_channel $left_gap ${gate}B {} $y
         }
         if {$first && !$last || $first && $last} {
             set y [bar_y $y_nswitch top $w]
@@ -688,7 +696,7 @@ foreach group $switch_groups {
                 rect m1 [expr {$ux + $half_pad}] [expr {$y_nswitch + [pad_in $w]}] \
                         [expr {$right_gap + 0.2}] [expr {$y_nswitch + [bar_out $w]}]
             }
-            riser $right_gap [channel_y $gate] $y
+            to_channel $right_gap $gate {} $y
         }
         incr index
     }
@@ -700,7 +708,7 @@ set x_vss_top [expr {$xc + 9.0}]
 riser $x_vss_top [list [lindex [tracks_of $y_mirror $mirror_tracks(P) VSS] 0] $y_ptap_top]
 
 # VCMFB from the source gates
-riser $x_vcmfb [channel_y VCMFB] [list [bar_y $y_source1 top $source_finger]]
+to_channel $x_vcmfb VCMFB {} [list [bar_y $y_source1 top $source_finger]]
 
 # Capacitors, bottom plates out to the sides beyond the switches and top
 # plates down the middle
@@ -720,7 +728,7 @@ foreach {row size top bottom_n bottom_p drop} [list \
         rect m5 [expr {min($cx, $x_tab) - 0.3}] [expr {$y_row - 0.5}] \
                 [expr {max($cx, $x_tab) + 0.3}] [expr {$y_row + 0.5}]
         stack_m5 $x_tab $y_row
-        riser $x_tab [channel_y $bottom]
+        to_channel $x_tab $bottom
         column $x_tab [channel_y $bottom] [expr {$y_row + 0.25}]
     }
 
@@ -731,16 +739,20 @@ foreach {row size top bottom_n bottom_p drop} [list \
     rect m5 [expr {$x_drop - 0.41}] [expr {$y_row - 0.41}] [expr {$x_drop + 0.41}] [expr {$y_row + 0.41}]
     rect via5 [expr {$x_drop - 0.31}] [expr {$y_row - 0.31}] [expr {$x_drop + 0.31}] [expr {$y_row + 0.31}]
     stack_m5 $x_drop $y_row
-    riser $x_drop [channel_y $top]
+    to_channel $x_drop $top
     column $x_drop [channel_y $top] [expr {$y_row + 0.25}]
     set y_row [expr {$y_row + $plate / 2.0 + 2.0}]
 }
 set y_top [expr {$y_row - 2.0}]
 
-# Channel lines across the whole width
+# Channel lines, those of ports out to the left edge
 set x_edge [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4)}]
+set ports {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM}
 foreach net $channel_nets {
-    track $x_edge [expr {$xc + $tab_base + 2.0}] [channel_y $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$channel_x($net)] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$channel_x($net)] + 0.3}]
+    if {$net in $ports} { set x1 $x_edge }
+    track $x1 $x2 [channel_y $net]
 }
 track $x_edge [expr {$x_vbpc + 0.2}] $y_vbpc_line
 
@@ -754,7 +766,7 @@ pin INN   metal3 $x_inn  [expr {$y_bottom + 0.2}]
 pin VBNC  metal3 $x_vbnc [expr {$y_bottom + 0.2}]
 pin VBP   metal3 $x_vbp  [expr {$y_bottom + 0.2}]
 pin VBPC  metal2 [expr {$x_edge + 0.3}] $y_vbpc_line
-foreach net {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM} {
+foreach net $ports {
     pin $net metal2 [expr {$x_edge + 0.3}] [channel_y $net]
 }
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
