@@ -253,8 +253,9 @@ proc bar_y {cy side w} {
 # substrate tie, NMOS cascodes and boosters, substrate tie, the two 1:3
 # mirrors side by side, the input pair in two rows with its TAIL well and
 # tie, then the VDD well with the tail source, a tie, the PMOS cascodes in
-# two rows, the PMOS sources in two rows and a last tie. Rows in one well
-# are 6 um apart.
+# two rows, the PMOS sources in two rows, a tie and the PMOS switches of the
+# CMFB, then a substrate tie, the NMOS switches, the CMFB's Metal2 channel
+# and its capacitors. Rows in one well are 6 um apart.
 load ota_core
 set xc          30.0
 set y_vddlow   -12.4
@@ -615,13 +616,13 @@ set switch_w      4.0
 set refresh_l     1.0
 set refresh_w     1.0
 set switch_gap    1.0
-set sense_cap     8.1
-set refresh_cap   11.5
+set sense_cap_w   8.1
+set refresh_cap_w 11.5
 set cap_gap       3.0
 
-
-# Groups of gates: {name gate source drain} for each switch, the PMOS gate
-# being the complement of the NMOS gate
+# Groups of switches, each {offset w l switches} and each switch {name gate
+# source drain}, the PMOS gate being the complement of the NMOS gate. A run
+# of one gate net holds one switch or three.
 set switch_groups [list \
     [list -18.3 $switch_w $switch_l {
         {SA1P PH2 BOTAP OUTP} {SA2 PH2 TOPA VCMFB} {SA1N PH2 BOTAN OUTN}
@@ -674,7 +675,8 @@ foreach group $switch_groups {
             to_channel $sx $net [list $y_pswitch $y_nswitch]
         }
 
-        # Gates: PMOS in the gap to the left, NMOS in the gap to the right
+        # Gates: PMOS from the gap left of the last switch of a run, NMOS from
+        # the gap right of the first, the bars of a lone switch drawn out
         set previous [expr {$index > 0 ? [lindex $switches $index-1 1] : ""}]
         set next [expr {$index < $count - 1 ? [lindex $switches $index+1 1] : ""}]
         set first [expr {$previous ne $gate}]
@@ -682,17 +684,17 @@ foreach group $switch_groups {
         set left_gap [expr {$ux - $aw / 2.0 - $switch_gap / 2.0}]
         set right_gap [expr {$ux + $aw / 2.0 + $switch_gap / 2.0}]
         set half_pad [expr {$l / 2.0 - 0.02}]
-        if {!$first && $next ne $gate || $first && $last} {
+        if {$last} {
             set y [bar_y $y_pswitch bottom $w]
-            if {$first && $last} {
+            if {$first} {
                 rect m1 [expr {$left_gap - 0.2}] [expr {$y_pswitch - [bar_out $w]}] \
                         [expr {$ux - $half_pad}] [expr {$y_pswitch - [pad_in $w]}]
             }
             to_channel $left_gap ${gate}B {} $y
         }
-        if {$first && !$last || $first && $last} {
+        if {$first} {
             set y [bar_y $y_nswitch top $w]
-            if {$first && $last} {
+            if {$last} {
                 rect m1 [expr {$ux + $half_pad}] [expr {$y_nswitch + [pad_in $w]}] \
                         [expr {$right_gap + 0.2}] [expr {$y_nswitch + [bar_out $w]}]
             }
@@ -715,9 +717,9 @@ to_channel $x_vcmfb VCMFB {} [list [bar_y $y_source1 top $source_finger]]
 set tab_base [expr {max($xc - $switch_left, $switch_right - $xc) + 1.5}]
 set y_row $y_caps
 foreach {row size top bottom_n bottom_p drop} [list \
-        1 $sense_cap   VCMFB OUTP  OUTN  0.0 \
-        2 $refresh_cap TOPA  BOTAP BOTAN -0.8 \
-        3 $refresh_cap TOPB  BOTBP BOTBN 0.8] {
+        1 $sense_cap_w   VCMFB OUTP  OUTN  0.0 \
+        2 $refresh_cap_w TOPA  BOTAP BOTAN -0.8 \
+        3 $refresh_cap_w TOPB  BOTBP BOTBN 0.8] {
     set plate [expr {$size + 1.2}]
     set y_row [expr {$y_row + $plate / 2.0}]
     set cap_names [dict get {1 {XCSP XCSN} 2 {XCAP XCAN} 3 {XCBP XCBN}} $row]
@@ -743,7 +745,6 @@ foreach {row size top bottom_n bottom_p drop} [list \
     column $x_drop [channel_y $top] [expr {$y_row + 0.25}]
     set y_row [expr {$y_row + $plate / 2.0 + 2.0}]
 }
-set y_top [expr {$y_row - 2.0}]
 
 # Channel lines, those of ports out to the left edge
 set x_edge [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4)}]
