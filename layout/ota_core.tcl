@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ota_core.tcl    drawn core of the RFC amplifier
+# ota_core.tcl    drawn RFC amplifier core with its CMFB
 # ----------------------------------------------------------------------------
 # Run from the output folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ota_core.tcl
