@@ -121,12 +121,13 @@ LVS then reports two more nets in the layout than in the schematic, with FOLDN a
 
 The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
 
-The ota_ac testbench was run at the typical corner with the frozen `rfc_ota`, once as schematic and once extracted, with the bias and `sc_cmfb` schematics of this worktree. The extracted run used a copy of the project's configuration with a `[[cell]]` entry for `rfc_ota` pointing at its layout alone (the script as it stood before `sc_cmfb` was added, top cell renamed).
+The ota_ac testbench was run at the typical corner with the frozen `rfc_ota` and `sc_cmfb` and the bias schematic of this worktree, through copies of the project's configuration with `[[cell]]` entries for the frozen cells. The second row takes the layout of `rfc_ota` alone (the script as it stood before `sc_cmfb` was added, top cell renamed), the third the whole drawn `ota_core`.
 
-| netlist of rfc_ota | DC gain (dB) | unity-gain frequency (MHz) |
+| netlist | DC gain (dB) | unity-gain frequency (MHz) |
 |---|---|---|
-| schematic, estimated wiring capacitors | 74.9 | 700 |
-| extracted | 74.9 | 599 |
+| schematics, estimated wiring capacitors | 74.9 | 699 |
+| `rfc_ota` extracted, `sc_cmfb` schematic | 74.9 | 599 |
+| `ota_core` extracted | 74.9 | 596 |
 
 On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it. The loop testbench does not run on the extracted netlist, because it probes the mirror devices by their schematic names (XM3b, XM3a1, XM2b) to print the doublet frequency, and the extraction renumbers them.
 
