@@ -1,0 +1,787 @@
+# ----------------------------------------------------------------------------
+# ota_core.tcl    drawn RFC amplifier core with its CMFB
+# ----------------------------------------------------------------------------
+# Run from the output folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ota_core.tcl
+
+# ----------------------------------------------------------------------------
+# Drawing rules used below
+# ----------------------------------------------------------------------------
+# Seen from the centre of its Activ, the kit's generator puts the source and
+# drain strips (Metal1, 0.26 um wide) l + 0.38 um apart, ending 0.07 um
+# inside the Activ, and the gate pads 0.14 um to 0.30 um outside it on the
+# contacted side. Gate bars reach 0.42 um outside it.
+set strip_half   0.13
+set strip_in     0.07
+set pad_out      0.14
+set bar_far      0.42
+set activ_end    0.15
+set unit_gap     0.40
+set track_w      0.36
+set column_w     0.36
+set tap_h        1.00
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pitch {l} {
+    return [expr {$l + 0.38}]
+}
+
+proc strip_x {cx l nf k} {
+    return [expr {$cx + ($k - $nf / 2.0) * [pitch $l]}]
+}
+
+proc finger_x {cx l nf k} {
+    return [expr {$cx + ($k + 0.5 - $nf / 2.0) * [pitch $l]}]
+}
+
+# Fingers of each unit of a device with ng fingers
+proc fingers {ng {units 1}} {
+    if {$ng % $units} {
+        error "$ng fingers do not split into $units equal units"
+    }
+    return [expr {$ng / $units}]
+}
+
+proc strip_end {w} { return [expr {$w / 2.0 - $::strip_in}] }
+proc pad_in {w}    { return [expr {$w / 2.0 + $::pad_out}] }
+proc bar_out {w}   { return [expr {$w / 2.0 + $::bar_far}] }
+
+proc activ_width {l nf} {
+    return [expr {$nf * [pitch $l] + 2 * $::activ_end}]
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+}
+
+# Via1 and Via2 on a gate bar, landing on a Metal3 column
+proc bar_stack {x y} {
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.12}] [expr {$x + 0.15}] [expr {$y + 0.12}]
+    rect m2   [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc track {x1 x2 y} {
+    set half [expr {$::track_w / 2.0}]
+    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc column {x y1 y2} {
+    set half [expr {$::column_w / 2.0}]
+    rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc pin {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# One transistor from the kit's generator, placed by the centre of its Activ
+proc device {name type w l nf cx cy side} {
+    set topc [expr {$side eq "top"}]
+    set botc [expr {$side eq "bottom"}]
+    set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
+                  viasrc 0 viadrn 0 viagate 0 doports 0 topc $topc botc $botc]
+    set oy [expr {$cy + 0.095 * ($topc - $botc)}]
+    box [um $cx] [um $oy] [um $cx] [um $oy]
+    getcell $cell child 0 0 parent [um $cx] [um $oy]
+    identify $name
+}
+
+# Substrate or well tie: a contact row on a 1 um diffusion, Metal1 and Metal2
+proc tie {diff cont x1 x2 y} {
+    set half [expr {$::tap_h / 2.0}]
+    rect $diff $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    rect $cont [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
+    track $x1 $x2 $y
+    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 1.5}]} {
+        via1 $x $y
+    }
+}
+
+# A row of transistors side by side. Each unit is {name gate drain source
+# side ?l nf?}, taking the row's l and nf unless it gives its own. A unit
+# named DUMMY* has every terminal on its source and its gate tied to the
+# outer strip on the side given by its drain field (left or right). Odd
+# strips are drains and even strips sources. Every unit has fingers w wide.
+# Tracks map nets to Metal2 tracks over the Activ, as offsets from its
+# centre.
+proc unit_row {type w l nf cx cy units tracks {gap {}}} {
+    if {$gap eq ""} { set gap $::unit_gap }
+    set total [expr {-$gap}]
+    foreach unit $units {
+        lassign [lrange $unit 5 6] ul unf
+        if {$ul eq ""} { set ul $l; set unf $nf }
+        set total [expr {$total + [activ_width $ul $unf] + $gap}]
+    }
+    set left [expr {$cx - $total / 2.0}]
+    set bars [dict create]
+    set runs 0
+
+    set x $left
+    foreach unit $units {
+        lassign $unit name gate drain source side ul unf
+        if {$ul eq ""} { set ul $l; set unf $nf }
+        set aw [activ_width $ul $unf]
+        set ux [expr {$x + $aw / 2.0}]
+        set x [expr {$x + $aw + $gap}]
+        device $name $type $w $ul $unf $ux $cy $side
+        set dummy [string match DUMMY* $name]
+
+        # Strips to tracks
+        for {set k 0} {$k <= $unf} {incr k} {
+            set net [expr {($k % 2 && !$dummy) ? $drain : $source}]
+            foreach offset [dict get $tracks $net] {
+                if {abs($offset) > [strip_end $w] - 0.15} {
+                    error "$name: a track $offset um from the centre misses its $w um strips"
+                }
+                via1 [strip_x $ux $ul $unf $k] [expr {$cy + $offset}]
+            }
+        }
+
+        # Gate pads gathered into bars, one for each run of a gate net on a side
+        set gate_net [expr {$dummy ? $name : $gate}]
+        if {![info exists last($side)] || $last($side) ne $gate_net} {
+            set last($side) $gate_net
+            set run($side) [incr runs]
+        }
+        set key "$gate_net $run($side) $side"
+        set half_pad [expr {$ul / 2.0 - 0.02}]
+        for {set k 0} {$k < $unf} {incr k} {
+            set fx [finger_x $ux $ul $unf $k]
+            dict lappend bars $key [expr {$fx - $half_pad}] [expr {$fx + $half_pad}]
+        }
+
+        # Dummy gate to its outer strip
+        if {$dummy} {
+            set sx [strip_x $ux $ul $unf [expr {$drain eq "left" ? 0 : $unf}]]
+            set sign [expr {$side eq "top" ? 1 : -1}]
+            set y1 [expr {$cy + $sign * ([strip_end $w] - 0.2)}]
+            set y2 [expr {$cy + $sign * [bar_out $w]}]
+            rect m1 [expr {$sx - $::strip_half}] [expr {min($y1, $y2)}] \
+                    [expr {$sx + $::strip_half}] [expr {max($y1, $y2)}]
+            dict lappend bars $key [expr {$sx - $::strip_half}] [expr {$sx + $::strip_half}]
+        }
+    }
+
+    # Gate bars
+    dict for {key spans} $bars {
+        set side [lindex $key end]
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set y1 [expr {$cy + $sign * [pad_in $w]}]
+        set y2 [expr {$cy + $sign * [bar_out $w]}]
+        rect m1 [tcl::mathfunc::min {*}$spans] [expr {min($y1, $y2)}] \
+                [tcl::mathfunc::max {*}$spans] [expr {max($y1, $y2)}]
+    }
+
+    # Tracks
+    set x1 [expr {$left + $::activ_end - $::strip_half}]
+    set x2 [expr {$left + $total - $::activ_end + $::strip_half}]
+    dict for {net offsets} $tracks {
+        foreach offset $offsets {
+            track $x1 $x2 [expr {$cy + $offset}]
+        }
+    }
+    return [list $left [expr {$left + $total}]]
+}
+
+# Metal3 column through via2 landings and gate bar stacks
+proc riser {x vias {stacks {}}} {
+    set ys [concat $vias $stacks]
+    column $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    foreach y $vias { via2 $x $y }
+    foreach y $stacks { bar_stack $x $y }
+}
+
+# Absolute heights of the tracks of a net in a row
+proc tracks_of {cy tracks net} {
+    set ys {}
+    foreach offset [dict get $tracks $net] { lappend ys [expr {$cy + $offset}] }
+    return $ys
+}
+
+# Via1, Metal2 pad and Via2 on a source or drain strip
+proc strip_stack {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.22}] [expr {$x + 0.18}] [expr {$y + 0.22}]
+    via2 $x $y
+}
+
+# Metal3 to Metal5 through Via3 and Via4
+proc stack_m5 {x y} {
+    rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m4   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# A MIM capacitor from the kit's generator, placed by its centre. Its bottom
+# plate (Metal5) reaches 0.6 um beyond the MIM and its top plate
+# (TopMetal1) stops 0.2 um inside it.
+proc mim {name w cx cy} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w doports 0]
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    getcell $cell child 0 0 parent [um $cx] [um $cy]
+    identify $name
+}
+
+proc bar_y {cy side w} {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    return [expr {$cy + $sign * ([pad_in $w] + [bar_out $w]) / 2.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# Rows from the bottom: a VDD well with its tie and the booster loads,
+# substrate tie, NMOS cascodes and boosters, substrate tie, the two 1:3
+# mirrors side by side, the input pair in two rows with its TAIL well and
+# tie, then the VDD well with the tail source, a tie, the PMOS cascodes in
+# two rows, the PMOS sources in two rows, a tie and the PMOS switches of the
+# CMFB, then a substrate tie, the NMOS switches, the CMFB's Metal2 channel
+# and its capacitors. Rows in one well are 6 um apart.
+load ota_core
+set xc          30.0
+set y_vddlow   -12.4
+set y_load      -8.0
+set y_ptap_low  -4.4
+set y_cascode   -1.2
+set y_ptap       2.0
+set y_mirror     5.2
+set y_pair2     11.4
+set y_pair1     17.4
+set y_tailtap   20.8
+set y_tail      26.1
+set y_vddtap    29.5
+set y_pcas1     32.9
+set y_pcas2     38.9
+set y_source1   44.9
+set y_source2   50.9
+set y_vddtop    54.3
+set y_pswitch   57.7
+set y_ptap_top  61.2
+set y_nswitch   64.2
+set y_channel   67.4
+set y_caps      78.5
+set y_bottom    [expr {$y_vddlow - 1.5}]
+set y_vbp_line  [expr {$y_load - 3.0}]
+set y_vbpc_line [expr {$y_pcas2 + 3.8}]
+
+# Metal2 lines of the CMFB channel, from the bottom
+# from the bottom. The outputs have VCMFB between them and a quiet line on
+# their other side.
+set channel_nets {PH1B PH2B RSTB PH1 PH2 RST BOTAP BOTAN BOTBP BOTBN TOPA TOPB VCMO OUTP VCMFB OUTN VBCM}
+proc channel_y {net} {
+    return [expr {$::y_channel + 0.62 * [lsearch -exact $::channel_nets $net]}]
+}
+
+# Column from x down or up to the line of a net, through vias and stacks,
+# noted so that each line spans only its own columns
+proc to_channel {x net {vias {}} {stacks {}}} {
+    riser $x [concat $vias [channel_y $net]] $stacks
+    lappend ::channel_x($net) $x
+}
+
+# Metal3 columns, as offsets from the centre line (negative side shown)
+set col_input    0.4
+set col_vbnc     1.5
+set col_vbp      1.5
+set col_vbpc     3.0
+set col_vss_in   3.5
+set col_casgate  5.0
+set col_mirror   6.0
+set col_up       7.0
+set col_fold     8.0
+set col_out     10.0
+set col_boost   19.0
+set col_load    19.5
+set col_vdd     13.0
+set col_tail    15.0
+set col_vss_out 16.0
+
+# ----------------------------------------------------------------------------
+# Input pair M1a M1b M2a M2b
+# ----------------------------------------------------------------------------
+# Two rows of units, ABCD DCBA over CDAB BADC, with A = M1a, B = M1b,
+# C = M2a, D = M2b. Every device has two units in each row placed
+# symmetrically about the centre line. The dummies are two fingers wide.
+set pair_w      64.0
+set pair_l      0.35
+set pair_ng     16
+set pair_units  4
+set pair_unit_nf [fingers $pair_ng $pair_units]
+set pair_finger  [expr {$pair_w / $pair_ng}]
+set pair_tracks {FOLDN {1.55} MIRA {0.775} TAIL {0} MIRB {-0.775} FOLDP {-1.55}}
+array set pair_unit {
+    A {INP FOLDN TAIL top}
+    B {INP MIRB  TAIL top}
+    C {INN FOLDP TAIL bottom}
+    D {INN MIRA  TAIL bottom}
+}
+array set pair_name {A XM1a B XM1b C XM2a D XM2b}
+
+foreach {row y pattern} [list 1 $y_pair1 {A B C D D C B A} 2 $y_pair2 {C D A B B A D C}] {
+    set units [list [list DUMMY_P${row}L TAIL left TAIL top]]
+    set position 0
+    foreach letter $pattern {
+        lappend units [list $pair_name($letter)_${row}$position {*}$pair_unit($letter)]
+        incr position
+    }
+    lappend units [list DUMMY_P${row}R TAIL right TAIL top]
+    set pair_span [unit_row sg13_lv_pmos $pair_finger $pair_l $pair_unit_nf $xc $y $units $pair_tracks]
+}
+
+# ----------------------------------------------------------------------------
+# Mirrors M3 and M4
+# ----------------------------------------------------------------------------
+# Each 1:3 mirror is one row of two-finger halves, a1 a2 a3 b b a3 a2 a1,
+# with a dummy at either end.
+set mirror_w      16.0
+set mirror_l      0.3
+set mirror_ng     4
+set mirror_offset 11.2
+set mirror_half_nf [fingers $mirror_ng 2]
+set mirror_finger  [expr {$mirror_w / $mirror_ng}]
+
+foreach {side sign diode out} {N -1 MIRA FOLDN P 1 MIRB FOLDP} {
+    set unit_b [expr {$side eq "N" ? "XM3b" : "XM4b"}]
+    set unit_a [expr {$side eq "N" ? "XM3a" : "XM4a"}]
+    set units [list [list DUMMY_M${side}L VSS left VSS top]]
+    foreach half {1 2} order {{1 2 3} {3 2 1}} {
+        if {$half == 2} {
+            lappend units [list ${unit_b}_1 $diode $diode VSS top]
+            lappend units [list ${unit_b}_2 $diode $diode VSS top]
+        }
+        foreach n $order {
+            lappend units [list ${unit_a}${n}_$half $diode $out VSS top]
+        }
+    }
+    lappend units [list DUMMY_M${side}R VSS right VSS top]
+    set mirror_tracks($side) [dict create VSS {1.55 -1.55} $out {0.62} $diode {-0.62}]
+    set mirror_span($side) [unit_row sg13_lv_nmos $mirror_finger $mirror_l $mirror_half_nf \
+        [expr {$xc + $sign * $mirror_offset}] $y_mirror $units $mirror_tracks($side)]
+}
+
+# ----------------------------------------------------------------------------
+# Tail M0
+# ----------------------------------------------------------------------------
+set tail_w   144.0
+set tail_l   0.5
+set tail_ng  36
+set tail_finger [expr {$tail_w / $tail_ng}]
+set tail_tracks {VDD {1.55 0.31 -0.93} TAIL {0.93 -0.31 -1.55}}
+set tail_span [unit_row sg13_lv_pmos $tail_finger $tail_l $tail_ng $xc $y_tail \
+    [list [list XM0 VBP TAIL VDD top]] $tail_tracks]
+
+# ----------------------------------------------------------------------------
+# NMOS cascodes M5 M6 and boosters MB MC
+# ----------------------------------------------------------------------------
+# One row of two mirrored groups, M5 MB5 MC5 and MC6 MB6 M6, whose VBNC
+# gates meet across the centre.
+set ncas_w       36.0
+set ncas_l       0.7
+set ncas_ng      9
+set booster_w    48.0
+set booster_l    0.5
+set booster_ng   12
+set boostcas_w   4.0
+set boostcas_l   0.5
+set boostcas_ng  1
+set ncas_finger  [expr {$ncas_w / $ncas_ng}]
+if {$booster_w / $booster_ng != $ncas_finger || $boostcas_w / $boostcas_ng != $ncas_finger} {
+    error "M5, MB5 and MC5 share a row and need one finger width"
+}
+set ncas_gap     1.5
+
+foreach {side sign out fold boost cas} {N -1 OUTN FOLDN BOOSTN CASN P 1 OUTP FOLDP BOOSTP CASP} {
+    set number [expr {$side eq "N" ? 5 : 6}]
+    set units [list \
+        [list XM$number  $boost $out   $fold top $ncas_l     $ncas_ng] \
+        [list XMB$number $fold  $cas   VSS   top $booster_l  $booster_ng] \
+        [list XMC$number VBNC   $boost $cas  top $boostcas_l $boostcas_ng]]
+    if {$sign > 0} { set units [lreverse $units] }
+    set cascode_tracks($side) [dict create $out {1.55} $fold {0.75} $boost {-0.05} $cas {-0.85} VSS {-1.55}]
+    set width [expr {[activ_width $ncas_l $ncas_ng] + [activ_width $booster_l $booster_ng] \
+                     + [activ_width $boostcas_l $boostcas_ng] + 2 * $unit_gap}]
+    set cascode_span($side) [unit_row sg13_lv_nmos $ncas_finger 0 0 \
+        [expr {$xc + $sign * ($ncas_gap + $width / 2.0)}] $y_cascode $units $cascode_tracks($side)]
+}
+set vbnc_reach [expr {$ncas_gap + [activ_width $boostcas_l $boostcas_ng] - $activ_end}]
+rect m1 [expr {$xc - $vbnc_reach}] [expr {$y_cascode + [pad_in $ncas_finger]}] \
+        [expr {$xc + $vbnc_reach}] [expr {$y_cascode + [bar_out $ncas_finger]}]
+
+# ----------------------------------------------------------------------------
+# PMOS cascodes M7 M8
+# ----------------------------------------------------------------------------
+# Two rows, M7 M8 over M8 M7, each device split into equal units.
+set pcas_w      144.0
+set pcas_l      1.0
+set pcas_ng     36
+set pcas_units  2
+set pcas_unit_nf [fingers $pcas_ng $pcas_units]
+set pcas_finger  [expr {$pcas_w / $pcas_ng}]
+set pcas_tracks {UPN {1.55} OUTN {0.52} OUTP {-0.52} UPP {-1.55}}
+
+foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
+    set units {}
+    foreach number $pattern {
+        set side [expr {$number == 7 ? "N" : "P"}]
+        lappend units [list XM${number}_$row VBPC OUT$side UP$side top]
+    }
+    set pcas_span [unit_row sg13_lv_pmos $pcas_finger $pcas_l $pcas_unit_nf $xc $y $units $pcas_tracks]
+}
+
+# ----------------------------------------------------------------------------
+# PMOS sources M9 M10
+# ----------------------------------------------------------------------------
+# Two rows, M9 M10 over M10 M9, each device split into equal units. The
+# VDD track runs on to the VDD columns.
+set source_w      40.0
+set source_l      0.35
+set source_ng     20
+set source_units  2
+set source_unit_nf [fingers $source_ng $source_units]
+set source_finger  [expr {$source_w / $source_ng}]
+set source_tracks {UPN {0.62} VDD {0} UPP {-0.62}}
+
+foreach {row y pattern} [list 1 $y_source1 {9 10} 2 $y_source2 {10 9}] {
+    set units {}
+    set position 0
+    foreach number $pattern {
+        set side [expr {$number == 9 ? "N" : "P"}]
+        lappend units [list XM${number}_$row$position VCMFB UP$side VDD top]
+        incr position
+    }
+    set source_span [unit_row sg13_lv_pmos $source_finger $source_l $source_unit_nf $xc $y $units $source_tracks]
+    foreach y_track [tracks_of $y $source_tracks VDD] {
+        track [expr {$xc - $col_vdd - 0.3}] [expr {$xc + $col_vdd + 0.3}] $y_track
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Booster loads ML5 ML6
+# ----------------------------------------------------------------------------
+# Each load sits under its own booster, in a VDD well of its own, so that
+# the booster output stays short. Its gate pads face away from the cascodes
+# and meet VBP on a Metal2 line below, and its VDD tracks run on to the VDD
+# column.
+set load_w    8.0
+set load_l    0.5
+set load_ng   2
+set load_finger [expr {$load_w / $load_ng}]
+
+foreach {sign side} {-1 N 1 P} {
+    set x [expr {$xc + $sign * $col_load}]
+    set load_tracks($side) [dict create VDD {1.55 -1.55} BOOST$side {0}]
+    set load_span($side) [unit_row sg13_lv_pmos $load_finger $load_l $load_ng $x $y_load \
+        [list [list XML[expr {$side eq "N" ? 5 : 6}] VBP BOOST$side VDD bottom]] $load_tracks($side)]
+    rect via1 [expr {$x - 0.15}] [expr {[bar_y $y_load bottom $load_finger] - 0.12}] \
+              [expr {$x + 0.15}] [expr {[bar_y $y_load bottom $load_finger] + 0.12}]
+    rect m2 [expr {$x - 0.2}] [expr {$y_vbp_line - 0.18}] [expr {$x + 0.2}] [expr {[bar_y $y_load bottom $load_finger] + 0.2}]
+    set x_vdd [expr {$xc + $sign * $col_vdd}]
+    foreach y_track [tracks_of $y_load $load_tracks($side) VDD] {
+        track [expr {min($x, $x_vdd) - 0.2}] [expr {max($x, $x_vdd) + 0.2}] $y_track
+    }
+}
+track [expr {$xc - $col_load - 0.2}] [expr {$xc + $col_load + 0.2}] $y_vbp_line
+
+# ----------------------------------------------------------------------------
+# Ties and wells
+# ----------------------------------------------------------------------------
+set pair_left  [lindex $pair_span 0]
+set pair_right [lindex $pair_span 1]
+set nmos_left  [expr {min([lindex $mirror_span(N) 0], [lindex $cascode_span(N) 0]) - 0.5}]
+set nmos_right [expr {max([lindex $mirror_span(P) 1], [lindex $cascode_span(P) 1]) + 0.5}]
+set vdd_left   [expr {min([lindex $tail_span 0], [lindex $pcas_span 0], [lindex $source_span 0]) - 0.3}]
+set vdd_right  [expr {max([lindex $tail_span 1], [lindex $pcas_span 1], [lindex $source_span 1]) + 0.3}]
+set load_left  [expr {[lindex $load_span(N) 0] - 0.3}]
+set load_right [expr {[lindex $load_span(P) 1] + 0.3}]
+
+tie psd psc $nmos_left $nmos_right $y_ptap_low
+tie psd psc $nmos_left $nmos_right $y_ptap
+tie nsd nsc [expr {$pair_left - 0.3}] [expr {$pair_right + 0.3}] $y_tailtap
+tie nsd nsc $vdd_left $vdd_right $y_vddtap
+tie nsd nsc $vdd_left $vdd_right $y_vddtop
+tie nsd nsc $load_left $load_right $y_vddlow
+
+rect nwell [expr {$pair_left - 0.8}] [expr {$y_pair2 - 2.8}] \
+           [expr {$pair_right + 0.8}] [expr {$y_tailtap + 0.8}]
+rect nwell [expr {$vdd_left - 0.5}] [expr {$y_tail - 2.7}] \
+           [expr {$vdd_right + 0.5}] [expr {$y_pswitch + 2.6}]
+rect nwell [expr {$load_left - 0.5}] [expr {$y_vddlow - 0.9}] \
+           [expr {$load_right + 0.5}] [expr {$y_load + 2.7}]
+
+# ----------------------------------------------------------------------------
+# Metal3 columns
+# ----------------------------------------------------------------------------
+foreach {sign side fold diode} {-1 N FOLDN MIRA 1 P FOLDP MIRB} {
+    set x [expr {$xc + $sign * $col_tail}]
+    riser $x [concat [tracks_of $y_pair2 $pair_tracks TAIL] [tracks_of $y_pair1 $pair_tracks TAIL] \
+                     $y_tailtap [tracks_of $y_tail $tail_tracks TAIL]]
+
+    # VDD to the loads, the tail, the sources and the four ties
+    set x [expr {$xc + $sign * $col_vdd}]
+    riser $x [concat $y_vddlow [tracks_of $y_load $load_tracks($side) VDD] \
+                     [tracks_of $y_tail $tail_tracks VDD] $y_vddtap \
+                     [tracks_of $y_source1 $source_tracks VDD] \
+                     [tracks_of $y_source2 $source_tracks VDD] $y_vddtop]
+
+    # VSS to the mirror and booster sources and both substrate ties
+    foreach offset [list $col_vss_out $col_vss_in] {
+        set x [expr {$xc + $sign * $offset}]
+        riser $x [concat $y_ptap_low [tracks_of $y_cascode $cascode_tracks($side) VSS] \
+                         $y_ptap [tracks_of $y_mirror $mirror_tracks($side) VSS]]
+    }
+
+    # Folding node, mirror diode and booster input
+    riser [expr {$xc + $sign * $col_fold}] \
+        [concat [tracks_of $y_cascode $cascode_tracks($side) $fold] \
+                [tracks_of $y_mirror $mirror_tracks($side) $fold] \
+                [tracks_of $y_pair2 $pair_tracks $fold] [tracks_of $y_pair1 $pair_tracks $fold]]
+    riser [expr {$xc + $sign * $col_mirror}] \
+        [concat [tracks_of $y_mirror $mirror_tracks($side) $diode] \
+                [tracks_of $y_pair2 $pair_tracks $diode] [tracks_of $y_pair1 $pair_tracks $diode]] \
+        [bar_y $y_mirror top $mirror_finger]
+    riser [expr {$xc + $sign * $col_casgate}] [tracks_of $y_cascode $cascode_tracks($side) $fold] \
+        [bar_y $y_cascode top $ncas_finger]
+
+    # Output, NMOS cascode drain to PMOS cascode drains
+    set out_column($side) [expr {$xc + $sign * $col_out}]
+    to_channel $out_column($side) OUT$side [concat [tracks_of $y_cascode $cascode_tracks($side) OUT$side] \
+        [tracks_of $y_pcas1 $pcas_tracks OUT$side] [tracks_of $y_pcas2 $pcas_tracks OUT$side]]
+
+    # Booster output, MC drain and ML drain to the cascode gate
+    riser [expr {$xc + $sign * $col_boost}] \
+        [concat [tracks_of $y_cascode $cascode_tracks($side) BOOST$side] \
+                [tracks_of $y_load $load_tracks($side) BOOST$side]] \
+        [bar_y $y_cascode top $ncas_finger]
+
+    # Cascode source to source drain
+    riser [expr {$xc + $sign * $col_up}] \
+        [concat [tracks_of $y_pcas1 $pcas_tracks UP$side] [tracks_of $y_pcas2 $pcas_tracks UP$side] \
+                [tracks_of $y_source1 $source_tracks UP$side] [tracks_of $y_source2 $source_tracks UP$side]]
+}
+
+# Inputs, VBNC and VBP leave at the bottom, between the mirrors and the cascodes
+set x_inp  [expr {$xc - $col_input}]
+set x_inn  [expr {$xc + $col_input}]
+set x_vbnc [expr {$xc - $col_vbnc}]
+column $x_inp $y_bottom [expr {[bar_y $y_pair1 top $pair_finger] + 0.2}]
+column $x_inn $y_bottom [expr {[bar_y $y_pair1 bottom $pair_finger] + 0.2}]
+foreach y [list $y_pair1 $y_pair2] {
+    bar_stack $x_inp [bar_y $y top $pair_finger]
+    bar_stack $x_inn [bar_y $y bottom $pair_finger]
+}
+column $x_vbnc $y_bottom [expr {[bar_y $y_cascode top $ncas_finger] + 0.2}]
+bar_stack $x_vbnc [bar_y $y_cascode top $ncas_finger]
+set x_vbp [expr {$xc + $col_vbp}]
+column $x_vbp $y_bottom [expr {[bar_y $y_tail top $tail_finger] + 0.2}]
+via2 $x_vbp $y_vbp_line
+bar_stack $x_vbp [bar_y $y_tail top $tail_finger]
+
+# VBPC leaves at the left edge on Metal2 between the cascodes and the sources
+set x_vbpc  [expr {$xc - $col_vbpc}]
+set x_vcmfb [expr {$xc + $col_vbpc}]
+riser $x_vbpc $y_vbpc_line [list [bar_y $y_pcas1 top $pcas_finger] [bar_y $y_pcas2 top $pcas_finger]]
+foreach y [list $y_source1 $y_source2] { bar_stack $x_vcmfb [bar_y $y top $source_finger] }
+
+# ----------------------------------------------------------------------------
+# Switched-capacitor CMFB
+# ----------------------------------------------------------------------------
+# Each switch is a transmission gate: its PMOS half sits in the VDD well
+# with its gate pads below, its NMOS half straight above with its gate
+# pads on top, so that one Metal3 column on each strip joins both halves and
+# runs on to the net's Metal2 line in the channel above. Gates meet their
+# lines through columns in the gaps of each run. The capacitors sit above the
+# channel in three rows of matched pairs, mirrored about the centre line,
+# with the shared top plates bridged on TopMetal1.
+set switch_l      0.5
+set switch_w      4.0
+set refresh_l     1.0
+set refresh_w     1.0
+set switch_gap    1.0
+set sense_cap_w   8.1
+set refresh_cap_w 11.5
+set cap_gap       3.0
+
+# Groups of switches, each {offset w l switches} and each switch {name gate
+# source drain}, the PMOS gate being the complement of the NMOS gate. A run
+# of one gate net holds one switch or three.
+set switch_groups [list \
+    [list -18.3 $switch_w $switch_l {
+        {SA1P PH2 BOTAP OUTP} {SA2 PH2 TOPA VCMFB} {SA1N PH2 BOTAN OUTN}
+        {SB1P PH1 BOTBP OUTP} {SB2 PH1 TOPB VCMFB} {SB1N PH1 BOTBN OUTN}}] \
+    [list -3.5 $refresh_w $refresh_l {
+        {RA1P PH1 BOTAP VCMO} {RA2 PH1 TOPA VBCM} {RA1N PH1 BOTAN VCMO}}] \
+    [list 16.5 $refresh_w $refresh_l {
+        {RB1P PH2 BOTBP VCMO} {RB2 PH2 TOPB VBCM} {RB1N PH2 BOTBN VCMO}
+        {H1 RST VCMFB VBCM}}]]
+array set device_name {
+    SA1P {XSA1NP XSA1PP} SA2 {XSA2N XSA2P} SA1N {XSA1NN XSA1PN}
+    SB1P {XSB1NP XSB1PP} SB2 {XSB2N XSB2P} SB1N {XSB1NN XSB1PN}
+    RA1P {XRA1NP XRA1PP} RA2 {XRA2N XRA2P} RA1N {XRA1NN XRA1PN}
+    RB1P {XRB1NP XRB1PP} RB2 {XRB2N XRB2P} RB1N {XRB1NN XRB1PN}
+    H1   {XMH1N XMH1P}
+}
+
+set switch_left  $xc
+set switch_right $xc
+foreach group $switch_groups {
+    lassign $group offset w l switches
+    set gx [expr {$xc + $offset}]
+    set nmos {}
+    set pmos {}
+    set tracks [dict create]
+    foreach switch $switches {
+        lassign $switch name gate source drain
+        lassign $device_name($name) nname pname
+        lappend nmos [list $nname $gate $drain $source top]
+        lappend pmos [list $pname ${gate}B $drain $source bottom]
+        dict set tracks $source {}
+        dict set tracks $drain {}
+    }
+    set span [unit_row sg13_lv_nmos $w $l 1 $gx $y_nswitch $nmos $tracks $switch_gap]
+    unit_row sg13_lv_pmos $w $l 1 $gx $y_pswitch $pmos $tracks $switch_gap
+    set switch_left  [expr {min($switch_left, [lindex $span 0])}]
+    set switch_right [expr {max($switch_right, [lindex $span 1])}]
+
+    # Strips to their lines
+    set aw [activ_width $l 1]
+    set count [llength $switches]
+    set index 0
+    foreach switch $switches {
+        lassign $switch name gate source drain
+        set ux [expr {[lindex $span 0] + $aw / 2.0 + $index * ($aw + $switch_gap)}]
+        foreach k {0 1} net [list $source $drain] {
+            set sx [strip_x $ux $l 1 $k]
+            strip_stack $sx $y_pswitch
+            strip_stack $sx $y_nswitch
+            to_channel $sx $net [list $y_pswitch $y_nswitch]
+        }
+
+        # Gates: PMOS from the gap left of the last switch of a run, NMOS from
+        # the gap right of the first, the bars of a lone switch drawn out
+        set previous [expr {$index > 0 ? [lindex $switches $index-1 1] : ""}]
+        set next [expr {$index < $count - 1 ? [lindex $switches $index+1 1] : ""}]
+        set first [expr {$previous ne $gate}]
+        set last [expr {$next ne $gate}]
+        set left_gap [expr {$ux - $aw / 2.0 - $switch_gap / 2.0}]
+        set right_gap [expr {$ux + $aw / 2.0 + $switch_gap / 2.0}]
+        set half_pad [expr {$l / 2.0 - 0.02}]
+        if {$last} {
+            set y [bar_y $y_pswitch bottom $w]
+            if {$first} {
+                rect m1 [expr {$left_gap - 0.2}] [expr {$y_pswitch - [bar_out $w]}] \
+                        [expr {$ux - $half_pad}] [expr {$y_pswitch - [pad_in $w]}]
+            }
+            to_channel $left_gap ${gate}B {} $y
+        }
+        if {$first} {
+            set y [bar_y $y_nswitch top $w]
+            if {$last} {
+                rect m1 [expr {$ux + $half_pad}] [expr {$y_nswitch + [pad_in $w]}] \
+                        [expr {$right_gap + 0.2}] [expr {$y_nswitch + [bar_out $w]}]
+            }
+            to_channel $right_gap $gate {} $y
+        }
+        incr index
+    }
+}
+tie psd psc [expr {$switch_left - 0.3}] [expr {$switch_right + 0.3}] $y_ptap_top
+
+# VSS to the switch tie, from the mirror row
+set x_vss_top [expr {$xc + 9.0}]
+riser $x_vss_top [list [lindex [tracks_of $y_mirror $mirror_tracks(P) VSS] 0] $y_ptap_top]
+
+# VCMFB from the source gates
+to_channel $x_vcmfb VCMFB {} [list [bar_y $y_source1 top $source_finger]]
+
+# Capacitors, bottom plates out to the sides beyond the switches and top
+# plates down the middle
+set tab_base [expr {max($xc - $switch_left, $switch_right - $xc) + 1.5}]
+set y_row $y_caps
+foreach {row size top bottom_n bottom_p drop} [list \
+        1 $sense_cap_w   VCMFB OUTP  OUTN  0.0 \
+        2 $refresh_cap_w TOPA  BOTAP BOTAN -0.8 \
+        3 $refresh_cap_w TOPB  BOTBP BOTBN 0.8] {
+    set plate [expr {$size + 1.2}]
+    set y_row [expr {$y_row + $plate / 2.0}]
+    set cap_names [dict get {1 {XCSP XCSN} 2 {XCAP XCAN} 3 {XCBP XCBN}} $row]
+    foreach sign {-1 1} name $cap_names bottom [list $bottom_n $bottom_p] {
+        set cx [expr {$xc + $sign * ($cap_gap / 2.0 + $plate / 2.0)}]
+        mim $name $size $cx $y_row
+        set x_tab [expr {$xc + $sign * ($tab_base + 0.8 * ($row - 1))}]
+        rect m5 [expr {min($cx, $x_tab) - 0.3}] [expr {$y_row - 0.5}] \
+                [expr {max($cx, $x_tab) + 0.3}] [expr {$y_row + 0.5}]
+        stack_m5 $x_tab $y_row
+        to_channel $x_tab $bottom
+        column $x_tab [channel_y $bottom] [expr {$y_row + 0.25}]
+    }
+
+    # Shared top plate
+    set x_drop [expr {$xc + $drop}]
+    set reach [expr {$cap_gap / 2.0 + $plate / 2.0}]
+    rect m6 [expr {$xc - $reach}] [expr {$y_row - 0.82}] [expr {$xc + $reach}] [expr {$y_row + 0.82}]
+    rect m5 [expr {$x_drop - 0.41}] [expr {$y_row - 0.41}] [expr {$x_drop + 0.41}] [expr {$y_row + 0.41}]
+    rect via5 [expr {$x_drop - 0.31}] [expr {$y_row - 0.31}] [expr {$x_drop + 0.31}] [expr {$y_row + 0.31}]
+    stack_m5 $x_drop $y_row
+    to_channel $x_drop $top
+    column $x_drop [channel_y $top] [expr {$y_row + 0.25}]
+    set y_row [expr {$y_row + $plate / 2.0 + 2.0}]
+}
+
+# Channel lines, those of ports out to the left edge
+set x_edge [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4)}]
+set ports {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM}
+foreach net $channel_nets {
+    set x1 [expr {[tcl::mathfunc::min {*}$channel_x($net)] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$channel_x($net)] + 0.3}]
+    if {$net in $ports} { set x1 $x_edge }
+    track $x1 $x2 [channel_y $net]
+}
+track $x_edge [expr {$x_vbpc + 0.2}] $y_vbpc_line
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+pin VSS   metal2 [expr {$nmos_left + 1.0}] $y_ptap_low
+pin VDD   metal2 [expr {$vdd_left + 1.0}] $y_vddtop
+pin INP   metal3 $x_inp  [expr {$y_bottom + 0.2}]
+pin INN   metal3 $x_inn  [expr {$y_bottom + 0.2}]
+pin VBNC  metal3 $x_vbnc [expr {$y_bottom + 0.2}]
+pin VBP   metal3 $x_vbp  [expr {$y_bottom + 0.2}]
+pin VBPC  metal2 [expr {$x_edge + 0.3}] $y_vbpc_line
+foreach net $ports {
+    pin $net metal2 [expr {$x_edge + 0.3}] [channel_y $net]
+}
+pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
+pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+# Lower left corner to the origin
+select top cell
+select area
+move to 0 0
+select clear
+
+writeall force ota_core {*}[cellname list children ota_core]
+gds write ota_core.gds
+quit -noprompt
