@@ -74,11 +74,25 @@ IIJ1   0     CMS1  DC 0 AC 0
 .control
 save V(CMS0) V(CMG0) I(VIJ0) V(CMS1) V(CMG1) I(VIJ1)
 + V(X0.INP) V(X0.INN) V(X0.OUTP) V(X0.OUTN)
++ @n.x0.xota.xm3b.nsg13_lv_nmos[gm]
++ @n.x0.xota.xm3b.nsg13_lv_nmos[cgg]
++ @n.x0.xota.xm3b.nsg13_lv_nmos[cdd]
++ @n.x0.xota.xm3a1.nsg13_lv_nmos[cgg]
++ @n.x0.xota.xm2b.nsg13_lv_pmos[cdd]
 op
 let vcm_in  = (V(X0.INP) + V(X0.INN))/2
 let vcm_out = (V(X0.OUTP) + V(X0.OUTN))/2
 echo "vcm_in_v = $&vcm_in"
 echo "vcm_out_v = $&vcm_out"
+
+* The doublet is taken as the mirror pole gm3b / (2 pi C), with C the
+* capacitance of the mirror gate node from the operating point: the four
+* gates of M3b and the M3a units, the diode's drain and the drain of M2b.
+* This network keeps the amplifier's schematic, so the figure leaves out
+* the extracted wiring of the mirror node.
+let cmir = @n.x0.xota.xm3b.nsg13_lv_nmos[cgg] + 3*@n.x0.xota.xm3a1.nsg13_lv_nmos[cgg] + @n.x0.xota.xm3b.nsg13_lv_nmos[cdd] + @n.x0.xota.xm2b.nsg13_lv_pmos[cdd]
+let doublet = @n.x0.xota.xm3b.nsg13_lv_nmos[gm] / (2*pi*cmir)
+echo "doublet_hz = $&doublet"
 
 * voltage injection
 ac dec 40 1k 10G

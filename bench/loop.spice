@@ -77,11 +77,6 @@ IIN1   0      OAN1  DC 0 AC 0
 save V(OAP0) V(OAN0) V(OUTP0) V(OUTN0) I(VIP0) I(VIN0)
 + V(OAP1) V(OAN1) V(OUTP1) V(OUTN1) I(VIP1) I(VIN1)
 + V(X0.INP) V(X0.INN) V(X1.INP) V(X1.INN)
-+ @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[gm]
-+ @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[cgg]
-+ @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[cdd]
-+ @n.x0.xcore.xota.xm3a1.nsg13_lv_nmos[cgg]
-+ @n.x0.xcore.xota.xm2b.nsg13_lv_pmos[cdd]
 op
 let vcm_in  = (V(X0.INP) + V(X0.INN))/2
 let vcm_out = (V(OAP0) + V(OAN0))/2
@@ -91,13 +86,6 @@ echo "vcm_in_v = $&vcm_in"
 echo "vcm_out_v = $&vcm_out"
 echo "vout_diff0_v = $&vdiff0"
 echo "vout_diff1_v = $&vdiff1"
-
-* The doublet is taken as the mirror pole gm3b / (2 pi C), with C the
-* capacitance of the mirror gate node from the operating point: the four
-* gates of M3b and the M3a units, the diode's drain and the drain of M2b.
-let cmir = @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[cgg] + 3*@n.x0.xcore.xota.xm3a1.nsg13_lv_nmos[cgg] + @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[cdd] + @n.x0.xcore.xota.xm2b.nsg13_lv_pmos[cdd]
-let doublet = @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[gm] / (2*pi*cmir)
-echo "doublet_hz = $&doublet"
 
 * voltage injection
 ac dec 40 1k 10G

@@ -62,9 +62,4 @@ XMDRN  VSS    VCMI   SRCD   SRCD  sg13_lv_pmos w=2u   l=2u
 * ----------------------------------------------------------------------------
 XCH    VL     VSS    cap_cmim w=14u   l=14u                             $ 0.3 pF
 
-* ----------------------------------------------------------------------------
-* Wiring
-* ----------------------------------------------------------------------------
-Cwire_vic  VIC  VSS  10f
-Cwire_vl   VL   VSS  3f
 .ends icmfb

@@ -55,13 +55,4 @@ XMB6   CASP   FOLDP  VSS    VSS   sg13_lv_nmos w=48u  l=0.5u  ng=12
 XMC6   BOOSTP VBNC   CASP   VSS   sg13_lv_nmos w=4u   l=0.5u
 XML6   BOOSTP VBP    VDD    VDD   sg13_lv_pmos w=8u   l=0.5u  ng=2
 
-* ----------------------------------------------------------------------------
-* Wiring
-* ----------------------------------------------------------------------------
-Cwire_outp   OUTP   VSS  10f
-Cwire_outn   OUTN   VSS  10f
-Cwire_foldp  FOLDP  VSS  5f
-Cwire_foldn  FOLDN  VSS  5f
-Cwire_inp    INP    VSS  5f
-Cwire_inn    INN    VSS  5f
 .ends rfc_ota

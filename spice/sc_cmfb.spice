@@ -65,10 +65,4 @@ XSB2P   TOPB   PH1B  VCMFB  VDD  sg13_lv_pmos w=4u l=0.5u
 XMH1N   VCMFB  RST   VBCM   VSS  sg13_lv_nmos w=1u l=1u
 XMH1P   VCMFB  RSTB  VBCM   VDD  sg13_lv_pmos w=1u l=1u
 
-* ----------------------------------------------------------------------------
-* Wiring
-* ----------------------------------------------------------------------------
-Cwire_vcmfb  VCMFB  VSS  5f
-Cwire_topa   TOPA   VSS  3f
-Cwire_topb   TOPB   VSS  3f
 .ends sc_cmfb
