@@ -105,7 +105,7 @@ XMH3P  PH1   PH1B  VDD   VDD  sg13_lv_pmos w=8u   l=0.13u ng=2
 * ----------------------------------------------------------------------------
 * Correction window
 * ----------------------------------------------------------------------------
-* PHS is high from about 20 ns to about 45 ns after the clock rises, from two
+* PHS is high from about 21 ns to about 32 ns after the clock rises, from two
 * RC delays, and falls from CKB at the latest, three stages before the strobe
 * rises, because the strobe's turn-on draws charge from the outputs. The
 * second delay bounds the window when the amplification phase is stretched.
@@ -117,7 +117,7 @@ XMQ2N  DLQB  DLQ   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
 XMQ2P  DLQB  DLQ   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 
 XMU1P  UTOP  CKB   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
-XRU    DLU   UTOP  VSS   rppd w=0.5u l=181u b=0                 $ 92 kohm
+XRU    DLU   UTOP  VSS   rppd w=0.5u l=159u b=0                 $ 81 kohm
 XMU1N  DLU   CKB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
 XCU    DLU   VSS   cap_cmim w=18.2u l=18.2u
 XMU2N  DLUB  DLU   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u

@@ -45,22 +45,22 @@ XMTE   TAIL   LREADY TAILF  VDD   sg13_lv_pmos w=2u   l=0.13u
 XMWI   SRC    PHSB   TAIL   VDD   sg13_lv_pmos w=2u   l=0.13u
 XMWD   SRCD   PHS    TAIL   VDD   sg13_lv_pmos w=2u   l=0.13u
 
-XMSP   VL     INP    SRC    SRC   sg13_lv_pmos w=2u   l=2u
-XMSN   VL     INN    SRC    SRC   sg13_lv_pmos w=2u   l=2u
-XMRP   DIO    VCMI   SRC    SRC   sg13_lv_pmos w=2u   l=2u
-XMRN   DIO    VCMI   SRC    SRC   sg13_lv_pmos w=2u   l=2u
+XMSP   VL     INP    SRC    SRC   sg13_lv_pmos w=1u   l=1u
+XMSN   VL     INN    SRC    SRC   sg13_lv_pmos w=1u   l=1u
+XMRP   DIO    VCMI   SRC    SRC   sg13_lv_pmos w=1u   l=1u
+XMRN   DIO    VCMI   SRC    SRC   sg13_lv_pmos w=1u   l=1u
 XMLD   DIO    DIO    VSS    VSS   sg13_lv_nmos w=8u   l=2u
 XMLO   VL     DIO    VSS    VSS   sg13_lv_nmos w=8u   l=2u
 
-XMDSP  VSS    INP    SRCD   SRCD  sg13_lv_pmos w=2u   l=2u
-XMDSN  VSS    INN    SRCD   SRCD  sg13_lv_pmos w=2u   l=2u
-XMDRP  VSS    VCMI   SRCD   SRCD  sg13_lv_pmos w=2u   l=2u
-XMDRN  VSS    VCMI   SRCD   SRCD  sg13_lv_pmos w=2u   l=2u
+XMDSP  VSS    INP    SRCD   SRCD  sg13_lv_pmos w=1u   l=1u
+XMDSN  VSS    INN    SRCD   SRCD  sg13_lv_pmos w=1u   l=1u
+XMDRP  VSS    VCMI   SRCD   SRCD  sg13_lv_pmos w=1u   l=1u
+XMDRN  VSS    VCMI   SRCD   SRCD  sg13_lv_pmos w=1u   l=1u
 
 * ----------------------------------------------------------------------------
 * Learned voltage
 * ----------------------------------------------------------------------------
-XCH    VL     VSS    cap_cmim w=14u   l=14u                             $ 0.3 pF
+XCH    VL     VSS    cap_cmim w=11.4u l=11.4u                           $ 0.2 pF
 
 * ----------------------------------------------------------------------------
 * Wiring

@@ -15,4 +15,4 @@ The circuit follows the plan of the architecture document, with the changes belo
 | `rfc_ota` | M9 and M10 108 um / 1 um, boosters 16 um / 0.5 um | M9 and M10 40 um / 0.35 um, booster inputs 48 um / 1 um | less gate on the control node, and headroom for M5 and M6 at full swing on 1.14 V at -40 C | output-common-mode |
 | `bias` | VCMI and VCMO dividers | a third divider for VICR, the phi1 level of the input correction's follower | the follower's gate kicked VCMI each time VIC stepped | input-common-mode |
 | `icmfb` | Cic near 0.33 pF | 0.4 pF a side, stepped by a pair of matched PMOS followers, VIC held from the window to phi1 | the follower loses its gate-source voltage at one end of the range, and 0.33 pF left too little range at the slow corner | input-common-mode |
-| `clockgen` | phases phi1e, phi1, phi2 and the strobe | a correction window PHS, about 21 ns to 36 ns after the clock rises at the typical corner | the input correction must sample after the settling and before the strobe | input-common-mode |
+| `clockgen` | phases phi1e, phi1, phi2 and the strobe | a correction window PHS, about 21 ns to 32 ns after the clock rises at the typical corner, and a hold phase PHH from the window to phi1 | the input correction must sample after the settling and before the strobe | input-common-mode |
