@@ -2,17 +2,20 @@
 
 ## 1 Design
 
-`icmfb` cancels the static common-mode charge that reaches the summing nodes in phi2, mostly the MIM references against the bench sensor at the MIM corners. Two 0.4 pF capacitors Cic run from one node VIC to INP and INN. VIC sits at VICR plus a gate-source voltage in phi1 and at VL plus the same voltage from the end of phi1, so each summing node receives Cic x (VL - VICR). A small integrator updates VL once a cycle from the summing nodes' common mode against VCMI, in a window PHS late in phi2 that closes before the comparator's strobe rises.
+`icmfb` cancels the static common-mode charge that reaches the summing nodes in phi2, mostly the MIM references against the bench sensor at the MIM corners. Two 0.5 pF capacitors Cic run from one node VIC to INP and INN. VIC sits at VICR plus a gate-source voltage in phi1 and at VL plus the same voltage from the end of phi1, so each summing node receives Cic x (VL - VICR). An integrator moves VL from the summing nodes' common mode against VCMI, sampled in a window PHS late in phi2 that closes before the comparator's strobe rises.
+
+The parts are listed in the table below.
 
 | part | devices | purpose |
 |---|---|---|
 | driver | MFI (40 uA from VBP), followers MFR (gate VICR) and MFL (gate VL), 24 um / 0.5 um, drain switches on PH1 and PH1B | steps VIC by VL - VICR whatever the follower's gate-source voltage |
 | hold | PMOS switch MFH from the followers to VIC, opened by PHH from `clockgen`, with a half-size dummy | VIC keeps its value from the window to phi1 |
-| integrator | PMOS pair of 1 um / 1 um devices, gates INP and INN against VCMI, NMOS mirror of 8 um / 2 um into VL, tail 5 uA plus 19 uA while READY is low | learns about five times faster while READY is low than in normal operation |
-| dummy set | four PMOS devices as the pair, drains on VSS, fed outside the window; the set not fed has its source pulled to VSS | the summing nodes and VCMI see one set take its channel as the other gives it up |
+| preamplifier | PMOS pair of 8 um / 1 um devices on 5 uA, gates INP and INN against VCMI, 150 kohm rppd loads | a gain of about seven, always on, so no channel on the summing nodes is ever switched |
+| sample and hold | NMOS switches on PHS with half-size dummies on PHSB, 25 fF MIMs | the integrator sees the window's value for the whole cycle |
+| integrator | PMOS pair of 1 um / 1 um devices, NMOS mirror of 0.5 um / 8 um into VL, tail 0.1 uA plus 0.1 uA while READY is low | learns twice as fast while READY is low, and no node of it switches |
 | hold capacitor | 0.2 pF MIM on VL, with the gate of MFL | the learned voltage |
 
-The tail current is never switched off, only steered between the pair and the dummy set, and the gates of the followers never switch. A learned value that leakage moves is corrected again the next cycle, and a range change keeps VL, because the static charge is the same in both ranges.
+The integrator's offset follows VL through its low output resistance, and the preamplifier divides it by seven. In a DC deck of the two alone (scratch, nominal devices, 0.1 uA) the offset referred to the summing nodes moved by 2 mV to 5 mV per volt of VL. The mirror is long and narrow, so that its diode, where that offset crosses zero, sits near the middle of the range of VL. A learned value that leakage moves is corrected again in the next cycle, and a range change keeps VL.
 
 The ports of `ota_core` follow.
 
@@ -27,27 +30,32 @@ The ports of `ota_core` follow.
 | VCMI | input | input common-mode reference, the level the summing nodes reset to |
 | VICR | input | phi1 gate level of the correction follower, its own divider in `bias` |
 | PH1, PH1B, PH2, PH2B | input | phases from `clockgen` |
-| PHS, PHSB | input | correction window from `clockgen` |
+| PHS, PHSB | input | sampling window from `clockgen` |
 | PHH, PHHB | input | hold of VIC from the window to phi1, from `clockgen` |
 | RST, RSTB | input | reset hold of the CMFB control node |
 | LREADY | input | READY from the logic; low selects the fast update |
 
-## 2 Failures on the way
+## 2 Range
 
-Each of these was seen in a whole-circuit transient of the step, with the amplification phase stretched, and fixed as the table says.
+VIC must step by about +0.15 V at the slow and cold corners, where the references are 10 % large, and by about -0.2 V at the fast corner, where they are 10 % small with Cic. A PMOS follower reaches from about its gate-source voltage up to 0.15 V below VDD, and the integrator's output device needs about 0.1 V, so VL spans about 0.1 V to 0.5 V with VICR at a quarter of VDD. On the schematic at the four corners VL settles at 0.11 V (fast) to 0.44 V (slow), which is why Cic is 0.5 pF and not 0.33 pF.
+
+## 3 Failures on the way
+
+Each of these was seen in a whole-circuit transient (the `cmstep` and `settle` testbenches and scratch decks like them, schematic, nominal devices), and was fixed as the table says. The figures of each attempt at the offset are in section 5.
 
 | failure | cause | fix |
 |---|---|---|
 | summing nodes settled to VCMI plus 10 mV at the typical corner, VL needed 0.3 V of range at the slow corner | the follower MFR had its gate on VCMI, and each step of VIC kicked VCMI through its gate capacitance | VICR from a divider of its own in `bias`, with 2 pF of decoupling |
-| a 12 ns tail in the summing nodes' common mode, 0.18 % differential error 40 ns into phi2 at the slow corner | VIC rose at 20 uA and the current source was cut before MFL stopped, so MFL pulled VIC down at the start of the hold | 40 uA, and VIC is now cut from the followers by a series switch |
-| a 1 mV common-mode kick when the window opened | the tail current was switched on, so the sense devices took channel charge from the summing nodes | the tail is steered into a dummy set with the same gates |
+| a 12 ns tail in the summing nodes' common mode, 0.18 % differential error 40 ns into phi2 at the slow corner | VIC rose at 20 uA and the current source was cut before MFL stopped, so MFL pulled VIC down at the start of the hold | 40 uA, and VIC is cut from the followers by a series switch |
 | VIC fell 10 mV at the start of the hold | MFL's drain node, held at VSS, was charged from VIC through MFL once its switch opened | the hold switch is in series with VIC and the followers keep running |
-| the differential error moved by 0.1 % during a stretched phase | VL kept integrating through the stretched phase and reached VIC through MFL | the window closes on its own RC delay, about 32 ns after the clock rises at the typical corner |
-| the summing nodes settled 5 mV above VCMI at the typical corner and 12 mV at the fast corner | the mirror diode sat near 0.59 V while VL sat at 0.19 V to 0.33 V, and the pair's drains at different voltages gave an offset current | a wider mirror (8 um / 2 um), so the diode sits nearer VL |
-| the 0.1 % settling of the `settle` testbench rose to 44 ns at the typical corner | after the window the pair's source floated, and the channel charge of its 4 um2 devices leaked back into the summing nodes over tens of nanoseconds | the set that is not fed has its source pulled to VSS, the devices are 1 um / 1 um, and the window closes earlier, so the kick at its end has decayed by 40 ns |
-
-## 3 Range
-
-VIC must step by about +0.2 V at the slow and cold corners, where the references are 10 % large, and by about -0.2 V at the fast corner. A PMOS follower reaches from about its gate-source voltage up to 0.15 V below VDD, which is why Cic is 0.4 pF and not 0.33 pF, and why VICR sits at a quarter of VDD.
+| a 1 mV common-mode kick when the window opened, and a tail after it | the first integrator had its pair on the summing nodes and switched its tail into them | the summing nodes see only the always-on preamplifier |
+| summing nodes 6 mV below VCMI at the typical corner and 3.6 mV above at the fast corner | the first integrator had a DC gain of about 15, and VL sits 0.1 V to 0.3 V away from its mirror diode | preamplifier ahead of the integrator |
+| VL fell by about 25 mV after every window | a steered integrator's mirror diode (8 um / 4 um) kept sinking current from VL long after its tail had been steered away | the integrator is always biased and takes a sampled and held input |
+| summing nodes 29 mV off at the slow corner | NMOS triode loads of the preamplifier ran out of current at 105 C | rppd loads |
+| the whole circuit's operating point failed at the fast corner | depended on which plate of the correction and hold capacitors sat on the floating node | VIC on the top plates, the held nodes on the bottom plates |
+| learning rang for five cycles while READY was low | the fast update's gain per cycle was above one at 0.3 uA | 0.2 uA while READY is low |
+| the learning took 18 cycles at the slow corner with a two-stage preamplifier (gain about 50) | the integrator's current had to fall to 15 nA for the loop gain, and it then slewed at 22 mV of VL a cycle | one stage |
 
 ## 4 Results
+
+## 5 Attempts at the 1 mV budget
