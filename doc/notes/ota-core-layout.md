@@ -4,7 +4,7 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS and MIM generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. The w, l and ng of each device, as the netlist gives them, are variables at the top of its section, with its number of units where it is split. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
-The cell is 56.08 um wide and 131.1 um high (7339 um2). It holds `rfc_ota` and `sc_cmfb` at the sizes frozen for layout (commit 611236b of the common-mode work). `icmfb` is not drawn, because its sizes are not final. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+The cell is 56.08 um wide and 131.1 um high (7339 um2). It holds `rfc_ota` and `sc_cmfb` at the sizes frozen for layout (commit 611236b of the common-mode work, unchanged in a73ed0b). `icmfb` is not drawn. Its sizes were frozen (a73ed0b) only after `sc_cmfb` had been drawn, and its four separate wells (VDD, VF, SRC, SRCD), its spread of finger widths and its 0.4 pF pair on the summing nodes need a floorplan of their own. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
 ## 2 Floorplan
 
