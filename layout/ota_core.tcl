@@ -746,6 +746,177 @@ foreach {row size top bottom_n bottom_p drop} [list \
     set y_row [expr {$y_row + $plate / 2.0 + 2.0}]
 }
 
+# ----------------------------------------------------------------------------
+# Input common-mode feedback
+# ----------------------------------------------------------------------------
+# Below the amplifier: the correction pair CICP CICN, mirrored about the
+# centre line, with its top plates brought to the input columns in the
+# middle, then the integrator's PMOS pairs in their wells, a Metal2 channel,
+# the driver and the NMOS devices, and the hold capacitor CH. Rows above the
+# channel have their gate pads below, the row under it on top, and each
+# device meets the channel through columns on its drain track, its source
+# track and its gate bar.
+set cic_w    16.28
+set hold_w   14.0
+set cic_gap  5.0
+
+set icm_nets {VDD VSS INP INN VBP VCMI VICR PH1 PH1B PHS PHSB PHH PHHB LREADY VIC VF DR DL VL TAIL TAILF SRC SRCD DIO}
+set cic_plate [expr {$cic_w + 1.2}]
+set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
+set y_tie_up  [expr {$y_cic - $cic_plate / 2.0 - 1.2}]
+set y_upper   [expr {$y_tie_up - 1.9}]
+set y_icm     [expr {$y_upper - 2.2}]
+proc icm_y {net} {
+    return [expr {$::y_icm - 0.62 * [lsearch -exact $::icm_nets $net]}]
+}
+proc to_icm {x net {vias {}} {stacks {}}} {
+    riser $x [concat $vias [icm_y $net]] $stacks
+    lappend ::icm_x($net) $x
+}
+set y_lower   [expr {[icm_y DIO] - 5.12}]
+set y_tie_low [expr {$y_lower - 4.9}]
+set y_hold    [expr {$y_tie_low - 9.1}]
+
+# A group of devices {name type w l ng gate drain source} side by side from
+# x0 in direction dir, with a tie of its own and a well when the tie is n+
+proc icm_group {devices x0 dir y side tie_y diff cont tie_net} {
+    set total 1.2
+    foreach device $devices {
+        lassign $device name type w l ng
+        set total [expr {$total + max([activ_width $l $ng], 1.2) + 1.6}]
+    }
+    set cursor [expr {$dir > 0 ? $x0 : $x0 - $total}]
+    set left $cursor
+    set half_high 0
+    foreach device $devices {
+        lassign $device name type w l ng gate drain source
+        set finger [expr {$w / $ng}]
+        set aw [activ_width $l $ng]
+        set cx [expr {$cursor + max($aw, 1.2) / 2.0 + 0.4}]
+        set cursor [expr {$cursor + max($aw, 1.2) + 1.6}]
+        set half_high [expr {max($half_high, $finger / 2.0)}]
+        set tracks [dict create $drain {0.4}]
+        if {$source ne $drain} { dict set tracks $source {-0.4} }
+        unit_row $type $finger $l $ng $cx $y [list [list $name $gate $drain $source $side]] $tracks
+        dict for {net offsets} $tracks {
+            track [expr {$cx - 0.7}] [expr {$cx + 0.7}] [expr {$y + $offsets}]
+        }
+        to_icm [expr {$cx - 0.4}] $drain [expr {$y + 0.4}]
+        if {$source ne $drain} { to_icm [expr {$cx + 0.4}] $source [expr {$y - 0.4}] }
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set y1 [expr {$y + $sign * [pad_in $finger]}]
+        set y2 [expr {$y + $sign * [bar_out $finger]}]
+        rect m1 $cx [expr {min($y1, $y2)}] [expr {$cx + 1.4}] [expr {max($y1, $y2)}]
+        to_icm [expr {$cx + 1.2}] $gate {} [bar_y $y $side $finger]
+    }
+    set right [expr {$cursor + 1.2}]
+    tie $diff $cont [expr {$left - 0.3}] [expr {$right + 0.3}] $tie_y
+    to_icm [expr {$cursor + 0.6}] $tie_net $tie_y
+    if {$diff eq "nsd"} {
+        rect nwell [expr {$left - 0.6}] [expr {min($y - $half_high, $tie_y - 0.5) - 0.6}] \
+                   [expr {$right + 0.6}] [expr {max($y + $half_high, $tie_y + 0.5) + 0.6}]
+    }
+    return [list $left $right]
+}
+
+# Correction pair, bottom plates bridged on Metal5, top plates on TopMetal1
+# to Via stacks on the input columns
+foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
+    set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
+    mim $name $cic_w $cx $y_cic
+    set y_in [expr {$y_cic - $sign * 2.0}]
+    set inner [expr {$xc + $sign * ($cic_gap / 2.0 + 1.5)}]
+    set outer [expr {$x_in - $sign * 0.75}]
+    rect m6 [expr {min($inner, $outer)}] [expr {$y_in - 0.82}] [expr {max($inner, $outer)}] [expr {$y_in + 0.82}]
+    rect m5 [expr {$x_in - 0.41}] [expr {$y_in - 0.41}] [expr {$x_in + 0.41}] [expr {$y_in + 0.41}]
+    rect via5 [expr {$x_in - 0.31}] [expr {$y_in - 0.31}] [expr {$x_in + 0.31}] [expr {$y_in + 0.31}]
+    stack_m5 $x_in $y_in
+}
+set y_bridge [expr {$y_cic + 6.0}]
+rect m5 [expr {$xc - $cic_gap / 2.0 - 0.3}] [expr {$y_bridge - 0.5}] \
+        [expr {$xc + $cic_gap / 2.0 + 0.3}] [expr {$y_bridge + 0.5}]
+stack_m5 [expr {$xc - 1.5}] $y_bridge
+to_icm [expr {$xc - 1.5}] VIC $y_bridge
+foreach x [list $x_inp $x_inn $x_vbp] net {INP INN VBP} {
+    column $x [icm_y $net] $y_bottom
+    to_icm $x $net
+}
+
+# Integrator pairs above the channel
+set src_devices {
+    {XMSP sg13_lv_pmos 2.0 2.0 1 INP  VL  SRC}
+    {XMRP sg13_lv_pmos 2.0 2.0 1 VCMI DIO SRC}
+    {XMRN sg13_lv_pmos 2.0 2.0 1 VCMI DIO SRC}
+    {XMSN sg13_lv_pmos 2.0 2.0 1 INN  VL  SRC}
+}
+set dump_devices {
+    {XMDSP sg13_lv_pmos 2.0 2.0 1 INP  VSS SRCD}
+    {XMDRP sg13_lv_pmos 2.0 2.0 1 VCMI VSS SRCD}
+    {XMDRN sg13_lv_pmos 2.0 2.0 1 VCMI VSS SRCD}
+    {XMDSN sg13_lv_pmos 2.0 2.0 1 INN  VSS SRCD}
+}
+set switch_devices {
+    {XMSR sg13_lv_nmos 2.0 0.13 1 PH1  DR VSS}
+    {XMSL sg13_lv_nmos 2.0 0.13 1 PH1B DL VSS}
+}
+set span_src  [icm_group $src_devices [expr {$xc - 2.0}] -1 $y_upper bottom $y_tie_up nsd nsc SRC]
+set span_dump [icm_group $dump_devices [expr {$xc + 2.0}] 1 $y_upper bottom $y_tie_up nsd nsc SRCD]
+set span_sw   [icm_group $switch_devices [expr {[lindex $span_dump 1] + 3.2}] 1 $y_upper bottom $y_tie_up psd psc VSS]
+
+# Driver, tail sources and loads under the channel
+set follower_devices {
+    {XMFR sg13_lv_pmos 24.0 0.5 6 VICR DR VF}
+    {XMFL sg13_lv_pmos 24.0 0.5 6 VL   DL VF}
+}
+set load_devices {
+    {XMLD sg13_lv_nmos 8.0 2.0 1 DIO DIO VSS}
+    {XMLO sg13_lv_nmos 8.0 2.0 1 DIO VL  VSS}
+}
+set supply_devices {
+    {XMFI sg13_lv_pmos 16.0 0.5  4 VBP    VF    VDD}
+    {XMFH sg13_lv_pmos 8.0  0.13 2 PHH    VF    VIC}
+    {XMFD sg13_lv_pmos 4.0  0.13 1 PHHB   VIC   VIC}
+    {XMTS sg13_lv_pmos 2.0  0.5  1 VBP    TAIL  VDD}
+    {XMTF sg13_lv_pmos 7.5  0.5  1 VBP    TAILF VDD}
+    {XMTE sg13_lv_pmos 2.0  0.13 1 LREADY TAIL  TAILF}
+    {XMWI sg13_lv_pmos 2.0  0.13 1 PHSB   SRC   TAIL}
+    {XMWD sg13_lv_pmos 2.0  0.13 1 PHS    SRCD  TAIL}
+}
+set span_follow [icm_group $follower_devices [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low nsd nsc VF]
+set span_load   [icm_group $load_devices [expr {[lindex $span_follow 0] - 3.2}] -1 $y_lower top $y_tie_low psd psc VSS]
+set span_supply [icm_group $supply_devices [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low nsd nsc VDD]
+
+# Hold capacitor, its plates taken up beside the centre line
+set plate [expr {$hold_w + 1.2}]
+mim XCH $hold_w $xc $y_hold
+set y_stack [expr {$y_hold + $plate / 2.0 + 0.66}]
+rect m6 [expr {$xc - 1.62}] [expr {$y_hold + 2.0}] [expr {$xc + 0.02}] [expr {$y_stack + 0.82}]
+rect m5 [expr {$xc - 1.21}] [expr {$y_stack - 0.41}] [expr {$xc - 0.39}] [expr {$y_stack + 0.41}]
+rect via5 [expr {$xc - 1.11}] [expr {$y_stack - 0.31}] [expr {$xc - 0.49}] [expr {$y_stack + 0.31}]
+stack_m5 [expr {$xc - 0.8}] $y_stack
+to_icm [expr {$xc - 0.8}] VL $y_stack
+rect m5 [expr {$xc + 0.5}] [expr {$y_hold}] [expr {$xc + 1.1}] [expr {$y_stack + 0.3}]
+stack_m5 [expr {$xc + 0.8}] $y_stack
+to_icm [expr {$xc + 0.8}] VSS $y_stack
+
+# Supplies from the amplifier's lower ties, PH1 and PH1B from the CMFB channel
+to_icm [expr {$xc - 21.4}] VDD $y_vddlow
+to_icm [expr {$xc - 24.4}] VSS $y_ptap_low
+set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [lindex $span_load 0]) - 1.0}]
+foreach net {PH1 PH1B} offset {0.0 -0.8} {
+    set x [expr {$x_link + $offset}]
+    to_icm $x $net [channel_y $net]
+    lappend channel_x($net) $x
+}
+set x_icm_edge [expr {$x_link - 1.6}]
+set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
+foreach net $icm_nets {
+    set x1 [expr {[tcl::mathfunc::min {*}$icm_x($net)] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$icm_x($net)] + 0.3}]
+    if {$net in $icm_ports} { set x1 $x_icm_edge }
+    track $x1 $x2 [icm_y $net]
+}
+
 # Channel lines, those of ports out to the left edge
 set x_edge [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4)}]
 set ports {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM}
@@ -769,6 +940,9 @@ pin VBP   metal3 $x_vbp  [expr {$y_bottom + 0.2}]
 pin VBPC  metal2 [expr {$x_edge + 0.3}] $y_vbpc_line
 foreach net $ports {
     pin $net metal2 [expr {$x_edge + 0.3}] [channel_y $net]
+}
+foreach net $icm_ports {
+    pin $net metal2 [expr {$x_icm_edge + 0.3}] [icm_y $net]
 }
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
 pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
