@@ -5,6 +5,7 @@ Common-mode loop gain through the SC CMFB, phi2 state
 .include ../spice/tgate.spice
 .include ../spice/rfc_ota.spice
 .include ../spice/sc_cmfb.spice
+.include ../spice/icmfb.spice
 .include ../spice/ota_core.spice
 .include ../spice/bias.spice
 .include ../spice/feedback.spice
@@ -16,9 +17,9 @@ Common-mode loop gain through the SC CMFB, phi2 state
 * Phi2 network of one range
 * ----------------------------------------------------------------------------
 * The loop is broken at the control node, which ota_core keeps inside, so the
-* amplifier and the CMFB are placed here as their own cells. CMFBS is the
-* CMFB's side of the break and CMFBG the gates of M9 and M10. The DAC holds
-* its reset code 100000 and the comparator is in reset.
+* amplifier, the CMFB and the input correction are placed here as their own
+* cells. CMFBS is the CMFB's side of the break and CMFBG the gates of M9 and
+* M10. The DAC holds its reset code 100000 and the comparator is in reset.
 .subckt phi2net VDD VSS CMFBS CMFBG RNG RNGB
 IREF   VDD   IREF  20u
 RIREF  VDD   IREF  1meg
@@ -26,9 +27,10 @@ VEXCS  VEXCS VSS   0.6
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
+Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
 Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC CMFBG rfc_ota
 Xcmfb  VDD VSS OUTP OUTN VCMO VBCM CMFBS VSS VDD VDD VSS VSS VDD sc_cmfb
+Xicm   VDD VSS INP INN VCMI VICR VBP VSS VDD VSS VDD VSS VDD VDD icmfb
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD
@@ -49,6 +51,7 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC CMFBG  1G
+LVL    Xicm.VL  VICR  1G
 .ends phi2net
 
 * ----------------------------------------------------------------------------
@@ -71,11 +74,25 @@ IIJ1   0     CMS1  DC 0 AC 0
 .control
 save V(CMS0) V(CMG0) I(VIJ0) V(CMS1) V(CMG1) I(VIJ1)
 + V(X0.INP) V(X0.INN) V(X0.OUTP) V(X0.OUTN)
++ @n.x0.xota.xm3b.nsg13_lv_nmos[gm]
++ @n.x0.xota.xm3b.nsg13_lv_nmos[cgg]
++ @n.x0.xota.xm3b.nsg13_lv_nmos[cdd]
++ @n.x0.xota.xm3a1.nsg13_lv_nmos[cgg]
++ @n.x0.xota.xm2b.nsg13_lv_pmos[cdd]
 op
 let vcm_in  = (V(X0.INP) + V(X0.INN))/2
 let vcm_out = (V(X0.OUTP) + V(X0.OUTN))/2
 echo "vcm_in_v = $&vcm_in"
 echo "vcm_out_v = $&vcm_out"
+
+* The doublet is taken as the mirror pole gm3b / (2 pi C), with C the
+* capacitance of the mirror gate node from the operating point: the four
+* gates of M3b and the M3a units, the diode's drain and the drain of M2b.
+* This network keeps the amplifier's schematic, so the figure leaves out
+* the extracted wiring of the mirror node.
+let cmir = @n.x0.xota.xm3b.nsg13_lv_nmos[cgg] + 3*@n.x0.xota.xm3a1.nsg13_lv_nmos[cgg] + @n.x0.xota.xm3b.nsg13_lv_nmos[cdd] + @n.x0.xota.xm2b.nsg13_lv_pmos[cdd]
+let doublet = @n.x0.xota.xm3b.nsg13_lv_nmos[gm] / (2*pi*cmir)
+echo "doublet_hz = $&doublet"
 
 * voltage injection
 ac dec 40 1k 10G
@@ -109,8 +126,15 @@ meas ac cm_crossover_range0_hz when mag0=0 fall=1
 meas ac cm_crossover_range1_hz when mag1=0 fall=1
 meas ac phase0 find ph0 when mag0=0 fall=1
 meas ac phase1 find ph1 when mag1=0 fall=1
+* the phase is wrapped into one turn before the margin is taken
 let pm0 = 180 + phase0
 let pm1 = 180 + phase1
+if pm0 > 180
+  let pm0 = pm0 - 360
+end
+if pm1 > 180
+  let pm1 = pm1 - 360
+end
 let pm = pm0
 if pm1 < pm0
   let pm = pm1

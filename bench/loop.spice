@@ -5,6 +5,7 @@ Differential loop gain of both ranges, phi2 state
 .include ../spice/tgate.spice
 .include ../spice/rfc_ota.spice
 .include ../spice/sc_cmfb.spice
+.include ../spice/icmfb.spice
 .include ../spice/ota_core.spice
 .include ../spice/bias.spice
 .include ../spice/feedback.spice
@@ -25,9 +26,9 @@ VEXCS  VEXCS VSS   0.6
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO bias
-Xcore  VDD VSS INP INN OAP OAN VBP VBPC VBNC VBCM VCMO VSS VDD VDD VSS
-+ VSS VDD ota_core
+Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OAP OAN VBP VBPC VBNC VBCM VCMO VCMI VICR VSS VDD VDD VSS
++ VSS VDD VSS VDD VSS VDD VDD ota_core
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD
@@ -48,6 +49,7 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OAP) + V(OAN))/2 - V(VCMO)'
 LCM    SERVOC Xcore.VCMFB  1G
+LVL    Xcore.Xicm.VL  VICR  1G
 .ends phi2net
 
 * ----------------------------------------------------------------------------
@@ -75,11 +77,6 @@ IIN1   0      OAN1  DC 0 AC 0
 save V(OAP0) V(OAN0) V(OUTP0) V(OUTN0) I(VIP0) I(VIN0)
 + V(OAP1) V(OAN1) V(OUTP1) V(OUTN1) I(VIP1) I(VIN1)
 + V(X0.INP) V(X0.INN) V(X1.INP) V(X1.INN)
-+ @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[gm]
-+ @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[cgg]
-+ @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[cdd]
-+ @n.x0.xcore.xota.xm3a1.nsg13_lv_nmos[cgg]
-+ @n.x0.xcore.xota.xm2b.nsg13_lv_pmos[cdd]
 op
 let vcm_in  = (V(X0.INP) + V(X0.INN))/2
 let vcm_out = (V(OAP0) + V(OAN0))/2
@@ -89,13 +86,6 @@ echo "vcm_in_v = $&vcm_in"
 echo "vcm_out_v = $&vcm_out"
 echo "vout_diff0_v = $&vdiff0"
 echo "vout_diff1_v = $&vdiff1"
-
-* The doublet is taken as the mirror pole gm3b / (2 pi C), with C the
-* capacitance of the mirror gate node from the operating point: the four
-* gates of M3b and the M3a units, the diode's drain and the drain of M2b.
-let cmir = @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[cgg] + 3*@n.x0.xcore.xota.xm3a1.nsg13_lv_nmos[cgg] + @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[cdd] + @n.x0.xcore.xota.xm2b.nsg13_lv_pmos[cdd]
-let doublet = @n.x0.xcore.xota.xm3b.nsg13_lv_nmos[gm] / (2*pi*cmir)
-echo "doublet_hz = $&doublet"
 
 * voltage injection
 ac dec 40 1k 10G
