@@ -84,6 +84,7 @@ proc track {x1 x2 y} {
 proc column {x y1 y2} {
     set half [expr {$::column_w / 2.0}]
     rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    lappend ::columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
 }
 
 proc pin {name layer x y} {
@@ -246,6 +247,73 @@ proc bar_y {cy side w} {
     return [expr {$cy + $sign * ([pad_in $w] + [bar_out $w]) / 2.0}]
 }
 
+# Value of a SPICE parameter in um
+proc in_um {value} {
+    if {[regexp {^([-0-9.e]+)u$} $value -> number]} { return $number }
+    if {[regexp {^([-0-9.e]+)n$} $value -> number]} { return [expr {$number / 1000.0}] }
+    return $value
+}
+
+# Instances of one subcircuit of a SPICE file, each as a dict of its model,
+# its nets and its parameters in um
+proc read_subckt {path subckt} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        set line [regsub {\$.*} $line ""]
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set parts [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0 }
+        if {!$inside || [string index $first 0] eq "."} continue
+        set entry [dict create ng 1]
+        set nets {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(.+)$} $word -> key value]} {
+                dict set entry $key [in_um $value]
+            } else {
+                lappend nets $word
+            }
+        }
+        dict set entry model [lindex $nets end]
+        dict set entry nets [lrange $nets 0 end-1]
+        dict set parts [lindex $words 0] $entry
+    }
+    return $parts
+}
+
+# A transistor of the netlist as {type drain gate source bulk w l ng}
+proc part {parts name} {
+    if {![dict exists $parts $name]} { error "$name is not in the netlist" }
+    set entry [dict get $parts $name]
+    return [list [dict get $entry model] {*}[dict get $entry nets] \
+                 [dict get $entry w] [dict get $entry l] [dict get $entry ng]]
+}
+
+# Side of a square MIM capacitor of the netlist
+proc part_size {parts name} {
+    lassign [part $parts $name] model top bottom w l
+    if {$w != $l} { error "$name is not square" }
+    return $w
+}
+
+set spice_dir [file join [file dirname [file dirname [file normalize [info script]]]] spice]
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
@@ -257,6 +325,7 @@ proc bar_y {cy side w} {
 # CMFB, then a substrate tie, the NMOS switches, the CMFB's Metal2 channel
 # and its capacitors. Rows in one well are 6 um apart.
 load ota_core
+set columns {}
 set xc          30.0
 set y_vddlow   -12.4
 set y_load      -8.0
@@ -750,17 +819,15 @@ foreach {row size top bottom_n bottom_p drop} [list \
 # Input common-mode feedback
 # ----------------------------------------------------------------------------
 # Below the amplifier: the correction pair CICP CICN, mirrored about the
-# centre line, with its top plates brought to the input columns in the
-# middle, then the integrator's PMOS pairs in their wells, a Metal2 channel,
-# the driver and the NMOS devices, and the hold capacitor CH. Rows above the
-# channel have their gate pads below, the row under it on top, and each
-# device meets the channel through columns on its drain track, its source
-# track and its gate bar.
-set cic_w    16.28
-set hold_w   14.0
-set cic_gap  5.0
+# centre line with its top plates brought to the input columns, then a row
+# with gate pads below, a Metal2 channel, a row with gate pads on top and the
+# hold capacitor CH. Every device meets the channel through Metal3 columns
+# on its tracks and gate bars. Sizes and nets are read from the netlist.
+set icm [read_subckt [file join $spice_dir icmfb.spice] icmfb]
+set cic_gap 5.0
 
-set icm_nets {VDD VSS INP INN VBP VCMI VICR PH1 PH1B PHS PHSB PHH PHHB LREADY VIC VF DR DL VL TAIL TAILF SRC SRCD DIO}
+set icm_nets {VDD VSS VBP VICR PH1 PH1B PHH PHHB VIC VF DR DL VL VCMI PHS PHSB LREADY}
+set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
 set y_tie_up  [expr {$y_cic - $cic_plate / 2.0 - 1.2}]
@@ -773,23 +840,38 @@ proc to_icm {x net {vias {}} {stacks {}}} {
     riser $x [concat $vias [icm_y $net]] $stacks
     lappend ::icm_x($net) $x
 }
-set y_lower   [expr {[icm_y DIO] - 5.12}]
+set y_lower   [expr {[icm_y [lindex $icm_nets end]] - 5.12}]
 set y_tie_low [expr {$y_lower - 4.9}]
-set y_hold    [expr {$y_tie_low - 9.1}]
 
-# A group of devices {name type w l ng gate drain source} side by side from
-# x0 in direction dir, with a tie of its own and a well when the tie is n+
-proc icm_group {devices x0 dir y side tie_y diff cont tie_net} {
+# Tie and well around a span of devices
+proc icm_tie {left right y tie_y type tie_net half_high x_column} {
+    if {$type eq "sg13_lv_pmos"} {
+        tie nsd nsc [expr {$left - 0.3}] [expr {$right + 0.3}] $tie_y
+        rect nwell [expr {$left - 0.6}] [expr {min($y - $half_high, $tie_y - 0.5) - 0.6}] \
+                   [expr {$right + 0.6}] [expr {max($y + $half_high, $tie_y + 0.5) + 0.6}]
+    } else {
+        tie psd psc [expr {$left - 0.3}] [expr {$right + 0.3}] $tie_y
+    }
+    to_icm $x_column $tie_net $tie_y
+}
+
+# Devices of the netlist side by side from x0 in direction dir, each alone
+# with its drain and source tracks and its gate bar drawn out to a column,
+# in a well or on a tie of the given net
+proc icm_group {names x0 dir y side tie_y tie_net} {
     set total 1.2
-    foreach device $devices {
-        lassign $device name type w l ng
+    foreach name $names {
+        lassign [part $::icm $name] type d g s b w l ng
         set total [expr {$total + max([activ_width $l $ng], 1.2) + 1.6}]
     }
     set cursor [expr {$dir > 0 ? $x0 : $x0 - $total}]
     set left $cursor
     set half_high 0
-    foreach device $devices {
-        lassign $device name type w l ng gate drain source
+    foreach name $names {
+        lassign [part $::icm $name] type drain gate source bulk w l ng
+        if {$bulk ne $tie_net} {
+            error "$name has its bulk on $bulk, not on $tie_net"
+        }
         set finger [expr {$w / $ng}]
         set aw [activ_width $l $ng]
         set cx [expr {$cursor + max($aw, 1.2) / 2.0 + 0.4}]
@@ -810,17 +892,52 @@ proc icm_group {devices x0 dir y side tie_y diff cont tie_net} {
         to_icm [expr {$cx + 1.2}] $gate {} [bar_y $y $side $finger]
     }
     set right [expr {$cursor + 1.2}]
-    tie $diff $cont [expr {$left - 0.3}] [expr {$right + 0.3}] $tie_y
-    to_icm [expr {$cursor + 0.6}] $tie_net $tie_y
-    if {$diff eq "nsd"} {
-        rect nwell [expr {$left - 0.6}] [expr {min($y - $half_high, $tie_y - 0.5) - 0.6}] \
-                   [expr {$right + 0.6}] [expr {max($y + $half_high, $tie_y + 0.5) + 0.6}]
-    }
+    icm_tie $left $right $y $tie_y $type $tie_net $half_high [expr {$cursor + 0.6}]
     return [list $left $right]
 }
 
+# A matched pair of the netlist in one row, A B B A in units of half its
+# fingers with a one-finger dummy at either end, sharing its source and well.
+# The row ends at x0 in direction dir.
+proc icm_pair {a b x0 dir y side tie_y} {
+    lassign [part $::icm $a] type drain_a gate_a source bulk w l ng
+    lassign [part $::icm $b] type_b drain_b gate_b source_b bulk_b w_b l_b ng_b
+    if {$type ne $type_b || $w != $w_b || $l != $l_b || $ng != $ng_b || $source ne $source_b || $bulk ne $bulk_b} {
+        error "$a and $b are not a matched pair with one source"
+    }
+    set nf [fingers $ng 2]
+    set finger [expr {$w / $ng}]
+    set tracks [dict create $drain_a {1.2} $drain_b {0.4} $source {-0.8}]
+    set units [list [list DUMMY_${a}L $source left $source $side $l 1] \
+                    [list ${a}_1 $gate_a $drain_a $source $side] \
+                    [list ${b}_1 $gate_b $drain_b $source $side] \
+                    [list ${b}_2 $gate_b $drain_b $source $side] \
+                    [list ${a}_2 $gate_a $drain_a $source $side] \
+                    [list DUMMY_${a}R $source right $source $side $l 1]]
+    set aw [activ_width $l $nf]
+    set dw [activ_width $l 1]
+    set total [expr {4 * $aw + 2 * $dw + 5 * $::unit_gap}]
+    set cx [expr {$x0 + $dir * ($total / 2.0 + 1.2)}]
+    lassign [unit_row $type $finger $l $nf $cx $y $units $tracks] left right
+
+    # Columns: gates of A at its units, of B at the centre, tracks beside
+    set step [expr {$aw + $::unit_gap}]
+    set y_bar [bar_y $y $side $finger]
+    foreach k {-1.5 1.5} {
+        to_icm [expr {$cx + $k * $step}] $gate_a {} $y_bar
+    }
+    to_icm $cx $gate_b {} $y_bar
+    to_icm [expr {$cx - 1.5 * $step + 0.9}] $drain_a [expr {$y + 1.2}]
+    to_icm [expr {$cx + 1.5 * $step - 0.9}] $drain_b [expr {$y + 0.4}]
+    to_icm [expr {$cx - 0.9}] $source [expr {$y - 0.8}]
+    icm_tie [expr {$left - 0.6}] [expr {$right + 0.6}] $y $tie_y $type $bulk \
+        [expr {$finger / 2.0}] [expr {$cx + 0.9}]
+    return [list [expr {$left - 0.6}] [expr {$right + 0.6}]]
+}
+
 # Correction pair, bottom plates bridged on Metal5, top plates on TopMetal1
-# to Via stacks on the input columns
+# to via stacks on the input columns
+if {[part_size $icm XCICN] != $cic_w} { error "XCICP and XCICN differ" }
 foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
     mim $name $cic_w $cx $y_cic
@@ -831,78 +948,46 @@ foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     rect m5 [expr {$x_in - 0.41}] [expr {$y_in - 0.41}] [expr {$x_in + 0.41}] [expr {$y_in + 0.41}]
     rect via5 [expr {$x_in - 0.31}] [expr {$y_in - 0.31}] [expr {$x_in + 0.31}] [expr {$y_in + 0.31}]
     stack_m5 $x_in $y_in
+    column $x_in [expr {$y_in - 0.25}] $y_bottom
 }
 set y_bridge [expr {$y_cic + 6.0}]
 rect m5 [expr {$xc - $cic_gap / 2.0 - 0.3}] [expr {$y_bridge - 0.5}] \
         [expr {$xc + $cic_gap / 2.0 + 0.3}] [expr {$y_bridge + 0.5}]
 stack_m5 [expr {$xc - 1.5}] $y_bridge
-to_icm [expr {$xc - 1.5}] VIC $y_bridge
-foreach x [list $x_inp $x_inn $x_vbp] net {INP INN VBP} {
-    column $x [icm_y $net] $y_bottom
-    to_icm $x $net
-}
+to_icm [expr {$xc - 1.5}] VIC
+column [expr {$xc - 1.5}] [icm_y VIC] [expr {$y_bridge + 0.25}]
+column $x_vbp [icm_y VBP] $y_bottom
+to_icm $x_vbp VBP
 
-# Integrator pairs above the channel
-set src_devices {
-    {XMSP sg13_lv_pmos 2.0 2.0 1 INP  VL  SRC}
-    {XMRP sg13_lv_pmos 2.0 2.0 1 VCMI DIO SRC}
-    {XMRN sg13_lv_pmos 2.0 2.0 1 VCMI DIO SRC}
-    {XMSN sg13_lv_pmos 2.0 2.0 1 INN  VL  SRC}
-}
-set dump_devices {
-    {XMDSP sg13_lv_pmos 2.0 2.0 1 INP  VSS SRCD}
-    {XMDRP sg13_lv_pmos 2.0 2.0 1 VCMI VSS SRCD}
-    {XMDRN sg13_lv_pmos 2.0 2.0 1 VCMI VSS SRCD}
-    {XMDSN sg13_lv_pmos 2.0 2.0 1 INN  VSS SRCD}
-}
-set switch_devices {
-    {XMSR sg13_lv_nmos 2.0 0.13 1 PH1  DR VSS}
-    {XMSL sg13_lv_nmos 2.0 0.13 1 PH1B DL VSS}
-}
-set span_src  [icm_group $src_devices [expr {$xc - 2.0}] -1 $y_upper bottom $y_tie_up nsd nsc SRC]
-set span_dump [icm_group $dump_devices [expr {$xc + 2.0}] 1 $y_upper bottom $y_tie_up nsd nsc SRCD]
-set span_sw   [icm_group $switch_devices [expr {[lindex $span_dump 1] + 3.2}] 1 $y_upper bottom $y_tie_up psd psc VSS]
+# Lower row: the followers in their VF well on the left, the current source,
+# hold switch and its dummy in a VDD well on the right
+set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
+set span_supply [icm_group {XMFI XMFH XMFD} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
 
-# Driver, tail sources and loads under the channel
-set follower_devices {
-    {XMFR sg13_lv_pmos 24.0 0.5 6 VICR DR VF}
-    {XMFL sg13_lv_pmos 24.0 0.5 6 VL   DL VF}
-}
-set load_devices {
-    {XMLD sg13_lv_nmos 8.0 2.0 1 DIO DIO VSS}
-    {XMLO sg13_lv_nmos 8.0 2.0 1 DIO VL  VSS}
-}
-set supply_devices {
-    {XMFI sg13_lv_pmos 16.0 0.5  4 VBP    VF    VDD}
-    {XMFH sg13_lv_pmos 8.0  0.13 2 PHH    VF    VIC}
-    {XMFD sg13_lv_pmos 4.0  0.13 1 PHHB   VIC   VIC}
-    {XMTS sg13_lv_pmos 2.0  0.5  1 VBP    TAIL  VDD}
-    {XMTF sg13_lv_pmos 7.5  0.5  1 VBP    TAILF VDD}
-    {XMTE sg13_lv_pmos 2.0  0.13 1 LREADY TAIL  TAILF}
-    {XMWI sg13_lv_pmos 2.0  0.13 1 PHSB   SRC   TAIL}
-    {XMWD sg13_lv_pmos 2.0  0.13 1 PHS    SRCD  TAIL}
-}
-set span_follow [icm_group $follower_devices [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low nsd nsc VF]
-set span_load   [icm_group $load_devices [expr {[lindex $span_follow 0] - 3.2}] -1 $y_lower top $y_tie_low psd psc VSS]
-set span_supply [icm_group $supply_devices [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low nsd nsc VDD]
+# Upper row: the phase switches of the driver, clear of the columns below
+set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_supply 1] + 0.6}] 1 $y_upper bottom $y_tie_up VSS]
 
 # Hold capacitor, its plates taken up beside the centre line
-set plate [expr {$hold_w + 1.2}]
+lassign [part $icm XCH] type top_net bottom_net hold_w
+set plate  [expr {$hold_w + 1.2}]
+set y_hold [expr {$y_tie_low - 1.6 - $plate / 2.0}]
 mim XCH $hold_w $xc $y_hold
 set y_stack [expr {$y_hold + $plate / 2.0 + 0.66}]
 rect m6 [expr {$xc - 1.62}] [expr {$y_hold + 2.0}] [expr {$xc + 0.02}] [expr {$y_stack + 0.82}]
 rect m5 [expr {$xc - 1.21}] [expr {$y_stack - 0.41}] [expr {$xc - 0.39}] [expr {$y_stack + 0.41}]
 rect via5 [expr {$xc - 1.11}] [expr {$y_stack - 0.31}] [expr {$xc - 0.49}] [expr {$y_stack + 0.31}]
 stack_m5 [expr {$xc - 0.8}] $y_stack
-to_icm [expr {$xc - 0.8}] VL $y_stack
+to_icm [expr {$xc - 0.8}] $top_net
+column [expr {$xc - 0.8}] [icm_y $top_net] [expr {$y_stack - 0.25}]
 rect m5 [expr {$xc + 0.5}] [expr {$y_hold}] [expr {$xc + 1.1}] [expr {$y_stack + 0.3}]
 stack_m5 [expr {$xc + 0.8}] $y_stack
-to_icm [expr {$xc + 0.8}] VSS $y_stack
+to_icm [expr {$xc + 0.8}] $bottom_net
+column [expr {$xc + 0.8}] [icm_y $bottom_net] [expr {$y_stack - 0.25}]
 
 # Supplies from the amplifier's lower ties, PH1 and PH1B from the CMFB channel
-to_icm [expr {$xc - 21.4}] VDD $y_vddlow
+to_icm [expr {$load_left + 0.6}] VDD $y_vddlow
 to_icm [expr {$xc - 24.4}] VSS $y_ptap_low
-set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [lindex $span_load 0]) - 1.0}]
+set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [lindex $span_follow 0]) - 1.0}]
 foreach net {PH1 PH1B} offset {0.0 -0.8} {
     set x [expr {$x_link + $offset}]
     to_icm $x $net [channel_y $net]
@@ -911,8 +996,12 @@ foreach net {PH1 PH1B} offset {0.0 -0.8} {
 set x_icm_edge [expr {$x_link - 1.6}]
 set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
 foreach net $icm_nets {
-    set x1 [expr {[tcl::mathfunc::min {*}$icm_x($net)] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$icm_x($net)] + 0.3}]
+    if {[info exists icm_x($net)]} {
+        set x1 [expr {[tcl::mathfunc::min {*}$icm_x($net)] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$icm_x($net)] + 0.3}]
+    } else {
+        set x2 [expr {$x_icm_edge + 1.0}]
+    }
     if {$net in $icm_ports} { set x1 $x_icm_edge }
     track $x1 $x2 [icm_y $net]
 }
@@ -923,7 +1012,7 @@ set ports {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM}
 foreach net $channel_nets {
     set x1 [expr {[tcl::mathfunc::min {*}$channel_x($net)] - 0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$channel_x($net)] + 0.3}]
-    if {$net in $ports} { set x1 $x_edge }
+    if {$net in $ports} { set x1 [expr {min($x1, $x_edge)}] }
     track $x1 $x2 [channel_y $net]
 }
 track $x_edge [expr {$x_vbpc + 0.2}] $y_vbpc_line
@@ -946,6 +1035,18 @@ foreach net $icm_ports {
 }
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
 pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
+
+# Metal3 columns of different nets closer than the spacing rule
+set count [llength $columns]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $columns $i] xa ya1 ya2
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $columns $j] xb yb1 yb2
+        if {abs($xa - $xb) > 0.001 && abs($xa - $xb) < $column_w + 0.24 && $ya1 < $yb2 + 0.24 && $yb1 < $ya2 + 0.24} {
+            puts "COLUMNS $xa $ya1 $ya2 and $xb $yb1 $yb2"
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Output
