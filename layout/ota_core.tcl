@@ -941,7 +941,7 @@ if {[part_size $icm XCICN] != $cic_w} { error "XCICP and XCICN differ" }
 foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
     mim $name $cic_w $cx $y_cic
-    set y_in [expr {$y_cic - $sign * 2.0}]
+    set y_in [expr {$y_cic + $cic_w / 2.0 - 1.2 - ($sign + 1) * 1.7}]
     set inner [expr {$xc + $sign * ($cic_gap / 2.0 + 1.5)}]
     set outer [expr {$x_in - $sign * 0.75}]
     rect m6 [expr {min($inner, $outer)}] [expr {$y_in - 0.82}] [expr {max($inner, $outer)}] [expr {$y_in + 0.82}]
@@ -950,7 +950,7 @@ foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     stack_m5 $x_in $y_in
     column $x_in [expr {$y_in - 0.25}] $y_bottom
 }
-set y_bridge [expr {$y_cic + 6.0}]
+set y_bridge [expr {$y_cic - 6.0}]
 rect m5 [expr {$xc - $cic_gap / 2.0 - 0.3}] [expr {$y_bridge - 0.5}] \
         [expr {$xc + $cic_gap / 2.0 + 0.3}] [expr {$y_bridge + 0.5}]
 stack_m5 [expr {$xc - 1.5}] $y_bridge
