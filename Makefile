@@ -62,6 +62,24 @@ test: cosim check
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+# Magic writes its p+ poly resistors without EXTBlock (111/0), so the layer
+# is added over each resistor body (PolyRes, 128/0) grown by 0.18 um.
+define EXTBLOCK
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+body = layout.layer(128, 0)
+block = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd_"):
+        region = db.Region(cell.begin_shapes_rec(body)).sized(180)
+        cell.shapes(block).insert(region.merged())
+layout.write(sys.argv[1])
+endef
+export EXTBLOCK
 
 .PHONY: layout
 
@@ -76,6 +94,7 @@ $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 	    $(CURDIR)/layout/ota_core.tcl < /dev/null > magic.log 2>&1 \
 	    || { cat magic.log; exit 1; }
 	test -f $@ || { cat $(LAYOUT)/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) -c "$$EXTBLOCK" $@
 
 clean:
 	rm -rf build

@@ -242,6 +242,18 @@ proc mim {name w cx cy} {
     identify $name
 }
 
+# A p+ poly resistor from the kit's generator, placed by its centre with
+# its body vertical and no guard ring. Returns the heights of its two
+# terminal vias.
+proc poly_resistor {name w l cx cy} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 doports 0]
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    getcell $cell child 0 0 parent [um $cx] [um $cy]
+    identify $name
+    set reach [expr {$l / 2.0 + 0.24}]
+    return [list [expr {$cy - $reach}] [expr {$cy + $reach}]]
+}
+
 proc bar_y {cy side w} {
     set sign [expr {$side eq "top" ? 1 : -1}]
     return [expr {$cy + $sign * ([pad_in $w] + [bar_out $w]) / 2.0}]
@@ -877,19 +889,33 @@ proc icm_group {names x0 dir y side tie_y tie_net} {
         set cx [expr {$cursor + max($aw, 1.2) / 2.0 + 0.4}]
         set cursor [expr {$cursor + max($aw, 1.2) + 1.6}]
         set half_high [expr {max($half_high, $finger / 2.0)}]
-        set tracks [dict create $drain {0.4}]
-        if {$source ne $drain} { dict set tracks $source {-0.4} }
-        unit_row $type $finger $l $ng $cx $y [list [list $name $gate $drain $source $side]] $tracks
-        dict for {net offsets} $tracks {
-            track [expr {$cx - 0.7}] [expr {$cx + 0.7}] [expr {$y + $offsets}]
+        set gate_x [expr {$cx + 1.2}]
+
+        # Fingers too short for two tracks: one column on each strip
+        if {$finger < 1.3} {
+            if {$ng != 1} { error "$name: $ng fingers of $finger um" }
+            unit_row $type $finger $l 1 $cx $y [list [list $name $gate $drain $source $side]] {}
+            foreach k {0 1} net [list $source $drain] {
+                set sx [strip_x $cx $l 1 $k]
+                strip_stack $sx $y
+                to_icm $sx $net $y
+            }
+            set gate_x [expr {max($gate_x, [strip_x $cx $l 1 1] + 0.62)}]
+        } else {
+            set tracks [dict create $drain {0.4}]
+            if {$source ne $drain} { dict set tracks $source {-0.4} }
+            unit_row $type $finger $l $ng $cx $y [list [list $name $gate $drain $source $side]] $tracks
+            dict for {net offsets} $tracks {
+                track [expr {$cx - 0.7}] [expr {$cx + 0.7}] [expr {$y + $offsets}]
+            }
+            to_icm [expr {$cx - 0.4}] $drain [expr {$y + 0.4}]
+            if {$source ne $drain} { to_icm [expr {$cx + 0.4}] $source [expr {$y - 0.4}] }
         }
-        to_icm [expr {$cx - 0.4}] $drain [expr {$y + 0.4}]
-        if {$source ne $drain} { to_icm [expr {$cx + 0.4}] $source [expr {$y - 0.4}] }
         set sign [expr {$side eq "top" ? 1 : -1}]
         set y1 [expr {$y + $sign * [pad_in $finger]}]
         set y2 [expr {$y + $sign * [bar_out $finger]}]
-        rect m1 $cx [expr {min($y1, $y2)}] [expr {$cx + 1.4}] [expr {max($y1, $y2)}]
-        to_icm [expr {$cx + 1.2}] $gate {} [bar_y $y $side $finger]
+        rect m1 $cx [expr {min($y1, $y2)}] [expr {$gate_x + 0.2}] [expr {max($y1, $y2)}]
+        to_icm $gate_x $gate {} [bar_y $y $side $finger]
     }
     set right [expr {$cursor + 1.2}]
     icm_tie $left $right $y $tie_y $type $tie_net $half_high [expr {$cursor + 0.6}]
