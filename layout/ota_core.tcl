@@ -838,7 +838,7 @@ foreach {row size top bottom_n bottom_p drop} [list \
 set icm [read_subckt [file join $spice_dir icmfb.spice] icmfb]
 set cic_gap 5.0
 
-set icm_nets {VDD VSS VBP VICR PH1 PH1B PHH PHHB VIC VF DR DL VL VCMI PHS PHSB LREADY}
+set icm_nets {VCMI PHS PHSB LREADY VL VDD VSS VBP VIC PH1 PH1B PHH PHHB VICR VF DR DL}
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
@@ -986,12 +986,11 @@ column $x_vbp [icm_y VBP] $y_bottom
 to_icm $x_vbp VBP
 
 # Lower row: the followers in their VF well on the left, the current source,
-# hold switch and its dummy in a VDD well on the right
+# hold switch and its dummy in a VDD well on the right, then the phase
+# switches
 set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
 set span_supply [icm_group {XMFI XMFH XMFD} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
-
-# Upper row: the phase switches of the driver, clear of the columns below
-set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_supply 1] + 0.6}] 1 $y_upper bottom $y_tie_up VSS]
+set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
 
 # Hold capacitor, its plates taken up beside the centre line
 lassign [part $icm XCH] type top_net bottom_net hold_w
@@ -1010,16 +1009,20 @@ stack_m5 [expr {$xc + 0.8}] $y_stack
 to_icm [expr {$xc + 0.8}] $bottom_net
 column [expr {$xc + 0.8}] [icm_y $bottom_net] [expr {$y_stack - 0.25}]
 
-# Supplies from the amplifier's lower ties, PH1 and PH1B from the CMFB channel
-to_icm [expr {$load_left + 0.6}] VDD $y_vddlow
-to_icm [expr {$xc - 24.4}] VSS $y_ptap_low
+# PH1 and PH1B from the CMFB channel, VDD and VSS from the amplifier's lower
+# ties, on columns along the left edge
 set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [lindex $span_follow 0]) - 1.0}]
 foreach net {PH1 PH1B} offset {0.0 -0.8} {
     set x [expr {$x_link + $offset}]
     to_icm $x $net [channel_y $net]
     lappend channel_x($net) $x
 }
-set x_icm_edge [expr {$x_link - 1.6}]
+foreach net {VDD VSS} offset {-1.6 -2.4} y [list $y_vddlow $y_ptap_low] x_tie [list $load_left $nmos_left] {
+    set x [expr {$x_link + $offset}]
+    to_icm $x $net $y
+    track [expr {$x - 0.2}] [expr {$x_tie + 1.0}] $y
+}
+set x_icm_edge [expr {$x_link - 3.2}]
 set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
 foreach net $icm_nets {
     if {[info exists icm_x($net)]} {
