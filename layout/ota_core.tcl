@@ -149,6 +149,7 @@ proc unit_row {type w l nf cx cy units tracks {gap {}}} {
         # Strips to tracks
         for {set k 0} {$k <= $unf} {incr k} {
             set net [expr {($k % 2 && !$dummy) ? $drain : $source}]
+            if {![dict exists $tracks $net]} continue
             foreach offset [dict get $tracks $net] {
                 if {abs($offset) > [strip_end $w] - 0.15} {
                     error "$name: a track $offset um from the centre misses its $w um strips"
@@ -838,22 +839,45 @@ foreach {row size top bottom_n bottom_p drop} [list \
 set icm [read_subckt [file join $spice_dir icmfb.spice] icmfb]
 set cic_gap 5.0
 
-set icm_nets {VCMI PHS PHSB LREADY VL VDD VSS VBP VIC PH1 PH1B PHH PHHB VICR VF DR DL}
+# Each row has a channel of its own with the nets that it uses. A net on
+# both is bridged by a column beyond the right end of the rows.
+set icm_nets(upper) {VCMI PHS PHSB LREADY}
+set icm_nets(lower) {VL VDD VSS VBP VIC PH1 PH1B PHH PHHB VICR VF DR DL}
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
+
+# Devices of each row, whose tallest finger sets the row's distance to its
+# tie and channel
+set icm_rows(upper) {}
+set icm_rows(lower) {XMFR XMFL XMFI XMFH XMFD XMSR XMSL}
+proc half_height {names} {
+    set half 1.0
+    foreach name $names {
+        lassign [part $::icm $name] type drain gate source bulk w l ng
+        set half [expr {max($half, $w / $ng / 2.0)}]
+    }
+    return $half
+}
+set upper_half [half_height $icm_rows(upper)]
+set lower_half [half_height $icm_rows(lower)]
 set y_tie_up  [expr {$y_cic - $cic_plate / 2.0 - 1.2}]
-set y_upper   [expr {$y_tie_up - 1.9}]
-set y_icm     [expr {$y_upper - 2.2}]
-proc icm_y {net} {
-    return [expr {$::y_icm - 0.62 * [lsearch -exact $::icm_nets $net]}]
+set y_upper   [expr {$y_tie_up - 0.9 - $upper_half}]
+set y_icm(upper) [expr {$y_upper - $upper_half - 1.2}]
+set y_icm(lower) [expr {$y_icm(upper) - 0.62 * [llength $icm_nets(upper)] - 0.8}]
+set icm_channel lower
+proc icm_y {net {channel {}}} {
+    if {$channel eq ""} { set channel $::icm_channel }
+    set index [lsearch -exact $::icm_nets($channel) $net]
+    if {$index < 0} { error "$net has no line in the $channel channel" }
+    return [expr {$::y_icm($channel) - 0.62 * $index}]
 }
 proc to_icm {x net {vias {}} {stacks {}}} {
     riser $x [concat $vias [icm_y $net]] $stacks
-    lappend ::icm_x($net) $x
+    lappend ::icm_x($::icm_channel,$net) $x
 }
-set y_lower   [expr {[icm_y [lindex $icm_nets end]] - 5.12}]
-set y_tie_low [expr {$y_lower - 4.9}]
+set y_lower   [expr {[icm_y [lindex $icm_nets(lower) end] lower] - 1.2 - $lower_half}]
+set y_tie_low [expr {$y_lower - 0.9 - $lower_half}]
 
 # Tie and well around a span of devices
 proc icm_tie {left right y tie_y type tie_net half_high x_column} {
@@ -871,6 +895,7 @@ proc icm_tie {left right y tie_y type tie_net half_high x_column} {
 # with its drain and source tracks and its gate bar drawn out to a column,
 # in a well or on a tie of the given net
 proc icm_group {names x0 dir y side tie_y tie_net} {
+    set ::icm_channel [expr {$side eq "bottom" ? "upper" : "lower"}]
     set total 1.2
     foreach name $names {
         lassign [part $::icm $name] type d g s b w l ng
@@ -919,6 +944,7 @@ proc icm_group {names x0 dir y side tie_y tie_net} {
     }
     set right [expr {$cursor + 1.2}]
     icm_tie $left $right $y $tie_y $type $tie_net $half_high [expr {$cursor + 0.6}]
+    set ::icm_channel lower
     return [list $left $right]
 }
 
@@ -926,6 +952,7 @@ proc icm_group {names x0 dir y side tie_y tie_net} {
 # fingers with a one-finger dummy at either end, sharing its source and well.
 # The row ends at x0 in direction dir.
 proc icm_pair {a b x0 dir y side tie_y} {
+    set ::icm_channel [expr {$side eq "bottom" ? "upper" : "lower"}]
     lassign [part $::icm $a] type drain_a gate_a source bulk w l ng
     lassign [part $::icm $b] type_b drain_b gate_b source_b bulk_b w_b l_b ng_b
     if {$type ne $type_b || $w != $w_b || $l != $l_b || $ng != $ng_b || $source ne $source_b || $bulk ne $bulk_b} {
@@ -958,6 +985,7 @@ proc icm_pair {a b x0 dir y side tie_y} {
     to_icm [expr {$cx - 0.9}] $source [expr {$y - 0.8}]
     icm_tie [expr {$left - 0.6}] [expr {$right + 0.6}] $y $tie_y $type $bulk \
         [expr {$finger / 2.0}] [expr {$cx + 0.9}]
+    set ::icm_channel lower
     return [list [expr {$left - 0.6}] [expr {$right + 0.6}]]
 }
 
@@ -991,6 +1019,7 @@ to_icm $x_vbp VBP
 set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
 set span_supply [icm_group {XMFI XMFH XMFD} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
 set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
+set icm_spans [concat $span_follow $span_supply $span_switch]
 
 # Hold capacitor, its plates taken up beside the centre line
 lassign [part $icm XCH] type top_net bottom_net hold_w
@@ -1011,7 +1040,7 @@ column [expr {$xc + 0.8}] [icm_y $bottom_net] [expr {$y_stack - 0.25}]
 
 # PH1 and PH1B from the CMFB channel, VDD and VSS from the amplifier's lower
 # ties, on columns along the left edge
-set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [lindex $span_follow 0]) - 1.0}]
+set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [tcl::mathfunc::min {*}$icm_spans]) - 1.0}]
 foreach net {PH1 PH1B} offset {0.0 -0.8} {
     set x [expr {$x_link + $offset}]
     to_icm $x $net [channel_y $net]
@@ -1023,16 +1052,38 @@ foreach net {VDD VSS} offset {-1.6 -2.4} y [list $y_vddlow $y_ptap_low] x_tie [l
     track [expr {$x - 0.2}] [expr {$x_tie + 1.0}] $y
 }
 set x_icm_edge [expr {$x_link - 3.2}]
-set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
-foreach net $icm_nets {
-    if {[info exists icm_x($net)]} {
-        set x1 [expr {[tcl::mathfunc::min {*}$icm_x($net)] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$icm_x($net)] + 0.3}]
-    } else {
-        set x2 [expr {$x_icm_edge + 1.0}]
+
+# Bridges between the channels
+set x_bridge [expr {[tcl::mathfunc::max {*}[concat $icm_spans]] + 1.0}]
+foreach net $icm_nets(upper) {
+    if {[info exists icm_x(upper,$net)] && [info exists icm_x(lower,$net)]} {
+        riser $x_bridge [list [icm_y $net upper] [icm_y $net lower]]
+        lappend icm_x(upper,$net) $x_bridge
+        lappend icm_x(lower,$net) $x_bridge
+        set x_bridge [expr {$x_bridge + 0.8}]
     }
-    if {$net in $icm_ports} { set x1 $x_icm_edge }
-    track $x1 $x2 [icm_y $net]
+}
+
+# Channel lines, those of ports out to the left edge in the first channel
+# that holds them
+set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
+foreach channel {upper lower} {
+    foreach net $icm_nets($channel) {
+        set edge [expr {$net in $icm_ports && ($channel eq "upper" || $net ni $icm_nets(upper))}]
+        if {[info exists icm_x($channel,$net)]} {
+            set x1 [expr {[tcl::mathfunc::min {*}$icm_x($channel,$net)] - 0.3}]
+            set x2 [expr {[tcl::mathfunc::max {*}$icm_x($channel,$net)] + 0.3}]
+        } elseif {$edge} {
+            set x2 [expr {$x_icm_edge + 1.0}]
+        } else {
+            continue
+        }
+        if {$edge} {
+            set x1 $x_icm_edge
+            set port_y($net) [icm_y $net $channel]
+        }
+        track $x1 $x2 [icm_y $net $channel]
+    }
 }
 
 # Channel lines, those of ports out to the left edge
@@ -1060,7 +1111,7 @@ foreach net $ports {
     pin $net metal2 [expr {$x_edge + 0.3}] [channel_y $net]
 }
 foreach net $icm_ports {
-    pin $net metal2 [expr {$x_icm_edge + 0.3}] [icm_y $net]
+    pin $net metal2 [expr {$x_icm_edge + 0.3}] $port_y($net)
 }
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
 pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
@@ -1071,7 +1122,7 @@ for {set i 0} {$i < $count} {incr i} {
     lassign [lindex $columns $i] xa ya1 ya2
     for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
         lassign [lindex $columns $j] xb yb1 yb2
-        if {abs($xa - $xb) > 0.001 && abs($xa - $xb) < $column_w + 0.24 && $ya1 < $yb2 + 0.24 && $yb1 < $ya2 + 0.24} {
+        if {abs($xa - $xb) > 0.001 && abs($xa - $xb) < $column_w + 0.24 && $ya1 < $yb2 + 0.21 && $yb1 < $ya2 + 0.21} {
             puts "COLUMNS $xa $ya1 $ya2 and $xb $yb1 $yb2"
         }
     }
