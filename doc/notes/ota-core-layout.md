@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS and MIM generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. The w, l and ng of each device, as the netlist gives them, are variables at the top of its section, with its number of units where it is split. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
+The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS, MIM and poly resistor generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device, then adds EXTBlock over every resistor body, which Magic leaves out. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. In the `rfc_ota` and `sc_cmfb` sections the w, l and ng of each device, as the netlist gives them, are variables at the top of the section, with its number of units where it is split. The `icmfb` section reads them, with the nets of every terminal, from `spice/icmfb.spice` itself. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
 The cell is 56.08 um wide and 131.1 um high (7339 um2). It holds `rfc_ota` and `sc_cmfb` at the sizes frozen for layout (commit 611236b of the common-mode work, unchanged in a73ed0b). `icmfb` is not drawn. Its sizes were frozen (a73ed0b) only after `sc_cmfb` had been drawn, and its four separate wells (VDD, VF, SRC, SRCD), its spread of finger widths and its 0.4 pF pair on the summing nodes need a floorplan of their own. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
@@ -35,6 +35,22 @@ The Metal3 columns of `rfc_ota` are mirrored about the centre line. The inputs, 
 
 Each transmission gate of `sc_cmfb` is one unit of one finger in each switch row, so one Metal3 column on each strip joins the PMOS and NMOS halves and runs on to the line of its net. The gates of a run of switches on one clock share a Metal1 bar, which meets its line through a column in a gap of the run. Every channel line spans only the columns that land on it, and the lines of ports run on to the left edge. The outputs have VCMFB between them and a DC line (VCMO, VBCM) on their other side.
 
+`icmfb` is drawn below the lower VDD well of the amplifier. Its rows are listed below from the top.
+
+| row | devices | well or tie |
+|---|---|---|
+| correction capacitors | CICP left, CICN right, 5 um apart | |
+| upper tie and row | integrator, gate pads below | own wells |
+| upper channel | one Metal2 line for each net of the upper row | |
+| lower channel | one Metal2 line for each net of the lower row | |
+| lower row | XMFR and XMFL left of the centre line, XMFI XMFH XMFD right of it, then XMSR XMSL | VF, VDD, substrate |
+| ties | n+ to VF and to VDD, p+ to VSS | |
+| hold capacitor | CH on the centre line | |
+
+Each device meets the channel of its row through Metal3 columns on its drain and source tracks and on its gate bar. Single-finger devices narrower than 1.3 um take one column on each strip instead of tracks. A net used by both rows is joined between the two channels by a column beyond the right end of the rows. The script prints any two Metal3 columns of different nets closer than the spacing rule. The distance from each row to its tie and its channel follows the tallest finger of the row.
+
+The correction capacitors are joined to INP and INN on TopMetal1 near their top edge, so the input columns end 3 um and 6 um below the amplifier. Their bottom plates are bridged on Metal5 below the middle and go down to the VIC line on one column. The top plate of CH is VL, taken up on TopMetal1 to a via stack beside the centre line, and its bottom plate goes to VSS. PH1 and PH1B come down from the CMFB channel on two Metal3 columns along the left edge, as do VDD and VSS from the amplifier's lower VDD tie and lower substrate tie. VBP continues down from its input column.
+
 ## 3 Matching
 
 The input devices are split into four units of four fingers (16 um, l = 0.35 um), and each row carries two units of every device. The table gives the order from left to right, with A = M1a, B = M1b, C = M2a, D = M2b and d a two-finger dummy.
@@ -61,11 +77,15 @@ Every dummy has its source, drain and gate on one net (TAIL for the input pair, 
 
 The capacitors of `sc_cmfb` are three matched pairs, each pair side by side and mirrored about the centre line with 3 um between the bottom plates. The shared top plate of a pair (VCMFB, TOPA, TOPB) is bridged on TopMetal1 and taken down through TopVia1 and a Metal5 island in the gap. The bottom plates leave on Metal5 tabs to columns beyond the switch rows, at the same distance on both sides.
 
+The correction capacitors CICP and CICN are one size, mirrored about the centre line. Their top plates reach the input columns on TopMetal1 straps of the same length at two heights 3.4 um apart, because the straps cross the centre line and TopMetal1 needs 1.64 um of space. The followers XMFR and XMFL are split into two units of three fingers each, in the order R L L R with a one-finger dummy on VF at either end, so that the VIC step VL - VICR does not depend on a gradient across the row.
+
 ## 4 Wells and ties
 
 The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1, which matches the bulk of M1a to M2b in the schematic. The upper VDD well holds M0, M7 to M10 and the PMOS switches and is tied to VDD below the cascodes and between the sources and the switches. It is 1.8 um from the TAIL well, as rule NW.b1 requires between wells on different nets. The lower VDD well holds ML5 and ML6 and its own tie. Three p+ substrate ties run the full width of the NMOS rows, so every NMOS Activ lies within 5 um of a tie. The kit's deck measures rules LU.a and LU.b (20 um) on the drawn cell.
 
-No Metal1 is wider than 0.3 um and no Metal2 or Metal3 is wider than 0.36 um, except 0.4 um pads at via stacks, so the wide-metal spacing rules do not apply to the routing.
+In `icmfb` every PMOS group sits in a well on its bulk net, and the script stops if a device's bulk differs. XMFR and XMFL share a well tied to VF. XMFI, XMFH and XMFD share a VDD well. XMSR and XMSL have a p+ tie of their own under them.
+
+The Metal2 tracks and Metal3 columns are 0.36 um wide, so the wide-metal rules M2.e and M3.e (0.24 um beside a line wider than 0.195 um over more than 1 um) apply to all the routing, and M5.f (0.6 um beside a line wider than 5 um) to the capacitor bottom plates. Tracks and columns of different nets are drawn at least 0.26 um apart.
 
 ## 5 Ports
 
@@ -74,13 +94,12 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 | port | layer | place |
 |---|---|---|
 | VDD | Metal2 | VDD tie between the sources and the switches |
-| VSS | Metal2 | bottom substrate tie |
-| INP, INN, VBNC, VBP | Metal3 | bottom edge, near the centre line |
+| VSS | Metal2 | lower substrate tie of the amplifier |
+| INP, INN, VBNC, VBP | Metal3 | below the lower VDD well of the amplifier, near the centre line |
 | OUTN, OUTP | Metal3 | output columns, above the middle substrate tie |
 | VBPC | Metal2 | left edge, between the PMOS cascodes and the sources |
 | VBCM, VCMO, PH1, PH1B, PH2, PH2B, RST, RSTB | Metal2 | left edge, on the channel lines |
-
-The ports of `icmfb` (VCMI, VICR, PHS, PHSB, PHH, PHHB, LREADY) are not present yet.
+| VCMI, VICR, PHS, PHSB, PHH, PHHB, LREADY | Metal2 | left edge, on the `icmfb` channel lines |
 
 ## 6 Checks
 
