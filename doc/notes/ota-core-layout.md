@@ -85,7 +85,7 @@ The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1,
 
 In `icmfb` every PMOS group sits in a well on its bulk net, and the script stops if a device's bulk differs. XMFR and XMFL share a well tied to VF. XMFI, XMFH and XMFD share a VDD well. XMSR and XMSL have a p+ tie of their own under them.
 
-The Metal2 tracks and Metal3 columns are 0.36 um wide, so the wide-metal rules M2.e and M3.e (0.24 um beside a line wider than 0.195 um over more than 1 um) apply to all the routing, and M5.f (0.6 um beside a line wider than 5 um) to the capacitor bottom plates. Tracks and columns of different nets are drawn at least 0.26 um apart.
+The Metal2 tracks and Metal3 columns are 0.36 um wide, so the wide-metal rules M2.e and M3.e (0.24 um beside a line wider than 0.195 um over more than 1 um) apply to all the routing, and M5.f (0.6 um beside a line wider than 5 um) to the capacitor bottom plates.
 
 ## 5 Ports
 
