@@ -854,8 +854,13 @@ set icm_rows(lower) {XMFR XMFL XMFI XMFH XMFD XMSR XMSL}
 proc half_height {names} {
     set half 1.0
     foreach name $names {
-        lassign [part $::icm $name] type drain gate source bulk w l ng
-        set half [expr {max($half, $w / $ng / 2.0)}]
+        set entry [dict get $::icm $name]
+        if {[dict get $entry model] eq "rppd"} {
+            set half [expr {max($half, [dict get $entry l] / 2.0 + 0.6)}]
+        } else {
+            lassign [part $::icm $name] type drain gate source bulk w l ng
+            set half [expr {max($half, $w / $ng / 2.0)}]
+        }
     }
     return $half
 }
@@ -946,6 +951,34 @@ proc icm_group {names x0 dir y side tie_y tie_net} {
     icm_tie $left $right $y $tie_y $type $tie_net $half_high [expr {$cursor + 0.6}]
     set ::icm_channel lower
     return [list $left $right]
+}
+
+# Poly resistors of the netlist side by side from x0 in direction dir, each
+# terminal on a column of its own beside the body, the first net at the end
+# nearer the channel
+proc icm_resistors {names x0 dir y side} {
+    set ::icm_channel [expr {$side eq "bottom" ? "upper" : "lower"}]
+    set toward [expr {$side eq "bottom" ? -1 : 1}]
+    set pitch 2.0
+    set total [expr {[llength $names] * $pitch}]
+    set left [expr {$dir > 0 ? $x0 : $x0 - $total}]
+    set cx [expr {$left + $pitch / 2.0}]
+    foreach name $names {
+        set entry [dict get $::icm $name]
+        if {[dict get $entry model] ne "rppd"} { error "$name is not a p+ poly resistor" }
+        lassign [dict get $entry nets] near far
+        lassign [poly_resistor $name [dict get $entry w] [dict get $entry l] $cx $y] y_low y_high
+        set y_near [expr {$toward < 0 ? $y_low : $y_high}]
+        set y_far  [expr {$toward < 0 ? $y_high : $y_low}]
+        foreach yt [list $y_near $y_far] net [list $near $far] offset {-0.35 0.35} {
+            set x [expr {$cx + $offset}]
+            rect m2 [expr {min($cx, $x) - 0.2}] [expr {$yt - 0.22}] [expr {max($cx, $x) + 0.2}] [expr {$yt + 0.22}]
+            to_icm $x $net $yt
+        }
+        set cx [expr {$cx + $pitch}]
+    }
+    set ::icm_channel lower
+    return [list $left [expr {$left + $total}]]
 }
 
 # A matched pair of the netlist in one row, A B B A in units of half its
