@@ -1025,7 +1025,7 @@ proc icm_pair {a b x0 dir y side tie_y} {
 # Correction pair, bottom plates bridged on Metal5, top plates on TopMetal1
 # to via stacks on the input columns
 if {[part_size $icm XCICN] != $cic_w} { error "XCICP and XCICN differ" }
-foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
+foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] net {INP INN} {
     set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
     mim $name $cic_w $cx $y_cic
     set y_in [expr {$y_cic + $cic_w / 2.0 - 1.2 - ($sign + 1) * 1.7}]
@@ -1036,6 +1036,7 @@ foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     rect via5 [expr {$x_in - 0.31}] [expr {$y_in - 0.31}] [expr {$x_in + 0.31}] [expr {$y_in + 0.31}]
     stack_m5 $x_in $y_in
     column $x_in [expr {$y_in - 0.25}] $y_bottom
+    set input_stack($net) $y_in
 }
 set y_bridge [expr {$y_cic - 6.0}]
 rect m5 [expr {$xc - $cic_gap / 2.0 - 0.3}] [expr {$y_bridge - 0.5}] \
