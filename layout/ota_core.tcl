@@ -183,7 +183,8 @@ proc unit_row {type w l nf cx cy units tracks {gap {}}} {
         }
     }
 
-    # Gate bars
+    # Gate bars, left to the caller on fingers under 0.3 um
+    if {$w < 0.3} { set bars {} }
     dict for {key spans} $bars {
         set side [lindex $key end]
         set sign [expr {$side eq "top" ? 1 : -1}]
@@ -253,6 +254,14 @@ proc poly_resistor {name w l cx cy} {
     identify $name
     set reach [expr {$l / 2.0 + 0.24}]
     return [list [expr {$cy - $reach}] [expr {$cy + $reach}]]
+}
+
+# The same resistor turned to lie along x, its terminals at the two ends
+proc poly_resistor_flat {name w l cx cy} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 doports 0]
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    getcell $cell 90 child 0 0 parent [um $cx] [um $cy]
+    identify $name
 }
 
 proc bar_y {cy side w} {
@@ -841,16 +850,52 @@ set cic_gap 5.0
 
 # Each row has a channel of its own with the nets that it uses. A net on
 # both is bridged by a column beyond the right end of the rows.
-set icm_nets(upper) {VCMI PHS PHSB LREADY}
-set icm_nets(lower) {VL VDD VSS VBP VIC PH1 PH1B PHH PHHB VICR VF DR DL}
+set icm_nets(upper) {VCMI LREADY INP INN PT TAILF TAIL DIO PAS PAR HS HR VL VDD VSS VBP}
+set icm_nets(lower) {PAS PAR HS HR VL VDD VSS VBP VIC PH1 PH1B PHH PHHB PHS PHSB VICR VF DR DL}
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
 
+# How a device of the netlist meets its columns: on two tracks over a
+# finger of 1.3 um or more, on its strips down to 1 um, and below that on
+# Metal1 strips drawn out of the Activ away from the gate pads. Returns the
+# kind, the strip pitch, the offsets of the source, drain and gate columns
+# from the centre, and the reach to the left and right.
+proc icm_geometry {name} {
+    lassign [part $::icm $name] type drain gate source bulk w l ng
+    set finger [expr {$w / $ng}]
+    set aw [activ_width $l $ng]
+    if {$finger >= 1.3} {
+        set columns {0.4 -0.4 1.2}
+        set kind tracks
+        set pitch [pitch $l]
+    } else {
+        if {$ng != 1} { error "$name: $ng fingers of $finger um" }
+        set pitch [expr {$finger < 0.3 ? $l + 0.44 : $l + 0.38}]
+        set half [expr {$pitch / 2.0}]
+        if {$finger >= 1.0} {
+            set kind strips
+        } else {
+            set kind drawn
+            set half [expr {$half + 0.45}]
+        }
+        set columns [list [expr {-$half}] $half [expr {max(1.2, $half + 0.62)}]]
+    }
+    set left [expr {max(-[tcl::mathfunc::min {*}[lrange $columns 0 1]] + 0.2, $aw / 2.0)}]
+    set right [expr {max([lindex $columns 2] + 0.2, $aw / 2.0)}]
+    return [list $kind $pitch {*}$columns $left $right]
+}
+
+# Extra height that a row needs beside a device's fingers
+proc icm_extra {name} {
+    lassign [icm_geometry $name] kind
+    return [expr {$kind eq "drawn" ? 1.7 : 0.0}]
+}
+
 # Devices of each row, whose tallest finger sets the row's distance to its
 # tie and channel
-set icm_rows(upper) {}
-set icm_rows(lower) {XMFR XMFL XMFI XMFH XMFD XMSR XMSL}
+set icm_rows(upper) {XMPRP XMPSP XMPSN XMPRN XMPT XMTS XMTF XMTE XMSP XMRP XMRN XMSN XMLD XMLO}
+set icm_rows(lower) {XMFR XMFL XMFI XMFH XMFD XMSR XMSL XMHS XMDS XMDR XMHR}
 proc half_height {names} {
     set half 1.0
     foreach name $names {
@@ -859,7 +904,7 @@ proc half_height {names} {
             set half [expr {max($half, [dict get $entry l] / 2.0 + 0.6)}]
         } else {
             lassign [part $::icm $name] type drain gate source bulk w l ng
-            set half [expr {max($half, $w / $ng / 2.0)}]
+            set half [expr {max($half, $w / $ng / 2.0 + [icm_extra $name])}]
         }
     }
     return $half
@@ -897,60 +942,80 @@ proc icm_tie {left right y tie_y type tie_net half_high x_column} {
 }
 
 # Devices of the netlist side by side from x0 in direction dir, each alone
-# with its drain and source tracks and its gate bar drawn out to a column,
-# in a well or on a tie of the given net
+# with its columns, in a well or on a tie of the given net
 proc icm_group {names x0 dir y side tie_y tie_net} {
     set ::icm_channel [expr {$side eq "bottom" ? "upper" : "lower"}]
-    set total 1.2
+    set total 0.4
     foreach name $names {
-        lassign [part $::icm $name] type d g s b w l ng
-        set total [expr {$total + max([activ_width $l $ng], 1.2) + 1.6}]
+        lassign [icm_geometry $name] kind pitch xs xd xg left right
+        set total [expr {$total + $left + $right + 0.8}]
     }
+    set total [expr {$total + 0.8}]
     set cursor [expr {$dir > 0 ? $x0 : $x0 - $total}]
-    set left $cursor
+    set group_left $cursor
+    set cursor [expr {$cursor + 0.4}]
     set half_high 0
+    set sign [expr {$side eq "top" ? 1 : -1}]
     foreach name $names {
         lassign [part $::icm $name] type drain gate source bulk w l ng
         if {$bulk ne $tie_net} {
             error "$name has its bulk on $bulk, not on $tie_net"
         }
+        lassign [icm_geometry $name] kind pitch xs xd xg left right
         set finger [expr {$w / $ng}]
-        set aw [activ_width $l $ng]
-        set cx [expr {$cursor + max($aw, 1.2) / 2.0 + 0.4}]
-        set cursor [expr {$cursor + max($aw, 1.2) + 1.6}]
+        set cx [expr {$cursor + $left}]
+        set cursor [expr {$cx + $right + 0.8}]
         set half_high [expr {max($half_high, $finger / 2.0)}]
-        set gate_x [expr {$cx + 1.2}]
-
-        # Fingers too short for two tracks: one column on each strip
-        if {$finger < 1.3} {
-            if {$ng != 1} { error "$name: $ng fingers of $finger um" }
-            unit_row $type $finger $l 1 $cx $y [list [list $name $gate $drain $source $side]] {}
-            foreach k {0 1} net [list $source $drain] {
-                set sx [strip_x $cx $l 1 $k]
-                strip_stack $sx $y
-                to_icm $sx $net $y
+        set unit [list [list $name $gate $drain $source $side]]
+        switch $kind {
+            tracks {
+                set tracks [dict create $drain {0.4}]
+                if {$source ne $drain} { dict set tracks $source {-0.4} }
+                unit_row $type $finger $l $ng $cx $y $unit $tracks
+                dict for {net offsets} $tracks {
+                    track [expr {$cx - 0.7}] [expr {$cx + 0.7}] [expr {$y + $offsets}]
+                }
+                to_icm [expr {$cx + $xd}] $drain [expr {$y + 0.4}]
+                if {$source ne $drain} { to_icm [expr {$cx + $xs}] $source [expr {$y - 0.4}] }
             }
-            set gate_x [expr {max($gate_x, [strip_x $cx $l 1 1] + 0.62)}]
-        } else {
-            set tracks [dict create $drain {0.4}]
-            if {$source ne $drain} { dict set tracks $source {-0.4} }
-            unit_row $type $finger $l $ng $cx $y [list [list $name $gate $drain $source $side]] $tracks
-            dict for {net offsets} $tracks {
-                track [expr {$cx - 0.7}] [expr {$cx + 0.7}] [expr {$y + $offsets}]
+            strips {
+                unit_row $type $finger $l 1 $cx $y $unit {}
+                foreach offset [list $xs $xd] net [list $source $drain] {
+                    strip_stack [expr {$cx + $offset}] $y
+                    to_icm [expr {$cx + $offset}] $net $y
+                }
             }
-            to_icm [expr {$cx - 0.4}] $drain [expr {$y + 0.4}]
-            if {$source ne $drain} { to_icm [expr {$cx + 0.4}] $source [expr {$y - 0.4}] }
+            drawn {
+                unit_row $type $finger $l 1 $cx $y $unit {}
+                foreach k {0 1} offset [list $xs $xd] net [list $source $drain] {
+                    set sx [expr {$cx + ($k - 0.5) * $pitch}]
+                    set x [expr {$cx + $offset}]
+                    set y_out [expr {$y - $sign * ($finger / 2.0 + 0.55 + 0.8 * $k)}]
+                    rect m1 [expr {$sx - $::strip_half}] [expr {min($y, $y_out - 0.2)}] \
+                            [expr {$sx + $::strip_half}] [expr {max($y, $y_out + 0.2)}]
+                    via1 $sx $y_out
+                    rect m2 [expr {min($sx, $x) - 0.2}] [expr {$y_out - 0.22}] \
+                            [expr {max($sx, $x) + 0.2}] [expr {$y_out + 0.22}]
+                    to_icm $x $net $y_out
+                }
+            }
         }
-        set sign [expr {$side eq "top" ? 1 : -1}]
-        set y1 [expr {$y + $sign * [pad_in $finger]}]
-        set y2 [expr {$y + $sign * [bar_out $finger]}]
-        rect m1 $cx [expr {min($y1, $y2)}] [expr {$gate_x + 0.2}] [expr {max($y1, $y2)}]
-        to_icm $gate_x $gate {} [bar_y $y $side $finger]
+
+        # Gate bar drawn out to its column
+        if {$finger < 0.3} {
+            set y1 [expr {$y + $sign * ($finger / 2.0 + 0.195)}]
+            set y2 [expr {$y + $sign * ($finger / 2.0 + 0.595)}]
+        } else {
+            set y1 [expr {$y + $sign * [pad_in $finger]}]
+            set y2 [expr {$y + $sign * [bar_out $finger]}]
+        }
+        rect m1 [expr {$cx - 0.13}] [expr {min($y1, $y2)}] [expr {$cx + $xg + 0.2}] [expr {max($y1, $y2)}]
+        to_icm [expr {$cx + $xg}] $gate {} [expr {($y1 + $y2) / 2.0}]
     }
-    set right [expr {$cursor + 1.2}]
-    icm_tie $left $right $y $tie_y $type $tie_net $half_high [expr {$cursor + 0.6}]
+    set right [expr {$cursor + 0.8}]
+    icm_tie $group_left $right $y $tie_y $type $tie_net $half_high [expr {$cursor}]
     set ::icm_channel lower
-    return [list $left $right]
+    return [list $group_left $right]
 }
 
 # Poly resistors of the netlist side by side from x0 in direction dir, each
@@ -1022,55 +1087,165 @@ proc icm_pair {a b x0 dir y side tie_y} {
     return [list [expr {$left - 0.6}] [expr {$right + 0.6}]]
 }
 
-# Correction pair, bottom plates bridged on Metal5, top plates on TopMetal1
-# to via stacks on the input columns
+# The nearest x from x0 in direction dir where a Metal3 column from y1 to
+# y2 keeps its spacing to every column drawn so far
+proc free_x {x0 dir y1 y2} {
+    set low [expr {min($y1, $y2) - 0.45}]
+    set high [expr {max($y1, $y2) + 0.45}]
+    set x $x0
+    while 1 {
+        set clear 1
+        foreach entry $::columns {
+            lassign $entry xb yb1 yb2
+            if {abs($x - $xb) < 0.62 && $low < $yb2 && $yb1 < $high} { set clear 0; break }
+        }
+        if {$clear} { return $x }
+        set x [expr {$x + $dir * 0.1}]
+    }
+}
+
+# A MIM capacitor of the netlist whose plates are taken up to the lower
+# channel on two columns beside its centre, the top plate through a
+# TopMetal1 strap and the bottom plate through a Metal5 tab
+proc icm_mim {name cx cy {outward -1}} {
+    lassign [part $::icm $name] model top_net bottom_net size
+    set plate [expr {$size + 1.2}]
+    mim $name $size $cx $cy
+    set y_stack [expr {$cy + $size / 2.0 + 2.3}]
+    set ::icm_channel lower
+    set x_plate_top [expr {$cx + $outward * min(0.8, $size / 2.0 - 1.52)}]
+    set x_plate_bottom [expr {$cx - $outward * 0.8}]
+    set x_top [free_x $x_plate_top $outward $y_stack [icm_y $top_net]]
+    set x_bottom [free_x $x_plate_bottom [expr {-$outward}] $y_stack [icm_y $bottom_net]]
+    rect m6 [expr {$x_plate_top - 0.82}] [expr {$cy + $size / 2.0 - 2.0}] [expr {$x_plate_top + 0.82}] [expr {$y_stack + 0.82}]
+    rect m6 [expr {min($x_top, $x_plate_top) - 0.82}] [expr {$y_stack - 0.82}] [expr {max($x_top, $x_plate_top) + 0.82}] [expr {$y_stack + 0.82}]
+    rect m5 [expr {$x_top - 0.41}] [expr {$y_stack - 0.41}] [expr {$x_top + 0.41}] [expr {$y_stack + 0.41}]
+    rect via5 [expr {$x_top - 0.31}] [expr {$y_stack - 0.31}] [expr {$x_top + 0.31}] [expr {$y_stack + 0.31}]
+    rect m5 [expr {$x_plate_bottom - 0.3}] $cy [expr {$x_plate_bottom + 0.3}] [expr {$y_stack + 0.3}]
+    rect m5 [expr {min($x_bottom, $x_plate_bottom) - 0.3}] [expr {$y_stack - 0.3}] [expr {max($x_bottom, $x_plate_bottom) + 0.3}] [expr {$y_stack + 0.3}]
+    foreach x [list $x_top $x_bottom] net [list $top_net $bottom_net] {
+        stack_m5 $x $y_stack
+        to_icm $x $net
+        column $x [icm_y $net] [expr {$y_stack - 0.25}]
+    }
+    return [expr {$cy - $plate / 2.0}]
+}
+
+# Correction pair: VIC on the top plates, bridged on TopMetal1 low in the gap
+# and taken down through a Metal5 island; INP and INN on Metal5 tabs near the
+# top, where the input columns pass on their way to the preamplifier
 if {[part_size $icm XCICN] != $cic_w} { error "XCICP and XCICN differ" }
-foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] net {INP INN} {
+lassign [part $icm XCICP] model vic_net
+set y_tab [expr {$y_cic + $cic_w / 2.0 - 0.6}]
+foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
     mim $name $cic_w $cx $y_cic
-    set y_in [expr {$y_cic + $cic_w / 2.0 - 1.2 - ($sign + 1) * 1.7}]
-    set inner [expr {$xc + $sign * ($cic_gap / 2.0 + 1.5)}]
-    set outer [expr {$x_in - $sign * 0.75}]
-    rect m6 [expr {min($inner, $outer)}] [expr {$y_in - 0.82}] [expr {max($inner, $outer)}] [expr {$y_in + 0.82}]
-    rect m5 [expr {$x_in - 0.41}] [expr {$y_in - 0.41}] [expr {$x_in + 0.41}] [expr {$y_in + 0.41}]
-    rect via5 [expr {$x_in - 0.31}] [expr {$y_in - 0.31}] [expr {$x_in + 0.31}] [expr {$y_in + 0.31}]
-    stack_m5 $x_in $y_in
-    column $x_in [expr {$y_in - 0.25}] $y_bottom
-    set input_stack($net) $y_in
+    lassign [part $icm $name] model top_net bottom_net
+    if {$top_net ne $vic_net} { error "$name has its top plate on $top_net" }
+    set edge [expr {$xc + $sign * ($cic_gap / 2.0 + 0.3)}]
+    rect m5 [expr {min($edge, $x_in - 0.25 * $sign)}] [expr {$y_tab - 0.4}] \
+            [expr {max($edge, $x_in - 0.25 * $sign)}] [expr {$y_tab + 0.4}]
+    stack_m5 $x_in $y_tab
+    set icm_channel upper
+    to_icm $x_in $bottom_net
+    column $x_in [icm_y $bottom_net] $y_bottom
 }
-set y_bridge [expr {$y_cic - 6.0}]
-rect m5 [expr {$xc - $cic_gap / 2.0 - 0.3}] [expr {$y_bridge - 0.5}] \
-        [expr {$xc + $cic_gap / 2.0 + 0.3}] [expr {$y_bridge + 0.5}]
-stack_m5 [expr {$xc - 1.5}] $y_bridge
-to_icm [expr {$xc - 1.5}] VIC
-column [expr {$xc - 1.5}] [icm_y VIC] [expr {$y_bridge + 0.25}]
-column $x_vbp [icm_y VBP] $y_bottom
+set y_vic [expr {$y_cic - $cic_w / 2.0 + 2.0}]
+set x_vic [expr {$xc - 1.5}]
+set reach [expr {$cic_gap / 2.0 + 3.0}]
+rect m6 [expr {$xc - $reach}] [expr {$y_vic - 0.82}] [expr {$xc + $reach}] [expr {$y_vic + 0.82}]
+rect m5 [expr {$x_vic - 0.41}] [expr {$y_vic - 0.41}] [expr {$x_vic + 0.41}] [expr {$y_vic + 0.41}]
+rect via5 [expr {$x_vic - 0.31}] [expr {$y_vic - 0.31}] [expr {$x_vic + 0.31}] [expr {$y_vic + 0.31}]
+stack_m5 $x_vic $y_vic
+set icm_channel lower
+to_icm $x_vic $vic_net
+column $x_vic [icm_y $vic_net] [expr {$y_vic + 0.25}]
+
+# VBP down the middle to both channels
+set icm_channel upper
 to_icm $x_vbp VBP
+set icm_channel lower
+to_icm $x_vbp VBP
+column $x_vbp [icm_y VBP] $y_bottom
+
+# Upper row: the preamplifier in its PT well and its tail and the
+# integrator's sources in a VDD well on the left, the integrator's pairs in
+# their TAIL well and its NMOS mirror on the right
+set span_pre  [icm_group {XMPRP XMPSP XMPSN XMPRN} [expr {$xc - 2.4}] -1 $y_upper bottom $y_tie_up PT]
+set span_src  [icm_group {XMPT XMTS XMTF XMTE} [expr {[lindex $span_pre 0] - 3.0}] -1 $y_upper bottom $y_tie_up VDD]
+set span_pair [icm_group {XMSP XMRP XMRN XMSN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up TAIL]
+set span_mir  [icm_group {XMLD XMLO} [expr {[lindex $span_pair 1] + 2.2}] 1 $y_upper bottom $y_tie_up VSS]
 
 # Lower row: the followers in their VF well on the left, the current source,
 # hold switch and its dummy in a VDD well on the right, then the phase
-# switches
+# switches and the sampling switches with their dummies
 set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
 set span_supply [icm_group {XMFI XMFH XMFD} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
-set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
-set icm_spans [concat $span_follow $span_supply $span_switch]
+set span_switch [icm_group {XMSR XMSL XMHS XMDS XMDR XMHR} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
 
-# Hold capacitor, its plates taken up beside the centre line
-lassign [part $icm XCH] type top_net bottom_net hold_w
-set plate  [expr {$hold_w + 1.2}]
-set y_hold [expr {$y_tie_low - 1.6 - $plate / 2.0}]
-mim XCH $hold_w $xc $y_hold
-set y_stack [expr {$y_hold + $plate / 2.0 + 0.66}]
-rect m6 [expr {$xc - 1.62}] [expr {$y_hold + 2.0}] [expr {$xc + 0.02}] [expr {$y_stack + 0.82}]
-rect m5 [expr {$xc - 1.21}] [expr {$y_stack - 0.41}] [expr {$xc - 0.39}] [expr {$y_stack + 0.41}]
-rect via5 [expr {$xc - 1.11}] [expr {$y_stack - 0.31}] [expr {$xc - 0.49}] [expr {$y_stack + 0.31}]
-stack_m5 [expr {$xc - 0.8}] $y_stack
-to_icm [expr {$xc - 0.8}] $top_net
-column [expr {$xc - 0.8}] [icm_y $top_net] [expr {$y_stack - 0.25}]
-rect m5 [expr {$xc + 0.5}] [expr {$y_hold}] [expr {$xc + 1.1}] [expr {$y_stack + 0.3}]
-stack_m5 [expr {$xc + 0.8}] $y_stack
-to_icm [expr {$xc + 0.8}] $bottom_net
-column [expr {$xc + 0.8}] [icm_y $bottom_net] [expr {$y_stack - 0.25}]
+# Hold capacitors: CH on the centre line, CHS and CHR either side of it
+lassign [part $icm XCH] model top_net bottom_net hold_w
+lassign [part $icm XCHS] model top_net bottom_net sample_w
+set y_hold [expr {$y_tie_low - 2.6 - ($hold_w + 1.2) / 2.0}]
+set y_below [icm_mim XCH $xc $y_hold]
+set offset [expr {($hold_w + $sample_w) / 2.0 + 1.2 + 3.0}]
+icm_mim XCHS [expr {$xc - $offset}] $y_hold -1
+icm_mim XCHR [expr {$xc + $offset}] $y_hold 1
+
+# Preamplifier loads: the two chains of five rppd interleaved in rows, each
+# body horizontal, the links between rows on Metal3 beyond the ends, the
+# heads taken up on the left and the VSS ends joined on the right
+set chains {{XRAS1 XRAS2 XRAS3 XRAS4 XRAS5} {XRAR1 XRAR2 XRAR3 XRAR4 XRAR5}}
+set load_w [dict get $icm XRAS1 w]
+set load_l [dict get $icm XRAS1 l]
+set reach [expr {$load_l / 2.0 + 0.24}]
+set y_row [expr {$y_below - 2.0}]
+set rows {}
+foreach first [lindex $chains 0] second [lindex $chains 1] {
+    lappend rows $first $second
+}
+set index 0
+foreach name $rows {
+    lassign [dict get $icm $name nets] net_a net_b bulk
+    set w [dict get $icm $name w]
+    set l [dict get $icm $name l]
+    if {$w != $load_w || $l != $load_l || $bulk ne "VSS"} { error "$name differs from the other loads" }
+    poly_resistor_flat $name $w $l $xc $y_row
+    set chain [expr {$index % 2}]
+    set position [expr {$index / 2}]
+    set flip [expr {$position % 2 ? 1 : -1}]
+    foreach net [list $net_a $net_b] end [list $flip [expr {-$flip}]] {
+        lappend load_ends($net) [list [expr {$xc + $end * $reach}] $y_row $end $chain]
+    }
+    set y_row [expr {$y_row - 1.8}]
+    incr index
+}
+set load_heads [list [lindex [dict get $icm XRAS1 nets] 0] [lindex [dict get $icm XRAR1 nets] 0]]
+set icm_channel lower
+foreach net [lsort [array names load_ends]] {
+    set ends $load_ends($net)
+    set ys {}
+    foreach entry $ends { lappend ys [lindex $entry 1] }
+    lassign [lindex $ends 0] x_end y_end end chain
+    if {$net in $load_heads || $net eq "VSS"} {
+        set x [free_x [expr {$x_end + $end * (2.4 + 0.8 * $chain)}] $end \
+                   [tcl::mathfunc::min {*}$ys] [icm_y $net]]
+    } else {
+        set x [expr {$x_end + $end * (0.8 + 0.8 * $chain)}]
+    }
+    foreach entry $ends {
+        lassign $entry x_end y_end
+        rect m2 [expr {min($x_end, $x) - 0.2}] [expr {$y_end - 0.22}] \
+                [expr {max($x_end, $x) + 0.2}] [expr {$y_end + 0.22}]
+    }
+    if {$net in $load_heads || $net eq "VSS"} {
+        to_icm $x $net $ys
+    } else {
+        riser $x $ys
+    }
+}
+set res_span [list [expr {$xc - $reach - 4.0}] [expr {$xc + $reach + 3.0}]]
+set icm_spans [concat $span_follow $span_supply $span_switch $span_pre $span_src $span_pair $span_mir $res_span]
 
 # PH1 and PH1B from the CMFB channel, VDD and VSS from the amplifier's lower
 # ties, on columns along the left edge
@@ -1090,7 +1265,8 @@ set x_icm_edge [expr {$x_link - 3.2}]
 # Bridges between the channels
 set x_bridge [expr {[tcl::mathfunc::max {*}[concat $icm_spans]] + 1.0}]
 foreach net $icm_nets(upper) {
-    if {[info exists icm_x(upper,$net)] && [info exists icm_x(lower,$net)]} {
+    if {[info exists icm_x(upper,$net)] && [info exists icm_x(lower,$net)]
+            && ![llength [lmap x $icm_x(upper,$net) {expr {$x in $icm_x(lower,$net) ? $x : [continue]}}]]} {
         riser $x_bridge [list [icm_y $net upper] [icm_y $net lower]]
         lappend icm_x(upper,$net) $x_bridge
         lappend icm_x(lower,$net) $x_bridge
