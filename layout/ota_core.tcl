@@ -850,7 +850,7 @@ set cic_gap 5.0
 
 # Each row has a channel of its own with the nets that it uses. A net on
 # both is bridged by a column beyond the right end of the rows.
-set icm_nets(upper) {VCMI LREADY INP INN PT TAILF TAIL DIO PAS PAR HS HR VL VDD VSS VBP}
+set icm_nets(upper) {LREADY INP VCMI INN PT TAILF TAIL DIO PAS PAR HS HR VL VDD VSS VBP}
 set icm_nets(lower) {PAS PAR HS HR VL VDD VSS VBP VIC PH1 PH1B PHH PHHB PHS PHSB VICR VF DR DL}
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
@@ -1132,23 +1132,29 @@ proc icm_mim {name cx cy {outward -1}} {
 }
 
 # Correction pair: VIC on the top plates, bridged on TopMetal1 low in the gap
-# and taken down through a Metal5 island; INP and INN on Metal5 tabs near the
-# top, where the input columns pass on their way to the preamplifier
+# and taken down through a Metal5 island. INP and INN reach the bottom plates
+# on Metal5 tabs near the top and leave them near the bottom for the
+# preamplifier, so the two input columns do not run side by side past the
+# capacitors.
 if {[part_size $icm XCICN] != $cic_w} { error "XCICP and XCICN differ" }
 lassign [part $icm XCICP] model vic_net
 set y_tab [expr {$y_cic + $cic_w / 2.0 - 0.6}]
+set y_exit [expr {$y_cic - $cic_w / 2.0 - 0.2}]
 foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
     mim $name $cic_w $cx $y_cic
     lassign [part $icm $name] model top_net bottom_net
     if {$top_net ne $vic_net} { error "$name has its top plate on $top_net" }
     set edge [expr {$xc + $sign * ($cic_gap / 2.0 + 0.3)}]
-    rect m5 [expr {min($edge, $x_in - 0.25 * $sign)}] [expr {$y_tab - 0.4}] \
-            [expr {max($edge, $x_in - 0.25 * $sign)}] [expr {$y_tab + 0.4}]
-    stack_m5 $x_in $y_tab
+    foreach y [list $y_tab $y_exit] {
+        rect m5 [expr {min($edge, $x_in - 0.25 * $sign)}] [expr {$y - 0.4}] \
+                [expr {max($edge, $x_in - 0.25 * $sign)}] [expr {$y + 0.4}]
+        stack_m5 $x_in $y
+    }
+    column $x_in [expr {$y_tab - 0.25}] $y_bottom
     set icm_channel upper
     to_icm $x_in $bottom_net
-    column $x_in [icm_y $bottom_net] $y_bottom
+    column $x_in [icm_y $bottom_net] [expr {$y_exit + 0.25}]
 }
 set y_vic [expr {$y_cic - $cic_w / 2.0 + 2.0}]
 set x_vic [expr {$xc - 1.5}]
