@@ -850,8 +850,8 @@ set cic_gap 5.0
 
 # Each row has a channel of its own with the nets that it uses. A net on
 # both is bridged by a column beyond the right end of the rows.
-set icm_nets(upper) {LREADY INP VCMI INN PT TAILF TAIL DIO PAS PAR HS HR VL VDD VSS VBP}
-set icm_nets(lower) {PAS PAR HS HR VL VDD VSS VBP VIC PH1 PH1B PHH PHHB PHS PHSB VICR VF DR DL}
+set icm_nets(upper) {LREADY INP VCMI INN PT TAILF TAIL DIO PAS VDD PAR VSS HS VBP HR VL}
+set icm_nets(lower) {PAS VDD PAR VSS HS VBP HR VL VIC PH1 PH1B PHH PHHB PHS PHSB VICR VF DR DL}
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
