@@ -4,11 +4,11 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS, MIM and poly resistor generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device, then adds EXTBlock over every resistor body, which Magic leaves out. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. In the `rfc_ota` and `sc_cmfb` sections the w, l and ng of each device, as the netlist gives them, are variables at the top of the section, with its number of units where it is split. The `icmfb` section reads them, with the nets of every terminal, from `spice/icmfb.spice` itself. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
-The cell is 56.08 um wide and 131.1 um high (7339 um2). It holds `rfc_ota` and `sc_cmfb` at the sizes frozen for layout (commit 611236b of the common-mode work, unchanged in a73ed0b). `icmfb` is not drawn. Its sizes were frozen (a73ed0b) only after `sc_cmfb` had been drawn, and its four separate wells (VDD, VF, SRC, SRCD), its spread of finger widths and its 0.4 pF pair on the summing nodes need a floorplan of their own. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+The cell is 91.9 um wide and 220.8 um high, and the sign-off tool gives its area as 20292 um2. It holds `rfc_ota` and `sc_cmfb` at the sizes frozen for layout (commit 611236b of the common-mode work, unchanged in a73ed0b) and `icmfb` at its netlist of commit f61578f, with the resistively loaded preamplifier, the sampled inputs of the integrator and the 0.5 pF correction capacitors. `icmfb` takes the lower 95 um of the cell, most of it for its ten 57 um load resistors and its five capacitors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
 ## 2 Floorplan
 
-The rows are listed below from the bottom of the cell. Rows in one well are 6 um apart. Gate pads sit on the top side of every row except the M2a and M2b units of the input pair, the booster loads and the PMOS switches.
+The rows of `rfc_ota` and `sc_cmfb` are listed below from the bottom of the amplifier. Rows in one well are 6 um apart. Gate pads sit on the top side of every row except the M2a and M2b units of the input pair, the booster loads and the PMOS switches.
 
 | row | devices | well |
 |---|---|---|
@@ -40,16 +40,20 @@ Each transmission gate of `sc_cmfb` is one unit of one finger in each switch row
 | row | devices | well or tie |
 |---|---|---|
 | correction capacitors | CICP left, CICN right, 5 um apart | |
-| upper tie and row | integrator, gate pads below | own wells |
-| upper channel | one Metal2 line for each net of the upper row | |
-| lower channel | one Metal2 line for each net of the lower row | |
-| lower row | XMFR and XMFL left of the centre line, XMFI XMFH XMFD right of it, then XMSR XMSL | VF, VDD, substrate |
+| ties | n+ to VDD, PT and TAIL, p+ to VSS | |
+| upper row, gate pads below | XMPT XMTS XMTF XMTE, then XMPRP XMPSP XMPSN XMPRN left of the centre line, XMSP XMRP XMRN XMSN, then XMLD XMLO right of it | VDD, PT, TAIL, substrate |
+| upper channel | 16 Metal2 lines, one for each net of the upper row | |
+| lower channel | 19 Metal2 lines, one for each net of the lower row | |
+| lower row, gate pads on top | XMFR and XMFL left of the centre line, XMFI XMFH XMFD, then XMSR XMSL XMHS XMDS XMDR XMHR right of it | VF, VDD, substrate |
 | ties | n+ to VF and to VDD, p+ to VSS | |
-| hold capacitor | CH on the centre line | |
+| hold capacitors | CHS, CH on the centre line, CHR | |
+| load resistors | XRAS1 to XRAS5 and XRAR1 to XRAR5 in ten rows | |
 
-Each device meets the channel of its row through Metal3 columns on its drain and source tracks and on its gate bar. Single-finger devices narrower than 1.3 um take one column on each strip instead of tracks. A net used by both rows is joined between the two channels by a column beyond the right end of the rows. The script prints any two Metal3 columns of different nets closer than the spacing rule. The distance from each row to its tie and its channel follows the tallest finger of the row.
+Each device meets the channel of its row through Metal3 columns on its drain and source tracks and on its gate bar. Single-finger devices from 1 um to 1.3 um wide take one column on each strip instead of tracks. Narrower ones (the 0.15 um tail sources, the 0.5 um tail switch, the 0.25 um and 0.5 um sampling switches and the 0.5 um mirror) have their strips drawn out on Metal1 away from the gate pads, at two heights, to columns beside the device. A net used by both rows is joined between the two channels by a column beyond the right end of the rows. The script prints any two Metal3 columns of different nets closer than the spacing rule. The distance from each row to its tie and its channel follows the tallest finger of the row.
 
-The correction capacitors are joined to INP and INN on TopMetal1 near their top edge, so the input columns end 3 um and 6 um below the amplifier. Their bottom plates are bridged on Metal5 below the middle and go down to the VIC line on one column. The top plate of CH is VL, taken up on TopMetal1 to a via stack beside the centre line, and its bottom plate goes to VSS. PH1 and PH1B come down from the CMFB channel on two Metal3 columns along the left edge, as do VDD and VSS from the amplifier's lower VDD tie and lower substrate tie. VBP continues down from its input column.
+The correction capacitors have VIC on their top plates, bridged on TopMetal1 low in the gap between them and taken down through a Metal5 island to the VIC line. INP and INN are on their bottom plates. Each input column ends on a Metal5 tab near the top edge of its capacitor, and a second tab near the bottom edge takes the input on down to the preamplifier gates, so the two input columns do not run side by side past the capacitors. Each hold capacitor takes its top plate up on TopMetal1 and its bottom plate on Metal5 to two via stacks 2.3 um above it, and from there on two columns to the lower channel. The script moves each of those columns sideways until it clears every column already drawn.
+
+The load resistors lie along x, 1.8 um apart, with the two chains interleaved (XRAS1, XRAR1, XRAS2 and so on from the top). Each resistor is joined to the next of its chain by a Metal3 link beyond its end, 0.8 um out for one chain and 1.6 um out for the other. The heads PAS and PAR leave on the left and the two VSS ends join on the right, each on a column to the lower channel. PH1 and PH1B come down from the CMFB channel on two Metal3 columns along the left edge, as do VDD and VSS from the amplifier's lower VDD tie and lower substrate tie. VBP continues down from its input column.
 
 ## 3 Matching
 
@@ -77,13 +81,15 @@ Every dummy has its source, drain and gate on one net (TAIL for the input pair, 
 
 The capacitors of `sc_cmfb` are three matched pairs, each pair side by side and mirrored about the centre line with 3 um between the bottom plates. The shared top plate of a pair (VCMFB, TOPA, TOPB) is bridged on TopMetal1 and taken down through TopVia1 and a Metal5 island in the gap. The bottom plates leave on Metal5 tabs to columns beyond the switch rows, at the same distance on both sides.
 
-The correction capacitors CICP and CICN are one size, mirrored about the centre line. Their top plates reach the input columns on TopMetal1 straps of the same length at two heights 3.4 um apart, because the straps cross the centre line and TopMetal1 needs 1.64 um of space. The followers XMFR and XMFL are split into two units of three fingers each, in the order R L L R with a one-finger dummy on VF at either end, so that the VIC step VL - VICR does not depend on a gradient across the row.
+The correction capacitors CICP and CICN are one size, mirrored about the centre line, with their input tabs at the same heights on both sides. The followers XMFR and XMFL are split into two units of three fingers each, in the order R L L R with a one-finger dummy on VF at either end, so that the VIC step VL - VICR does not depend on a gradient across the row.
+
+The preamplifier's four input devices share one PT well in the order XMPRP XMPSP XMPSN XMPRN, so the pair on INP and INN and the pair on VCMI have one centroid. The integrator's devices share one TAIL well in the order XMSP XMRP XMRN XMSN for the same reason. The two load chains are interleaved row by row, and CHS and CHR are mirrored about the centre line.
 
 ## 4 Wells and ties
 
 The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1, which matches the bulk of M1a to M2b in the schematic. The upper VDD well holds M0, M7 to M10 and the PMOS switches and is tied to VDD below the cascodes and between the sources and the switches. It is 1.8 um from the TAIL well, as rule NW.b1 requires between wells on different nets. The lower VDD well holds ML5 and ML6 and its own tie. Three p+ substrate ties run the full width of the NMOS rows, so every NMOS Activ lies within 5 um of a tie. The kit's deck measures rules LU.a and LU.b (20 um) on the drawn cell.
 
-In `icmfb` every PMOS group sits in a well on its bulk net, and the script stops if a device's bulk differs. XMFR and XMFL share a well tied to VF. XMFI, XMFH and XMFD share a VDD well. XMSR and XMSL have a p+ tie of their own under them.
+In `icmfb` every group of devices sits in a well on its bulk net or on a p+ tie, and the script stops if a device's bulk differs. The PMOS wells are PT (preamplifier pairs), TAIL (integrator pairs), VF (followers) and two VDD wells (XMPT, XMTS, XMTF, XMTE above the channels, XMFI, XMFH, XMFD below). Wells on different nets are at least 1.8 um apart. The NMOS groups (XMLD and XMLO above, XMSR to XMHR below) each have a p+ tie along their row, so every N+ Activ of `icmfb` is within 3 um of a substrate tie. The load resistors have no guard ring.
 
 The Metal2 tracks and Metal3 columns are 0.36 um wide, so the wide-metal rules M2.e and M3.e (0.24 um beside a line wider than 0.195 um over more than 1 um) apply to all the routing, and M5.f (0.6 um beside a line wider than 5 um) to the capacitor bottom plates.
 
@@ -99,30 +105,35 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 | OUTN, OUTP | Metal3 | output columns, above the middle substrate tie |
 | VBPC | Metal2 | left edge, between the PMOS cascodes and the sources |
 | VBCM, VCMO, PH1, PH1B, PH2, PH2B, RST, RSTB | Metal2 | left edge, on the channel lines |
-| VCMI, VICR, PHS, PHSB, PHH, PHHB, LREADY | Metal2 | left edge, on the `icmfb` channel lines |
+| VCMI, VICR, PHS, PHSB, PHH, PHHB, LREADY | Metal2 | left edge, on the `icmfb` channel lines (VCMI and LREADY on the upper channel) |
 
 ## 6 Checks
 
-The checks were run with a development configuration of kind "analog" kept under `build/dev/`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the three corners of the project, and a schematic holding the frozen `rfc_ota` and `sc_cmfb` without their wiring capacitors and an `ota_core` that instantiates the two. The results below came from `make layout` followed by `signoff run build/dev/dev.toml --only drc,lvs,faults` on the layout of this note.
+The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on commit a18345e, which ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
-| drc, kit's KLayout deck with LU.b and the wide-metal rules | no violation |
-| lvs | 57 devices and 17 ports match |
+| drc, kit's KLayout deck | no violation |
+| lvs | 97 devices and 24 ports match |
+| pex | 1202 fF of wiring capacitance, no resistors |
+| dc_gain (ota_ac on the extracted netlist) | 70.39 dB at slow, the lowest of four values from 70.39 to 72.86 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
-The fault removes the via from each folding-node column to its mirror's output track, so the output units of M3 and M4 are drawn but not joined to FOLDN and FOLDP. The same result is reached by hand on a copy:
+The deck ran in three parts, the main deck for the front end and for the metals and the maximal deck for the rest, and their logs in `build/signoff/ota_core/drc/` list every rule executed. Among them were the latch-up rules LU.a and LU.b (20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ outside one to a substrate tie), LU.c, LU.c1, LU.d and LU.d1, the wide-metal spacing rules M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e and M5.f, the MIM rules MIM.a to MIM.h, TopMetal1 rules TM1.a and TM1.b, and the well spacing rules NW.b and NW.b1. All reported no error. Density and antenna rules were not run, as the tool notes for a cell without `density = true`.
+
+The fault removes the via from each folding-node column to its mirror's output track, so the output units of M3 and M4 are drawn but not joined to FOLDN and FOLDP. LVS then finds 57 nets in the layout against 55 in the schematic, with the mirror output units on nets of their own, while DRC stays clean. The run can be repeated on a copy:
 
 ```
 git archive --prefix=copy/ HEAD | tar x -C /tmp && cd /tmp/copy
-mkdir -p build/dev && cp <project>/build/dev/* build/dev/
 patch -p1 < tests/faults/mirror_output_open.patch
-make layout && signoff run build/dev/dev.toml --only drc,lvs
+make layout && signoff run signoff/ota_core.toml --only drc,lvs
 ```
 
-LVS then reports two more nets in the layout than in the schematic, with FOLDN and FOLDP unmatched, while DRC stays clean.
+The configuration starts the operating point from gmin stepping (`noopiter`). Magic gives the body of every poly resistor a node of its own that only its capacitors reach, and with those ten nodes the first Newton step of the operating point diverged at the fast corner. Without the option the dc_gain row gave no value there, while the same deck with the ten nodes taken out gave 72.86 dB, exactly the figure of the run above.
 
-`signoff extract build/dev/dev.toml ota_core` gave the wiring capacitance below on the extracted netlist, as the sum of every extracted capacitor on the net. It is well above the estimated wiring capacitors of the schematics (10 fF on each output, 5 fF on the folding nodes, inputs and VCMFB, 3 fF on TOPA and TOPB).
+## 7 Extraction
+
+`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors now, so all of it is added by the layout. The figures of `rfc_ota` and `sc_cmfb` are those of the earlier cut without `icmfb`, except on the inputs.
 
 | net | wiring capacitance (fF) |
 |---|---|
@@ -130,27 +141,31 @@ LVS then reports two more nets in the layout than in the schematic, with FOLDN a
 | FOLDN, FOLDP | 48.3, 48.2 |
 | MIRA, MIRB | 39.6, 39.4 |
 | BOOSTN, BOOSTP | 15.0, 15.1 |
-| INP, INN | 23.9, 23.5 |
+| INP, INN | 38.3, 38.5 |
 | VCMFB | 48.3 |
 | TOPA, TOPB | 21.9, 26.3 |
 | BOTAP, BOTAN | 20.3, 28.1 |
 | BOTBP, BOTBN | 26.6, 26.9 |
+| VIC | 19.8 |
+| VL | 41.5 |
+| PAS, PAR | 50.2, 61.1 |
+| HS, HR | 39.1, 34.9 |
 | INP or INN to OUTN or OUTP | 0.04 to 0.06 each |
-| INP to INN | 4.1 |
+| INP to INN | 6.1 |
+| PAS to PAR, HS to HR | 3.6, 4.6 |
 
-The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
+The inputs gained 14.5 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
 
-The ota_ac testbench was run at the typical corner with the frozen `rfc_ota` and `sc_cmfb` and the bias schematic of this worktree, through copies of the project's configuration with `[[cell]]` entries for the frozen cells. The second row takes the layout of `rfc_ota` alone (the script as it stood before `sc_cmfb` was added, top cell renamed), the third the whole drawn `ota_core`.
+The ota_ac testbench gave the figures below at the typical corner, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
 
 | netlist | DC gain (dB) | unity-gain frequency (MHz) |
 |---|---|---|
-| schematics, estimated wiring capacitors | 74.9 | 699 |
-| `rfc_ota` extracted, `sc_cmfb` schematic | 74.9 | 599 |
-| `ota_core` extracted | 74.9 | 596 |
+| schematics | 72.27 | 705 |
+| `ota_core` extracted | 72.27 | 598 |
 
-On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it. The loop testbench does not run on the extracted netlist, because it probes the mirror devices by their schematic names (XM3b, XM3a1, XM2b) to print the doublet frequency, and the extraction renumbers them.
+The other corners of the sign-off run gave 70.39 dB and 470 MHz at slow, 71.29 dB and 688 MHz at cold and 72.86 dB and 748 MHz at fast. On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it.
 
-## 7 Design failures
+## 8 Design failures
 
 **VBP shorted to VCMFB.** LVS found the two ports on one net. The gate bars were drawn one per gate net in each row, so the bar of ML5 and ML6, which then sat at both ends of the lower source row, ran over the VCMFB pads of M9 and M10. The bars are now drawn for each run of units with the same gate net on one side.
 
@@ -163,3 +178,25 @@ On an earlier cut, removing every extracted wiring capacitor from the deck by ha
 **Booster wiring.** With ML5 and ML6 at the ends of the lower source row, each booster output ran about 50 um of Metal3 and 44 um of Metal2 and carried 27 fF. The extracted unity-gain frequency was 578 MHz, and removing the booster wiring from the deck by hand raised it to 641 MHz. The loads now sit in a small VDD well under their own boosters, which cut the booster wiring to 14 fF and gave 608 MHz on that cut.
 
 **Metal2 area at the capacitor columns.** The first cut of `sc_cmfb` failed DRC on Metal2 area (M2.d) at nine places in the capacitor rows. The column of each plate placed a Via2 at the plate as well as at its channel line, which left a Via2 with nothing but its own Metal2 under the capacitors. The columns now place a Via2 at the channel line only and meet the plate through Via3 and Via4.
+
+**Stalled extraction of the first icmfb cut.** The first cut of `icmfb`, drawn for an earlier netlist, failed DRC on Metal3 and Via2 spacing, and Magic's extraction for LVS was still running after five minutes and was stopped. That cut was replaced before its cause was found. Its later cuts extract in about two seconds.
+
+**Via2 without Metal2.** The VIC and CH via stacks failed DRC on Metal2 area (M2.d) and Metal3 area (M3.d), because their columns were drawn through the generic landing, which puts a Via2 at the stack, and because one column stopped short of its stack. A column that ends at a Metal5 stack now carries no Via2 there and reaches 0.25 um past the stack.
+
+**Columns of the two rows side by side.** With one channel for both `icmfb` rows, a column going up from the lower row and one going down from the upper row met at the lines of the nets that both rows use (M3.b). Each row now has a channel of its own, a net used by both is bridged beyond the right end of the rows, and the script prints any two columns of different nets closer than the spacing rule.
+
+**Tall fingers on the tie.** On a trial cut with the earlier integrator, a 7.5 um finger in the upper row reached its tie, which shorted VBP to LREADY. The distance from each row to its tie and to its channel now follows the tallest finger of the row, and the strips drawn out of narrow devices.
+
+**Gate bars of narrow fingers.** The 0.15 um and 0.25 um devices failed M1.a and M1.b, because the row helper drew a 0.09 um gate bar between the pads and the strips, and the drawn-out strips reached 0.2 um past the Activ centre towards the gate contact. Fingers under 0.3 um now take only the bar of the `icmfb` code, 0.195 um to 0.595 um beyond the Activ edge, and their strips are drawn out from the Activ centre away from the gate.
+
+**Resistor sizes read as nets.** The resistors have three terminals in the netlist, and the first cut read the bulk net as the width. The generator failed inside Magic and left the rest of the cell drawn apart from its wiring. Widths and lengths of resistors are now read by name.
+
+**HS and HR on VSS.** LVS found the sampled nodes on VSS. The VSS column of the load resistors ran up through the switch group 0.35 um from a column of one sampled node. The columns of the resistors and hold capacitors are now moved sideways until they clear every column already drawn.
+
+**Top plate straps of the small hold capacitors.** CHS and CHR failed MIM.e and TM1.b, because their TopMetal1 strap crossed the MIM edge 0.38 um from its corner and turned 0.44 um above it. The strap now stays 0.6 um inside the corner, and the stacks sit 2.3 um above the MIM.
+
+**Input tabs drawn away from the columns.** LVS found the bottom plates of CICP and CICN off INP and INN, because each Metal5 tab ended 0.25 um short of its input column on the outer side. The tabs now run past the column towards the centre line.
+
+**Operating point at the fast corner.** The dc_gain row gave no value at the fast corner on the first full run, with gmin and source stepping failing. Taking the ten resistor body nodes out of the deck made it converge, so the configuration now starts the operating point from gmin stepping, as section 6 says.
+
+**Coupling between the preamplifier outputs.** The first full extraction gave 27.7 fF from PAS to PAR and 13.8 fF from HS to HR, because their lines were neighbours in both channels and their bridges neighbours at the right end. A VDD, VSS, VBP or VL line now sits between them, which gave 3.6 fF and 4.6 fF.
