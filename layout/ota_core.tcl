@@ -244,19 +244,8 @@ proc mim {name w cx cy} {
     identify $name
 }
 
-# A p+ poly resistor from the kit's generator, placed by its centre with
-# its body vertical and no guard ring. Returns the heights of its two
-# terminal vias.
-proc poly_resistor {name w l cx cy} {
-    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 doports 0]
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    getcell $cell child 0 0 parent [um $cx] [um $cy]
-    identify $name
-    set reach [expr {$l / 2.0 + 0.24}]
-    return [list [expr {$cy - $reach}] [expr {$cy + $reach}]]
-}
-
-# The same resistor turned to lie along x, its terminals at the two ends
+# A p+ poly resistor from the kit's generator, placed by its centre with its
+# body along x, its terminals at the two ends and no guard ring
 proc poly_resistor_flat {name w l cx cy} {
     set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 doports 0]
     box [um $cx] [um $cy] [um $cx] [um $cy]
@@ -840,11 +829,11 @@ foreach {row size top bottom_n bottom_p drop} [list \
 # ----------------------------------------------------------------------------
 # Input common-mode feedback
 # ----------------------------------------------------------------------------
-# Below the amplifier: the correction pair CICP CICN, mirrored about the
-# centre line with its top plates brought to the input columns, then a row
-# with gate pads below, a Metal2 channel, a row with gate pads on top and the
-# hold capacitor CH. Every device meets the channel through Metal3 columns
-# on its tracks and gate bars. Sizes and nets are read from the netlist.
+# Below the amplifier: the correction pair CICP CICN mirrored about the
+# centre line, a row with gate pads below, a Metal2 channel for each row, a
+# row with gate pads on top, the hold capacitors and the preamplifier loads.
+# Every device meets its channel through Metal3 columns on its tracks or
+# strips and its gate bar. Sizes and nets are read from the netlist.
 set icm [read_subckt [file join $spice_dir icmfb.spice] icmfb]
 set cic_gap 5.0
 
@@ -1016,34 +1005,6 @@ proc icm_group {names x0 dir y side tie_y tie_net} {
     icm_tie $group_left $right $y $tie_y $type $tie_net $half_high [expr {$cursor}]
     set ::icm_channel lower
     return [list $group_left $right]
-}
-
-# Poly resistors of the netlist side by side from x0 in direction dir, each
-# terminal on a column of its own beside the body, the first net at the end
-# nearer the channel
-proc icm_resistors {names x0 dir y side} {
-    set ::icm_channel [expr {$side eq "bottom" ? "upper" : "lower"}]
-    set toward [expr {$side eq "bottom" ? -1 : 1}]
-    set pitch 2.0
-    set total [expr {[llength $names] * $pitch}]
-    set left [expr {$dir > 0 ? $x0 : $x0 - $total}]
-    set cx [expr {$left + $pitch / 2.0}]
-    foreach name $names {
-        set entry [dict get $::icm $name]
-        if {[dict get $entry model] ne "rppd"} { error "$name is not a p+ poly resistor" }
-        lassign [dict get $entry nets] near far
-        lassign [poly_resistor $name [dict get $entry w] [dict get $entry l] $cx $y] y_low y_high
-        set y_near [expr {$toward < 0 ? $y_low : $y_high}]
-        set y_far  [expr {$toward < 0 ? $y_high : $y_low}]
-        foreach yt [list $y_near $y_far] net [list $near $far] offset {-0.35 0.35} {
-            set x [expr {$cx + $offset}]
-            rect m2 [expr {min($cx, $x) - 0.2}] [expr {$yt - 0.22}] [expr {max($cx, $x) + 0.2}] [expr {$yt + 0.22}]
-            to_icm $x $net $yt
-        }
-        set cx [expr {$cx + $pitch}]
-    }
-    set ::icm_channel lower
-    return [list $left [expr {$left + $total}]]
 }
 
 # A matched pair of the netlist in one row, A B B A in units of half its
