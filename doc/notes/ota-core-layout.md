@@ -109,13 +109,13 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 
 ## 6 Checks
 
-The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on commit a18345e, which ended SIGNOFF PASS.
+The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on commit 1f78e30, which ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
 | drc, kit's KLayout deck | no violation |
 | lvs | 97 devices and 24 ports match |
-| pex | 1202 fF of wiring capacitance, no resistors |
+| pex | 1197 fF of wiring capacitance, no resistors |
 | dc_gain (ota_ac on the extracted netlist) | 70.39 dB at slow, the lowest of four values from 70.39 to 72.86 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
@@ -146,7 +146,7 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 | TOPA, TOPB | 21.9, 26.3 |
 | BOTAP, BOTAN | 20.3, 28.1 |
 | BOTBP, BOTBN | 26.6, 26.9 |
-| VIC | 19.8 |
+| VIC | 20.5 |
 | VL | 41.5 |
 | PAS, PAR | 50.2, 61.1 |
 | HS, HR | 39.1, 34.9 |
@@ -154,7 +154,7 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 | INP to INN | 6.1 |
 | PAS to PAR, HS to HR | 3.6, 4.6 |
 
-The inputs gained 14.5 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
+The inputs gained 14.5 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
 
 The ota_ac testbench gave the figures below at the typical corner, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
 
