@@ -154,7 +154,7 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 | INP to INN | 6.1 |
 | PAS to PAR, HS to HR | 3.6, 4.6 |
 
-The inputs gained 14.5 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
+The inputs gained 14 fF to 15 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
 
 The ota_ac testbench gave the figures below at the typical corner, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
 
