@@ -839,8 +839,8 @@ set cic_gap 5.0
 
 # Each row has a channel of its own with the nets that it uses. A net on
 # both is bridged by a column beyond the right end of the rows.
-set icm_nets(upper) {LREADY INP VCMI INN PT TAILF TAIL DIO PAS VDD PAR VSS HS VBP HR VL}
-set icm_nets(lower) {PAS VDD PAR VSS HS VBP HR VL VIC PH1 PH1B PHH PHHB PHS PHSB VICR VF DR DL}
+set icm_nets(upper) {LREADY INP VCMI INN PT PAS TAILF PAR DIO TAIL VDD VSS HS VBP HR VL}
+set icm_nets(lower) {PAS VICR DR DL VDD VSS HS VBP HR VL VIC PH1 PH1B PHH PHHB PHS PHSB VF PAR}
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
@@ -1156,8 +1156,8 @@ lassign [part $icm XCHS] model top_net bottom_net sample_w
 set y_hold [expr {$y_tie_low - 2.6 - ($hold_w + 1.2) / 2.0}]
 set y_below [icm_mim XCH $xc $y_hold]
 set offset [expr {($hold_w + $sample_w) / 2.0 + 1.2 + 3.0}]
-icm_mim XCHS [expr {$xc - $offset}] $y_hold -1
-icm_mim XCHR [expr {$xc + $offset}] $y_hold 1
+icm_mim XCHS [expr {$xc + $offset}] $y_hold -1
+icm_mim XCHR [expr {$xc + $offset + $sample_w + 4.2}] $y_hold 1
 
 # Preamplifier loads: the two chains of five rppd interleaved in rows, each
 # body horizontal, the links between rows on Metal3 beyond the ends, the
