@@ -46,7 +46,7 @@ Each transmission gate of `sc_cmfb` is one unit of one finger in each switch row
 | lower channel | 19 Metal2 lines, one for each net of the lower row | |
 | lower row, gate pads on top | XMFR and XMFL left of the centre line, XMFI XMFH XMFD, then XMSR XMSL XMHS XMDS XMDR XMHR right of it | VF, VDD, substrate |
 | ties | n+ to VF and to VDD, p+ to VSS | |
-| hold capacitors | CHS, CH on the centre line, CHR | |
+| hold capacitors | CH on the centre line, CHS and CHR to its right | |
 | load resistors | XRAS1 to XRAS5 and XRAR1 to XRAR5 in ten rows | |
 
 Each device meets the channel of its row through Metal3 columns on its drain and source tracks and on its gate bar. Single-finger devices from 1 um to 1.3 um wide take one column on each strip instead of tracks. Narrower ones (the 0.15 um tail sources, the 0.5 um tail switch, the 0.25 um and 0.5 um sampling switches and the 0.5 um mirror) have their strips drawn out on Metal1 away from the gate pads, at two heights, to columns beside the device. A net used by both rows is joined between the two channels by a column beyond the right end of the rows. The script prints any two Metal3 columns of different nets closer than the spacing rule. The distance from each row to its tie and its channel follows the tallest finger of the row.
@@ -83,7 +83,7 @@ The capacitors of `sc_cmfb` are three matched pairs, each pair side by side and 
 
 The correction capacitors CICP and CICN are one size, mirrored about the centre line, with their input tabs at the same heights on both sides. The followers XMFR and XMFL are split into two units of three fingers each, in the order R L L R with a one-finger dummy on VF at either end, so that the VIC step VL - VICR does not depend on a gradient across the row.
 
-The preamplifier's four input devices share one PT well in the order XMPRP XMPSP XMPSN XMPRN, so the pair on INP and INN and the pair on VCMI have one centroid. The integrator's devices share one TAIL well in the order XMSP XMRP XMRN XMSN for the same reason. The two load chains are interleaved row by row, and CHS and CHR are mirrored about the centre line.
+The preamplifier's four input devices share one PT well in the order XMPRP XMPSP XMPSN XMPRN, so the pair on INP and INN and the pair on VCMI have one centroid. The integrator's devices share one TAIL well in the order XMSP XMRP XMRN XMSN for the same reason. The two load chains are interleaved row by row. CHS and CHR sit side by side right of CH, under the sampling switches, so that HS and HR have wiring of about the same length.
 
 ## 4 Wells and ties
 
@@ -109,13 +109,13 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 
 ## 6 Checks
 
-The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on commit 1f78e30, which ended SIGNOFF PASS.
+The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit bc7640b, which ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
 | drc, kit's KLayout deck | no violation |
 | lvs | 97 devices and 24 ports match |
-| pex | 1197 fF of wiring capacitance, no resistors |
+| pex | 1177 fF of wiring capacitance, no resistors |
 | dc_gain (ota_ac on the extracted netlist) | 70.39 dB at slow, the lowest of four values from 70.39 to 72.86 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
@@ -146,13 +146,13 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 | TOPA, TOPB | 21.9, 26.3 |
 | BOTAP, BOTAN | 20.3, 28.1 |
 | BOTBP, BOTBN | 26.6, 26.9 |
-| VIC | 20.5 |
-| VL | 41.5 |
-| PAS, PAR | 50.2, 61.1 |
-| HS, HR | 39.1, 34.9 |
+| VIC | 20.2 |
+| VL | 40.8 |
+| PAS, PAR | 32.3, 36.1 |
+| HS, HR | 34.8, 33.8 |
 | INP or INN to OUTN or OUTP | 0.04 to 0.06 each |
 | INP to INN | 6.1 |
-| PAS to PAR, HS to HR | 3.6, 4.6 |
+| PAS to PAR, HS to HR | 6.0, 5.0 |
 
 The inputs gained 14 fF to 15 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
 
@@ -199,4 +199,4 @@ The other corners of the sign-off run gave 70.39 dB and 470 MHz at slow, 71.29 d
 
 **Operating point at the fast corner.** The dc_gain row gave no value at the fast corner on the first full run, with gmin and source stepping failing. Taking the ten resistor body nodes out of the deck made it converge, so the configuration now starts the operating point from gmin stepping, as section 6 says.
 
-**Coupling between the preamplifier outputs.** The first full extraction gave 27.7 fF from PAS to PAR and 13.8 fF from HS to HR, because their lines were neighbours in both channels and their bridges neighbours at the right end. A VDD, VSS, VBP or VL line now sits between them, which gave 3.6 fF and 4.6 fF.
+**Coupling between the preamplifier outputs.** The first full extraction gave 27.7 fF from PAS to PAR and 13.8 fF from HS to HR, because their lines were neighbours in both channels and their bridges neighbours at the right end. Putting a supply line between them cut the coupling to 3.6 fF and 4.6 fF, but left PAS at 50 fF and PAR at 62 fF, since PAR then ran beside VDD and VSS over the width of both channels. PAS and PAR now have short lines (PT, TAILF, DIO, VICR, VF) as neighbours, and CHS sits beside CHR, which gave 32 fF and 36 fF on PAS and PAR, 35 fF and 34 fF on HS and HR, and 6.0 fF and 5.0 fF between them.
