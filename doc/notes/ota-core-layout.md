@@ -185,7 +185,7 @@ The other corners of the sign-off run gave 70.39 dB and 470 MHz at slow, 71.29 d
 
 **Columns of the two rows side by side.** With one channel for both `icmfb` rows, a column going up from the lower row and one going down from the upper row met at the lines of the nets that both rows use (M3.b). Each row now has a channel of its own, a net used by both is bridged beyond the right end of the rows, and the script prints any two columns of different nets closer than the spacing rule.
 
-**Tall fingers on the tie.** On a trial cut with the earlier integrator, a 7.5 um finger in the upper row reached its tie, which shorted VBP to LREADY. The distance from each row to its tie and to its channel now follows the tallest finger of the row, and the strips drawn out of narrow devices.
+**Tall fingers on the tie.** On a trial cut with the earlier integrator, a 7.5 um finger in the upper row reached its tie, which shorted VBP to LREADY. The distance from each row to its tie and to its channel now follows the tallest finger of the row and the strips drawn out of narrow devices.
 
 **Gate bars of narrow fingers.** The 0.15 um and 0.25 um devices failed M1.a and M1.b, because the row helper drew a 0.09 um gate bar between the pads and the strips, and the drawn-out strips reached 0.2 um past the Activ centre towards the gate contact. Fingers under 0.3 um now take only the bar of the `icmfb` code, 0.195 um to 0.595 um beyond the Activ edge, and their strips are drawn out from the Activ centre away from the gate.
 
