@@ -84,6 +84,7 @@ proc track {x1 x2 y} {
 proc column {x y1 y2} {
     set half [expr {$::column_w / 2.0}]
     rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    lappend ::columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
 }
 
 proc pin {name layer x y} {
@@ -148,6 +149,7 @@ proc unit_row {type w l nf cx cy units tracks {gap {}}} {
         # Strips to tracks
         for {set k 0} {$k <= $unf} {incr k} {
             set net [expr {($k % 2 && !$dummy) ? $drain : $source}]
+            if {![dict exists $tracks $net]} continue
             foreach offset [dict get $tracks $net] {
                 if {abs($offset) > [strip_end $w] - 0.15} {
                     error "$name: a track $offset um from the centre misses its $w um strips"
@@ -181,7 +183,8 @@ proc unit_row {type w l nf cx cy units tracks {gap {}}} {
         }
     }
 
-    # Gate bars
+    # Gate bars, left to the caller on fingers under 0.3 um
+    if {$w < 0.3} { set bars {} }
     dict for {key spans} $bars {
         set side [lindex $key end]
         set sign [expr {$side eq "top" ? 1 : -1}]
@@ -241,10 +244,86 @@ proc mim {name w cx cy} {
     identify $name
 }
 
+# A p+ poly resistor from the kit's generator, placed by its centre with its
+# body along x, its terminals at the two ends and no guard ring
+proc poly_resistor_flat {name w l cx cy} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 doports 0]
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    getcell $cell 90 child 0 0 parent [um $cx] [um $cy]
+    identify $name
+}
+
 proc bar_y {cy side w} {
     set sign [expr {$side eq "top" ? 1 : -1}]
     return [expr {$cy + $sign * ([pad_in $w] + [bar_out $w]) / 2.0}]
 }
+
+# Value of a SPICE parameter in um
+proc in_um {value} {
+    if {[regexp {^([-0-9.e]+)u$} $value -> number]} { return $number }
+    if {[regexp {^([-0-9.e]+)n$} $value -> number]} { return [expr {$number / 1000.0}] }
+    return $value
+}
+
+# Instances of one subcircuit of a SPICE file, each as a dict of its model,
+# its nets and its parameters in um
+proc read_subckt {path subckt} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        set line [regsub {\$.*} $line ""]
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set parts [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0 }
+        if {!$inside || [string index $first 0] eq "."} continue
+        set entry [dict create ng 1]
+        set nets {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(.+)$} $word -> key value]} {
+                dict set entry $key [in_um $value]
+            } else {
+                lappend nets $word
+            }
+        }
+        dict set entry model [lindex $nets end]
+        dict set entry nets [lrange $nets 0 end-1]
+        dict set parts [lindex $words 0] $entry
+    }
+    return $parts
+}
+
+# A transistor of the netlist as {type drain gate source bulk w l ng}
+proc part {parts name} {
+    if {![dict exists $parts $name]} { error "$name is not in the netlist" }
+    set entry [dict get $parts $name]
+    return [list [dict get $entry model] {*}[dict get $entry nets] \
+                 [dict get $entry w] [dict get $entry l] [dict get $entry ng]]
+}
+
+# Side of a square MIM capacitor of the netlist
+proc part_size {parts name} {
+    lassign [part $parts $name] model top bottom w l
+    if {$w != $l} { error "$name is not square" }
+    return $w
+}
+
+set spice_dir [file join [file dirname [file dirname [file normalize [info script]]]] spice]
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -257,6 +336,7 @@ proc bar_y {cy side w} {
 # CMFB, then a substrate tie, the NMOS switches, the CMFB's Metal2 channel
 # and its capacitors. Rows in one well are 6 um apart.
 load ota_core
+set columns {}
 set xc          30.0
 set y_vddlow   -12.4
 set y_load      -8.0
@@ -746,13 +826,450 @@ foreach {row size top bottom_n bottom_p drop} [list \
     set y_row [expr {$y_row + $plate / 2.0 + 2.0}]
 }
 
+# ----------------------------------------------------------------------------
+# Input common-mode feedback
+# ----------------------------------------------------------------------------
+# Below the amplifier: the correction pair CICP CICN mirrored about the
+# centre line, a row with gate pads below, a Metal2 channel for each row, a
+# row with gate pads on top, the hold capacitors and the preamplifier loads.
+# Every device meets its channel through Metal3 columns on its tracks or
+# strips and its gate bar. Sizes and nets are read from the netlist.
+set icm [read_subckt [file join $spice_dir icmfb.spice] icmfb]
+set cic_gap 5.0
+
+# Each row has a channel of its own with the nets that it uses. A net on
+# both is bridged by a column beyond the right end of the rows.
+set icm_nets(upper) {LREADY INP VCMI INN PT PAS TAILF PAR DIO TAIL VDD VSS HS VBP HR VL}
+set icm_nets(lower) {PAS VICR DR DL VDD VSS HS VBP HR VL VIC PH1 PH1B PHH PHHB PHS PHSB VF PAR}
+set cic_w     [part_size $icm XCICP]
+set cic_plate [expr {$cic_w + 1.2}]
+set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
+
+# How a device of the netlist meets its columns: on two tracks over a
+# finger of 1.3 um or more, on its strips down to 1 um, and below that on
+# Metal1 strips drawn out of the Activ away from the gate pads. Returns the
+# kind, the strip pitch, the offsets of the source, drain and gate columns
+# from the centre, and the reach to the left and right.
+proc icm_geometry {name} {
+    lassign [part $::icm $name] type drain gate source bulk w l ng
+    set finger [expr {$w / $ng}]
+    set aw [activ_width $l $ng]
+    if {$finger >= 1.3} {
+        set columns {0.4 -0.4 1.2}
+        set kind tracks
+        set pitch [pitch $l]
+    } else {
+        if {$ng != 1} { error "$name: $ng fingers of $finger um" }
+        set pitch [expr {$finger < 0.3 ? $l + 0.44 : $l + 0.38}]
+        set half [expr {$pitch / 2.0}]
+        if {$finger >= 1.0} {
+            set kind strips
+        } else {
+            set kind drawn
+            set half [expr {$half + 0.45}]
+        }
+        set columns [list [expr {-$half}] $half [expr {max(1.2, $half + 0.62)}]]
+    }
+    set left [expr {max(-[tcl::mathfunc::min {*}[lrange $columns 0 1]] + 0.2, $aw / 2.0)}]
+    set right [expr {max([lindex $columns 2] + 0.2, $aw / 2.0)}]
+    return [list $kind $pitch {*}$columns $left $right]
+}
+
+# Extra height that a row needs beside a device's fingers
+proc icm_extra {name} {
+    lassign [icm_geometry $name] kind
+    return [expr {$kind eq "drawn" ? 1.7 : 0.0}]
+}
+
+# Devices of each row, whose tallest finger sets the row's distance to its
+# tie and channel
+set icm_rows(upper) {XMPRP XMPSP XMPSN XMPRN XMPT XMTS XMTF XMTE XMSP XMRP XMRN XMSN XMLD XMLO}
+set icm_rows(lower) {XMFR XMFL XMFI XMFH XMFD XMSR XMSL XMHS XMDS XMDR XMHR}
+proc half_height {names} {
+    set half 1.0
+    foreach name $names {
+        set entry [dict get $::icm $name]
+        if {[dict get $entry model] eq "rppd"} {
+            set half [expr {max($half, [dict get $entry l] / 2.0 + 0.6)}]
+        } else {
+            lassign [part $::icm $name] type drain gate source bulk w l ng
+            set half [expr {max($half, $w / $ng / 2.0 + [icm_extra $name])}]
+        }
+    }
+    return $half
+}
+set upper_half [half_height $icm_rows(upper)]
+set lower_half [half_height $icm_rows(lower)]
+set y_tie_up  [expr {$y_cic - $cic_plate / 2.0 - 1.2}]
+set y_upper   [expr {$y_tie_up - 0.9 - $upper_half}]
+set y_icm(upper) [expr {$y_upper - $upper_half - 1.2}]
+set y_icm(lower) [expr {$y_icm(upper) - 0.62 * [llength $icm_nets(upper)] - 0.8}]
+set icm_channel lower
+proc icm_y {net {channel {}}} {
+    if {$channel eq ""} { set channel $::icm_channel }
+    set index [lsearch -exact $::icm_nets($channel) $net]
+    if {$index < 0} { error "$net has no line in the $channel channel" }
+    return [expr {$::y_icm($channel) - 0.62 * $index}]
+}
+proc to_icm {x net {vias {}} {stacks {}}} {
+    riser $x [concat $vias [icm_y $net]] $stacks
+    lappend ::icm_x($::icm_channel,$net) $x
+}
+set y_lower   [expr {[icm_y [lindex $icm_nets(lower) end] lower] - 1.2 - $lower_half}]
+set y_tie_low [expr {$y_lower - 0.9 - $lower_half}]
+
+# Tie and well around a span of devices
+proc icm_tie {left right y tie_y type tie_net half_high x_column} {
+    if {$type eq "sg13_lv_pmos"} {
+        tie nsd nsc [expr {$left - 0.3}] [expr {$right + 0.3}] $tie_y
+        rect nwell [expr {$left - 0.6}] [expr {min($y - $half_high, $tie_y - 0.5) - 0.6}] \
+                   [expr {$right + 0.6}] [expr {max($y + $half_high, $tie_y + 0.5) + 0.6}]
+    } else {
+        tie psd psc [expr {$left - 0.3}] [expr {$right + 0.3}] $tie_y
+    }
+    to_icm $x_column $tie_net $tie_y
+}
+
+# Devices of the netlist side by side from x0 in direction dir, each alone
+# with its columns, in a well or on a tie of the given net
+proc icm_group {names x0 dir y side tie_y tie_net} {
+    set ::icm_channel [expr {$side eq "bottom" ? "upper" : "lower"}]
+    set total 0.4
+    foreach name $names {
+        lassign [icm_geometry $name] kind pitch xs xd xg left right
+        set total [expr {$total + $left + $right + 0.8}]
+    }
+    set total [expr {$total + 0.8}]
+    set cursor [expr {$dir > 0 ? $x0 : $x0 - $total}]
+    set group_left $cursor
+    set cursor [expr {$cursor + 0.4}]
+    set half_high 0
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    foreach name $names {
+        lassign [part $::icm $name] type drain gate source bulk w l ng
+        if {$bulk ne $tie_net} {
+            error "$name has its bulk on $bulk, not on $tie_net"
+        }
+        lassign [icm_geometry $name] kind pitch xs xd xg left right
+        set finger [expr {$w / $ng}]
+        set cx [expr {$cursor + $left}]
+        set cursor [expr {$cx + $right + 0.8}]
+        set half_high [expr {max($half_high, $finger / 2.0)}]
+        set unit [list [list $name $gate $drain $source $side]]
+        switch $kind {
+            tracks {
+                set tracks [dict create $drain {0.4}]
+                if {$source ne $drain} { dict set tracks $source {-0.4} }
+                unit_row $type $finger $l $ng $cx $y $unit $tracks
+                dict for {net offsets} $tracks {
+                    track [expr {$cx - 0.7}] [expr {$cx + 0.7}] [expr {$y + $offsets}]
+                }
+                to_icm [expr {$cx + $xd}] $drain [expr {$y + 0.4}]
+                if {$source ne $drain} { to_icm [expr {$cx + $xs}] $source [expr {$y - 0.4}] }
+            }
+            strips {
+                unit_row $type $finger $l 1 $cx $y $unit {}
+                foreach offset [list $xs $xd] net [list $source $drain] {
+                    strip_stack [expr {$cx + $offset}] $y
+                    to_icm [expr {$cx + $offset}] $net $y
+                }
+            }
+            drawn {
+                unit_row $type $finger $l 1 $cx $y $unit {}
+                foreach k {0 1} offset [list $xs $xd] net [list $source $drain] {
+                    set sx [expr {$cx + ($k - 0.5) * $pitch}]
+                    set x [expr {$cx + $offset}]
+                    set y_out [expr {$y - $sign * ($finger / 2.0 + 0.55 + 0.8 * $k)}]
+                    rect m1 [expr {$sx - $::strip_half}] [expr {min($y, $y_out - 0.2)}] \
+                            [expr {$sx + $::strip_half}] [expr {max($y, $y_out + 0.2)}]
+                    via1 $sx $y_out
+                    rect m2 [expr {min($sx, $x) - 0.2}] [expr {$y_out - 0.22}] \
+                            [expr {max($sx, $x) + 0.2}] [expr {$y_out + 0.22}]
+                    to_icm $x $net $y_out
+                }
+            }
+        }
+
+        # Gate bar drawn out to its column
+        if {$finger < 0.3} {
+            set y1 [expr {$y + $sign * ($finger / 2.0 + 0.195)}]
+            set y2 [expr {$y + $sign * ($finger / 2.0 + 0.595)}]
+        } else {
+            set y1 [expr {$y + $sign * [pad_in $finger]}]
+            set y2 [expr {$y + $sign * [bar_out $finger]}]
+        }
+        rect m1 [expr {$cx - 0.13}] [expr {min($y1, $y2)}] [expr {$cx + $xg + 0.2}] [expr {max($y1, $y2)}]
+        to_icm [expr {$cx + $xg}] $gate {} [expr {($y1 + $y2) / 2.0}]
+    }
+    set right [expr {$cursor + 0.8}]
+    icm_tie $group_left $right $y $tie_y $type $tie_net $half_high [expr {$cursor}]
+    set ::icm_channel lower
+    return [list $group_left $right]
+}
+
+# A matched pair of the netlist in one row, A B B A in units of half its
+# fingers with a one-finger dummy at either end, sharing its source and well.
+# The row ends at x0 in direction dir.
+proc icm_pair {a b x0 dir y side tie_y} {
+    set ::icm_channel [expr {$side eq "bottom" ? "upper" : "lower"}]
+    lassign [part $::icm $a] type drain_a gate_a source bulk w l ng
+    lassign [part $::icm $b] type_b drain_b gate_b source_b bulk_b w_b l_b ng_b
+    if {$type ne $type_b || $w != $w_b || $l != $l_b || $ng != $ng_b || $source ne $source_b || $bulk ne $bulk_b} {
+        error "$a and $b are not a matched pair with one source"
+    }
+    set nf [fingers $ng 2]
+    set finger [expr {$w / $ng}]
+    set tracks [dict create $drain_a {1.2} $drain_b {0.4} $source {-0.8}]
+    set units [list [list DUMMY_${a}L $source left $source $side $l 1] \
+                    [list ${a}_1 $gate_a $drain_a $source $side] \
+                    [list ${b}_1 $gate_b $drain_b $source $side] \
+                    [list ${b}_2 $gate_b $drain_b $source $side] \
+                    [list ${a}_2 $gate_a $drain_a $source $side] \
+                    [list DUMMY_${a}R $source right $source $side $l 1]]
+    set aw [activ_width $l $nf]
+    set dw [activ_width $l 1]
+    set total [expr {4 * $aw + 2 * $dw + 5 * $::unit_gap}]
+    set cx [expr {$x0 + $dir * ($total / 2.0 + 1.2)}]
+    lassign [unit_row $type $finger $l $nf $cx $y $units $tracks] left right
+
+    # Columns: gates of A at its units, of B at the centre, tracks beside
+    set step [expr {$aw + $::unit_gap}]
+    set y_bar [bar_y $y $side $finger]
+    foreach k {-1.5 1.5} {
+        to_icm [expr {$cx + $k * $step}] $gate_a {} $y_bar
+    }
+    to_icm $cx $gate_b {} $y_bar
+    to_icm [expr {$cx - 1.5 * $step + 0.9}] $drain_a [expr {$y + 1.2}]
+    to_icm [expr {$cx + 1.5 * $step - 0.9}] $drain_b [expr {$y + 0.4}]
+    to_icm [expr {$cx - 0.9}] $source [expr {$y - 0.8}]
+    icm_tie [expr {$left - 0.6}] [expr {$right + 0.6}] $y $tie_y $type $bulk \
+        [expr {$finger / 2.0}] [expr {$cx + 0.9}]
+    set ::icm_channel lower
+    return [list [expr {$left - 0.6}] [expr {$right + 0.6}]]
+}
+
+# The nearest x from x0 in direction dir where a Metal3 column from y1 to
+# y2 keeps its spacing to every column drawn so far
+proc free_x {x0 dir y1 y2} {
+    set low [expr {min($y1, $y2) - 0.45}]
+    set high [expr {max($y1, $y2) + 0.45}]
+    set x $x0
+    while 1 {
+        set clear 1
+        foreach entry $::columns {
+            lassign $entry xb yb1 yb2
+            if {abs($x - $xb) < 0.62 && $low < $yb2 && $yb1 < $high} { set clear 0; break }
+        }
+        if {$clear} { return $x }
+        set x [expr {$x + $dir * 0.1}]
+    }
+}
+
+# A MIM capacitor of the netlist whose plates are taken up to the lower
+# channel on two columns beside its centre, the top plate through a
+# TopMetal1 strap and the bottom plate through a Metal5 tab
+proc icm_mim {name cx cy {outward -1}} {
+    lassign [part $::icm $name] model top_net bottom_net size
+    set plate [expr {$size + 1.2}]
+    mim $name $size $cx $cy
+    set y_stack [expr {$cy + $size / 2.0 + 2.3}]
+    set ::icm_channel lower
+    set x_plate_top [expr {$cx + $outward * min(0.8, $size / 2.0 - 1.52)}]
+    set x_plate_bottom [expr {$cx - $outward * 0.8}]
+    set x_top [free_x $x_plate_top $outward $y_stack [icm_y $top_net]]
+    set x_bottom [free_x $x_plate_bottom [expr {-$outward}] $y_stack [icm_y $bottom_net]]
+    rect m6 [expr {$x_plate_top - 0.82}] [expr {$cy + $size / 2.0 - 2.0}] [expr {$x_plate_top + 0.82}] [expr {$y_stack + 0.82}]
+    rect m6 [expr {min($x_top, $x_plate_top) - 0.82}] [expr {$y_stack - 0.82}] [expr {max($x_top, $x_plate_top) + 0.82}] [expr {$y_stack + 0.82}]
+    rect m5 [expr {$x_top - 0.41}] [expr {$y_stack - 0.41}] [expr {$x_top + 0.41}] [expr {$y_stack + 0.41}]
+    rect via5 [expr {$x_top - 0.31}] [expr {$y_stack - 0.31}] [expr {$x_top + 0.31}] [expr {$y_stack + 0.31}]
+    rect m5 [expr {$x_plate_bottom - 0.3}] $cy [expr {$x_plate_bottom + 0.3}] [expr {$y_stack + 0.3}]
+    rect m5 [expr {min($x_bottom, $x_plate_bottom) - 0.3}] [expr {$y_stack - 0.3}] [expr {max($x_bottom, $x_plate_bottom) + 0.3}] [expr {$y_stack + 0.3}]
+    foreach x [list $x_top $x_bottom] net [list $top_net $bottom_net] {
+        stack_m5 $x $y_stack
+        to_icm $x $net
+        column $x [icm_y $net] [expr {$y_stack - 0.25}]
+    }
+    return [expr {$cy - $plate / 2.0}]
+}
+
+# Correction pair: VIC on the top plates, bridged on TopMetal1 low in the gap
+# and taken down through a Metal5 island. INP and INN reach the bottom plates
+# on Metal5 tabs near the top and leave them near the bottom for the
+# preamplifier, so the two input columns do not run side by side past the
+# capacitors.
+if {[part_size $icm XCICN] != $cic_w} { error "XCICP and XCICN differ" }
+lassign [part $icm XCICP] model vic_net
+set y_tab [expr {$y_cic + $cic_w / 2.0 - 0.6}]
+set y_exit [expr {$y_cic - $cic_w / 2.0 - 0.2}]
+foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
+    set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
+    mim $name $cic_w $cx $y_cic
+    lassign [part $icm $name] model top_net bottom_net
+    if {$top_net ne $vic_net} { error "$name has its top plate on $top_net" }
+    set edge [expr {$xc + $sign * ($cic_gap / 2.0 + 0.3)}]
+    foreach y [list $y_tab $y_exit] {
+        rect m5 [expr {min($edge, $x_in - 0.25 * $sign)}] [expr {$y - 0.4}] \
+                [expr {max($edge, $x_in - 0.25 * $sign)}] [expr {$y + 0.4}]
+        stack_m5 $x_in $y
+    }
+    column $x_in [expr {$y_tab - 0.25}] $y_bottom
+    set icm_channel upper
+    to_icm $x_in $bottom_net
+    column $x_in [icm_y $bottom_net] [expr {$y_exit + 0.25}]
+}
+set y_vic [expr {$y_cic - $cic_w / 2.0 + 2.0}]
+set x_vic [expr {$xc - 1.5}]
+set reach [expr {$cic_gap / 2.0 + 3.0}]
+rect m6 [expr {$xc - $reach}] [expr {$y_vic - 0.82}] [expr {$xc + $reach}] [expr {$y_vic + 0.82}]
+rect m5 [expr {$x_vic - 0.41}] [expr {$y_vic - 0.41}] [expr {$x_vic + 0.41}] [expr {$y_vic + 0.41}]
+rect via5 [expr {$x_vic - 0.31}] [expr {$y_vic - 0.31}] [expr {$x_vic + 0.31}] [expr {$y_vic + 0.31}]
+stack_m5 $x_vic $y_vic
+set icm_channel lower
+to_icm $x_vic $vic_net
+column $x_vic [icm_y $vic_net] [expr {$y_vic + 0.25}]
+
+# VBP down the middle to both channels
+set icm_channel upper
+to_icm $x_vbp VBP
+set icm_channel lower
+to_icm $x_vbp VBP
+column $x_vbp [icm_y VBP] $y_bottom
+
+# Upper row: the preamplifier in its PT well and its tail and the
+# integrator's sources in a VDD well on the left, the integrator's pairs in
+# their TAIL well and its NMOS mirror on the right
+set span_pre  [icm_group {XMPRP XMPSP XMPSN XMPRN} [expr {$xc - 2.4}] -1 $y_upper bottom $y_tie_up PT]
+set span_src  [icm_group {XMPT XMTS XMTF XMTE} [expr {[lindex $span_pre 0] - 3.0}] -1 $y_upper bottom $y_tie_up VDD]
+set span_pair [icm_group {XMSP XMRP XMRN XMSN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up TAIL]
+set span_mir  [icm_group {XMLD XMLO} [expr {[lindex $span_pair 1] + 2.2}] 1 $y_upper bottom $y_tie_up VSS]
+
+# Lower row: the followers in their VF well on the left, the current source,
+# hold switch and its dummy in a VDD well on the right, then the phase
+# switches and the sampling switches with their dummies
+set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
+set span_supply [icm_group {XMFI XMFH XMFD} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
+set span_switch [icm_group {XMSR XMSL XMHS XMDS XMDR XMHR} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
+
+# Hold capacitors: CH on the centre line, CHS and CHR either side of it
+lassign [part $icm XCH] model top_net bottom_net hold_w
+lassign [part $icm XCHS] model top_net bottom_net sample_w
+set y_hold [expr {$y_tie_low - 2.6 - ($hold_w + 1.2) / 2.0}]
+set y_below [icm_mim XCH $xc $y_hold]
+set offset [expr {($hold_w + $sample_w) / 2.0 + 1.2 + 3.0}]
+icm_mim XCHS [expr {$xc + $offset}] $y_hold -1
+icm_mim XCHR [expr {$xc + $offset + $sample_w + 4.2}] $y_hold 1
+
+# Preamplifier loads: the two chains of five rppd interleaved in rows, each
+# body horizontal, the links between rows on Metal3 beyond the ends, the
+# heads taken up on the left and the VSS ends joined on the right
+set chains {{XRAS1 XRAS2 XRAS3 XRAS4 XRAS5} {XRAR1 XRAR2 XRAR3 XRAR4 XRAR5}}
+set load_w [dict get $icm XRAS1 w]
+set load_l [dict get $icm XRAS1 l]
+set reach [expr {$load_l / 2.0 + 0.24}]
+set y_row [expr {$y_below - 2.0}]
+set rows {}
+foreach first [lindex $chains 0] second [lindex $chains 1] {
+    lappend rows $first $second
+}
+set index 0
+foreach name $rows {
+    lassign [dict get $icm $name nets] net_a net_b bulk
+    set w [dict get $icm $name w]
+    set l [dict get $icm $name l]
+    if {$w != $load_w || $l != $load_l || $bulk ne "VSS"} { error "$name differs from the other loads" }
+    poly_resistor_flat $name $w $l $xc $y_row
+    set chain [expr {$index % 2}]
+    set position [expr {$index / 2}]
+    set flip [expr {$position % 2 ? 1 : -1}]
+    foreach net [list $net_a $net_b] end [list $flip [expr {-$flip}]] {
+        lappend load_ends($net) [list [expr {$xc + $end * $reach}] $y_row $end $chain]
+    }
+    set y_row [expr {$y_row - 1.8}]
+    incr index
+}
+set load_heads [list [lindex [dict get $icm XRAS1 nets] 0] [lindex [dict get $icm XRAR1 nets] 0]]
+set icm_channel lower
+foreach net [lsort [array names load_ends]] {
+    set ends $load_ends($net)
+    set ys {}
+    foreach entry $ends { lappend ys [lindex $entry 1] }
+    lassign [lindex $ends 0] x_end y_end end chain
+    if {$net in $load_heads || $net eq "VSS"} {
+        set x [free_x [expr {$x_end + $end * (2.4 + 0.8 * $chain)}] $end \
+                   [tcl::mathfunc::min {*}$ys] [icm_y $net]]
+    } else {
+        set x [expr {$x_end + $end * (0.8 + 0.8 * $chain)}]
+    }
+    foreach entry $ends {
+        lassign $entry x_end y_end
+        rect m2 [expr {min($x_end, $x) - 0.2}] [expr {$y_end - 0.22}] \
+                [expr {max($x_end, $x) + 0.2}] [expr {$y_end + 0.22}]
+    }
+    if {$net in $load_heads || $net eq "VSS"} {
+        to_icm $x $net $ys
+    } else {
+        riser $x $ys
+    }
+}
+set res_span [list [expr {$xc - $reach - 4.0}] [expr {$xc + $reach + 3.0}]]
+set icm_spans [concat $span_follow $span_supply $span_switch $span_pre $span_src $span_pair $span_mir $res_span]
+
+# PH1 and PH1B from the CMFB channel, VDD and VSS from the amplifier's lower
+# ties, on columns along the left edge
+set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [tcl::mathfunc::min {*}$icm_spans]) - 1.0}]
+foreach net {PH1 PH1B} offset {0.0 -0.8} {
+    set x [expr {$x_link + $offset}]
+    to_icm $x $net [channel_y $net]
+    lappend channel_x($net) $x
+}
+foreach net {VDD VSS} offset {-1.6 -2.4} y [list $y_vddlow $y_ptap_low] x_tie [list $load_left $nmos_left] {
+    set x [expr {$x_link + $offset}]
+    to_icm $x $net $y
+    track [expr {$x - 0.2}] [expr {$x_tie + 1.0}] $y
+}
+set x_icm_edge [expr {$x_link - 3.2}]
+
+# Bridges between the channels
+set x_bridge [expr {[tcl::mathfunc::max {*}[concat $icm_spans]] + 1.0}]
+foreach net $icm_nets(upper) {
+    if {[info exists icm_x(upper,$net)] && [info exists icm_x(lower,$net)]
+            && ![llength [lmap x $icm_x(upper,$net) {expr {$x in $icm_x(lower,$net) ? $x : [continue]}}]]} {
+        riser $x_bridge [list [icm_y $net upper] [icm_y $net lower]]
+        lappend icm_x(upper,$net) $x_bridge
+        lappend icm_x(lower,$net) $x_bridge
+        set x_bridge [expr {$x_bridge + 0.8}]
+    }
+}
+
+# Channel lines, those of ports out to the left edge in the first channel
+# that holds them
+set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
+foreach channel {upper lower} {
+    foreach net $icm_nets($channel) {
+        set edge [expr {$net in $icm_ports && ($channel eq "upper" || $net ni $icm_nets(upper))}]
+        if {[info exists icm_x($channel,$net)]} {
+            set x1 [expr {[tcl::mathfunc::min {*}$icm_x($channel,$net)] - 0.3}]
+            set x2 [expr {[tcl::mathfunc::max {*}$icm_x($channel,$net)] + 0.3}]
+        } elseif {$edge} {
+            set x2 [expr {$x_icm_edge + 1.0}]
+        } else {
+            continue
+        }
+        if {$edge} {
+            set x1 $x_icm_edge
+            set port_y($net) [icm_y $net $channel]
+        }
+        track $x1 $x2 [icm_y $net $channel]
+    }
+}
+
 # Channel lines, those of ports out to the left edge
 set x_edge [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4)}]
 set ports {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM}
 foreach net $channel_nets {
     set x1 [expr {[tcl::mathfunc::min {*}$channel_x($net)] - 0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$channel_x($net)] + 0.3}]
-    if {$net in $ports} { set x1 $x_edge }
+    if {$net in $ports} { set x1 [expr {min($x1, $x_edge)}] }
     track $x1 $x2 [channel_y $net]
 }
 track $x_edge [expr {$x_vbpc + 0.2}] $y_vbpc_line
@@ -770,8 +1287,23 @@ pin VBPC  metal2 [expr {$x_edge + 0.3}] $y_vbpc_line
 foreach net $ports {
     pin $net metal2 [expr {$x_edge + 0.3}] [channel_y $net]
 }
+foreach net $icm_ports {
+    pin $net metal2 [expr {$x_icm_edge + 0.3}] $port_y($net)
+}
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
 pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
+
+# Metal3 columns of different nets closer than the spacing rule
+set count [llength $columns]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $columns $i] xa ya1 ya2
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $columns $j] xb yb1 yb2
+        if {abs($xa - $xb) > 0.001 && abs($xa - $xb) < $column_w + 0.24 && $ya1 < $yb2 + 0.21 && $yb1 < $ya2 + 0.21} {
+            puts "COLUMNS $xa $ya1 $ya2 and $xb $yb1 $yb2"
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Output
