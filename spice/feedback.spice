@@ -71,7 +71,7 @@ XMDP   INP  PH1EB  INP   VSS  sg13_lv_nmos w=2u l=0.13u
 XMDN   INN  PH1EB  INN   VSS  sg13_lv_nmos w=2u l=0.13u
 
 * output short, long channels for VCMO at the cold corner
-XSHORT  OUTP  OUTN  PH1  PH1B  VDD  VSS  tgate wn=8u wp=8u lnmos=0.5u lpmos=0.5u ng=2
+XSHORT  OUTP  OUTN  PH1  PH1B  VDD  VSS  tgate wn=24u wp=24u lnmos=0.5u lpmos=0.5u ng=6
 
 * ----------------------------------------------------------------------------
 * Wiring
