@@ -20,6 +20,8 @@ Common-mode loop gain through the SC CMFB, phi2 state
 * amplifier, the CMFB and the input correction are placed here as their own
 * cells. CMFBS is the CMFB's side of the break and CMFBG the gates of M9 and
 * M10. The DAC holds its reset code 100000 and the comparator is in reset.
+* The input correction's sampling window is open, as late in phi2, so that
+* its held nodes have a DC level.
 .subckt phi2net VDD VSS CMFBS CMFBG RNG RNGB
 IREF   VDD   IREF  20u
 RIREF  VDD   IREF  1meg
@@ -30,7 +32,7 @@ CEXC   VEXC  VSS   100n
 Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
 Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC CMFBG rfc_ota
 Xcmfb  VDD VSS OUTP OUTN VCMO VBCM CMFBS VSS VDD VDD VSS VSS VDD sc_cmfb
-Xicm   VDD VSS INP INN VCMI VICR VBP VSS VDD VSS VDD VSS VDD VDD icmfb
+Xicm   VDD VSS INP INN VCMI VICR VBP VSS VDD VDD VSS VSS VDD VDD icmfb
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD

@@ -19,6 +19,8 @@ Differential loop gain of both ranges, phi2 state
 * OAP and OAN are the amplifier's outputs, OUTP and OUTN the network's side
 * of the break. The DAC holds its reset code 100000 and the comparator is in
 * reset.
+* The input correction's sampling window is open, as late in phi2, so that
+* its held nodes have a DC level.
 .subckt phi2net VDD VSS OAP OAN OUTP OUTN RNG RNGB
 IREF   VDD   IREF  20u
 RIREF  VDD   IREF  1meg
@@ -28,7 +30,7 @@ CEXC   VEXC  VSS   100n
 
 Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
 Xcore  VDD VSS INP INN OAP OAN VBP VBPC VBNC VBCM VCMO VCMI VICR VSS VDD VDD VSS
-+ VSS VDD VSS VDD VSS VDD VDD ota_core
++ VDD VSS VSS VDD VSS VDD VDD ota_core
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD

@@ -28,6 +28,8 @@ VRNGB  RNGB  0     {vdd}
 * ----------------------------------------------------------------------------
 * Inductors, which make no noise, hold the floating nodes at their DC levels.
 * The DAC holds its reset code 100000 and the comparator is in reset.
+* The input correction's sampling window is open, as late in phi2, so that
+* its held nodes have a DC level.
 IREF   VDD   IREF  20u
 RIREF  VDD   IREF  1meg
 VEXCS  VEXCS VSS   DC 0.6 AC 1
@@ -36,7 +38,7 @@ CEXC   VEXC  VSS   100n
 
 Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
 Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR VSS VDD VDD VSS
-+ VSS VDD VSS VDD VSS VDD VDD ota_core
++ VDD VSS VSS VDD VSS VDD VDD ota_core
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD

@@ -19,12 +19,14 @@ RIREF  VDD   IREF  1meg
 * ----------------------------------------------------------------------------
 * Phi2 state
 * ----------------------------------------------------------------------------
+* The sampling window is open, as late in phi2, so that the input
+* correction's held nodes have a DC level.
 VPH1   PH1   0     0
 VPH1B  PH1B  0     {vdd}
 VPH2   PH2   0     {vdd}
 VPH2B  PH2B  0     0
-VPHS   PHS   0     0
-VPHSB  PHSB  0     {vdd}
+VPHS   PHS   0     {vdd}
+VPHSB  PHSB  0     0
 VPHH   PHH   0     0
 VPHHB  PHHB  0     {vdd}
 VRST   RST   0     0
