@@ -53,7 +53,6 @@ Vclk     CLKSRC    0  PWL(0n 0 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0
 +                   3050.5n {vdd} 3100n {vdd} 3100.5n 0 3150n 0 
 +                   3150.5n {vdd} 3200n {vdd} 3200.5n 0 3250n 0 
 +                   3250.5n {vdd} 3300n {vdd} 3300.5n 0 3350n 0 
-+                   3350.5n {vdd} 3400n {vdd} 3400.5n 0 3350n 0 
 +                   3350.5n {vdd} 3650n {vdd} 3650.5n 0)
 RCLK     CLKSRC    CLK       50
 VRSTN    RSTSRC    0  PWL(0 0 150n 0 151n {vdd})
