@@ -28,14 +28,14 @@ XRA1PN  BOTAN  PH1B  VCMO   VDD  sg13_lv_pmos w=1u l=1u
 XRA2N   TOPA   PH1   VBCM   VSS  sg13_lv_nmos w=1u l=1u
 XRA2P   TOPA   PH1B  VBCM   VDD  sg13_lv_pmos w=1u l=1u
 
-* Six times more PMOS than NMOS width in the sense switches. At full swing
+* Five times more PMOS than NMOS width in the sense switches. At full swing
 * each output is passed by one device type alone, and with equal widths the
 * comparator's turn-on kick, just before PH2 falls, left the bank with a
 * charge that moved the output common mode with the swing.
 XSA1NP  BOTAP  PH2   OUTP   VSS  sg13_lv_nmos w=2u  l=0.5u
-XSA1PP  BOTAP  PH2B  OUTP   VDD  sg13_lv_pmos w=12u l=0.5u ng=3
+XSA1PP  BOTAP  PH2B  OUTP   VDD  sg13_lv_pmos w=10u l=0.5u ng=2
 XSA1NN  BOTAN  PH2   OUTN   VSS  sg13_lv_nmos w=2u  l=0.5u
-XSA1PN  BOTAN  PH2B  OUTN   VDD  sg13_lv_pmos w=12u l=0.5u ng=3
+XSA1PN  BOTAN  PH2B  OUTN   VDD  sg13_lv_pmos w=10u l=0.5u ng=2
 XSA2N   TOPA   PH2   VCMFB  VSS  sg13_lv_nmos w=4u l=0.5u
 XSA2P   TOPA   PH2B  VCMFB  VDD  sg13_lv_pmos w=4u l=0.5u
 
@@ -53,9 +53,9 @@ XRB2N   TOPB   PH2   VBCM   VSS  sg13_lv_nmos w=1u l=1u
 XRB2P   TOPB   PH2B  VBCM   VDD  sg13_lv_pmos w=1u l=1u
 
 XSB1NP  BOTBP  PH1   OUTP   VSS  sg13_lv_nmos w=2u  l=0.5u
-XSB1PP  BOTBP  PH1B  OUTP   VDD  sg13_lv_pmos w=12u l=0.5u ng=3
+XSB1PP  BOTBP  PH1B  OUTP   VDD  sg13_lv_pmos w=10u l=0.5u ng=2
 XSB1NN  BOTBN  PH1   OUTN   VSS  sg13_lv_nmos w=2u  l=0.5u
-XSB1PN  BOTBN  PH1B  OUTN   VDD  sg13_lv_pmos w=12u l=0.5u ng=3
+XSB1PN  BOTBN  PH1B  OUTN   VDD  sg13_lv_pmos w=10u l=0.5u ng=2
 XSB2N   TOPB   PH1   VCMFB  VSS  sg13_lv_nmos w=4u l=0.5u
 XSB2P   TOPB   PH1B  VCMFB  VDD  sg13_lv_pmos w=4u l=0.5u
 

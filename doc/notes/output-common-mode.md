@@ -53,17 +53,17 @@ The sources were separated on copies of the `cmstep` deck, each change made in t
 | NMOS / PMOS 4 um / 12 um in bank A | 0.40 | |
 | NMOS / PMOS 2 um / 8 um | -0.06 | 0.53 |
 | NMOS / PMOS 4 um / 16 um | 0.00 | 0.53 |
-| NMOS / PMOS 2 um / 10 um | -0.34 | 0.35 |
-| NMOS / PMOS 2 um / 12 um (adopted) | -0.62 | 0.14 |
+| NMOS / PMOS 2 um / 10 um (adopted) | -0.34 | 0.35 |
+| NMOS / PMOS 2 um / 12 um | -0.62 | 0.14 |
 | 2 um / 8 um with the sense capacitors doubled | -0.19 | 0.47 |
 | 2 um / 8 um with sense and bank capacitors doubled | -0.04 | 0.85 |
 | 2 um / 8 um, comparator removed | 0.00 | 0.74 |
 
-The sense switches of both banks are now 2 um of NMOS and 12 um of PMOS at l = 0.5 um, which puts both ranges within the budget at the typical corner. Bank B senses in phi1, when the outputs are shorted, and keeps the same switches so that the loop is the same in both phases.
+The sense switches of both banks are now 2 um of NMOS and 10 um of PMOS at l = 0.5 um, which puts both ranges within the budget at the typical, fast and slow corners. The 12 um PMOS centred the 2 pF range better at the typical corner (0.14 mV) but left it at -0.47 mV at the fast corner and 0.84 mV at the cold corner. Bank B senses in phi1, when the outputs are shorted, and keeps the same switches so that the loop is the same in both phases.
 
 ## 4 Open items
 
-The PMOS-to-NMOS ratio that balances the kick follows the corner, so one size cannot hold the 2 pF range at every corner (section 6). Releasing bank A a few nanoseconds after PH2 falls, once the kick has settled, removed the kick part without any balance, but it needs a delayed copy of PH2 inside `sc_cmfb` (new devices, and a layout change), and it was only tried with an ideal delay.
+The PMOS-to-NMOS ratio that balances the kick follows the corner, so no size tried holds the 2 pF range at the cold corner (section 6). Releasing bank A a few nanoseconds after PH2 falls, once the kick has settled, removed the kick part without any balance, but it needs a delayed copy of PH2 inside `sc_cmfb` (new devices, and a layout change), and it was only tried with an ideal delay.
 
 The 2 pF range also keeps about 0.5 mV at the typical corner that does not come from the comparator (0.74 mV with it removed) and does not fall with larger sense capacitors. Its cause was not found. Note also that the rest reference of `cmstep` is read in the phi1 in which READY rises, 19 ns before the sample, and that the output common mode in that phi1 still moved by 0.7 mV to 0.8 mV over its last 10 ns in one variant. Read from the rest cycles after the full-scale cycles instead, the swing part of the 0.5 pF range changed by up to 0.75 mV in the variants above, so the figure carries an uncertainty of that order.
 
@@ -75,10 +75,10 @@ Each failure met on the output common mode is listed below with its cause and fi
 |---|---|---|
 | phase difference several times the control change that swing needs (first cut) | control node floating on 0.2 pF of sense capacitance against M9 and M10 gate in phi1 | two refresh banks taking turns (section 2) |
 | slow common-mode creep | 1 um top switches of the banks | top switches 4 um / 0.5 um |
-| swing part 1.39 mV and 1.45 mV at typical, 2.66 mV and 2.32 mV at cold | comparator kick just before PH2 falls, taken through unequal sense switches at full swing | sense switches 2 um NMOS, 12 um PMOS (section 3) |
+| swing part 1.39 mV and 1.45 mV at typical, 2.66 mV and 2.32 mV at cold | comparator kick just before PH2 falls, taken through unequal sense switches at full swing | sense switches 2 um NMOS, 10 um PMOS (section 3) |
 | operating point not found in `cmstep` (timestep too small) with 1 um / 0.13 um sense switches, and with a local inverter delay of 1 um / 2 um | not found | variants dropped |
 | a 0.5 ns clock pulse at 3400 ns in the stretched phi2 of the 2 pF range in `cmstep` | stray, non-increasing points in the clock's PWL list, which ngspice reads as a dip to 0 V | points removed; the final values of that range changed by under 0.001 % at typical |
-| 2 pF range over budget at the fast and cold corners | ratio that balances the kick moves with the corner, plus an unexplained part of about 0.5 mV | open (section 4) |
+| 2 pF range over budget at the cold corner | ratio that balances the kick moves with the corner, plus an unexplained part of about 0.5 mV | open (section 4) |
 
 ## 6 Results
 
@@ -86,9 +86,9 @@ The table gives the figures of `cmstep` on the schematic, nominal devices, with 
 
 | corner | swing r0 | swing r1 | 40 ns r0 | 40 ns r1 | error r0 (%) | error r1 (%) |
 |---|---|---|---|---|---|---|
-| typical | -0.62 | 0.14 | 0.03 | 0.10 | -0.011 | -0.013 |
-| fast | -0.38 | -0.47 | -0.08 | -0.08 | 0.000 | 0.010 |
-| slow | -0.85 | -0.38 | 0.27 | 0.22 | -0.024 | -0.023 |
-| cold | 0.28 | 0.84 | 0.25 | 0.30 | -0.016 | -0.047 |
+| typical | -0.34 | 0.35 | 0.03 | 0.10 | -0.011 | -0.013 |
+| fast | 0.01 | -0.13 | -0.08 | -0.08 | 0.001 | 0.010 |
+| slow | -0.64 | -0.23 | 0.28 | 0.22 | -0.024 | -0.023 |
+| cold | 0.56 | 1.01 | 0.25 | 0.30 | -0.016 | -0.047 |
 
-The 2 pF range is over its 0.4 mV at the fast and cold corners. The error of the 2 pF range at the cold corner rose from -0.040 % to -0.047 %, still inside the 0.05 % budget. The common-mode phase margin is 70.7 degrees at typical and 72.3 degrees at fast (71.2 and 72.6 before), and the differential phase margins are 85.5 and 82.4 degrees at typical and 85.1 and 82.4 degrees at fast. Supply power in `convert` at typical is 1.135 mW, 0.9 uW more than before.
+The 2 pF range is over its 0.4 mV at the cold corner. Its error at the cold corner rose from -0.040 % to -0.047 %, inside the 0.05 % budget. The common-mode phase margin is 70.5 degrees at typical and 72.1 degrees at fast (71.2 and 72.6 before), and the differential phase margins are 85.5 and 82.4 degrees at typical and 85.1 and 82.4 degrees at fast. In `convert` at typical the supply power is 1.134 mW, 0.6 uW more than before. The gain ratio error there rose from 0.015 % to 0.133 % and the full-scale error from 0.95 % to 1.10 %, because the two ranges no longer carry nearly equal swing parts.
