@@ -34,13 +34,13 @@ A gain stage between the sense node and the gates was considered and dropped. Th
 
 With the two banks in place, `cmstep` still gave a phase difference that moved with swing by 1.39 mV in the 0.5 pF range and 1.45 mV in the 2 pF range at the typical corner, and by 2.66 mV and 2.32 mV at the cold corner. The budget of the architecture, section 5.3, is 1 mV and 0.4 mV.
 
-Most of it comes from the comparator. The strobe rises 0.5 ns to 0.75 ns before PH2 falls, and the turn-on of the input pair draws charge from both outputs while bank A is still joined to them. At full swing the high output is passed by the PMOS of its sense switch alone and the low output by the NMOS alone, so with equal widths the two sides of the bank take the kick through unequal switches, and the bank leaves with a charge that depends on the swing. The level-dependent channel charge of the switches is not the cause, because sense switches four times wider, with four times the channel charge, lowered the figure.
+Most of it, at least in the 0.5 pF range, comes from the comparator. The strobe rises 0.5 ns to 0.75 ns before PH2 falls (the design review, finding 18), and the turn-on of the input pair draws charge from both outputs while bank A is still joined to them. At full swing the high output is passed by the PMOS of its sense switch alone and the low output by the NMOS alone, so with equal widths the two sides of the bank take the kick through unequal switches, and the bank leaves with a charge that depends on the swing. The level-dependent channel charge of the switches is not the cause, because sense switches four times wider in bank A, with four times the channel charge, lowered the figure.
 
 The sources were separated on copies of the `cmstep` deck, each change made in the copy only. The table gives the swing part at the typical corner, in millivolts, for the 0.5 pF range (r0) and the 2 pF range (r1). Rows with one figure were run to the end of the 0.5 pF range only.
 
 | variant | r0 (mV) | r1 (mV) |
 |---|---|---|
-| as drawn before, sense switches 4 um / 4 um, l = 0.5 um | 1.39 | 1.45 |
+| before the change, sense switches 4 um / 4 um, l = 0.5 um | 1.39 | 1.45 |
 | sense switches of both banks ideal (500 ohm, no charge) | -0.27 | 0.17 |
 | sense switches of bank A ideal | -0.27 | |
 | sense switches of bank B ideal | 1.38 | |
@@ -48,7 +48,7 @@ The sources were separated on copies of the `cmstep` deck, each change made in t
 | sense switches 16 um / 16 um in bank A | 1.16 | |
 | sense switches 2 um / 2 um, l = 0.13 um | 0.73 | 0.85 |
 | sense switches 1 um / 1 um, l = 0.15 um | 0.70 | 0.82 |
-| bank A sense switches on a local two-inverter delay of PH2 (0.5 um / 1 um and 2 um / 4 um inverters) | 1.16, 1.13 | 1.17, 1.14 |
+| bank A sense switches on a local two-inverter delay of PH2B, so that they open after the top switches (0.5 um / 1 um and 2 um / 4 um inverters) | 1.16, 1.13 | 1.17, 1.14 |
 | bank A released 5 ns after PH2 falls (ideal delay, real switches) | -0.20 | 0.54 |
 | NMOS / PMOS 4 um / 12 um in bank A | 0.40 | |
 | NMOS / PMOS 2 um / 8 um | -0.06 | 0.53 |
@@ -65,7 +65,7 @@ The sense switches of both banks are now 2 um of NMOS and 10 um of PMOS at l = 0
 
 The PMOS-to-NMOS ratio that balances the kick follows the corner, so no size tried holds the 2 pF range at the cold corner (section 6). Releasing bank A a few nanoseconds after PH2 falls, once the kick has settled, removed the kick part without any balance, but it needs a delayed copy of PH2 inside `sc_cmfb` (new devices, and a layout change), and it was only tried with an ideal delay.
 
-The 2 pF range also keeps about 0.5 mV at the typical corner that does not come from the comparator (0.74 mV with it removed) and does not fall with larger sense capacitors. Its cause was not found. Note also that the rest reference of `cmstep` is read in the phi1 in which READY rises, 19 ns before the sample, and that the output common mode in that phi1 still moved by 0.7 mV to 0.8 mV over its last 10 ns in one variant. Read from the rest cycles after the full-scale cycles instead, the swing part of the 0.5 pF range changed by up to 0.75 mV in the variants above, so the figure carries an uncertainty of that order.
+With 2 um / 8 um switches the 2 pF range also keeps about 0.5 mV at the typical corner that does not come from the comparator (0.74 mV with it removed) and does not fall with larger sense capacitors. Its cause was not found. Note also that the rest reference of `cmstep` is read in the phi1 in which READY rises, 19 ns before the sample, and that the output common mode in that phi1 still moved by 0.7 mV to 0.8 mV over its last 10 ns in one variant. Read from the rest cycles after the full-scale cycles instead, the swing part of the 0.5 pF range changed by up to 0.75 mV in the variants above, so the figure carries an uncertainty of that order.
 
 ## 5 Failures
 
@@ -91,4 +91,4 @@ The table gives the figures of `cmstep` on the schematic, nominal devices, with 
 | slow | -0.64 | -0.23 | 0.28 | 0.22 | -0.024 | -0.023 |
 | cold | 0.56 | 1.01 | 0.25 | 0.30 | -0.016 | -0.047 |
 
-The 2 pF range is over its 0.4 mV at the cold corner. Its error at the cold corner rose from -0.040 % to -0.047 %, inside the 0.05 % budget. The common-mode phase margin is 70.5 degrees at typical and 72.1 degrees at fast (71.2 and 72.6 before), and the differential phase margins are 85.5 and 82.4 degrees at typical and 85.1 and 82.4 degrees at fast. In `convert` at typical the supply power is 1.134 mW, 0.6 uW more than before. The gain ratio error there rose from 0.015 % to 0.133 % and the full-scale error from 0.95 % to 1.10 %, because the two ranges no longer carry nearly equal swing parts.
+The 2 pF range is over its 0.4 mV at the cold corner. Its error at the cold corner rose from -0.040 % to -0.047 %, inside the 0.05 % budget. The common-mode phase margin is 70.5 degrees at typical and 72.1 degrees at fast (71.2 and 72.6 before), and the differential phase margins are 85.5 and 82.4 degrees at typical and 85.1 and 82.4 degrees at fast. In `convert` at typical the supply power is 1.134 mW, 0.6 uW more than before. The gain ratio error there rose from 0.015 % to 0.133 % and the full-scale error from 0.95 % to 1.10 %, both within their limits. This fits the two ranges no longer carrying nearly equal swing parts, which was not checked further.
