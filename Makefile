@@ -46,11 +46,11 @@ check:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the whole circuit at the typical corner
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/bobrec.toml convert --corner typical --samples 0
 
 # every configuration, whole; the pending list is printed either way
-test: cosim check
+test: cosim layout check
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
@@ -104,8 +104,8 @@ clean:
 # ----------------------------------------------------------------------------
 CROSSING_CONFIG  := crossings/bobrec.toml
 CROSSING_CORNERS := cold fast_hot slow_bcs fast_wcs
-CROSSING_BENCHES := convert settle cmreset clockgen switches comparator loop \
-                    cmloop capdac noise ota_ac
+CROSSING_BENCHES := convert settle cmreset cmstep clockgen switches comparator \
+                    loop cmloop capdac noise ota_ac
 CROSSING_DIR     := build/crossings
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS), \
                       $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(corner)/$(bench).status))
@@ -124,7 +124,7 @@ TIME             := /usr/bin/time -f "%e %U %S"
 .PHONY: crossings crossings-table mismatch mismatch-table
 
 # every bench at every crossing, three at a time, then doc/crossings.md
-crossings: cosim
+crossings: cosim layout
 	rm -rf $(CROSSING_DIR)
 	mkdir -p $(CROSSING_DIR)
 	touch $(CROSSING_DIR)/started
@@ -146,7 +146,7 @@ $(CROSSING_DIR)/%.status:
 	    > $(CROSSING_DIR)/$*.log 2>&1; echo $$? > $@
 
 # convert with mismatch samples at each corner, one corner after the other
-mismatch: cosim
+mismatch: cosim layout
 	rm -rf $(MISMATCH_DIR)
 	mkdir -p $(MISMATCH_DIR)
 	touch $(MISMATCH_DIR)/started

@@ -201,6 +201,95 @@ the bench sensor, and the summing nodes rise by about 20 mV, close to the
 mode's movement between phases reaches the summing nodes through the
 feedback capacitors by the same path, four times more strongly in the 2 pF
 range, which explains the rest of the ratio error. After the CMFB rework the
-ratio is met at every corner, but only by 0.04 % at the fast corner, with no
-mismatch sampled there. Input common-mode feedback is not built, so the case
-is still open and stands in the pending list.
+ratio was met at every corner, but only by 0.04 % at the fast corner, with no
+mismatch sampled there. The input common-mode feedback that closes the case
+is finding 13 of the next section.
+
+4 Findings of the review of the first cut
+-----------------------------------------
+
+The first cut and then the common-mode change were read again, with
+``settle`` run at the slow corner and the common modes saved. Findings 12 to
+14 and 16 to 20 are one piece of work, the common mode, and its budget is
+that of the architecture, section 5.3. Finding 15 concerns the logic. The
+figures in the table come from the schematic at the four corners with nominal
+devices (``signoff sim`` with ``--schematic``), unless the table says
+otherwise; section 5 gives the budget figure by figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Settling sat on a common-mode tail: 0.080 % at 40 ns in the 2 pF range
+       at the slow corner, and 65.4 ns at ff, 1.14 V and 105 C.
+     - serious
+     - Double-sampled ``sc_cmfb`` with 4 um top switches, shorter M9 and M10,
+       and ``icmfb``. The error 40 ns into phi2 is 0.03 % or less at every
+       corner, and the 0.1 % settling takes 18 to 31 ns (0.5 pF range) and
+       23 to 34 ns (2 pF range).
+     - ``settle`` (``rangeN_error_40ns_pct``, ``rangeN_ocm_40ns_mv``,
+       ``rangeN_icm_40ns_mv``); ``cmstep`` (``ocm_6``, ``ocm_12``,
+       ``ocm_40``, ``creep_50``); the crossing run.
+   * - 13
+     - The gain ratio held by 0.04 % at the fast corner.
+     - serious
+     - ``icmfb`` in ``ota_core``: two 0.5 pF capacitors from one node VIC,
+       stepped in phi2 by a learned voltage from a preamplifier, a sampled
+       window and an integrator. The ratio error is 0.3 % or less at the
+       four corners.
+     - ``convert`` at every corner (``ratio_error_pct``,
+       ``input_cm_shift_rN_mv``); ``make mismatch`` at the fast and cold
+       corners, recorded in the mismatch record.
+   * - 14
+     - A sample depended on the cycle before it.
+     - moderate
+     - The output short of phi1 three times wider; at the slow and cold
+       corners it had left 0.6 % of each sample in the next.
+     - ``convert`` (``alternating_error_pct``, ``from_rest_error_pct``).
+   * - 15
+     - The SAR left reset asynchronously.
+     - moderate
+     - Not yet built: it comes with the logic bench.
+     - Listed as pending.
+   * - 16
+     - The output common mode moved with full swing in steady state.
+     - serious
+     - Two refresh banks that take turns, and sense switches with five
+       times more PMOS than NMOS width against the strobe's kick. Met at the
+       typical, slow and fast corners; at the cold corner the 2 pF range
+       misses its 0.4 mV budget.
+     - ``cmstep`` (``ocm_phase_swing_rN_mv``); ``convert``
+       (``alternating_error_pct``).
+   * - 17
+     - The common-mode tail came from a second, slower mode.
+     - moderate
+     - The narrow 1 um top switches of ``sc_cmfb`` were the slow mode; 4 um
+       switches and the double sampling leave 0.3 mV or less 40 ns into
+       phi2 against the final value.
+     - ``cmstep`` (``ocm_fs_40_rN_mv``, ``creep_50_rN_mv``).
+   * - 18
+     - The input correction would learn the comparator's kickback.
+     - moderate
+     - The window PHS samples 21 ns to 32 ns after the clock rises at the
+       typical corner, before the strobe, and the integrator takes the held
+       sample.
+     - ``startup`` (``input_cm_ready_mv``); ``convert``
+       (``input_cm_ready_rN_mv``).
+   * - 19
+     - The correction range was sized at nominal capacitance.
+     - moderate
+     - Cic is 0.5 pF and VL spans about 0.1 V to 0.5 V; at the fast corner,
+       with the references and Cic 10 % small, VL settles at 0.11 V.
+     - ``cmstep`` (``vl_rN_v``) and ``convert`` at the fast corner.
+   * - 20
+     - A held correction would drift away on leakage.
+     - serious
+     - The integrator updates every cycle, twice as fast while READY is
+       low, and never holds a value for longer than a cycle.
+     - ``convert`` (``input_cm_ready_rN_mv``, ``input_cm_end_mv``).

@@ -273,9 +273,9 @@ def crossing_document(report, corner_table, command, runs, cpu, wall):
 The crossing run simulates each block's shortest bench once at every crossing
 of the specification's ranges of process, supply, temperature and passives.
 It is a record outside CI. The locked rows are still judged at the four
-corners of the sign-off configuration, and the crossings add no row. Every
-figure below comes from the schematic (transistors with estimated wire loads,
-nominal devices).
+corners of the sign-off configuration. Where a bench holds `ota_core`, it is
+the drawn cell extracted (capacitance only); every other block is its
+schematic with estimated wire loads. Devices are nominal.
 
 ## 1 Corners
 
@@ -402,8 +402,9 @@ def mismatch_document(sections, bench, count, command, run_commands, cpu, wall, 
 
 The whole circuit runs the `{bench}` bench with {count} fixed-seed mismatch
 samples at each corner below. The locked rows with samples are judged at the
-typical corner, so these runs are a record outside CI. Every figure below
-comes from the schematic (transistors with estimated wire loads).
+typical corner, so these runs are a record outside CI. The circuit holds the
+drawn `ota_core` extracted (capacitance only) and the other blocks as
+schematics with estimated wire loads.
 {skipped}"""]
     for number, (corner, report) in enumerate(sections, 1):
         parts.append(f"""## {number} Corner {corner}
