@@ -118,31 +118,41 @@ proc tie {diff cont x1 x2 y} {
 }
 
 # A row of transistors side by side. Each unit is {name gate drain source
-# side ?l nf?}, taking the row's l and nf unless it gives its own. A unit
-# named DUMMY* has every terminal on its source and its gate tied to the
-# outer strip on the side given by its drain field (left or right). Odd
-# strips are drains and even strips sources. Every unit has fingers w wide.
-# Tracks map nets to Metal2 tracks over the Activ, as offsets from its
-# centre.
+# side ?l nf? ?w slot shift?}, taking the row's l, nf and finger width w
+# unless it gives its own. A unit named DUMMY* has every terminal on its
+# source and its gate tied to the outer strip on the side given by its drain
+# field (left or right). Odd strips are drains and even strips sources. A
+# unit takes a slot at least as wide as its Activ, with the Activ shifted
+# from the middle of the slot by shift. Tracks map nets to Metal2 tracks over
+# the Activ, as offsets from its centre. Gate bars of a run with mixed finger
+# widths sit at the level of the widest, and the narrower pads reach them.
 proc unit_row {type w l nf cx cy units tracks {gap {}}} {
     if {$gap eq ""} { set gap $::unit_gap }
+    set row_w $w
     set total [expr {-$gap}]
     foreach unit $units {
-        lassign [lrange $unit 5 6] ul unf
+        lassign [lrange $unit 5 8] ul unf uw slot
         if {$ul eq ""} { set ul $l; set unf $nf }
-        set total [expr {$total + [activ_width $ul $unf] + $gap}]
+        if {$slot eq ""} { set slot 0 }
+        set total [expr {$total + max([activ_width $ul $unf], $slot) + $gap}]
     }
     set left [expr {$cx - $total / 2.0}]
     set bars [dict create]
+    set pads [dict create]
+    set bar_w [dict create]
     set runs 0
 
     set x $left
     foreach unit $units {
-        lassign $unit name gate drain source side ul unf
+        lassign $unit name gate drain source side ul unf w slot shift
         if {$ul eq ""} { set ul $l; set unf $nf }
+        if {$w eq ""} { set w $row_w }
+        if {$slot eq ""} { set slot 0 }
+        if {$shift eq ""} { set shift 0 }
         set aw [activ_width $ul $unf]
-        set ux [expr {$x + $aw / 2.0}]
-        set x [expr {$x + $aw + $gap}]
+        set slot [expr {max($aw, $slot)}]
+        set ux [expr {$x + $slot / 2.0 + $shift}]
+        set x [expr {$x + $slot + $gap}]
         device $name $type $w $ul $unf $ux $cy $side
         set dummy [string match DUMMY* $name]
 
@@ -169,7 +179,9 @@ proc unit_row {type w l nf cx cy units tracks {gap {}}} {
         for {set k 0} {$k < $unf} {incr k} {
             set fx [finger_x $ux $ul $unf $k]
             dict lappend bars $key [expr {$fx - $half_pad}] [expr {$fx + $half_pad}]
+            dict lappend pads $key [list [expr {$fx - $half_pad}] [expr {$fx + $half_pad}] $w]
         }
+        if {![dict exists $bar_w $key] || [dict get $bar_w $key] < $w} { dict set bar_w $key $w }
 
         # Dummy gate to its outer strip
         if {$dummy} {
@@ -184,14 +196,21 @@ proc unit_row {type w l nf cx cy units tracks {gap {}}} {
     }
 
     # Gate bars, left to the caller on fingers under 0.3 um
-    if {$w < 0.3} { set bars {} }
+    if {$row_w < 0.3} { set bars {} }
     dict for {key spans} $bars {
         set side [lindex $key end]
         set sign [expr {$side eq "top" ? 1 : -1}]
-        set y1 [expr {$cy + $sign * [pad_in $w]}]
-        set y2 [expr {$cy + $sign * [bar_out $w]}]
+        set widest [dict get $bar_w $key]
+        set y1 [expr {$cy + $sign * [pad_in $widest]}]
+        set y2 [expr {$cy + $sign * [bar_out $widest]}]
         rect m1 [tcl::mathfunc::min {*}$spans] [expr {min($y1, $y2)}] \
                 [tcl::mathfunc::max {*}$spans] [expr {max($y1, $y2)}]
+        foreach pad [dict get $pads $key] {
+            lassign $pad px1 px2 pw
+            if {$pw == $widest} continue
+            set y1 [expr {$cy + $sign * [pad_in $pw]}]
+            rect m1 $px1 [expr {min($y1, $y2)}] $px2 [expr {max($y1, $y2)}]
+        }
     }
 
     # Tracks
@@ -354,11 +373,11 @@ set y_pcas2     38.9
 set y_source1   44.9
 set y_source2   50.9
 set y_vddtop    54.3
-set y_pswitch   57.7
-set y_ptap_top  61.2
-set y_nswitch   64.2
-set y_channel   67.4
-set y_caps      78.5
+set y_pswitch   58.2
+set y_ptap_top  62.2
+set y_nswitch   65.2
+set y_channel   68.4
+set y_caps      79.5
 set y_bottom    [expr {$y_vddlow - 1.5}]
 set y_vbp_line  [expr {$y_load - 3.0}]
 set y_vbpc_line [expr {$y_pcas2 + 3.8}]
@@ -603,7 +622,7 @@ tie nsd nsc $load_left $load_right $y_vddlow
 rect nwell [expr {$pair_left - 0.8}] [expr {$y_pair2 - 2.8}] \
            [expr {$pair_right + 0.8}] [expr {$y_tailtap + 0.8}]
 rect nwell [expr {$vdd_left - 0.5}] [expr {$y_tail - 2.7}] \
-           [expr {$vdd_right + 0.5}] [expr {$y_pswitch + 2.6}]
+           [expr {$vdd_right + 0.5}] [expr {$y_pswitch + 3.1}]
 rect nwell [expr {$load_left - 0.5}] [expr {$y_vddlow - 0.9}] \
            [expr {$load_right + 0.5}] [expr {$y_load + 2.7}]
 
@@ -686,32 +705,47 @@ foreach y [list $y_source1 $y_source2] { bar_stack $x_vcmfb [bar_y $y top $sourc
 # ----------------------------------------------------------------------------
 # Each switch is a transmission gate: its PMOS half sits in the VDD well
 # with its gate pads below, its NMOS half straight above with its gate
-# pads on top, so that one Metal3 column on each strip joins both halves and
-# runs on to the net's Metal2 line in the channel above. Gates meet their
-# lines through columns in the gaps of each run. The capacitors sit above the
-# channel in three rows of matched pairs, mirrored about the centre line,
-# with the shared top plates bridged on TopMetal1.
-set switch_l      0.5
-set switch_w      4.0
-set refresh_l     1.0
-set refresh_w     1.0
-set switch_gap    1.0
-set sense_cap_w   8.1
-set refresh_cap_w 11.5
-set cap_gap       3.0
+# pads on top, so that one Metal3 column on each NMOS strip joins both halves
+# and runs on to the net's Metal2 line in the channel above. Where the PMOS
+# half has more fingers, the NMOS half is shifted onto its inner strips and
+# the outer strip left over joins its twin on a Metal2 strap. Gates meet
+# their lines through columns in the gaps of each run. The capacitors sit
+# above the channel in three rows of matched pairs, mirrored about the
+# centre line, with the shared top plates bridged on TopMetal1.
+set sense_l         0.5
+set sense_nmos_w    2.0
+set sense_pmos_w    10.0
+set sense_pmos_ng   2
+set transfer_l      0.5
+set transfer_w      4.0
+set refresh_l       1.0
+set refresh_w       1.0
+set switch_gap      1.0
+set strap_offset    1.4
+set sense_cap_w     8.1
+set refresh_cap_w   11.5
+set cap_gap         3.0
 
-# Groups of switches, each {offset w l switches} and each switch {name gate
-# source drain}, the PMOS gate being the complement of the NMOS gate. A run
-# of one gate net holds one switch or three.
+# Sizes of each kind of switch, {l nmos_w nmos_ng pmos_w pmos_ng}
+array set switch_size [list \
+    sense    [list $sense_l    $sense_nmos_w 1 $sense_pmos_w $sense_pmos_ng] \
+    transfer [list $transfer_l $transfer_w   1 $transfer_w   1] \
+    refresh  [list $refresh_l  $refresh_w    1 $refresh_w    1]]
+
+# Groups of switches, each {offset switches} and each switch {name gate
+# source drain kind}, the PMOS gate being the complement of the NMOS gate. A
+# run of one gate net holds one switch or three. The sense switches of a
+# bank flank its transfer switch, their NMOS halves shifted towards it, so
+# that each bank is mirrored about its transfer switch.
 set switch_groups [list \
-    [list -18.3 $switch_w $switch_l {
-        {SA1P PH2 BOTAP OUTP} {SA2 PH2 TOPA VCMFB} {SA1N PH2 BOTAN OUTN}
-        {SB1P PH1 BOTBP OUTP} {SB2 PH1 TOPB VCMFB} {SB1N PH1 BOTBN OUTN}}] \
-    [list -3.5 $refresh_w $refresh_l {
-        {RA1P PH1 BOTAP VCMO} {RA2 PH1 TOPA VBCM} {RA1N PH1 BOTAN VCMO}}] \
-    [list 16.5 $refresh_w $refresh_l {
-        {RB1P PH2 BOTBP VCMO} {RB2 PH2 TOPB VBCM} {RB1N PH2 BOTBN VCMO}
-        {H1 RST VCMFB VBCM}}]]
+    [list -18.3 {
+        {SA1P PH2 BOTAP OUTP sense} {SA2 PH2 TOPA VCMFB transfer} {SA1N PH2 BOTAN OUTN sense}
+        {SB1P PH1 BOTBP OUTP sense} {SB2 PH1 TOPB VCMFB transfer} {SB1N PH1 BOTBN OUTN sense}}] \
+    [list -3.5 {
+        {RA1P PH1 BOTAP VCMO refresh} {RA2 PH1 TOPA VBCM refresh} {RA1N PH1 BOTAN VCMO refresh}}] \
+    [list 16.5 {
+        {RB1P PH2 BOTBP VCMO refresh} {RB2 PH2 TOPB VBCM refresh} {RB1N PH2 BOTBN VCMO refresh}
+        {H1 RST VCMFB VBCM refresh}}]]
 array set device_name {
     SA1P {XSA1NP XSA1PP} SA2 {XSA2N XSA2P} SA1N {XSA1NN XSA1PN}
     SB1P {XSB1NP XSB1PP} SB2 {XSB2N XSB2P} SB1N {XSB1NN XSB1PN}
@@ -723,36 +757,68 @@ array set device_name {
 set switch_left  $xc
 set switch_right $xc
 foreach group $switch_groups {
-    lassign $group offset w l switches
+    lassign $group offset switches
     set gx [expr {$xc + $offset}]
     set nmos {}
     set pmos {}
-    set tracks [dict create]
+    set slots {}
+    set nmos_widest 0
+    set pmos_widest 0
     foreach switch $switches {
-        lassign $switch name gate source drain
+        lassign $switch name gate source drain kind
         lassign $device_name($name) nname pname
-        lappend nmos [list $nname $gate $drain $source top]
-        lappend pmos [list $pname ${gate}B $drain $source bottom]
-        dict set tracks $source {}
-        dict set tracks $drain {}
+        lassign $switch_size($kind) l nmos_w nmos_nf pmos_w pmos_nf
+        set nmos_finger [expr {$nmos_w / $nmos_nf}]
+        set pmos_finger [expr {$pmos_w / $pmos_nf}]
+        set slot [expr {max([activ_width $l $nmos_nf], [activ_width $l $pmos_nf])}]
+
+        # PMOS strips under the NMOS strips, from the left
+        set extra [expr {$pmos_nf - $nmos_nf}]
+        set first_strip [expr {[string match *P $name] ? 0 : $extra}]
+        set shift [expr {($first_strip - $extra / 2.0) * [pitch $l]}]
+        set strip_net {}
+        for {set k 0} {$k <= $pmos_nf} {incr k} { lappend strip_net [expr {$k % 2 ? $drain : $source}] }
+        set nmos_source [lindex $strip_net $first_strip]
+        set nmos_drain  [lindex $strip_net $first_strip+1]
+
+        lappend nmos [list $nname $gate $nmos_drain $nmos_source top $l $nmos_nf $nmos_finger $slot $shift]
+        lappend pmos [list $pname ${gate}B $drain $source bottom $l $pmos_nf $pmos_finger $slot 0]
+        lappend slots [list $slot $l $nmos_nf $pmos_nf $nmos_finger $pmos_finger $shift $first_strip $strip_net]
+        set nmos_widest [expr {max($nmos_widest, $nmos_finger)}]
+        set pmos_widest [expr {max($pmos_widest, $pmos_finger)}]
     }
-    set span [unit_row sg13_lv_nmos $w $l 1 $gx $y_nswitch $nmos $tracks $switch_gap]
-    unit_row sg13_lv_pmos $w $l 1 $gx $y_pswitch $pmos $tracks $switch_gap
+    set span [unit_row sg13_lv_nmos $nmos_widest 0 1 $gx $y_nswitch $nmos {} $switch_gap]
+    unit_row sg13_lv_pmos $pmos_widest 0 1 $gx $y_pswitch $pmos {} $switch_gap
     set switch_left  [expr {min($switch_left, [lindex $span 0])}]
     set switch_right [expr {max($switch_right, [lindex $span 1])}]
 
     # Strips to their lines
-    set aw [activ_width $l 1]
     set count [llength $switches]
+    set x_slot [lindex $span 0]
     set index 0
-    foreach switch $switches {
+    foreach switch $switches item $slots {
         lassign $switch name gate source drain
-        set ux [expr {[lindex $span 0] + $aw / 2.0 + $index * ($aw + $switch_gap)}]
-        foreach k {0 1} net [list $source $drain] {
-            set sx [strip_x $ux $l 1 $k]
+        lassign $item slot l nmos_nf pmos_nf nmos_finger pmos_finger shift first_strip strip_net
+        set ux [expr {$x_slot + $slot / 2.0}]
+        set x_slot [expr {$x_slot + $slot + $switch_gap}]
+        for {set k 0} {$k <= $nmos_nf} {incr k} {
+            set j [expr {$first_strip + $k}]
+            set sx [strip_x $ux $l $pmos_nf $j]
             strip_stack $sx $y_pswitch
             strip_stack $sx $y_nswitch
-            to_channel $sx $net [list $y_pswitch $y_nswitch]
+            to_channel $sx [lindex $strip_net $j] [list $y_pswitch $y_nswitch]
+        }
+
+        # PMOS strips beyond the NMOS half to their twin on a Metal2 strap
+        for {set j 0} {$j <= $pmos_nf} {incr j} {
+            if {$j >= $first_strip && $j <= $first_strip + $nmos_nf} continue
+            set twin [expr {$j < $first_strip ? $first_strip + ($first_strip - $j) % 2 : $first_strip + $nmos_nf - ($j - $first_strip - $nmos_nf) % 2}]
+            set y [expr {$y_pswitch + $strap_offset}]
+            set x1 [strip_x $ux $l $pmos_nf $j]
+            set x2 [strip_x $ux $l $pmos_nf $twin]
+            via1 $x1 $y
+            via1 $x2 $y
+            track [expr {min($x1, $x2) - 0.18}] [expr {max($x1, $x2) + 0.18}] $y
         }
 
         # Gates: PMOS from the gap left of the last switch of a run, NMOS from
@@ -761,22 +827,23 @@ foreach group $switch_groups {
         set next [expr {$index < $count - 1 ? [lindex $switches $index+1 1] : ""}]
         set first [expr {$previous ne $gate}]
         set last [expr {$next ne $gate}]
-        set left_gap [expr {$ux - $aw / 2.0 - $switch_gap / 2.0}]
-        set right_gap [expr {$ux + $aw / 2.0 + $switch_gap / 2.0}]
+        set left_gap [expr {$ux - $slot / 2.0 - $switch_gap / 2.0}]
+        set right_gap [expr {$ux + $slot / 2.0 + $switch_gap / 2.0}]
         set half_pad [expr {$l / 2.0 - 0.02}]
         if {$last} {
-            set y [bar_y $y_pswitch bottom $w]
+            set y [bar_y $y_pswitch bottom $pmos_widest]
             if {$first} {
-                rect m1 [expr {$left_gap - 0.2}] [expr {$y_pswitch - [bar_out $w]}] \
-                        [expr {$ux - $half_pad}] [expr {$y_pswitch - [pad_in $w]}]
+                rect m1 [expr {$left_gap - 0.2}] [expr {$y_pswitch - [bar_out $pmos_widest]}] \
+                        [expr {[finger_x $ux $l $pmos_nf 0] - $half_pad}] [expr {$y_pswitch - [pad_in $pmos_widest]}]
             }
             to_channel $left_gap ${gate}B {} $y
         }
         if {$first} {
-            set y [bar_y $y_nswitch top $w]
+            set y [bar_y $y_nswitch top $nmos_widest]
             if {$last} {
-                rect m1 [expr {$ux + $half_pad}] [expr {$y_nswitch + [pad_in $w]}] \
-                        [expr {$right_gap + 0.2}] [expr {$y_nswitch + [bar_out $w]}]
+                rect m1 [expr {[finger_x [expr {$ux + $shift}] $l $nmos_nf [expr {$nmos_nf - 1}]] + $half_pad}] \
+                        [expr {$y_nswitch + [pad_in $nmos_widest]}] \
+                        [expr {$right_gap + 0.2}] [expr {$y_nswitch + [bar_out $nmos_widest]}]
             }
             to_channel $right_gap $gate {} $y
         }
