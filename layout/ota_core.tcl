@@ -738,7 +738,7 @@ array set switch_size [list \
 # bank flank its transfer switch, their NMOS halves shifted towards it, so
 # that each bank is mirrored about its transfer switch.
 set switch_groups [list \
-    [list -18.3 {
+    [list -19.0 {
         {SA1P PH2 BOTAP OUTP sense} {SA2 PH2 TOPA VCMFB transfer} {SA1N PH2 BOTAN OUTN sense}
         {SB1P PH1 BOTBP OUTP sense} {SB2 PH1 TOPB VCMFB transfer} {SB1N PH1 BOTBN OUTN sense}}] \
     [list -3.5 {
