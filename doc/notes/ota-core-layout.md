@@ -4,7 +4,7 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS, MIM and poly resistor generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device, then adds EXTBlock over every resistor body, which Magic leaves out. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. In the `rfc_ota` and `sc_cmfb` sections the w, l and ng of each device, as the netlist gives them, are variables at the top of the section, with its number of units where it is split. The `icmfb` section reads them, with the nets of every terminal, from `spice/icmfb.spice` itself. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
-The cell is 91.9 um wide and 220.8 um high, and the sign-off tool gives its area as 20292 um2. It holds `rfc_ota` and `sc_cmfb` at the sizes frozen for layout (commit 611236b of the common-mode work, unchanged in a73ed0b) and `icmfb` at its netlist of commit f61578f, with the resistively loaded preamplifier, the sampled inputs of the integrator and the 0.5 pF correction capacitors. `icmfb` takes the lower 95 um of the cell, most of it for its ten 57 um load resistors and its five capacitors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+The cell is 91.9 um wide and 221.8 um high, and the sign-off tool gives its area as 20384 um2. It holds `rfc_ota` at the sizes frozen for layout (commit 611236b of the common-mode work), `sc_cmfb` at its netlist of commit a0412c0, whose sense switches have a 2 um NMOS half and a 10 um PMOS half of two fingers, all at l = 0.5 um, and `icmfb` at its netlist of commit f61578f, with the resistively loaded preamplifier, the sampled inputs of the integrator and the 0.5 pF correction capacitors. `icmfb` takes the lower 95 um of the cell, most of it for its ten 57 um load resistors and its five capacitors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
 ## 2 Floorplan
 
@@ -33,7 +33,7 @@ The rows of `rfc_ota` and `sc_cmfb` are listed below from the bottom of the ampl
 
 The Metal3 columns of `rfc_ota` are mirrored about the centre line. The inputs, VBNC and VBP leave at the bottom between the two mirror arrays and between the two cascode groups, and VBP reaches the gates of ML5 and ML6 on a Metal2 line below them. Each output column runs from the NMOS cascode drain track through the drain tracks of both PMOS cascode rows up to its line in the channel, and VCMFB runs from the gates of M9 and M10 to its line. Two VDD columns run the full height of `rfc_ota` and join its four VDD ties. The substrate tie between the switch rows reaches VSS through a column from the M4 mirror row.
 
-Each transmission gate of `sc_cmfb` is one unit of one finger in each switch row, so one Metal3 column on each strip joins the PMOS and NMOS halves and runs on to the line of its net. The gates of a run of switches on one clock share a Metal1 bar, which meets its line through a column in a gap of the run. Every channel line spans only the columns that land on it, and the lines of ports run on to the left edge. The outputs have VCMFB between them and a DC line (VCMO, VBCM) on their other side.
+Each transmission gate of `sc_cmfb` is one unit in each switch row, and one Metal3 column on each strip of its NMOS half joins the PMOS and NMOS halves and runs on to the line of its net. The PMOS half of a sense switch has two 5 um fingers, so its NMOS half is shifted by half a finger pitch onto two of the three PMOS strips, and the outer PMOS strip left over is joined to its twin by a Metal2 strap 1.4 um above the row centre. Where a run of one clock mixes finger widths, its gate bar sits at the level of the widest fingers and the pads of the narrower ones are drawn out to it. The rows are spaced for the 5 um PMOS fingers and the 4 um NMOS fingers of the transfer switches. The gates of a run of switches on one clock share a Metal1 bar, which meets its line through a column in a gap of the run. Every channel line spans only the columns that land on it, and the lines of ports run on to the left edge. The outputs have VCMFB between them and a DC line (VCMO, VBCM) on their other side.
 
 `icmfb` is drawn below the lower VDD well of the amplifier. Its rows are listed below from the top.
 
@@ -79,6 +79,8 @@ The other pairs of `rfc_ota` are cross-coupled or mirrored. M7 and M8 are each t
 
 Every dummy has its source, drain and gate on one net (TAIL for the input pair, VSS for the mirrors), with the gate tied to its outer strip on Metal1, so the extraction drops it as a shorted device and the schematic needs none.
 
+The sense and transfer switches of `sc_cmfb` lie in one group left of the centre line, in the order SA1P SA2 SA1N SB1P SB2 SB1N. In each bank the NMOS halves of the two sense switches are shifted towards the transfer switch, so the bank is a mirror image about it. OUTP and OUTN take the middle strip of each PMOS half and the bottom plate nets its two outer strips, so the outputs carry the smaller drain area. The last column of the group (BOTBN) stands 1.35 um from the OUTN column.
+
 The capacitors of `sc_cmfb` are three matched pairs, each pair side by side and mirrored about the centre line with 3 um between the bottom plates. The shared top plate of a pair (VCMFB, TOPA, TOPB) is bridged on TopMetal1 and taken down through TopVia1 and a Metal5 island in the gap. The bottom plates leave on Metal5 tabs to columns beyond the switch rows, at the same distance on both sides.
 
 The correction capacitors CICP and CICN are one size, mirrored about the centre line, with their input tabs at the same heights on both sides. The followers XMFR and XMFL are split into two units of three fingers each, in the order R L L R with a one-finger dummy on VF at either end, so that the VIC step VL - VICR does not depend on a gradient across the row.
@@ -109,17 +111,17 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 
 ## 6 Checks
 
-The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit bc7640b, which ended SIGNOFF PASS.
+The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit a8f7e77, which ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
 | drc, kit's KLayout deck | no violation |
 | lvs | 97 devices and 24 ports match |
-| pex | 1177 fF of wiring capacitance, no resistors |
+| pex | 1185 fF of wiring capacitance, no resistors |
 | dc_gain (ota_ac on the extracted netlist) | 70.39 dB at slow, the lowest of four values from 70.39 to 72.86 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
-The deck ran in three parts, the main deck for the front end and for the metals and the maximal deck for the rest, and their logs in `build/signoff/ota_core/drc/` list every rule executed. Among them were the latch-up rules LU.a and LU.b (20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ outside one to a substrate tie), LU.c, LU.c1, LU.d and LU.d1, the wide-metal spacing rules M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e and M5.f, the MIM rules MIM.a to MIM.h, TopMetal1 rules TM1.a and TM1.b, and the well spacing rules NW.b and NW.b1. All reported no error. Density and antenna rules were not run, as the tool notes for a cell without `density = true`.
+The deck ran in three parts, the main deck for the front end and for the metals and the maximal deck for the rest, and their logs in `build/signoff/ota_core/drc/` list every rule executed. Among them were the active, gate and contact rules (Act.a to Act.e, Gat.a to Gat.g, Cnt.a to Cnt.j), the well enclosure rules NW.c to NW.f1, the latch-up rules LU.a and LU.b (20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ outside one to a substrate tie), LU.c, LU.c1, LU.d and LU.d1, the wide-metal spacing rules M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e and M5.f, the via rules V1 to V4, the MIM rules MIM.a to MIM.h, TopMetal1 rules TM1.a and TM1.b, and the well spacing rules NW.b and NW.b1. All reported no error. Density and antenna rules were not run, as the tool notes for a cell without `density = true`.
 
 The fault removes the via from each folding-node column to its mirror's output track, so the output units of M3 and M4 are drawn but not joined to FOLDN and FOLDP. LVS then finds 57 nets in the layout against 55 in the schematic, with the mirror output units on nets of their own, while DRC stays clean. The run can be repeated on a copy:
 
@@ -133,37 +135,37 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 
 ## 7 Extraction
 
-`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors now, so all of it is added by the layout. The figures of `rfc_ota` and `sc_cmfb` are those of the earlier cut without `icmfb`, except on the inputs.
+`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut with the new sense switches.
 
 | net | wiring capacitance (fF) |
 |---|---|
-| OUTN, OUTP | 69.9, 70.9 |
+| OUTN, OUTP | 72.2, 71.0 |
 | FOLDN, FOLDP | 48.3, 48.2 |
 | MIRA, MIRB | 39.6, 39.4 |
 | BOOSTN, BOOSTP | 15.0, 15.1 |
 | INP, INN | 38.3, 38.5 |
-| VCMFB | 48.3 |
-| TOPA, TOPB | 21.9, 26.3 |
-| BOTAP, BOTAN | 20.3, 28.1 |
-| BOTBP, BOTBN | 26.6, 26.9 |
+| VCMFB | 49.0 |
+| TOPA, TOPB | 21.7, 26.0 |
+| BOTAP, BOTAN | 21.9, 28.1 |
+| BOTBP, BOTBN | 27.6, 26.3 |
 | VIC | 20.2 |
 | VL | 40.8 |
 | PAS, PAR | 32.3, 36.1 |
 | HS, HR | 34.8, 33.8 |
-| INP or INN to OUTN or OUTP | 0.04 to 0.06 each |
+| INP or INN to OUTN or OUTP | 0.04 to 0.05 each |
 | INP to INN | 6.1 |
 | PAS to PAR, HS to HR | 6.0, 5.0 |
 
-The inputs gained 14 fF to 15 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two halves of bank A differ by 7.8 fF, because their switches sit in different groups and their channel lines have different lengths.
+The inputs gained 14 fF to 15 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two outputs differ by 1.2 fF. The two halves of bank A differ by 6.2 fF, because their switches sit in different groups and their channel lines have different lengths.
 
 The ota_ac testbench gave the figures below at the typical corner, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
 
 | netlist | DC gain (dB) | unity-gain frequency (MHz) |
 |---|---|---|
-| schematics | 72.27 | 705 |
-| `ota_core` extracted | 72.27 | 598 |
+| schematics | 72.27 | 709 |
+| `ota_core` extracted | 72.27 | 601 |
 
-The other corners of the sign-off run gave 70.39 dB and 470 MHz at slow, 71.29 dB and 688 MHz at cold and 72.86 dB and 748 MHz at fast. On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it.
+The other corners of the sign-off run gave 70.39 dB and 472 MHz at slow, 71.29 dB and 691 MHz at cold and 72.86 dB and 752 MHz at fast. On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it.
 
 ## 8 Design failures
 
@@ -200,3 +202,5 @@ The other corners of the sign-off run gave 70.39 dB and 470 MHz at slow, 71.29 d
 **Operating point at the fast corner.** The dc_gain row gave no value at the fast corner on the first full run, with gmin and source stepping failing. Taking the ten resistor body nodes out of the deck made it converge, so the configuration now starts the operating point from gmin stepping, as section 6 says.
 
 **Coupling between the preamplifier outputs.** The first full extraction gave 27.7 fF from PAS to PAR and 13.8 fF from HS to HR, because their lines were neighbours in both channels and their bridges neighbours at the right end. Putting a supply line between them cut the coupling to 3.6 fF and 4.6 fF, but left PAS at 50 fF and PAR at 62 fF, since PAR then ran beside VDD and VSS over the width of both channels. PAS and PAR now have short lines (PT, TAILF, DIO, VICR, VF) as neighbours, and CHS sits beside CHR, which gave 32 fF and 36 fF on PAS and PAR, 35 fF and 34 fF on HS and HR, and 6.0 fF and 5.0 fF between them.
+
+**Sense switch column beside the output.** With the wider sense switches the BOTBN column of SB1N first stood 0.65 um from the OUTN column and ran beside it through both switch rows. The extraction gave 73.5 fF on OUTN against 70.7 fF on OUTP and 4.7 fF from OUTN to BOTBN against 2.6 fF from OUTP to BOTBP. The group was moved 0.7 um to the left, which gave 72.2 fF and 71.0 fF and 2.9 fF from OUTN to BOTBN without changing the cell outline.
