@@ -14,5 +14,8 @@ The circuit follows the plan of the architecture document, with the changes belo
 | `sc_cmfb` | one refresh bank, charged in phi1 | two banks that take turns, each charged in the phase the other senses, with 4 um top switches | the control node floated on the sense capacitors in phi1, so the output common mode moved between phases by several times the control change that full swing needs | output-common-mode |
 | `rfc_ota` | M9 and M10 108 um / 1 um, boosters 16 um / 0.5 um | M9 and M10 40 um / 0.35 um, booster inputs 48 um / 1 um | less gate on the control node, and headroom for M5 and M6 at full swing on 1.14 V at -40 C | output-common-mode |
 | `bias` | VCMI and VCMO dividers | a third divider for VICR, the phi1 level of the input correction's follower | the follower's gate kicked VCMI each time VIC stepped | input-common-mode |
-| `icmfb` | Cic near 0.33 pF | 0.4 pF a side, stepped by a pair of matched PMOS followers, VIC held from the window to phi1 | the follower loses its gate-source voltage at one end of the range, and 0.33 pF left too little range at the slow corner | input-common-mode |
+| `icmfb` | Cic near 0.33 pF | 0.5 pF a side, stepped by a pair of matched PMOS followers, VIC held from the window to phi1 | the follower loses its gate-source voltage at one end of the range, and the integrator's output device needs about 0.1 V, so the fast corner left too little range with less | input-common-mode |
+| `icmfb` | a small integrator sensing the summing nodes (or the tail) in the window | an always-on preamplifier on the summing nodes with rppd loads, a sample and hold on the window, and an always-biased integrator | an integrator on the summing nodes had a DC gain near 15, which left 6 mV of offset, and switching its tail kicked the summing nodes | input-common-mode |
 | `clockgen` | phases phi1e, phi1, phi2 and the strobe | a correction window PHS, about 21 ns to 32 ns after the clock rises at the typical corner, and a hold phase PHH from the window to phi1 | the input correction must sample after the settling and before the strobe | input-common-mode |
+| `sc_cmfb` | sense switches like the other transmission gates | 2 um NMOS and 10 um PMOS halves | at full swing each output passes through one half only, and the strobe's kick left a swing-dependent charge on the bank with equal halves | output-common-mode |
+| `feedback` | output short of 8 um a half | 24 um a half, six fingers | at the ss corners 0.6 % of each sample was left in the next | output-short |
