@@ -115,8 +115,9 @@ MISMATCH_ALL     := fast cold
 MISMATCH_CORNERS := $(MISMATCH_ALL)
 MISMATCH_SAMPLES := 16
 MISMATCH_DIR     := build/mismatch
+MISMATCH_JOBS    ?= 3
 MISMATCH_COMMAND  = signoff sim $(MISMATCH_CONFIG) convert --corner $(1) \
-                      --samples $(MISMATCH_SAMPLES) -j 3 --out $(MISMATCH_DIR)/$(1)/convert
+                      --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_DIR)/$(1)/convert
 
 PARALLEL         := 3
 TIME             := /usr/bin/time -f "%e %U %S"
