@@ -46,11 +46,11 @@ check:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the whole circuit at the typical corner
-sim: cosim layout
+sim: cosim layout extracted
 	signoff sim signoff/bobrec.toml convert --corner typical --samples 0
 
 # every configuration, whole; the pending list is printed either way
-test: cosim layout check
+test: cosim layout extracted check
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
@@ -96,6 +96,18 @@ $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 	test -f $@ || { cat $(LAYOUT)/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) -c "$$EXTBLOCK" $@
 
+# The whole circuit simulates the extracted core with its fingers joined,
+# which signoff matches against the schematic before it uses it.
+EXTRACTED := build/extracted/ota_core.merged.spice
+
+.PHONY: extracted
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT)/ota_core.gds scripts/merge_fingers.py
+	signoff extract signoff/ota_core.toml ota_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota_core.spice $@
+
 clean:
 	rm -rf build
 
@@ -125,7 +137,7 @@ TIME             := /usr/bin/time -f "%e %U %S"
 .PHONY: crossings crossings-table mismatch mismatch-table
 
 # every bench at every crossing, three at a time, then doc/crossings.md
-crossings: cosim layout
+crossings: cosim layout extracted
 	rm -rf $(CROSSING_DIR)
 	mkdir -p $(CROSSING_DIR)
 	touch $(CROSSING_DIR)/started
@@ -147,7 +159,7 @@ $(CROSSING_DIR)/%.status:
 	    > $(CROSSING_DIR)/$*.log 2>&1; echo $$? > $@
 
 # convert with mismatch samples at each corner, one corner after the other
-mismatch: cosim layout
+mismatch: cosim layout extracted
 	rm -rf $(MISMATCH_DIR)
 	mkdir -p $(MISMATCH_DIR)
 	touch $(MISMATCH_DIR)/started
