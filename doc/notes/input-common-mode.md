@@ -58,4 +58,29 @@ Each of these was seen in a whole-circuit transient (the `cmstep` and `settle` t
 
 ## 4 Results
 
+The figures below come from `signoff sim signoff/bobrec.toml cmstep convert startup --schematic --samples 0` on the schematic with nominal devices, at the sizes of section 1 and before the output short and the sense switches of `sc_cmfb` took their final sizes. They give the summing nodes' common mode against VCMI at the end of phi2 in millivolts. The `cmstep` rest figure is taken in the first cycle after READY rises, the full-scale figure in the fifth full-scale cycle, and `convert` takes its figures with the sensor at rest late in the run (shift), when READY rises (ready) and after the full-scale points (end).
+
+| corner | cmstep rest, 0.5 pF | cmstep full scale, 0.5 pF | cmstep rest, 2 pF | cmstep full scale, 2 pF | convert shift, 0.5 / 2 pF | convert ready, 0.5 / 2 pF | convert end | startup ready | VL (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | -1.22 | 0.06 | -0.53 | -0.76 | -0.11 / 0.01 | -0.99 / -0.47 | -0.60 | -1.00 | 0.29 |
+| slow | 0.29 | -0.60 | -0.91 | -1.07 | -0.56 / -0.49 | -0.96 / -0.90 | -0.69 | -0.97 | 0.44 |
+| cold | -1.38 | -0.13 | -0.43 | -0.45 | -0.08 / -0.03 | -0.70 / -0.37 | -0.53 | -0.67 | 0.44 |
+| fast | -0.73 | -0.22 | -0.43 | -1.09 | -0.29 / 0.36 | -0.84 / -0.28 | -0.66 | -0.85 | 0.11 |
+
+Six of the 36 figures lie between 1.0 mV and 1.4 mV. The two largest are `cmstep` rest figures in the 0.5 pF range, read in the first cycle after READY rises, while the update is still settling from the fast to the slow rate. The extracted core is covered in section 6.
+
 ## 5 Attempts at the 1 mV budget
+
+Each attempt below was run with `cmstep` on the schematic with nominal devices. The figures are the summing nodes' common mode against VCMI at the end of phi2 in millivolts, at rest and at full scale in the 0.5 pF range, then in the 2 pF range.
+
+| attempt | typical | slow | cold | fast |
+|---|---|---|---|---|
+| 1. integrator on the summing nodes, tail steered into a dummy set in the window | -6.09, -6.54, -5.57, -5.78 | | | |
+| 2. preamplifier with NMOS triode loads ahead of the steered integrator | -1.82, -1.81, -2.53, -1.86 | | | |
+| 3. preamplifier, sample and hold, always-biased integrator (0.1 uA, 0.2 uA while READY is low), mirror 2 um / 4 um, Cic 0.4 pF | -1.34, -0.41, -0.96, -1.12 | -1.50, -1.86, -2.03, -2.14 | -0.76, -0.45, -0.88, -0.72 | -0.70, -0.03, -0.21, -0.95 |
+| 4. two-stage preamplifier (gain about 50), integrator 15 nA and 45 nA | -1.73, -1.87, -2.45, -0.61 | -17.0, -15.0, -1.71, -1.33 | | -3.55, -2.95 in the 0.5 pF range, with VL at 0.01 V |
+| 5. two stages, with the first stage alone while READY is low, Cic 0.5 pF | -1.51, -1.71, -2.40, -0.37 | -3.51, -2.05, -1.98, -1.38 | -1.06, -0.67, -1.41, -0.05 | -3.23, -3.37, -2.66, 1.09 |
+| 6. attempt 3 with Cic 0.5 pF | -0.75, -0.44, -1.07, -1.13 | -2.42, -1.66, -2.01, -2.01 | -0.43, -0.40, -0.99, -0.72 | -0.86, -0.18, -0.44, -1.11 |
+| 7. attempt 6 with a 0.5 um / 8 um mirror, half-size dummies on the hold switches, 0.2 uA while READY is low (as built) | -1.22, 0.06, -0.53, -0.76 | 0.29, -0.60, -0.91, -1.07 | -1.38, -0.13, -0.43, -0.45 | -0.73, -0.22, -0.43, -1.09 |
+
+A DC deck of the preamplifier and integrator alone puts the static offset of attempt 7 under 0.5 mV over the range of VL at the four corners, and that of two stages under 0.25 mV. What is left in the whole circuit is dynamic: the summing nodes and VCMI still move by a few tenths of a millivolt late in phi2, after the window; the update is disturbed when READY switches its rate; and the signal-dependent part of the common mode (output common mode through Cf, section 6 of the note on the output common mode) is followed by the update over a few cycles. Two stages did not help, because the loop gain a cycle then forced a current of 15 nA to 45 nA, which slewed too slowly to learn within the wait after reset.
