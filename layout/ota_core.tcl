@@ -905,9 +905,14 @@ set icm [read_subckt [file join $spice_dir icmfb.spice] icmfb]
 set cic_gap 5.0
 
 # Each row has a channel of its own with the nets that it uses. A net on
-# both is bridged by a column beyond the right end of the rows.
-set icm_nets(upper) {LREADY INP VCMI INN PT PAS TAILF PAR DIO TAIL VDD VSS HS VBP HR VL}
-set icm_nets(lower) {PAS VICR DR DL VDD VSS HS VBP HR VL VIC PH1 PH1B PHH PHHB PHS PHSB VF PAR}
+# both is bridged by a column beyond the right end of the rows. The
+# preamplifier outputs and the held nodes lie next to their row between
+# supply lines, VSS VDD VSS VDD VSS, so that each node of a pair has the same
+# neighbours and none that moves. A name such as VSS.2 is an extra line of
+# its net, joined on the bridges.
+set icm_sense {VSS HS VDD HR VSS.2 PAS VDD.2 PAR VSS.3}
+set icm_nets(upper) [concat $icm_sense {LREADY INP VCMI INN PT TAILF DIO TAIL VBP VL}]
+set icm_nets(lower) [concat {VICR DR DL VBP VL VIC PH1 PH1B PHH PHHB PHS PHSB VF} $icm_sense]
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
@@ -936,6 +941,10 @@ proc icm_geometry {name} {
             set half [expr {$half + 0.45}]
         }
         set columns [list [expr {-$half}] $half [expr {max(1.2, $half + 0.62)}]]
+        if {$kind eq "strips"} {
+            # drain away from the gate column, so the gate runs beside its source
+            set columns [list $half [expr {-$half}] [lindex $columns 2]]
+        }
     }
     set left [expr {max(-[tcl::mathfunc::min {*}[lrange $columns 0 1]] + 0.2, $aw / 2.0)}]
     set right [expr {max([lindex $columns 2] + 0.2, $aw / 2.0)}]
@@ -998,8 +1007,9 @@ proc icm_tie {left right y tie_y type tie_net half_high x_column} {
 }
 
 # Devices of the netlist side by side from x0 in direction dir, each alone
-# with its columns, in a well or on a tie of the given net
-proc icm_group {names x0 dir y side tie_y tie_net} {
+# with its columns, in a well or on a tie of the given net. Those listed in
+# mirrored are drawn with their columns mirrored about their centre.
+proc icm_group {names x0 dir y side tie_y tie_net {mirrored {}}} {
     set ::icm_channel [expr {$side eq "bottom" ? "upper" : "lower"}]
     set total 0.4
     foreach name $names {
@@ -1018,9 +1028,15 @@ proc icm_group {names x0 dir y side tie_y tie_net} {
             error "$name has its bulk on $bulk, not on $tie_net"
         }
         lassign [icm_geometry $name] kind pitch xs xd xg left right
+        set mirror 1
+        if {$name in $mirrored} {
+            set mirror -1
+            lassign [list [expr {-$xs}] [expr {-$xd}] [expr {-$xg}] $right $left] xs xd xg left right
+        }
         set finger [expr {$w / $ng}]
         set cx [expr {$cursor + $left}]
         set cursor [expr {$cx + $right + 0.8}]
+        set ::icm_cx($name) $cx
         set half_high [expr {max($half_high, $finger / 2.0)}]
         set unit [list [list $name $gate $drain $source $side]]
         switch $kind {
@@ -1044,7 +1060,7 @@ proc icm_group {names x0 dir y side tie_y tie_net} {
             drawn {
                 unit_row $type $finger $l 1 $cx $y $unit {}
                 foreach k {0 1} offset [list $xs $xd] net [list $source $drain] {
-                    set sx [expr {$cx + ($k - 0.5) * $pitch}]
+                    set sx [expr {$cx + $mirror * ($k - 0.5) * $pitch}]
                     set x [expr {$cx + $offset}]
                     set y_out [expr {$y - $sign * ($finger / 2.0 + 0.55 + 0.8 * $k)}]
                     rect m1 [expr {$sx - $::strip_half}] [expr {min($y, $y_out - 0.2)}] \
@@ -1065,7 +1081,8 @@ proc icm_group {names x0 dir y side tie_y tie_net} {
             set y1 [expr {$y + $sign * [pad_in $finger]}]
             set y2 [expr {$y + $sign * [bar_out $finger]}]
         }
-        rect m1 [expr {$cx - 0.13}] [expr {min($y1, $y2)}] [expr {$cx + $xg + 0.2}] [expr {max($y1, $y2)}]
+        rect m1 [expr {min($cx - 0.13, $cx + $xg - 0.2)}] [expr {min($y1, $y2)}] \
+                [expr {max($cx + 0.13, $cx + $xg + 0.2)}] [expr {max($y1, $y2)}]
         to_icm [expr {$cx + $xg}] $gate {} [expr {($y1 + $y2) / 2.0}]
     }
     set right [expr {$cursor + 0.8}]
@@ -1207,7 +1224,7 @@ column $x_vbp [icm_y VBP] $y_bottom
 # their TAIL well and its NMOS mirror on the right
 set span_pre  [icm_group {XMPRP XMPSP XMPSN XMPRN} [expr {$xc - 2.4}] -1 $y_upper bottom $y_tie_up PT]
 set span_src  [icm_group {XMPT XMTS XMTF XMTE} [expr {[lindex $span_pre 0] - 3.0}] -1 $y_upper bottom $y_tie_up VDD]
-set span_pair [icm_group {XMSP XMRP XMRN XMSN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up TAIL]
+set span_pair [icm_group {XMSP XMRP XMRN XMSN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up TAIL {XMRN XMSN}]
 set span_mir  [icm_group {XMLD XMLO} [expr {[lindex $span_pair 1] + 2.2}] 1 $y_upper bottom $y_tie_up VSS]
 
 # Lower row: the followers in their VF well on the left, the current source,
@@ -1215,20 +1232,25 @@ set span_mir  [icm_group {XMLD XMLO} [expr {[lindex $span_pair 1] + 2.2}] 1 $y_u
 # switches and the sampling switches with their dummies
 set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
 set span_supply [icm_group {XMFI XMFH XMFD} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
-set span_switch [icm_group {XMSR XMSL XMHS XMDS XMDR XMHR} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
+set span_sample [icm_group {XMHS XMDS XMDR XMHR} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS {XMDR XMHR}]
+set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_sample 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
 
-# Hold capacitors: CH on the centre line, CHS and CHR either side of it
+# Hold capacitors: CH on the centre line, CHS and CHR side by side under
+# their own sampling switches, clear of the VDD well and of DR and DL
 lassign [part $icm XCH] model top_net bottom_net hold_w
 lassign [part $icm XCHS] model top_net bottom_net sample_w
 set y_hold [expr {$y_tie_low - 2.6 - ($hold_w + 1.2) / 2.0}]
 set y_below [icm_mim XCH $xc $y_hold]
-set offset [expr {($hold_w + $sample_w) / 2.0 + 1.2 + 3.0}]
-icm_mim XCHS [expr {$xc + $offset}] $y_hold -1
-icm_mim XCHR [expr {$xc + $offset + $sample_w + 4.2}] $y_hold 1
+set x_sample [expr {($icm_cx(XMHS) + $icm_cx(XMHR)) / 2.0}]
+set sample_pitch [expr {$sample_w + 3.2}]
+icm_mim XCHS [expr {$x_sample - $sample_pitch / 2.0}] $y_hold -1
+icm_mim XCHR [expr {$x_sample + $sample_pitch / 2.0}] $y_hold 1
+set x_sample_right [expr {$x_sample + ($sample_pitch + $sample_w) / 2.0 + 0.6}]
 
 # Preamplifier loads: the two chains of five rppd interleaved in rows, each
 # body horizontal, the links between rows on Metal3 beyond the ends, the
-# heads taken up on the left and the VSS ends joined on the right
+# heads taken up on the right beyond CHR, next to the sampling switches,
+# and the VSS ends joined on the left
 set chains {{XRAS1 XRAS2 XRAS3 XRAS4 XRAS5} {XRAR1 XRAR2 XRAR3 XRAR4 XRAR5}}
 set load_w [dict get $icm XRAS1 w]
 set load_l [dict get $icm XRAS1 l]
@@ -1247,7 +1269,7 @@ foreach name $rows {
     poly_resistor_flat $name $w $l $xc $y_row
     set chain [expr {$index % 2}]
     set position [expr {$index / 2}]
-    set flip [expr {$position % 2 ? 1 : -1}]
+    set flip [expr {$position % 2 ? -1 : 1}]
     foreach net [list $net_a $net_b] end [list $flip [expr {-$flip}]] {
         lappend load_ends($net) [list [expr {$xc + $end * $reach}] $y_row $end $chain]
     }
@@ -1261,7 +1283,10 @@ foreach net [lsort [array names load_ends]] {
     set ys {}
     foreach entry $ends { lappend ys [lindex $entry 1] }
     lassign [lindex $ends 0] x_end y_end end chain
-    if {$net in $load_heads || $net eq "VSS"} {
+    if {$net in $load_heads} {
+        set x [free_x [expr {max($x_end + 2.4, $x_sample_right + 1.0, [lindex $span_switch 1] + 0.6) + 0.8 * $chain}] $end \
+                   [tcl::mathfunc::min {*}$ys] [icm_y $net]]
+    } elseif {$net eq "VSS"} {
         set x [free_x [expr {$x_end + $end * (2.4 + 0.8 * $chain)}] $end \
                    [tcl::mathfunc::min {*}$ys] [icm_y $net]]
     } else {
@@ -1279,7 +1304,7 @@ foreach net [lsort [array names load_ends]] {
     }
 }
 set res_span [list [expr {$xc - $reach - 4.0}] [expr {$xc + $reach + 3.0}]]
-set icm_spans [concat $span_follow $span_supply $span_switch $span_pre $span_src $span_pair $span_mir $res_span]
+set icm_spans [concat $span_follow $span_supply $span_sample $span_switch $span_pre $span_src $span_pair $span_mir $res_span]
 
 # PH1 and PH1B from the CMFB channel, VDD and VSS from the amplifier's lower
 # ties, on columns along the left edge
@@ -1296,16 +1321,55 @@ foreach net {VDD VSS} offset {-1.6 -2.4} y [list $y_vddlow $y_ptap_low] x_tie [l
 }
 set x_icm_edge [expr {$x_link - 3.2}]
 
-# Bridges between the channels
+# Bridges between the channels: the sense group in the order of its lines,
+# so that each sense bridge runs between a VSS and a VDD bridge, then the
+# other nets a little further out
+proc net_of {line} { return [lindex [split $line .] 0] }
 set x_bridge [expr {[tcl::mathfunc::max {*}[concat $icm_spans]] + 1.0}]
+set bridged {}
 foreach net $icm_nets(upper) {
     if {[info exists icm_x(upper,$net)] && [info exists icm_x(lower,$net)]
             && ![llength [lmap x $icm_x(upper,$net) {expr {$x in $icm_x(lower,$net) ? $x : [continue]}}]]} {
-        riser $x_bridge [list [icm_y $net upper] [icm_y $net lower]]
-        lappend icm_x(upper,$net) $x_bridge
-        lappend icm_x(lower,$net) $x_bridge
-        set x_bridge [expr {$x_bridge + 0.8}]
+        lappend bridged $net
     }
+}
+set order [lmap line $icm_sense {net_of $line}]
+foreach net $bridged {
+    if {$net ni $order} { lappend order GAP $net }
+}
+foreach net $order {
+    if {$net eq "GAP"} {
+        set sense_right $x_bridge
+        set x_bridge [expr {$x_bridge + 0.8}]
+        continue
+    }
+    set ys {}
+    foreach channel {upper lower} {
+        foreach line $icm_nets($channel) {
+            if {[net_of $line] eq $net} { lappend ys [expr {$y_icm($channel) - 0.62 * [lsearch -exact $icm_nets($channel) $line]}] }
+        }
+    }
+    riser $x_bridge $ys
+    lappend icm_x(upper,$net) $x_bridge
+    lappend icm_x(lower,$net) $x_bridge
+    lappend bridge_x($net) $x_bridge
+    set x_bridge [expr {$x_bridge + 0.8}]
+}
+
+# The two lines of a pair span the same length, and the supply lines of the
+# group span the whole group
+set sense_right [expr {$x_bridge - 0.8}]
+foreach channel {upper lower} {
+    set starts {}
+    foreach pair {{HS HR} {PAS PAR}} {
+        set xs [concat $icm_x($channel,[lindex $pair 0]) $icm_x($channel,[lindex $pair 1])]
+        foreach net $pair {
+            lappend icm_x($channel,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+        lappend starts [tcl::mathfunc::min {*}$xs]
+    }
+    set sense_left($channel) [expr {[tcl::mathfunc::min {*}$starts] - 1.0}]
+    foreach net {VSS VDD} { lappend icm_x($channel,$net) $sense_left($channel) $sense_right }
 }
 
 # Channel lines, those of ports out to the left edge in the first channel
@@ -1313,6 +1377,10 @@ foreach net $icm_nets(upper) {
 set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
 foreach channel {upper lower} {
     foreach net $icm_nets($channel) {
+        if {$net ne [net_of $net]} {
+            track $sense_left($channel) [expr {$sense_right + 0.3}] [icm_y $net $channel]
+            continue
+        }
         set edge [expr {$net in $icm_ports && ($channel eq "upper" || $net ni $icm_nets(upper))}]
         if {[info exists icm_x($channel,$net)]} {
             set x1 [expr {[tcl::mathfunc::min {*}$icm_x($channel,$net)] - 0.3}]
