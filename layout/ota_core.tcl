@@ -1224,7 +1224,7 @@ column $x_vbp [icm_y VBP] $y_bottom
 # their TAIL well and its NMOS mirror on the right
 set span_pre  [icm_group {XMPRP XMPSP XMPSN XMPRN} [expr {$xc - 2.4}] -1 $y_upper bottom $y_tie_up PT]
 set span_src  [icm_group {XMPT XMTS XMTF XMTE} [expr {[lindex $span_pre 0] - 3.0}] -1 $y_upper bottom $y_tie_up VDD]
-set span_pair [icm_group {XMSP XMRP XMRN XMSN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up TAIL {XMRN XMSN}]
+set span_pair [icm_group {XMSP XMRP XMRN XMSN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up TAIL {XMRP XMSN}]
 set span_mir  [icm_group {XMLD XMLO} [expr {[lindex $span_pair 1] + 2.2}] 1 $y_upper bottom $y_tie_up VSS]
 
 # Lower row: the followers in their VF well on the left, the current source,
