@@ -989,7 +989,22 @@ proc icm_y {net {channel {}}} {
 }
 proc to_icm {x net {vias {}} {stacks {}}} {
     riser $x [concat $vias [icm_y $net]] $stacks
+    set ends [concat $vias $stacks]
+    if {[llength $ends]} { partner_stub $x $net [lindex $ends 0] }
     lappend ::icm_x($::icm_channel,$net) $x
+}
+
+# The two nodes of a pair lie two lines apart in the sense group, so a
+# column to the nearer line runs on without a via to the farther one. Both
+# columns then pass the same neighbours over the same length.
+set icm_partner {HS HR HR HS PAS PAR PAR PAS}
+proc partner_stub {x net y_from} {
+    if {![dict exists $::icm_partner $net]} { return }
+    set own [icm_y $net]
+    set other [icm_y [dict get $::icm_partner $net]]
+    if {abs($other - $y_from) > abs($own - $y_from)} {
+        column $x $own [expr {$other > $own ? $other + 0.2 : $other - 0.2}]
+    }
 }
 set y_lower   [expr {[icm_y [lindex $icm_nets(lower) end] lower] - 1.2 - $lower_half}]
 set y_tie_low [expr {$y_lower - 0.9 - $lower_half}]
@@ -1172,6 +1187,7 @@ proc icm_mim {name cx cy {outward -1}} {
         stack_m5 $x $y_stack
         to_icm $x $net
         column $x [icm_y $net] [expr {$y_stack - 0.25}]
+        partner_stub $x $net $y_stack
     }
     return [expr {$cy - $plate / 2.0}]
 }
