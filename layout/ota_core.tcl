@@ -1355,7 +1355,6 @@ foreach net $bridged {
 }
 foreach net $order {
     if {$net eq "GAP"} {
-        set sense_right $x_bridge
         set x_bridge [expr {$x_bridge + 0.8}]
         continue
     }
@@ -1374,7 +1373,7 @@ foreach net $order {
 
 # The two lines of a pair span the same length, and the supply lines of the
 # group span the whole group
-set sense_right [expr {$x_bridge - 0.8}]
+set sense_right [tcl::mathfunc::max {*}[concat {*}[lmap line $icm_sense {set bridge_x([net_of $line])}]]]
 foreach channel {upper lower} {
     set starts {}
     foreach pair {{HS HR} {PAS PAR}} {

@@ -4,7 +4,7 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS, MIM and poly resistor generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device, then adds EXTBlock over every resistor body, which Magic leaves out. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. In the `rfc_ota` and `sc_cmfb` sections the w, l and ng of each device, as the netlist gives them, are variables at the top of the section, with its number of units where it is split. The `icmfb` section reads them, with the nets of every terminal, from `spice/icmfb.spice` itself. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
-The cell is 91.9 um wide and 221.8 um high, and the sign-off tool gives its area as 20384 um2. It holds `rfc_ota` at the sizes frozen for layout (commit 611236b of the common-mode work), `sc_cmfb` at its netlist of commit a0412c0, whose sense switches have a 2 um NMOS half and a 10 um PMOS half of two fingers, all at l = 0.5 um, and `icmfb` at its netlist of commit f61578f, with the resistively loaded preamplifier, the sampled inputs of the integrator and the 0.5 pF correction capacitors. `icmfb` takes the lower 95 um of the cell, most of it for its ten 57 um load resistors and its five capacitors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+The cell is 95.1 um wide and 225.6 um high, and the sign-off tool gives its area as 21448 um2. It holds `rfc_ota` at the sizes frozen for layout (commit 611236b of the common-mode work), `sc_cmfb` at its netlist of commit a0412c0, whose sense switches have a 2 um NMOS half and a 10 um PMOS half of two fingers, all at l = 0.5 um, and `icmfb` at its netlist of commit f61578f, with the resistively loaded preamplifier, the sampled inputs of the integrator and the 0.5 pF correction capacitors. `icmfb` takes the lower 95 um of the cell, most of it for its ten 57 um load resistors and its five capacitors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
 ## 2 Floorplan
 
@@ -42,18 +42,20 @@ Each transmission gate of `sc_cmfb` is one unit in each switch row, and one Meta
 | correction capacitors | CICP left, CICN right, 5 um apart | |
 | ties | n+ to VDD, PT and TAIL, p+ to VSS | |
 | upper row, gate pads below | XMPT XMTS XMTF XMTE, then XMPRP XMPSP XMPSN XMPRN left of the centre line, XMSP XMRP XMRN XMSN, then XMLD XMLO right of it | VDD, PT, TAIL, substrate |
-| upper channel | 16 Metal2 lines, one for each net of the upper row | |
-| lower channel | 19 Metal2 lines, one for each net of the lower row | |
-| lower row, gate pads on top | XMFR and XMFL left of the centre line, XMFI XMFH XMFD, then XMSR XMSL XMHS XMDS XMDR XMHR right of it | VF, VDD, substrate |
+| upper channel | sense group, then 10 Metal2 lines, one for each other net of the upper row | |
+| lower channel | 13 Metal2 lines, one for each other net of the lower row, then the sense group | |
+| lower row, gate pads on top | XMFR and XMFL left of the centre line, XMFI XMFH XMFD, then XMHS XMDS XMDR XMHR, then XMSR XMSL right of it | VF, VDD, substrate |
 | ties | n+ to VF and to VDD, p+ to VSS | |
-| hold capacitors | CH on the centre line, CHS and CHR to its right | |
+| hold capacitors | CH on the centre line, CHS and CHR under the sampling switches | |
 | load resistors | XRAS1 to XRAS5 and XRAR1 to XRAR5 in ten rows | |
 
 Each device meets the channel of its row through Metal3 columns on its drain and source tracks and on its gate bar. Single-finger devices from 1 um to 1.3 um wide take one column on each strip instead of tracks. Narrower ones (the 0.15 um tail sources, the 0.5 um tail switch, the 0.25 um and 0.5 um sampling switches and the 0.5 um mirror) have their strips drawn out on Metal1 away from the gate pads, at two heights, to columns beside the device. A net used by both rows is joined between the two channels by a column beyond the right end of the rows. The script prints any two Metal3 columns of different nets closer than the spacing rule. The distance from each row to its tie and its channel follows the tallest finger of the row.
 
 The correction capacitors have VIC on their top plates, bridged on TopMetal1 low in the gap between them and taken down through a Metal5 island to the VIC line. INP and INN are on their bottom plates. Each input column ends on a Metal5 tab near the top edge of its capacitor, and a second tab near the bottom edge takes the input on down to the preamplifier gates, so the two input columns do not run side by side past the capacitors. Each hold capacitor takes its top plate up on TopMetal1 and its bottom plate on Metal5 to two via stacks 2.3 um above it, and from there on two columns to the lower channel. The script moves each of those columns sideways until it clears every column already drawn.
 
-The load resistors lie along x, 1.8 um apart, with the two chains interleaved (XRAS1, XRAR1, XRAS2 and so on from the top). Each resistor is joined to the next of its chain by a Metal3 link beyond its end, 0.8 um out for one chain and 1.6 um out for the other. The heads PAS and PAR leave on the left and the two VSS ends join on the right, each on a column to the lower channel. PH1 and PH1B come down from the CMFB channel on two Metal3 columns along the left edge, as do VDD and VSS from the amplifier's lower VDD tie and lower substrate tie. VBP continues down from its input column.
+Each channel holds a sense group of nine lines on the side nearest its row, in the order VSS, HS, VDD, HR, VSS, PAS, VDD, PAR, VSS from the top in both channels. Each node of the two pairs thus lies between a VSS and a VDD line, and none lies beside a line that moves. The supply lines of the group span the whole group, and both lines of a pair span the same length. The two nodes of a pair are two lines apart, so each column to the nearer line runs on without a via to the line of its partner, and both columns pass the same neighbours over the same length. The group is bridged between the channels in the same order (VSS, HS, VDD, HR, VSS, PAS, VDD, PAR, VSS), each bridge with a Via2 on every line of its net, so each sense bridge runs between a VSS and a VDD bridge. VL is bridged 0.8 um further out.
+
+The load resistors lie along x, 1.8 um apart, with the two chains interleaved (XRAS1, XRAR1, XRAS2 and so on from the top). Each resistor is joined to the next of its chain by a Metal3 link beyond its end, 0.8 um out for one chain and 1.6 um out for the other. The heads PAS and PAR leave on the right, beyond CHR and the XMSR XMSL group, and the two VSS ends join on the left, each on a column to the lower channel. The heads are kept clear of CHR, whose bottom plate is HR, and of the DR and DL columns. PH1 and PH1B come down from the CMFB channel on two Metal3 columns along the left edge, as do VDD and VSS from the amplifier's lower VDD tie and lower substrate tie. VBP continues down from its input column.
 
 ## 3 Matching
 
@@ -85,7 +87,7 @@ The capacitors of `sc_cmfb` are three matched pairs, each pair side by side and 
 
 The correction capacitors CICP and CICN are one size, mirrored about the centre line, with their input tabs at the same heights on both sides. The followers XMFR and XMFL are split into two units of three fingers each, in the order R L L R with a one-finger dummy on VF at either end, so that the VIC step VL - VICR does not depend on a gradient across the row.
 
-The preamplifier's four input devices share one PT well in the order XMPRP XMPSP XMPSN XMPRN, so the pair on INP and INN and the pair on VCMI have one centroid. The integrator's devices share one TAIL well in the order XMSP XMRP XMRN XMSN for the same reason. The two load chains are interleaved row by row. CHS and CHR sit side by side right of CH, under the sampling switches, so that HS and HR have wiring of about the same length.
+The preamplifier's four input devices share one PT well in the order XMPRP XMPSP XMPSN XMPRN, so the pair on INP and INN and the pair on VCMI have one centroid. The integrator's devices share one TAIL well in the order XMSP XMRP XMRN XMSN for the same reason. Their drains take the outer strip and their sources the strip beside the gate column, and XMRP and XMSN are drawn mirrored, so each HS or HR gate column has TAIL on one side and the other gate on the other, and neither runs beside VL or DIO. The sampling switches and their dummies form a group of their own in the order XMHS XMDS XMDR XMHR, the last two mirrored, so the group is a mirror image about its centre with the two PHSB gate columns in the middle. XMSR and XMSL, whose drains DR and DL swing by some hundred millivolts, sit in a separate group 2.2 um to the right. CHS and CHR sit under the sampling group, mirrored about its centre, with their HS and HR columns facing each other and their VSS columns outside. The two load chains are interleaved row by row.
 
 ## 4 Wells and ties
 
@@ -111,13 +113,13 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 
 ## 6 Checks
 
-The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit a8f7e77, which ended SIGNOFF PASS.
+The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit ad8c34f, which ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
 | drc, kit's KLayout deck | no violation |
 | lvs | 97 devices and 24 ports match |
-| pex | 1185 fF of wiring capacitance, no resistors |
+| pex | 1271 fF of wiring capacitance, no resistors |
 | dc_gain (ota_ac on the extracted netlist) | 70.39 dB at slow, the lowest of four values from 70.39 to 72.86 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
@@ -135,7 +137,7 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 
 ## 7 Extraction
 
-`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut with the new sense switches.
+`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut of commit ad8c34f.
 
 | net | wiring capacitance (fF) |
 |---|---|
@@ -143,20 +145,20 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 | FOLDN, FOLDP | 48.3, 48.2 |
 | MIRA, MIRB | 39.6, 39.4 |
 | BOOSTN, BOOSTP | 15.0, 15.1 |
-| INP, INN | 38.3, 38.5 |
+| INP, INN | 40.6, 40.5 |
 | VCMFB | 49.0 |
 | TOPA, TOPB | 21.7, 26.0 |
 | BOTAP, BOTAN | 21.9, 28.1 |
 | BOTBP, BOTBN | 27.6, 26.3 |
-| VIC | 20.2 |
-| VL | 40.8 |
-| PAS, PAR | 32.3, 36.1 |
-| HS, HR | 34.8, 33.8 |
+| VIC | 21.4 |
+| VL | 31.3 |
+| PAS, PAR | 54.5, 54.5 |
+| HS, HR | 42.0, 42.4 |
 | INP or INN to OUTN or OUTP | 0.04 to 0.05 each |
-| INP to INN | 6.1 |
-| PAS to PAR, HS to HR | 6.0, 5.0 |
+| INP to INN | 6.6 |
+| PAS to PAR, HS to HR | 3.1, 1.2 |
 
-The inputs gained 14 fF to 15 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier. INP to INN rose from 4.1 fF to 6.1 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two outputs differ by 1.2 fF. The two halves of bank A differ by 6.2 fF, because their switches sit in different groups and their channel lines have different lengths.
+The inputs gained 16 fF to 17 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier, which cross the sense group of the upper channel. INP to INN rose from 4.1 fF to 6.6 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two outputs differ by 1.2 fF. The two halves of bank A differ by 6.2 fF, because their switches sit in different groups and their channel lines have different lengths.
 
 The ota_ac testbench gave the figures below at the typical corner, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
 
@@ -165,7 +167,38 @@ The ota_ac testbench gave the figures below at the typical corner, run with `sig
 | schematics | 72.27 | 709 |
 | `ota_core` extracted | 72.27 | 601 |
 
-The other corners of the sign-off run gave 70.39 dB and 472 MHz at slow, 71.29 dB and 691 MHz at cold and 72.86 dB and 752 MHz at fast. On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it.
+The sign-off run of commit ad8c34f gave DC gains from 70.39 dB (slow) to 72.86 dB (fast), the same as the run of commit a8f7e77, whose unity-gain frequencies were 472 MHz at slow, 691 MHz at cold and 752 MHz at fast. Those three were not run again on the present cut. On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it.
+
+### 7.1 Sense nodes of the input correction
+
+The preamplifier outputs PAS and PAR and the held nodes HS and HR form two pairs whose difference is the error signal of `icmfb`, so any unequal coupling from a net that moves within the cycle becomes an offset of the summing nodes' common mode. VL moves by about 25 mV within each cycle, VF, DR and DL by a few hundred millivolts, VIC steps every phase, and PHS, PHSB, PH1 and PH1B are clocks. The table gives the extracted capacitance of each sense node in fF, in total and to the other nets, from `build/extracted/ota_core.spice` of commit 37818fb (before) and of commit ad8c34f (after). A figure of 0.00 is under 5 aF, and every cell left empty is the node itself.
+
+| net | layout | total | VSS | VDD | HS | HR | PAS | PAR | VL | VF | DR | DL | VIC | DIO | TAIL | PT | VICR | VCMI | INP | INN | PHS | PHSB | PH1B |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| HS | before | 34.79 | 17.75 | 3.33 |  | 4.99 | 0.17 | 0.62 | 4.21 | 0.00 | 0.06 | 0.06 | 0.02 | 0.03 | 1.78 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.41 | 0.96 | 0.33 |
+| HS | after | 42.04 | 20.22 | 15.06 |  | 1.17 | 0.11 | 0.37 | 0.24 | 0.00 | 0.04 | 0.03 | 0.02 | 0.19 | 2.65 | 0.00 | 0.00 | 0.00 | 0.00 | 0.02 | 0.43 | 1.41 | 0.03 |
+| HR | before | 33.80 | 6.52 | 0.15 | 4.99 |  | 0.37 | 0.38 | 13.79 | 0.00 | 1.30 | 0.04 | 0.01 | 2.93 | 1.68 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.19 | 1.34 | 0.04 |
+| HR | after | 42.43 | 20.65 | 15.01 | 1.17 |  | 0.40 | 0.14 | 0.16 | 0.00 | 0.04 | 0.03 | 0.01 | 0.26 | 2.64 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.43 | 1.41 | 0.03 |
+| PAS | before | 32.33 | 8.79 | 0.65 | 0.17 | 0.37 |  | 6.01 | 1.82 | 0.00 | 1.07 | 0.08 | 0.13 | 0.26 | 0.29 | 4.83 | 4.64 | 0.15 | 0.49 | 0.56 | 1.00 | 0.05 | 0.05 |
+| PAS | after | 54.47 | 24.66 | 19.92 | 0.11 | 0.40 |  | 3.10 | 0.19 | 0.00 | 0.04 | 0.03 | 0.05 | 0.18 | 0.20 | 3.21 | 0.00 | 0.19 | 0.59 | 0.45 | 0.97 | 0.06 | 0.03 |
+| PAR | before | 36.14 | 7.47 | 1.21 | 0.62 | 0.38 | 6.01 |  | 0.49 | 3.93 | 0.50 | 0.12 | 0.21 | 6.09 | 1.42 | 2.92 | 0.21 | 0.85 | 0.07 | 0.11 | 0.79 | 2.19 | 0.06 |
+| PAR | after | 54.47 | 24.76 | 19.86 | 0.37 | 0.14 | 3.10 |  | 0.19 | 0.00 | 0.04 | 0.03 | 0.06 | 0.18 | 0.20 | 3.21 | 0.00 | 0.83 | 0.09 | 0.19 | 0.97 | 0.06 | 0.03 |
+
+On the present cut HS and HR differ by at most 0.08 fF to every net that moves, the largest being VL (0.24 fF against 0.16 fF) and DIO (0.19 fF against 0.26 fF) from the integrator's own columns. They differ by 0.43 fF to VSS and by 0.39 fF in total. PAS and PAR match to within 0.1 fF on every net but the gate nets of their own preamplifier devices, which couple INP and INN (1.04 fF together) to PAS and VCMI (0.83 fF) to PAR. The cost is the supply lines of the sense group, which raised PAS and PAR from 32 fF and 36 fF to 54.5 fF and HS and HR from 34 fF and 35 fF to 42 fF, and the cell grew from 91.9 um by 221.8 um to 95.1 um by 225.6 um.
+
+### 7.2 Common mode of the summing nodes
+
+The `cmstep` testbench of `signoff/bobrec.toml` simulates the whole circuit with `build/extracted/ota_core.merged.spice`. It was run with `signoff sim signoff/bobrec.toml cmstep --corner typical --samples 0` after `make -s cosim layout extracted`, in a copy of the tree for each cut, and once with `--schematic` added. The table gives its figures in mV, r0 for the 0.5 pF range and r1 for the 2 pF range.
+
+| netlist | icm_rest_r0_mv | icm_fs_r0_mv | icm_rest_r1_mv | icm_fs_r1_mv | ocm_phase_swing_r0_mv | ocm_phase_swing_r1_mv |
+|---|---|---|---|---|---|---|
+| schematics | -0.92 | 0.41 | -0.59 | -0.79 | -0.86 | -0.38 |
+| extracted, commit 37818fb | 5.80 | 3.27 | 2.20 | 2.53 | 0.03 | 0.78 |
+| extracted, commit 1d312ab | 1.55 | -0.30 | -1.23 | -0.61 | 0.18 | 0.88 |
+| extracted, commit 1cbc4e3 | 1.56 | -0.32 | -1.24 | -0.62 | 0.18 | 0.88 |
+| extracted, commit ad8c34f | 1.70 | -0.24 | -1.15 | -0.51 | 0.17 | 0.88 |
+
+Commit 1d312ab holds the sense group, the hold capacitors under their switches, the load heads on the right, the mirrored sampling group and the integrator drains moved away from the gate columns. Commit 1cbc4e3 puts the HS and HR gate columns side by side, and commit ad8c34f adds the stubs to the partner lines. Three of the four figures are within 1 mV of zero on the present cut, and icm_fs_r1_mv is 0.28 mV from the schematic. icm_rest_r0_mv stays at 1.70 mV, 2.6 mV above the schematic. It is not set by the sense nodes alone. With every extracted capacitor on PAS and PAR taken out of a copy of the deck by hand it rose to 2.87 mV, while icm_rest_r1_mv moved from -1.15 mV to -0.54 mV, so this figure depends on the dynamics of the correction and not only on the balance of the pairs.
 
 ## 8 Design failures
 
@@ -204,3 +237,9 @@ The other corners of the sign-off run gave 70.39 dB and 472 MHz at slow, 71.29 d
 **Coupling between the preamplifier outputs.** The first full extraction gave 27.7 fF from PAS to PAR and 13.8 fF from HS to HR, because their lines were neighbours in both channels and their bridges neighbours at the right end. Putting a supply line between them cut the coupling to 3.6 fF and 4.6 fF, but left PAS at 50 fF and PAR at 62 fF, since PAR then ran beside VDD and VSS over the width of both channels. PAS and PAR now have short lines (PT, TAILF, DIO, VICR, VF) as neighbours, and CHS sits beside CHR, which gave 32 fF and 36 fF on PAS and PAR, 35 fF and 34 fF on HS and HR, and 6.0 fF and 5.0 fF between them.
 
 **Sense switch column beside the output.** With the wider sense switches the BOTBN column of SB1N first stood 0.65 um from the OUTN column and ran beside it through both switch rows. The extraction gave 73.5 fF on OUTN against 70.7 fF on OUTP and 4.7 fF from OUTN to BOTBN against 2.6 fF from OUTP to BOTBP. The group was moved 0.7 um to the left, which gave 72.2 fF and 71.0 fF and 2.9 fF from OUTN to BOTBN without changing the cell outline.
+
+**Unequal coupling of the sense pairs.** On the whole circuit the extracted core settled the summing nodes' common mode 2.2 mV to 5.8 mV above VCMI at the typical corner in `cmstep`, against -0.9 mV to +0.4 mV on the schematics. HR had 13.8 fF to VL against 4.2 fF on HS, because the HR line lay beside the VL line in both channels and the HR bridge between the HS and VL bridges. PAR saw 6.1 fF of DIO and 3.9 fF of VF as its channel neighbours, and PAS saw 4.6 fF of VICR. CHS stood with its columns beside the VDD well of the hold switch and CHR beside the DR and DL columns. The sense nodes now lie in a group between alternating VSS and VDD lines with their bridges in the same order, CHS and CHR sit under their own switches, the load heads leave on the right and the sampling switches form a mirrored group of their own, which brought the figures to -1.2 mV to +1.6 mV.
+
+**Sense columns of unequal length.** After that cut HS still had 1.42 fF to PHSB against 1.20 fF on HR. HS lies two lines further from the lower row than HR, so every HS column ran 1.24 um further beside the PHSB gate columns. Each column of a sense node now runs on without a via to the line of its partner, which gave 1.41 fF on both.
+
+**Gate columns beside the drains.** The integrator's gate columns ran 0.62 um from the drain columns of their own devices, which gave HS 1.5 fF to VL and HR 2.0 fF to DIO. The drains now take the strip away from the gate column, and XMRP and XMSN are drawn mirrored, so the gate columns have TAIL and each other as neighbours.
