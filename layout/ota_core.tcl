@@ -909,8 +909,9 @@ set cic_gap 5.0
 # preamplifier outputs and the held nodes lie next to their row between
 # supply lines, VSS VDD VSS VDD VSS, so that each node of a pair has the same
 # neighbours and none that moves. A name such as VSS.2 is an extra line of
-# its net, joined on the bridges.
-set icm_sense {VSS HS VDD HR VSS.2 PAS VDD.2 PAR VSS.3}
+# its net, joined on the bridges. The lines of the group are spaced by one
+# empty slot (-) to keep the load on the sense nodes down.
+set icm_sense {VSS - HS - VDD - HR - VSS.2 - PAS - VDD.2 - PAR - VSS.3}
 set icm_nets(upper) [concat $icm_sense {LREADY INP VCMI INN PT TAILF DIO TAIL VBP VL}]
 set icm_nets(lower) [concat {VICR DR DL VBP VL VIC PH1 PH1B PHH PHHB PHS PHSB VF} $icm_sense]
 set cic_w     [part_size $icm XCICP]
@@ -1349,7 +1350,8 @@ foreach net $icm_nets(upper) {
         lappend bridged $net
     }
 }
-set order [lmap line $icm_sense {net_of $line}]
+set sense_order [lmap line $icm_sense {expr {$line eq "-" ? [continue] : [net_of $line]}}]
+set order $sense_order
 foreach net $bridged {
     if {$net ni $order} { lappend order GAP $net }
 }
@@ -1373,7 +1375,7 @@ foreach net $order {
 
 # The two lines of a pair span the same length, and the supply lines of the
 # group span the whole group
-set sense_right [tcl::mathfunc::max {*}[concat {*}[lmap line $icm_sense {set bridge_x([net_of $line])}]]]
+set sense_right [tcl::mathfunc::max {*}[concat {*}[lmap net $sense_order {set bridge_x($net)}]]]
 foreach channel {upper lower} {
     set starts {}
     foreach pair {{HS HR} {PAS PAR}} {
@@ -1392,6 +1394,7 @@ foreach channel {upper lower} {
 set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
 foreach channel {upper lower} {
     foreach net $icm_nets($channel) {
+        if {$net eq "-"} { continue }
         if {$net ne [net_of $net]} {
             track $sense_left($channel) [expr {$sense_right + 0.3}] [icm_y $net $channel]
             continue
