@@ -4,7 +4,7 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS, MIM and poly resistor generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device, then adds EXTBlock over every resistor body, which Magic leaves out. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. In the `rfc_ota` and `sc_cmfb` sections the w, l and ng of each device, as the netlist gives them, are variables at the top of the section, with its number of units where it is split. The `icmfb` section reads them, with the nets of every terminal, from `spice/icmfb.spice` itself. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
-The cell is 95.1 um wide and 225.6 um high, and the sign-off tool gives its area as 21448 um2. It holds `rfc_ota` at the sizes frozen for layout (commit 611236b of the common-mode work), `sc_cmfb` at its netlist of commit a0412c0, whose sense switches have a 2 um NMOS half and a 10 um PMOS half of two fingers, all at l = 0.5 um, and `icmfb` at its netlist of commit f61578f, with the resistively loaded preamplifier, the sampled inputs of the integrator and the 0.5 pF correction capacitors. `icmfb` takes the lower 95 um of the cell, most of it for its ten 57 um load resistors and its five capacitors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+The cell is 95.1 um wide and 235.5 um high, and the sign-off tool gives its area as 22391 um2. It holds `rfc_ota` at the sizes frozen for layout (commit 611236b of the common-mode work), `sc_cmfb` at its netlist of commit a0412c0, whose sense switches have a 2 um NMOS half and a 10 um PMOS half of two fingers, all at l = 0.5 um, and `icmfb` at its netlist of commit f61578f, with the resistively loaded preamplifier, the sampled inputs of the integrator and the 0.5 pF correction capacitors. `icmfb` takes the lower 95 um of the cell, most of it for its ten 57 um load resistors and its five capacitors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
 ## 2 Floorplan
 
@@ -53,7 +53,7 @@ Each device meets the channel of its row through Metal3 columns on its drain and
 
 The correction capacitors have VIC on their top plates, bridged on TopMetal1 low in the gap between them and taken down through a Metal5 island to the VIC line. INP and INN are on their bottom plates. Each input column ends on a Metal5 tab near the top edge of its capacitor, and a second tab near the bottom edge takes the input on down to the preamplifier gates, so the two input columns do not run side by side past the capacitors. Each hold capacitor takes its top plate up on TopMetal1 and its bottom plate on Metal5 to two via stacks 2.3 um above it, and from there on two columns to the lower channel. The script moves each of those columns sideways until it clears every column already drawn.
 
-Each channel holds a sense group of nine lines on the side nearest its row, in the order VSS, HS, VDD, HR, VSS, PAS, VDD, PAR, VSS from the top in both channels. Each node of the two pairs thus lies between a VSS and a VDD line, and none lies beside a line that moves. The supply lines of the group span the whole group, and both lines of a pair span the same length. The two nodes of a pair are two lines apart, so each column to the nearer line runs on without a via to the line of its partner, and both columns pass the same neighbours over the same length. The group is bridged between the channels in the same order (VSS, HS, VDD, HR, VSS, PAS, VDD, PAR, VSS), each bridge with a Via2 on every line of its net, so each sense bridge runs between a VSS and a VDD bridge. VL is bridged 0.8 um further out.
+Each channel holds a sense group of nine lines on the side nearest its row, in the order VSS, HS, VDD, HR, VSS, PAS, VDD, PAR, VSS from the top in both channels, with an empty slot between neighbouring lines (a pitch of 1.24 um). Each node of the two pairs thus lies between a VSS and a VDD line, and none lies beside a line that moves. The supply lines of the group span the whole group, and both lines of a pair span the same length. The two nodes of a pair are two lines apart, so each column to the nearer line runs on without a via to the line of its partner, and both columns pass the same neighbours over the same length. The group is bridged between the channels in the same order (VSS, HS, VDD, HR, VSS, PAS, VDD, PAR, VSS), each bridge with a Via2 on every line of its net, so each sense bridge runs between a VSS and a VDD bridge. VL is bridged 0.8 um further out.
 
 The load resistors lie along x, 1.8 um apart, with the two chains interleaved (XRAS1, XRAR1, XRAS2 and so on from the top). Each resistor is joined to the next of its chain by a Metal3 link beyond its end, 0.8 um out for one chain and 1.6 um out for the other. The heads PAS and PAR leave on the right, beyond CHR and the XMSR XMSL group, and the two VSS ends join on the left, each on a column to the lower channel. The heads are kept clear of CHR, whose bottom plate is HR, and of the DR and DL columns. PH1 and PH1B come down from the CMFB channel on two Metal3 columns along the left edge, as do VDD and VSS from the amplifier's lower VDD tie and lower substrate tie. VBP continues down from its input column.
 
@@ -113,13 +113,13 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 
 ## 6 Checks
 
-The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit ad8c34f, which ended SIGNOFF PASS.
+The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit 3a23bbf, which ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
 | drc, kit's KLayout deck | no violation |
 | lvs | 97 devices and 24 ports match |
-| pex | 1271 fF of wiring capacitance, no resistors |
+| pex | 1224 fF of wiring capacitance, no resistors |
 | dc_gain (ota_ac on the extracted netlist) | 70.39 dB at slow, the lowest of four values from 70.39 to 72.86 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
@@ -137,7 +137,7 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 
 ## 7 Extraction
 
-`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut of commit ad8c34f.
+`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut of commit 3a23bbf.
 
 | net | wiring capacitance (fF) |
 |---|---|
@@ -145,20 +145,20 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 | FOLDN, FOLDP | 48.3, 48.2 |
 | MIRA, MIRB | 39.6, 39.4 |
 | BOOSTN, BOOSTP | 15.0, 15.1 |
-| INP, INN | 40.6, 40.5 |
+| INP, INN | 42.1, 42.0 |
 | VCMFB | 49.0 |
 | TOPA, TOPB | 21.7, 26.0 |
 | BOTAP, BOTAN | 21.9, 28.1 |
 | BOTBP, BOTBN | 27.6, 26.3 |
-| VIC | 21.4 |
-| VL | 31.3 |
-| PAS, PAR | 54.5, 54.5 |
-| HS, HR | 42.0, 42.4 |
+| VIC | 23.4 |
+| VL | 34.7 |
+| PAS, PAR | 33.4, 33.3 |
+| HS, HR | 28.3, 29.0 |
 | INP or INN to OUTN or OUTP | 0.04 to 0.05 each |
-| INP to INN | 6.6 |
-| PAS to PAR, HS to HR | 3.1, 1.2 |
+| INP to INN | 7.0 |
+| PAS to PAR, HS to HR | 3.3, 1.4 |
 
-The inputs gained 16 fF to 17 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier, which cross the sense group of the upper channel. INP to INN rose from 4.1 fF to 6.6 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two outputs differ by 1.2 fF. The two halves of bank A differ by 6.2 fF, because their switches sit in different groups and their channel lines have different lengths.
+The inputs gained 18 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier, which cross the sense group of the upper channel. INP to INN rose from 4.1 fF to 7.0 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two outputs differ by 1.2 fF. The two halves of bank A differ by 6.2 fF, because their switches sit in different groups and their channel lines have different lengths.
 
 The ota_ac testbench gave the figures below at the typical corner, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
 
@@ -167,24 +167,24 @@ The ota_ac testbench gave the figures below at the typical corner, run with `sig
 | schematics | 72.27 | 709 |
 | `ota_core` extracted | 72.27 | 601 |
 
-The sign-off run of commit ad8c34f gave DC gains from 70.39 dB (slow) to 72.86 dB (fast), the same as the run of commit a8f7e77, whose unity-gain frequencies were 472 MHz at slow, 691 MHz at cold and 752 MHz at fast. Those three were not run again on the present cut. On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it.
+The sign-off run of commit 3a23bbf gave DC gains from 70.39 dB (slow) to 72.86 dB (fast), the same as the run of commit a8f7e77, whose unity-gain frequencies were 472 MHz at slow, 691 MHz at cold and 752 MHz at fast. Those three were not run again on the present cut. On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it.
 
 ### 7.1 Sense nodes of the input correction
 
-The preamplifier outputs PAS and PAR and the held nodes HS and HR form two pairs whose difference is the error signal of `icmfb`, so any unequal coupling from a net that moves within the cycle becomes an offset of the summing nodes' common mode. VL moves by about 25 mV within each cycle, VF, DR and DL by a few hundred millivolts, VIC steps every phase, and PHS, PHSB, PH1 and PH1B are clocks. The table gives the extracted capacitance of each sense node in fF, in total and to the other nets, from `build/extracted/ota_core.spice` of commit 37818fb (before) and of commit ad8c34f (after). A figure of 0.00 is under 5 aF, and every cell left empty is the node itself.
+The preamplifier outputs PAS and PAR and the held nodes HS and HR form two pairs whose difference is the error signal of `icmfb`, so any unequal coupling from a net that moves within the cycle becomes an offset of the summing nodes' common mode. VL moves by about 25 mV within each cycle, VF, DR and DL by a few hundred millivolts, VIC steps every phase, and PHS, PHSB, PH1 and PH1B are clocks. The table gives the extracted capacitance of each sense node in fF, in total and to the other nets, from `build/extracted/ota_core.spice` of commit 37818fb (before) and of commit 3a23bbf (after). A figure of 0.00 is under 5 aF, and every cell left empty is the node itself.
 
 | net | layout | total | VSS | VDD | HS | HR | PAS | PAR | VL | VF | DR | DL | VIC | DIO | TAIL | PT | VICR | VCMI | INP | INN | PHS | PHSB | PH1B |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | HS | before | 34.79 | 17.75 | 3.33 |  | 4.99 | 0.17 | 0.62 | 4.21 | 0.00 | 0.06 | 0.06 | 0.02 | 0.03 | 1.78 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.41 | 0.96 | 0.33 |
-| HS | after | 42.04 | 20.22 | 15.06 |  | 1.17 | 0.11 | 0.37 | 0.24 | 0.00 | 0.04 | 0.03 | 0.02 | 0.19 | 2.65 | 0.00 | 0.00 | 0.00 | 0.00 | 0.02 | 0.43 | 1.41 | 0.03 |
+| HS | after | 28.29 | 13.04 | 6.41 |  | 1.44 | 0.14 | 0.40 | 0.26 | 0.00 | 0.04 | 0.04 | 0.02 | 0.23 | 3.32 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.65 | 2.17 | 0.04 |
 | HR | before | 33.80 | 6.52 | 0.15 | 4.99 |  | 0.37 | 0.38 | 13.79 | 0.00 | 1.30 | 0.04 | 0.01 | 2.93 | 1.68 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.19 | 1.34 | 0.04 |
-| HR | after | 42.43 | 20.65 | 15.01 | 1.17 |  | 0.40 | 0.14 | 0.16 | 0.00 | 0.04 | 0.03 | 0.01 | 0.26 | 2.64 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.43 | 1.41 | 0.03 |
+| HR | after | 28.95 | 13.69 | 6.38 | 1.44 |  | 0.44 | 0.18 | 0.18 | 0.00 | 0.05 | 0.04 | 0.01 | 0.30 | 3.31 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.65 | 2.17 | 0.04 |
 | PAS | before | 32.33 | 8.79 | 0.65 | 0.17 | 0.37 |  | 6.01 | 1.82 | 0.00 | 1.07 | 0.08 | 0.13 | 0.26 | 0.29 | 4.83 | 4.64 | 0.15 | 0.49 | 0.56 | 1.00 | 0.05 | 0.05 |
-| PAS | after | 54.47 | 24.66 | 19.92 | 0.11 | 0.40 |  | 3.10 | 0.19 | 0.00 | 0.04 | 0.03 | 0.05 | 0.18 | 0.20 | 3.21 | 0.00 | 0.19 | 0.59 | 0.45 | 0.97 | 0.06 | 0.03 |
+| PAS | after | 33.43 | 13.93 | 7.69 | 0.14 | 0.44 |  | 3.34 | 0.22 | 0.00 | 0.04 | 0.04 | 0.06 | 0.22 | 0.24 | 4.08 | 0.00 | 0.29 | 0.69 | 0.47 | 1.31 | 0.07 | 0.04 |
 | PAR | before | 36.14 | 7.47 | 1.21 | 0.62 | 0.38 | 6.01 |  | 0.49 | 3.93 | 0.50 | 0.12 | 0.21 | 6.09 | 1.42 | 2.92 | 0.21 | 0.85 | 0.07 | 0.11 | 0.79 | 2.19 | 0.06 |
-| PAR | after | 54.47 | 24.76 | 19.86 | 0.37 | 0.14 | 3.10 |  | 0.19 | 0.00 | 0.04 | 0.03 | 0.06 | 0.18 | 0.20 | 3.21 | 0.00 | 0.83 | 0.09 | 0.19 | 0.97 | 0.06 | 0.03 |
+| PAR | after | 33.33 | 14.06 | 7.56 | 0.40 | 0.18 | 3.34 |  | 0.22 | 0.00 | 0.04 | 0.04 | 0.07 | 0.22 | 0.24 | 4.07 | 0.00 | 0.85 | 0.10 | 0.29 | 1.31 | 0.08 | 0.04 |
 
-On the present cut HS and HR differ by at most 0.08 fF to every net that moves, the largest being VL (0.24 fF against 0.16 fF) and DIO (0.19 fF against 0.26 fF) from the integrator's own columns. They differ by 0.43 fF to VSS and by 0.39 fF in total. PAS and PAR match to within 0.1 fF on every net but the gate nets of their own preamplifier devices, which couple INP and INN (1.04 fF together) to PAS and VCMI (0.83 fF) to PAR. The cost is the supply lines of the sense group, which raised PAS and PAR from 32 fF and 36 fF to 54.5 fF and HS and HR from 34 fF and 35 fF to 42 fF, and the cell grew from 91.9 um by 221.8 um to 95.1 um by 225.6 um.
+On the present cut HS and HR differ by at most 0.08 fF to every net that moves, the largest being VL (0.26 fF against 0.18 fF) and DIO (0.23 fF against 0.30 fF) from the integrator's own columns. They differ by 0.65 fF to VSS and by 0.66 fF in total, which is above the 0.3 fF aimed at and was not traced. PAS and PAR match to within 0.15 fF on every net but the gate nets of their own preamplifier devices, which couple INP and INN (1.16 fF together) and VCMI (0.29 fF) to PAS, and VCMI (0.85 fF) and the inputs (0.39 fF) to PAR. Without the empty slots in the sense group (commit 230f92b) the supply lines raised PAS and PAR to 54.5 fF and HS and HR to 42 fF; with them the four nodes carry 28 fF to 33 fF. The cell grew from 91.9 um by 221.8 um to 95.1 um by 235.5 um.
 
 ### 7.2 Common mode of the summing nodes
 
@@ -197,8 +197,11 @@ The `cmstep` testbench of `signoff/bobrec.toml` simulates the whole circuit with
 | extracted, commit 1d312ab | 1.55 | -0.30 | -1.23 | -0.61 | 0.18 | 0.88 |
 | extracted, commit 1cbc4e3 | 1.56 | -0.32 | -1.24 | -0.62 | 0.18 | 0.88 |
 | extracted, commit ad8c34f | 1.70 | -0.24 | -1.15 | -0.51 | 0.17 | 0.88 |
+| extracted, commit 230f92b | 1.70 | -0.24 | -1.15 | -0.51 | 0.17 | 0.88 |
+| extracted, commit 3a23bbf | 1.44 | 0.09 | -0.79 | -0.74 | 0.29 | 0.96 |
+| extracted, commit ad8c34f, no `icmfb` wiring | -1.09 | 0.31 | -0.50 | -0.63 | -0.27 | 0.38 |
 
-Commit 1d312ab holds the sense group, the hold capacitors under their switches, the load heads on the right, the mirrored sampling group and the integrator drains moved away from the gate columns. Commit 1cbc4e3 puts the HS and HR gate columns side by side, and commit ad8c34f adds the stubs to the partner lines. Three of the four figures are within 1 mV of zero on the present cut, and icm_fs_r1_mv is 0.28 mV from the schematic. icm_rest_r0_mv stays at 1.70 mV, 2.6 mV above the schematic. It is not set by the sense nodes alone. With every extracted capacitor on PAS and PAR taken out of a copy of the deck by hand it rose to 2.87 mV, while icm_rest_r1_mv moved from -1.15 mV to -0.54 mV, so this figure depends on the dynamics of the correction and not only on the balance of the pairs.
+Commit 1d312ab holds the sense group, the hold capacitors under their switches, the load heads on the right, the mirrored sampling group and the integrator drains moved away from the gate columns. Commit 1cbc4e3 puts the HS and HR gate columns side by side, commit ad8c34f adds the stubs to the partner lines, commit 230f92b ends the supply lines of the group at its last bridge, and commit 3a23bbf spaces the lines of the group by one empty slot. On the present cut three of the four figures are within 1 mV, and icm_rest_r0_mv is 1.44 mV, 2.4 mV above the schematic. The last row comes from a copy of the deck of commit ad8c34f with every extracted capacitor on an `icmfb` net taken out by hand, which brought all four figures back to within 0.3 mV of the schematic, so the remainder comes from the wiring of `icmfb`. It does not come from the balance of PAS and PAR. With only their capacitors taken out the same way, icm_rest_r0_mv rose from 1.70 mV to 2.87 mV, while icm_rest_r1_mv moved from -1.15 mV to -0.54 mV. The figure at rest in the 0.5 pF range follows the dynamics of the correction (the load on HS, HR, VL and VIC), and which of those nets sets it was not found.
 
 ## 8 Design failures
 
@@ -243,3 +246,5 @@ Commit 1d312ab holds the sense group, the hold capacitors under their switches, 
 **Sense columns of unequal length.** After that cut HS still had 1.42 fF to PHSB against 1.20 fF on HR. HS lies two lines further from the lower row than HR, so every HS column ran 1.24 um further beside the PHSB gate columns. Each column of a sense node now runs on without a via to the line of its partner, which gave 1.41 fF on both.
 
 **Gate columns beside the drains.** The integrator's gate columns ran 0.62 um from the drain columns of their own devices, which gave HS 1.5 fF to VL and HR 2.0 fF to DIO. The drains now take the strip away from the gate column, and XMRP and XMSN are drawn mirrored, so the gate columns have TAIL and each other as neighbours.
+
+**Load of the sense group.** With the nine lines of the sense group at the 0.62 um pitch of the channels, the supply lines on both sides raised PAS and PAR to 54.5 fF and HS and HR to 42 fF, and `cmstep` gave -1.2 mV to +1.7 mV. An empty slot between neighbouring lines of the group cut them to 33 fF and 28 fF to 29 fF and gave -0.8 mV to +1.4 mV, at the cost of 9.9 um of cell height.
