@@ -1,11 +1,13 @@
 # Gain ratio and settling at the crossings
 
-The crossing run (`make crossings`, schematic, nominal devices) meets every row at the four crossings except two. Both belong to the common-mode path, and the blocks of the crossing run's own design benches (comparator, switches, capacitor DAC, clock generator) stay within their aims at every crossing.
+## 1 First cut
 
-The gain ratio reads 2.30 % at fast_hot (ff, 1.14 V, 105 C, passives bcs) and 2.21 % at slow_bcs (ss, 1.14 V, -40 C, MIM and rppd bcs) against 1 %. With the passives at wcs it reads 0.04 % (cold) and 0.19 % (fast_wcs), so the MIM corner, not the devices, sets it. The range-0 gain is the one that falls short. At bcs the reference capacitors are 10 % small against the bench sensor, and the summing nodes' common mode rises by 22 mV in the 0.5 pF range and 18 mV in the 2 pF range (the convert bench's input common-mode shift), where wcs gives -18 mV and -14 mV. Full scale also swings each output 11 % further, because Cf is 10 % small.
+The first crossing run (`make crossings`, schematic, nominal devices) met every row at the four crossings except two, both in the common-mode path. The gain ratio read 2.30 % at fast_hot (ff, 1.14 V, 105 C, passives bcs) and 2.21 % at slow_bcs (ss, 1.14 V, -40 C, MIM and rppd bcs) against 1 %. At bcs the reference capacitors are 10 % small against the bench sensor, and the summing nodes' common mode rose by 22 mV in the 0.5 pF range and 18 mV in the 2 pF range. With the four full-scale imbalances of `convert` halved in a local copy of the bench the ratio fell to 1.18 % and 1.07 %, so about half of the error grew with the output swing. The 0.1 % settling of the 2 pF range took 65.4 ns at fast_hot and 44.2 ns at fast_wcs against 40 ns, the common-mode tail of finding 12 of the plan review.
 
-Two further runs at fast_hot separate the parts. With the four full-scale imbalances of `convert` halved in a local copy of the bench, the ratio falls to 1.18 % at fast_hot and 1.07 % at slow_bcs, so about half of the error grows with the output swing. At a 1.26 V supply (`signoff sim crossings/bobrec.toml convert --corner fast_hot --samples 0 --at vdd=1.26`) it reads 1.57 %, so part of the swing-dependent share is headroom at 1.14 V. What remains at half swing is near the static share that the reference charge leaves. Both shares are the ones that the input common-mode feedback and the output common-mode budget of the Bobrec architecture, section 5.3, are to remove, and they are left to that work.
+## 2 After the common-mode work
 
-The 0.1 % settling of the 2 pF range takes 65.4 ns at fast_hot and 44.2 ns at fast_wcs against 40 ns, while the 0.5 pF range stays within 34 ns. This is the common-mode tail of finding 12 of the Bobrec plan review (65.4 ns at the same corner on the first cut), and it belongs to the same work.
+The crossing record of the design with `icmfb`, the double-sampled `sc_cmfb` and the drawn core comes from `make crossings` on the extracted core (the crossing record, its command and CPU time included). Settling now takes 14.7 ns to 33.1 ns at the four crossings, the gain ratio reads 0.33 % (cold), 0.61 % (fast_hot) and 0.44 % (fast_wcs), and the summing nodes end phi2 within 0.5 mV of VCMI in `convert` at cold, fast_hot and slow_bcs, with 1.9 mV (fast_hot) and 1.1 mV (slow_bcs) after the full-scale points, and within 1.0 mV to 1.6 mV at fast_wcs.
 
-The 16 mismatch samples of `convert` at the fast corner (`make mismatch MISMATCH_CORNERS='fast'`) keep the offset after calibration within 12.5 mV, but three samples put the gain ratio above 1 %, the worst at 1.06 %. The nominal devices read 0.96 % there.
+One row is still missed. At slow_bcs the gain ratio reads 1.22 %. The input correction holds the summing nodes within 0.3 mV there, but VL sits at 0.05 V, the bottom of its range, and the output common mode moves by 3.4 mV (0.5 pF range) and 4.6 mV (2 pF range) with full swing in `cmstep`, against 1.2 mV at the cold corner, whose devices are the same. The devices are those of the cold corner, so the passives make the difference. With MIM at bcs the full-scale output is 11 % larger, and headroom of the output stage at that swing on 1.14 V and -40 C is a likely cause, which was not checked. The case stands in the pending list. It is not a row of the sign-off configuration, because a row's `at` sets supply and temperature but not the passives, and a fifth corner would run every row there in CI.
+
+`cmstep` prints a time constant only where the recovery is a single decay between its two sample points, and says so in its log otherwise. At cold, fast_hot and slow_bcs the fast recovery of the 0.5 pF range is not, so the record lists those figures as missing.
