@@ -3,8 +3,12 @@
 # ----------------------------------------------------------------------------
 # python3 scripts/results_table.py build/signoff/bobrec/spec/values.csv
 # prints the table; with --update README.md it replaces the table there.
+# With --run build/signoff/bobrec the netlist column names the cells that a
+# bench simulated as extracted, which the cell files of its runs state; the
+# values file alone says "schematic" while any block of the bench is one.
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -41,6 +45,30 @@ def read_values(path):
     return values
 
 
+EXTRACTED_CELL = re.compile(r"^\* (\w+), extracted\b", re.MULTILINE)
+
+
+def extracted_cells(run):
+    """For each bench folder under RUN/spec, the cells that its runs took extracted."""
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise TableError(f"{spec}: folder missing")
+    cells = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        found = set()
+        for netlist in bench.glob("*/cells.spice"):
+            found |= set(EXTRACTED_CELL.findall(netlist.read_text()))
+        cells[bench.name] = found
+    return cells
+
+
+def netlist_text(netlist, bench, extracted):
+    names = sorted(extracted.get(bench, ()))
+    if netlist == "schematic" and names:
+        return f"{', '.join(names)} extracted, other blocks schematic"
+    return netlist
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -60,14 +88,16 @@ def worst(spec, numbers):
     return max(numbers, key=abs)
 
 
-def table(values, specs):
+def table(values, specs, extracted=None):
     lines = ["| row | figure | limit | typical | slow | cold | fast | 16 samples, worst | netlist |",
              "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         entries = values.get(spec["name"], [])
         corner = {where: value for where, value, _ in entries if where in CORNERS}
         samples = [value for where, value, _ in entries if "sample" in where]
-        netlists = sorted({netlist for _, _, netlist in entries}) or ["not run"]
+        bench = spec["figure"].split(".", 1)[0]
+        netlists = sorted({netlist_text(netlist, bench, extracted or {})
+                           for _, _, netlist in entries}) or ["not run"]
         cells = [f"{corner[name]:.4g}" if name in corner else "-" for name in CORNERS]
         sample_cell = f"{worst(spec, samples):.4g}" if samples else "-"
         unit = spec.get("unit", "")
@@ -89,10 +119,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values")
     parser.add_argument("--update", type=Path)
+    parser.add_argument("--run", type=Path)
     arguments = parser.parse_args()
     try:
         specs = tomllib.loads(LIMITS.read_text())["spec"]
-        text = table(read_values(arguments.values), specs)
+        extracted = extracted_cells(arguments.run) if arguments.run else None
+        text = table(read_values(arguments.values), specs, extracted)
         if arguments.update:
             update(arguments.update, text)
         else:

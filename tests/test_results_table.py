@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from results_table import TableError, read_values, table, worst  # noqa: E402
+from results_table import TableError, extracted_cells, read_values, table, worst  # noqa: E402
 
 SPEC_MAX = {"name": "offset", "figure": "convert.offset_after_mv", "max": 30, "unit": "mV"}
 SPEC_MIN = {"name": "gain", "figure": "ota_ac.dc_gain_db", "min": 60, "unit": "dB"}
@@ -50,3 +50,29 @@ def test_garbled_file_fails(tmp_path, content):
     path.write_text(content)
     with pytest.raises(TableError):
         read_values(path)
+
+
+def run_folder(tmp_path):
+    for bench, header in [("convert", "* The cells of bench convert\n* ota_core, extracted by the project\n* bias\n"),
+                          ("cmloop", "* The cells of bench cmloop\n* bias\n")]:
+        folder = tmp_path / "run" / "spec" / bench / "typical"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(header)
+    return tmp_path / "run"
+
+
+def test_netlist_names_the_extracted_cell(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "offset,typical,6.4,mV,schematic\n"
+                    "pm,typical,70,deg,schematic\n")
+    spec_cm = {"name": "pm", "figure": "cmloop.pm_deg", "min": 45, "unit": "deg"}
+    text = table(read_values(path), [SPEC_MAX, spec_cm], extracted_cells(run_folder(tmp_path)))
+    rows = text.splitlines()[2:]
+    assert rows[0].endswith("| ota_core extracted, other blocks schematic |")
+    assert rows[1].endswith("| schematic |")
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(TableError):
+        extracted_cells(tmp_path / "none")
