@@ -212,9 +212,9 @@ The first cut and then the common-mode change were read again, with
 ``settle`` run at the slow corner and the common modes saved. Findings 12 to
 14 and 16 to 20 are one piece of work, the common mode, and its budget is
 that of the architecture, section 5.3. Finding 15 concerns the logic. The
-figures in the table come from the schematic at the four corners with nominal
-devices (``signoff sim`` with ``--schematic``), unless the table says
-otherwise; section 5 gives the budget figure by figure.
+figures in the table come from the CI run of commit cd0b353 on the extracted
+core at the four corners with nominal devices, unless the table says
+otherwise. Section 5 gives the budget figure by figure.
 
 .. list-table::
    :header-rows: 1
@@ -230,9 +230,10 @@ otherwise; section 5 gives the budget figure by figure.
        at the slow corner, and 65.4 ns at ff, 1.14 V and 105 C.
      - serious
      - Double-sampled ``sc_cmfb`` with 4 um top switches, shorter M9 and M10,
-       and ``icmfb``. The error 40 ns into phi2 is 0.03 % or less at every
-       corner, and the 0.1 % settling takes 18 to 31 ns (0.5 pF range) and
-       23 to 34 ns (2 pF range).
+       and ``icmfb``. The error 40 ns into phi2 is 0.024 % or less at every
+       corner, and the 0.1 % settling takes 17.9 to 31.5 ns (0.5 pF range)
+       and 21.2 to 33.1 ns (2 pF range), and at most 33.1 ns at the
+       crossings.
      - ``settle`` (``rangeN_error_40ns_pct``, ``rangeN_ocm_40ns_mv``,
        ``rangeN_icm_40ns_mv``); ``cmstep`` (``ocm_6``, ``ocm_12``,
        ``ocm_40``, ``creep_50``); the crossing run.
@@ -241,8 +242,10 @@ otherwise; section 5 gives the budget figure by figure.
      - serious
      - ``icmfb`` in ``ota_core``: two 0.5 pF capacitors from one node VIC,
        stepped in phi2 by a learned voltage from a preamplifier, a sampled
-       window and an integrator. The ratio error is 0.3 % or less at the
-       four corners.
+       window and an integrator. The ratio error is 0.36 % or less at the
+       four corners, 0.40 % in the worst of 16 mismatch samples at the
+       typical corner, and 1.22 % at the crossing slow_bcs, which stands in
+       the pending list.
      - ``convert`` at every corner (``ratio_error_pct``,
        ``input_cm_shift_rN_mv``); ``make mismatch`` at the fast and cold
        corners, recorded in the mismatch record.
@@ -250,7 +253,9 @@ otherwise; section 5 gives the budget figure by figure.
      - A sample depended on the cycle before it.
      - moderate
      - The output short of phi1 three times wider; at the slow and cold
-       corners it had left 0.6 % of each sample in the next.
+       corners it had left 0.6 % of each sample in the next. The alternating
+       case now differs from the static one by 0.044 % of full scale or
+       less.
      - ``convert`` (``alternating_error_pct``, ``from_rest_error_pct``).
    * - 15
      - The SAR left reset asynchronously.
@@ -270,8 +275,8 @@ otherwise; section 5 gives the budget figure by figure.
      - The common-mode tail came from a second, slower mode.
      - moderate
      - The narrow 1 um top switches of ``sc_cmfb`` were the slow mode; 4 um
-       switches and the double sampling leave 0.3 mV or less 40 ns into
-       phi2 against the final value.
+       switches and the double sampling leave 0.22 mV or less 40 ns into
+       phi2 against the final value, at the corners and the crossings.
      - ``cmstep`` (``ocm_fs_40_rN_mv``, ``creep_50_rN_mv``).
    * - 18
      - The input correction would learn the comparator's kickback.
@@ -293,3 +298,83 @@ otherwise; section 5 gives the budget figure by figure.
      - The integrator updates every cycle, twice as fast while READY is
        low, and never holds a value for longer than a cycle.
      - ``convert`` (``input_cm_ready_rN_mv``, ``input_cm_end_mv``).
+
+5 The common-mode budget as built
+---------------------------------
+
+The budget of the architecture, section 5.3, is given below figure by figure
+on the extracted core with nominal devices. The ``settle`` and ``convert``
+figures come from the CI run of commit cd0b353. The ``cmstep`` figures come
+from ``signoff sim signoff/bobrec.toml cmstep`` runs of the final layout: the
+typical corner from the run in the note on the core's layout, the slow and
+fast corners from one run of both, and the cold corner from the crossing run.
+Each cell gives the 0.5 pF range, then the 2 pF range. A figure outside its
+budget is marked in bold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Quantity (bench, figure), budget
+     - typical
+     - slow
+     - cold
+     - fast
+   * - Output common mode in phi2 at full scale against phi1, the part that
+       moves with swing (``cmstep``, ``ocm_phase_swing_rN_mv``), 1 mV and
+       0.4 mV
+     - 0.29, **0.96**
+     - -0.09, **0.51**
+     - 0.76, **1.19**
+     - **1.17**, **1.24**
+   * - Output common mode 40 ns into phi2 against its final value
+       (``cmstep``, ``ocm_fs_40_rN_mv``), 1 mV and 0.4 mV
+     - -0.02, -0.05
+     - -0.19, -0.06
+     - -0.13, -0.06
+     - 0.01, -0.02
+   * - Summing nodes against VCMI at the end of phi2, at rest in the first
+       cycle after READY and at full scale (``cmstep``,
+       ``icm_rest_rN_mv``, ``icm_fs_rN_mv``), 1 mV
+     - **1.44**, 0.09; -0.79, -0.74
+     - **1.80**, -0.32; -0.79, **-1.37**
+     - -0.80, 0.64; -0.43, -0.55
+     - **-1.39**, -0.27; -0.79, -0.38
+   * - Summing nodes against VCMI late in the run, at READY and after the
+       full-scale points (``convert``, ``input_cm_shift_rN_mv``,
+       ``input_cm_ready_rN_mv``, ``input_cm_end_mv``), 1 mV
+     - -0.20, -0.42; -0.66, -0.80; -0.08
+     - -0.73, -0.98; -0.41, -0.98; -0.41
+     - 0.04, -0.26; -0.33, -0.39; -0.42
+     - 0.13, 0.11; -1.00, **-1.11**; 0.36
+   * - Differential error 40 ns into phi2 (``settle``,
+       ``rangeN_error_40ns_pct``), 0.05 %
+     - 0.004, 0.010
+     - 0.010, -0.013
+     - -0.024, -0.015
+     - 0.021, 0.012
+   * - A full-scale sample after its opposite against its static value
+       (``convert``, ``alternating_error_pct``), 0.05 % at the slow and
+       cold corners
+     - 0.003
+     - 0.044
+     - 0.038
+     - 0.043
+
+The differential error and the sample memory meet their budget at every
+corner, and so do the summing nodes in ``convert`` but for one figure at the
+fast corner. The summing nodes miss their 1 mV in the first cycle after READY
+(``cmstep`` rest figures), where the update is still settling from its fast
+to its slow rate. The output common mode misses its budget in the 2 pF range
+at every corner, and at the fast corner in both ranges. On the schematic the
+sense switches of ``sc_cmfb`` brought it within budget at the typical, slow
+and fast corners, and the extracted wiring moved it again; the note on the
+output common mode keeps the attempts. Its effect on the gain is what the
+gain ratio rows measure, and those are met at the four corners with mismatch.
+At the crossing slow_bcs the output common mode moves by 3.4 mV and 4.6 mV
+and the gain ratio reads 1.22 %, which stands in the pending list.
+
+The ``settle`` bench takes its range-0 step six cycles after reset, before the
+correction has learned the static charge, and holds phi2 for 500 ns, so its
+summing-node figures of range 0 (3.5 mV at 40 ns and 8.1 mV at the end at the
+typical corner) show that start and are not figures of the budget.
