@@ -152,7 +152,7 @@ are not built yet and stand in `signoff/pending`.
 | OpenROAD flow for the SAR | not built |
 | planted faults | the circuit fault (`tests/faults/cascode_bias_wrong_gate.patch`, caught by `dc_gain`) and the layout fault (`tests/faults/mirror_output_open.patch`, caught by LVS) are built; the circuit fault that must move a figure of the model and the logic fault come with the model and the logic bench |
 | datasheet | not written |
-| common-mode budget of the architecture, section 5.3 | not met everywhere (section 5 of `doc/design_review.rst`): the output common mode moves with full swing by 1.2 mV in the 2 pF range at the cold corner against 0.4 mV, and the summing nodes end phi2 1.4 mV from VCMI in the first cycle after READY at the typical corner against 1 mV |
+| common-mode budget of the architecture, section 5.3 | not met everywhere on the extracted core (section 5 of `doc/design_review.rst`): the output common mode moves with full swing by 0.5 mV to 1.2 mV in the 2 pF range against 0.4 mV, and the summing nodes end phi2 up to 1.8 mV from VCMI in the first cycle after READY against 1 mV; the differential error 40 ns into phi2 and the memory of the previous sample meet their budget |
 | the crossing slow_bcs (ss, 1.14 V, -40 C, passives bcs) | the gain ratio reads 1.22 % against 1 % (`doc/crossings.md`, `doc/notes/crossings.md`) |
 
 The stretch rows are printed and gate nothing. The 25 ns settling stretch is
