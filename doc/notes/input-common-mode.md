@@ -84,3 +84,17 @@ Each attempt below was run with `cmstep` on the schematic with nominal devices. 
 | 7. attempt 6 with a 0.5 um / 8 um mirror, half-size dummies on the hold switches, 0.2 uA while READY is low (as built) | -1.22, 0.06, -0.53, -0.76 | 0.29, -0.60, -0.91, -1.07 | -1.38, -0.13, -0.43, -0.45 | -0.73, -0.22, -0.43, -1.09 |
 
 A DC deck of the preamplifier and integrator alone puts the static offset of attempt 7 under 0.5 mV over the range of VL at the four corners, and that of two stages under 0.25 mV. What is left in the whole circuit is dynamic: the summing nodes and VCMI still move by a few tenths of a millivolt late in phi2, after the window; the update is disturbed when READY switches its rate; and the signal-dependent part of the common mode (output common mode through Cf, section 6 of the note on the output common mode) is followed by the update over a few cycles. Two stages did not help, because the loop gain a cycle then forced a current of 15 nA to 45 nA, which slewed too slowly to learn within the wait after reset.
+
+## 6 On the extracted core
+
+The first extraction of the drawn core moved the summing nodes' common mode by 2 mV to 6 mV at the typical corner, through unequal coupling of the sense pairs PAS/PAR and HS/HR to moving nets (VL, VF, DIO). The layout note gives the couplings and the rework that balanced them. On the final layout `cmstep` gives the figures below in millivolts (typical from the run in the layout note, slow and fast from `signoff sim signoff/bobrec.toml cmstep --corner slow,fast --samples 0`, cold from the crossing run), and `convert` in the CI run of commit cd0b353 keeps every figure of the summing nodes within 1.0 mV except the READY figure of the 2 pF range at the fast corner (-1.11 mV).
+
+| corner | rest, 0.5 pF | full scale, 0.5 pF | rest, 2 pF | full scale, 2 pF | VL (V) |
+|---|---|---|---|---|---|
+| typical | 1.44 | 0.09 | -0.79 | -0.74 | |
+| slow | 1.80 | -0.32 | -0.79 | -1.37 | 0.44 |
+| cold | -0.80 | 0.64 | -0.43 | -0.55 | 0.45 |
+| fast | -1.39 | -0.27 | -0.79 | -0.38 | 0.11 |
+
+The rest figures of the 0.5 pF range are read in the first cycle after READY. The budget is missed there and at full scale in the 2 pF range at the slow corner, and the case stands in the pending list with the output common mode.
+

@@ -92,3 +92,17 @@ The table gives the figures of `cmstep` on the schematic, nominal devices, with 
 | cold | 0.56 | 1.01 | 0.25 | 0.30 | -0.016 | -0.047 |
 
 The 2 pF range is over its 0.4 mV at the cold corner. Its error at the cold corner rose from -0.040 % to -0.047 %, inside the 0.05 % budget. The common-mode phase margin is 70.5 degrees at typical and 72.1 degrees at fast (71.2 and 72.6 before), and the differential phase margins are 85.5 and 82.4 degrees at typical and 85.1 and 82.4 degrees at fast. In `convert` at typical the supply power is 1.134 mW, 0.6 uW more than before. The gain ratio error there rose from 0.015 % to 0.133 % and the full-scale error from 0.95 % to 1.10 %, both within their limits. This fits the two ranges no longer carrying nearly equal swing parts, which was not checked further.
+
+## 7 On the extracted core
+
+The drawn core changed the figures of section 6. The table gives `cmstep` on the extracted core with nominal devices and the final layout: the typical corner from the run in the note on the core's layout, the slow and fast corners from `signoff sim signoff/bobrec.toml cmstep --corner slow,fast --samples 0`, and the cold corner from the crossing run. The `sc_cmfb` sizes are those of section 3, and `icmfb` is the final one.
+
+| corner | swing r0 | swing r1 | 40 ns r0 | 40 ns r1 | error r0 (%) | error r1 (%) |
+|---|---|---|---|---|---|---|
+| typical | 0.29 | 0.96 | -0.02 | -0.05 | | |
+| slow | -0.09 | 0.51 | -0.19 | -0.06 | 0.000 | -0.011 |
+| cold | 0.76 | 1.19 | -0.13 | -0.06 | -0.008 | -0.020 |
+| fast | 1.17 | 1.24 | 0.01 | -0.02 | 0.009 | 0.009 |
+
+The 2 pF range misses its 0.4 mV at every corner, and the 0.5 pF range its 1 mV at the fast corner. The balance of the sense switches against the strobe's kick is set by the charges at the outputs, and the extracted wiring of the outputs and the bank plates moves it, as the corner does. Three recorded attempts at this figure are the equal, scaled and ratioed sense switches of section 3 (1.39 mV and 1.45 mV at the typical corner with 4 um / 4 um, 0.73 mV and 0.85 mV with 2 um / 2 um, and -0.34 mV and 0.35 mV with 2 um / 10 um on the schematic), and the delayed release of bank A, which was tried with an ideal delay only. The release of bank A after the kick, with a delayed copy of PH2 inside `sc_cmfb`, is the fix that does not depend on a balance, and it is not built. The figure stands in the pending list, and its effect on the gain is what the gain ratio rows measure, which are met at the four corners.
+
