@@ -104,5 +104,5 @@ The drawn core changed the figures of section 6. The table gives `cmstep` on the
 | cold | 0.76 | 1.19 | -0.13 | -0.06 | -0.008 | -0.020 |
 | fast | 1.17 | 1.24 | 0.01 | -0.02 | 0.009 | 0.009 |
 
-The 2 pF range misses its 0.4 mV at every corner, and the 0.5 pF range its 1 mV at the fast corner. The balance of the sense switches against the strobe's kick is set by the charges at the outputs, and the extracted wiring of the outputs and the bank plates moves it, as the corner does. Three recorded attempts at this figure are the equal, scaled and ratioed sense switches of section 3 (1.39 mV and 1.45 mV at the typical corner with 4 um / 4 um, 0.73 mV and 0.85 mV with 2 um / 2 um, and -0.34 mV and 0.35 mV with 2 um / 10 um on the schematic), and the delayed release of bank A, which was tried with an ideal delay only. The release of bank A after the kick, with a delayed copy of PH2 inside `sc_cmfb`, is the fix that does not depend on a balance, and it is not built. The figure stands in the pending list, and its effect on the gain is what the gain ratio rows measure, which are met at the four corners.
+The 2 pF range misses its 0.4 mV at every corner, and the 0.5 pF range its 1 mV at the fast corner. The sense switches were balanced against the strobe's kick on the schematic, and the extracted wiring of the outputs and the bank plates is the likely reason that the balance moved, which was not checked further. Three recorded attempts at this figure are the equal, scaled and ratioed sense switches of section 3 (1.39 mV and 1.45 mV at the typical corner with 4 um / 4 um, 0.73 mV and 0.85 mV with 2 um / 2 um, and -0.34 mV and 0.35 mV with 2 um / 10 um on the schematic), and the delayed release of bank A, which was tried with an ideal delay only. The release of bank A after the kick, with a delayed copy of PH2 inside `sc_cmfb`, is the fix that does not depend on a balance, and it is not built. The figure stands in the pending list, and its effect on the gain is what the gain ratio rows measure, which are met at the four corners.
 
