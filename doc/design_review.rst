@@ -266,9 +266,10 @@ otherwise. Section 5 gives the budget figure by figure.
      - The output common mode moved with full swing in steady state.
      - serious
      - Two refresh banks that take turns, and sense switches with five
-       times more PMOS than NMOS width against the strobe's kick. Met at the
-       typical, slow and fast corners; at the cold corner the 2 pF range
-       misses its 0.4 mV budget.
+       times more PMOS than NMOS width against the strobe's kick. On the
+       schematic this met the budget at the typical, slow and fast corners;
+       on the extracted core the 2 pF range misses its 0.4 mV at every
+       corner (0.51 mV to 1.24 mV), which stands in the pending list.
      - ``cmstep`` (``ocm_phase_swing_rN_mv``); ``convert``
        (``alternating_error_pct``).
    * - 17
@@ -290,7 +291,9 @@ otherwise. Section 5 gives the budget figure by figure.
      - The correction range was sized at nominal capacitance.
      - moderate
      - Cic is 0.5 pF and VL spans about 0.1 V to 0.5 V; at the fast corner,
-       with the references and Cic 10 % small, VL settles at 0.11 V.
+       with the references and Cic 10 % small, VL settles at 0.11 V on the
+       extracted core. At the crossing slow_bcs it reaches 0.05 V, the
+       bottom of its range.
      - ``cmstep`` (``vl_rN_v``) and ``convert`` at the fast corner.
    * - 20
      - A held correction would drift away on leakage.
