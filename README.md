@@ -133,14 +133,15 @@ runs at one corner with `signoff sim signoff/bobrec.toml BENCH --corner typical`
 `signoff run signoff/ota_core.toml` judges the drawn core alone and ends
 SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of 97
 devices and 24 ports, and the DC gain row on the extracted netlist at every
-corner. The core is 91.9 um by 221.8 um (`doc/ota_core_layout.png`, written by
+corner (70.39 dB to 72.86 dB), and the layout fault is caught by LVS. The core
+is 95.1 um by 235.5 um, 22391 um2 (`doc/ota_core_layout.png`, written by
 `scripts/layout_png.py` from the GDS of `make layout`). The kit's KLayout
 deck in that sign-off is the measurement of the two rules that the
-specification names. Its logs list the latch-up rules LU.a, LU.b (every N+
+specification names. In the CI run of commit cd0b353 its logs list the latch-up rules LU.a, LU.b (every N+
 area outside a well within 20 um of a substrate tie), LU.c, LU.c1, LU.d and
 LU.d1, and the spacing rules beside wide metal M1.e, M1.f, M2.e, M2.f, M3.e,
-M3.f, M4.e, M4.f, M5.e and M5.f, each with no error. Density and antenna rules
-were not run. The note on the core's layout lists every rule that ran and the
+M3.f, M4.e, M4.f, M5.e and M5.f as executed, and its three result databases
+hold no violation. Density and antenna rules were not run. The note on the core's layout lists every rule that ran and the
 extracted wiring.
 
 `signoff run signoff/bobrec.toml` ends SIGNOFF OPEN, because the parts below
