@@ -97,19 +97,21 @@ fixed seeds.
 
 The design benches below have no row in the specification. Their figures come
 from `signoff sim signoff/bobrec.toml BENCH --corner CORNER`, one run each,
-schematic, nominal devices unless noted.
+schematic, nominal devices unless noted. The `switches` and `cmreset` rows come
+from one run of both at the four corners (`--samples 0`) on commit cd0b353,
+`cmreset` with the extracted core.
 
 | bench | figure | typical | slow | cold | fast | aim |
 |---|---|---|---|---|---|---|
 | comparator | decision_ns, 1 mV of input | 0.98 | 1.43 | 1.09 | 0.68 | under 8 at cold |
 | comparator | offset_mv, sigma of 16 samples at cold (`--samples 16`), range -2.40 to 3.35 | | | 1.80 | | under 3 |
 | switches | ron_series_out_ohm, feedback switch at VCMO | 68 | 111 | 126 | 42 | under 150 |
-| switches | ron_short_ohm, output short at VCMO | 660 | 1114 | 1030 | 390 | |
+| switches | ron_short_ohm, output short at VCMO | 218 | 366 | 335 | 130 | |
 | switches | ron_rot_up_ohm, rotor pull-up at 0.6 V | 54 | 103 | 127 | 30 | |
 | capdac | span_pos_pf, equivalent imbalance of the full code | 0.594 | 0.650 | 0.650 | 0.538 | 0.5 or more |
 | capdac | step_ff, one code | 18.9 | 20.6 | 20.6 | 17.1 | |
 | clockgen | ph1_delay_ns, CLK fall to PH1 rise | 12.6 | 15.9 | 15.6 | 9.9 | 8 to 20 |
-| cmreset | vocm_error_6_mv, output common mode 6 cycles after reset | 4.2 | 2.4 | 1.4 | 6.5 | |
+| cmreset | vocm_error_6_mv, output common mode 6 cycles after reset | 6.5 | 7.2 | 7.8 | 4.7 | |
 
 The row `logic_reset` comes from the Icarus reset test of the SAR's RTL, which
 signoff reports as a configured command rather than a netlist.
