@@ -123,12 +123,15 @@ Two commands do all the set-up on a machine with the tools of section 5.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic model and runs the whole circuit at the typical corner (the `convert` bench) |
-| `make test` | builds everything, runs the pytest tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make sim` | builds the logic model, draws and extracts `ota_core`, and runs the whole circuit at the typical corner (the `convert` bench) |
+| `make test` | builds everything (the logic model, the layout and its extraction), runs the pytest tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the project uses and calls `make test`. A single bench
 runs at one corner with `signoff sim signoff/bobrec.toml BENCH --corner typical`
-(add `--samples 0` for `convert`, whose rows carry mismatch samples).
+(add `--samples 0` for `convert`, whose rows carry mismatch samples), after
+`make cosim layout extracted`. The longer records run outside CI: `make
+crossings` (about 76 CPU minutes) and `make mismatch` (`convert` with 16
+samples at the fast and cold corners; `MISMATCH_JOBS` sets its cores).
 
 ## 4 Status
 
