@@ -244,8 +244,9 @@ otherwise. Section 5 gives the budget figure by figure.
        stepped in phi2 by a learned voltage from a preamplifier, a sampled
        window and an integrator. The ratio error is 0.36 % or less at the
        four corners, 0.40 % in the worst of 16 mismatch samples at the
-       typical corner, and 1.22 % at the crossing slow_bcs, which stands in
-       the pending list.
+       typical corner and 0.27 % at the fast corner. One of 16 samples at
+       the cold corner reads 1.42 %, and the crossing slow_bcs 1.22 %; both
+       stand in the pending list.
      - ``convert`` at every corner (``ratio_error_pct``,
        ``input_cm_shift_rN_mv``); ``make mismatch`` at the fast and cold
        corners, recorded in the mismatch record.

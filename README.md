@@ -160,6 +160,7 @@ are not built yet and stand in `signoff/pending`.
 | datasheet | not written |
 | common-mode budget of the architecture, section 5.3 | not met everywhere on the extracted core (section 5 of `doc/design_review.rst`): the output common mode moves with full swing by 0.5 mV to 1.2 mV in the 2 pF range against 0.4 mV, and the summing nodes end phi2 up to 1.8 mV from VCMI in the first cycle after READY against 1 mV; the differential error 40 ns into phi2 and the memory of the previous sample meet their budget |
 | the crossing slow_bcs (ss, 1.14 V, -40 C, passives bcs) | the gain ratio reads 1.22 % against 1 % (`doc/crossings.md`, `doc/notes/crossings.md`) |
+| mismatch at the cold corner | one of 16 samples puts the gain ratio at 1.42 % against 1 % (`doc/mismatch.md`); the locked row with samples, judged at the typical corner, reads 0.40 % at worst, and the fast corner 0.27 % |
 
 The stretch rows are printed and gate nothing. The 25 ns settling stretch is
 missed at the slow and cold corners in both ranges and at the typical corner in

@@ -2,7 +2,7 @@
 
 ## 1 First cut
 
-The first crossing run (`make crossings`, schematic, nominal devices) met every row at the four crossings except two, both in the common-mode path. The gain ratio read 2.30 % at fast_hot (ff, 1.14 V, 105 C, passives bcs) and 2.21 % at slow_bcs (ss, 1.14 V, -40 C, MIM and rppd bcs) against 1 %. At bcs the reference capacitors are 10 % small against the bench sensor, and the summing nodes' common mode rose by 22 mV in the 0.5 pF range and 18 mV in the 2 pF range. With the four full-scale imbalances of `convert` halved in a local copy of the bench the ratio fell to 1.18 % and 1.07 %, so about half of the error grew with the output swing. The 0.1 % settling of the 2 pF range took 65.4 ns at fast_hot and 44.2 ns at fast_wcs against 40 ns, the common-mode tail of finding 12 of the plan review.
+The first crossing run (`make crossings`, schematic, nominal devices) met every row at the four crossings except two, both in the common-mode path. The gain ratio read 2.30 % at fast_hot (ff, 1.14 V, 105 C, passives bcs) and 2.21 % at slow_bcs (ss, 1.14 V, -40 C, MIM and rppd bcs) against 1 %. At bcs the reference capacitors are 10 % small against the bench sensor, and the summing nodes' common mode rose by 22 mV in the 0.5 pF range and 18 mV in the 2 pF range. With the four full-scale imbalances of `convert` halved in a local copy of the bench the ratio fell to 1.18 % and 1.07 %, so about half of the error grew with the output swing. The 0.1 % settling of the 2 pF range took 65.4 ns at fast_hot and 44.2 ns at fast_wcs against 40 ns, the common-mode tail of finding 12 of the plan review. The 16 mismatch samples at the fast corner then put the gain ratio as high as 1.06 %.
 
 ## 2 After the common-mode work
 
