@@ -97,7 +97,7 @@ $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 	$(KLAYOUT_PYTHON) -c "$$EXTBLOCK" $@
 
 # The whole circuit simulates the extracted core with its fingers joined,
-# which signoff matches against the schematic before it uses it.
+# which signoff/bobrec.toml names as the core's extracted netlist.
 EXTRACTED := build/extracted/ota_core.merged.spice
 
 .PHONY: extracted

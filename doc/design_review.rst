@@ -70,7 +70,8 @@ the bench or test that shows it.
        crossover.
      - moderate
      - M3a and M3b near 0.3 um; gain from long cascodes and sources.
-     - ``loop`` prints ``doublet_hz``; ``ota_ac`` at the slow corner.
+     - ``cmloop`` prints ``doublet_hz`` (2.0 GHz to 2.7 GHz in the CI run
+       of commit cd0b353); ``ota_ac`` at the slow corner.
    * - 7
      - The truncating search leaves up to one whole DAC step, and the unit
        capacitor was 7 % large.
@@ -90,7 +91,9 @@ the bench or test that shows it.
      - moderate
      - Faults aim at short benches; the wait after a range change is two
        cycles.
-     - The CI run's time. No faults are planted yet.
+     - The CI run's time, 23 minutes on 8 cores for commit cd0b353. The
+       circuit fault aims at ``dc_gain`` (``ota_ac``) and the layout fault at
+       LVS.
    * - 10
      - The first calibration ran before VEXC had settled behind its board
        filter.
