@@ -1,0 +1,97 @@
+// ----------------------------------------------------------------------------
+// frontend_model.sv    real-number model of the Bobrec front end
+// ----------------------------------------------------------------------------
+// One conversion a cycle. The charge is formed at the start of phi2, the
+// output is taken when phi2 ends (the strobe) and the comparator decides on
+// it. The defaults are the design's values at the typical corner; the model
+// bench replaces them with figures fitted at the corner being judged.
+//
+// Left out: noise, the swing dependence of the amplifier's gain and of the
+// output common mode, the charge that a sample leaves for the next one, slew
+// limiting, capacitor voltage coefficients, the comparator's decision time
+// and its hysteresis.
+module frontend_model #(
+    // excitation and capacitors
+    parameter real VEXC_V      = 0.6,     // rotor and reference step
+    parameter real CF0_PF      = 0.75,    // feedback, 0.5 pF range
+    parameter real CF1_PF      = 3.0,     // feedback, 2 pF range
+    parameter real CU_FF       = 4.71,    // DAC unit
+    parameter real CSUM_PF     = 4.05,    // summing node without Cf
+
+    // amplifier
+    parameter real GAIN_VV     = 3500.0,  // open-loop DC gain
+    parameter real TSAMPLE_NS  = 49.0,    // phi2 start to strobe
+    parameter real TAU0_NS     = 5.0,     // main settling constant, 0.5 pF range
+    parameter real TAIL0       = 0.0,     // tail share of the step, 0.5 pF range
+    parameter real TAIL0_NS    = 20.0,    // tail constant, 0.5 pF range
+    parameter real TAU1_NS     = 4.0,
+    parameter real TAIL1       = 0.0,
+    parameter real TAIL1_NS    = 20.0,
+
+    // offsets
+    parameter real VOS_AMP_MV  = 0.0,     // amplifier, input referred
+    parameter real QINJ_FC     = 0.0,     // differential charge injection
+    parameter real VOS_CMP_MV  = 0.0      // comparator, at its inputs
+) (
+    input  logic       phase2,     // high in the amplification phase
+    input  logic       range_sel,  // 1 for the 2 pF range
+    input  logic [5:0] dac,
+    input  real        dc_pf,      // sensor imbalance, Cp - Cn
+    output real        vout_v,     // differential output at the strobe
+    output logic       cmp
+);
+
+    // ------------------------------------------------------------------------
+    // DAC
+    // ------------------------------------------------------------------------
+    // A code D stands for 2 x sum((2 b_k - 1) 2^k) units, so 2 (2 D - 63).
+    function automatic real dac_pf(input logic [5:0] code);
+        return 2.0 * (2.0 * real'(code) - 63.0) * CU_FF * 1.0e-3;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Closed loop
+    // ------------------------------------------------------------------------
+    function automatic real feedback_pf(input logic rng);
+        return rng ? CF1_PF : CF0_PF;
+    endfunction
+
+    function automatic real beta(input logic rng);
+        return feedback_pf(rng) / (feedback_pf(rng) + CSUM_PF);
+    endfunction
+
+    // share of the final value still missing at time t
+    function automatic real unsettled(input logic rng, input real t_ns);
+        real tau, tail, tail_ns;
+        tau     = rng ? TAU1_NS  : TAU0_NS;
+        tail    = rng ? TAIL1    : TAIL0;
+        tail_ns = rng ? TAIL1_NS : TAIL0_NS;
+        return (1.0 - tail) * $exp(-t_ns / tau) + tail * $exp(-t_ns / tail_ns);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // One cycle
+    // ------------------------------------------------------------------------
+    // charge in pC from pF and V, output in V
+    function automatic real sample(input logic rng, input logic [5:0] code,
+                                   input real imbalance_pf);
+        real charge_pc, ideal, gain_error, offset, final_value;
+        charge_pc   = VEXC_V * (imbalance_pf - dac_pf(code));
+        ideal       = charge_pc / feedback_pf(rng);
+        gain_error  = 1.0 / (1.0 + GAIN_VV * beta(rng));
+        offset      = VOS_AMP_MV * 1.0e-3 / beta(rng) + QINJ_FC * 1.0e-3 / feedback_pf(rng);
+        final_value = (ideal + offset) * (1.0 - gain_error);
+        return final_value * (1.0 - unsettled(rng, TSAMPLE_NS));
+    endfunction
+
+    initial begin
+        vout_v = 0.0;
+        cmp    = 1'b0;
+    end
+
+    always @(negedge phase2) begin
+        vout_v = sample(range_sel, dac, dc_pf);
+        cmp    = (vout_v + VOS_CMP_MV * 1.0e-3) > 0.0;
+    end
+
+endmodule
