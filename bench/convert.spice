@@ -15,6 +15,7 @@ Bobrec conversion, calibration and power, both ranges
 .include ../spice/frontend.spice
 .include ../spice/bobrec.spice
 .include board.inc
+.include sensor.inc
 
 * ----------------------------------------------------------------------------
 * Pins

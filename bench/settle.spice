@@ -15,6 +15,7 @@ Bobrec settling of a full-scale step, both ranges
 .include ../spice/frontend.spice
 .include ../spice/bobrec.spice
 .include board.inc
+.include sensor.inc
 
 * ----------------------------------------------------------------------------
 * Pins

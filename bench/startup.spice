@@ -15,6 +15,7 @@ Bobrec start-up from a supply ramp to the first READY
 .include ../spice/frontend.spice
 .include ../spice/bobrec.spice
 .include board.inc
+.include sensor.inc
 
 * ----------------------------------------------------------------------------
 * Pins

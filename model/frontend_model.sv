@@ -28,6 +28,10 @@ module frontend_model #(
     parameter real TAIL1       = 0.0,
     parameter real TAIL1_NS    = 20.0,
 
+    // summing nodes' common mode, phi2 against phi1
+    parameter real VCM0_MV     = 0.0,     // 0.5 pF range
+    parameter real VCM1_MV     = 0.0,     // 2 pF range
+
     // offsets
     parameter real VOS_AMP_MV  = 0.0,     // amplifier, input referred
     parameter real QINJ_FC     = 0.0,     // differential charge injection
@@ -72,11 +76,14 @@ module frontend_model #(
     // ------------------------------------------------------------------------
     // One cycle
     // ------------------------------------------------------------------------
-    // charge in pC from pF and V, output in V
+    // Charge in pC from pF and V, output in V. The sensor sees the rotor's
+    // step less the summing nodes' common-mode shift; the DAC's two sides are
+    // equal, so the shift takes no differential charge from them.
     function automatic real sample(input logic rng, input logic [5:0] code,
                                    input real imbalance_pf);
-        real charge_pc, ideal, gain_error, offset, final_value;
-        charge_pc   = VEXC_V * (imbalance_pf - dac_pf(code));
+        real shift_v, charge_pc, ideal, gain_error, offset, final_value;
+        shift_v     = (rng ? VCM1_MV : VCM0_MV) * 1.0e-3;
+        charge_pc   = (VEXC_V - shift_v) * imbalance_pf - VEXC_V * dac_pf(code);
         ideal       = charge_pc / feedback_pf(rng);
         gain_error  = 1.0 / (1.0 + GAIN_VV * beta(rng));
         offset      = VOS_AMP_MV * 1.0e-3 / beta(rng) + QINJ_FC * 1.0e-3 / feedback_pf(rng);
