@@ -180,3 +180,19 @@ mismatch-table:
 	    $(foreach corner,$(MISMATCH_CORNERS),--run-command "$(call MISMATCH_COMMAND,$(corner))") \
 	    --left-out $(filter-out $(MISMATCH_CORNERS),$(MISMATCH_ALL)) \
 	    --output doc/mismatch.md
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+PLOT_CONFIG := signoff/bobrec.toml
+PLOT_DIR    := build/plots
+
+.PHONY: plots
+
+# Old runs are removed first to avoid plotting a stale record.
+plots: cosim layout extracted
+	rm -rf $(PLOT_DIR)
+	signoff sim $(PLOT_CONFIG) settle --corner slow --samples 0 --out $(PLOT_DIR)/settle
+	signoff sim $(PLOT_CONFIG) noise --corner typical --samples 0 --out $(PLOT_DIR)/noise
+	$(PYTHON) scripts/plot_settling.py $(PLOT_DIR)/settle doc/settling_slow.png
+	$(PYTHON) scripts/plot_noise.py $(PLOT_DIR)/noise doc/noise_density.png
