@@ -35,6 +35,7 @@ $(COSIM_SO): $(RTL)
 # ----------------------------------------------------------------------------
 logic:
 	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) scripts/logic_model.py
 	$(PYTHON) scripts/logic_reset.py
 
 check:

@@ -5,6 +5,9 @@
 
 module sar_reset_tb;
 
+    // edges from a release to past READY
+    localparam int SEARCH_EDGES = 30;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       range_in = 1'bx;
@@ -26,6 +29,32 @@ module sar_reset_tb;
                 unknown[i] = 1'b1;
     endtask
 
+    // Samples after every edge through the wait and the search, with the
+    // decision alternating so that every DAC bit is written.
+    task automatic follow_search();
+        repeat (SEARCH_EDGES) begin
+            @(posedge clk);
+            #1 sample();
+            cmp = ~cmp;
+        end
+    endtask
+
+    // Asserts reset away from the edges, then releases it the given time
+    // before (negative: after) a rising edge.
+    task automatic release_near_edge(input realtime before_edge);
+        @(negedge clk);
+        #13 rst_n = 1'b0;
+        #1 sample();
+        repeat (3) @(posedge clk);
+        if (before_edge > 0) begin
+            #(100 - before_edge);
+        end else begin
+            #(-before_edge);
+        end
+        rst_n = 1'b1;
+        follow_search();
+    endtask
+
     initial begin
         int count;
 
@@ -33,13 +62,17 @@ module sar_reset_tb;
         repeat (4) @(posedge clk);
         #1 sample();
 
-        // release with known inputs, then a few edges into the wait
+        // release with known inputs, then through the search
         @(negedge clk);
         range_in = 1'b0;
         cmp      = 1'b0;
         #20 rst_n = 1'b1;
-        repeat (3) @(posedge clk);
-        #1 sample();
+        follow_search();
+
+        // releases 10 ps either side of a rising edge
+        range_in = 1'b1;
+        release_near_edge(0.01);
+        release_near_edge(-0.01);
 
         count = 0;
         for (int i = 0; i < 9; i++)

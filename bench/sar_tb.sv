@@ -5,6 +5,7 @@
 
 module sar_tb;
 
+    localparam int RESET_SYNC = 2;
     localparam int RESET_WAIT = 16;
     localparam int RANGE_WAIT = 2;
     localparam int BITS       = 6;
@@ -61,7 +62,7 @@ module sar_tb;
         checks++;
         if (!condition) begin
             failures++;
-            $display("FAIL at %0t ns, edge %0d: %s (dac=%b ready=%b range_sel=%b strobe_en=%b)",
+            $display("FAIL at %0t, edge %0d: %s (dac=%b ready=%b range_sel=%b strobe_en=%b)",
                      $time, edge_count, message, dac, ready, range_sel, strobe_en);
         end
     endtask
@@ -73,8 +74,10 @@ module sar_tb;
         check(wrapped === {dac, ready, range_sel, strobe_en}, "wrapper bit order");
     endtask
 
-    // Reset is applied and released away from the clock edges, because it is
-    // asynchronous. The edge count starts at the release.
+    // Reset is applied and released away from the clock edges. The edge
+    // count starts at the release at the pin, which the logic sees two edges
+    // later through its reset synchroniser, so a calibration after reset
+    // waits RESET_SYNC + RESET_WAIT edges.
     task automatic apply_reset(input logic range_value);
         @(negedge clk);
         #13 rst_n = 1'b0;
@@ -132,11 +135,14 @@ module sar_tb;
     // Sequence
     // ------------------------------------------------------------------------
     initial begin
+        $timeformat(-9, 2, " ns", 0);
+
         // search results after a reset
         foreach (targets[i]) begin
             target_centi = targets[i];
             apply_reset(1'b0);
-            expect_calibration(RESET_WAIT, target_centi, $sformatf("target %0d/100", targets[i]));
+            expect_calibration(RESET_SYNC + RESET_WAIT, target_centi,
+                               $sformatf("target %0d/100", targets[i]));
         end
 
         // range change after READY
@@ -151,7 +157,7 @@ module sar_tb;
         // range change during a search
         target_centi = 2733;
         apply_reset(1'b0);
-        repeat (RESET_WAIT + 2) begin
+        repeat (RESET_SYNC + RESET_WAIT + 2) begin
             step();
             check(ready === 1'b0, "READY low before the search ends");
         end
@@ -161,7 +167,7 @@ module sar_tb;
         // RANGE held high through reset
         target_centi = 4444;
         apply_reset(1'b1);
-        expect_calibration(RESET_WAIT, target_centi, "RANGE high through reset");
+        expect_calibration(RESET_SYNC + RESET_WAIT, target_centi, "RANGE high through reset");
         check(range_sel === 1'b1, "range_sel high after reset with RANGE high");
 
         // RANGE change one cycle after reset
@@ -173,7 +179,8 @@ module sar_tb;
                 @(negedge clk);
                 range_in = 1'b1;
             end
-            expect_calibration(RESET_WAIT, target_centi, "RANGE change one cycle after reset");
+            expect_calibration(RESET_SYNC + RESET_WAIT, target_centi,
+                               "RANGE change one cycle after reset");
         join
         check(range_sel === 1'b1, "range_sel after a change in the wait");
 
@@ -182,11 +189,11 @@ module sar_tb;
         apply_reset(1'b1);
         fork
             begin
-                repeat (9) @(posedge clk);
+                repeat (RESET_SYNC + 9) @(posedge clk);
                 @(negedge clk);
                 range_in = 1'b0;
             end
-            expect_calibration(RESET_WAIT, target_centi, "RANGE change in the wait");
+            expect_calibration(RESET_SYNC + RESET_WAIT, target_centi, "RANGE change in the wait");
         join
 
         $display("checks = %0d", checks);

@@ -16,6 +16,8 @@ module sar (
     localparam logic [4:0] RANGE_WAIT = 5'd2;
     localparam logic [5:0] MIDSCALE   = 6'b100000;
 
+    logic [1:0] reset_stages;
+    logic       rst_n_sync;
     logic       range_meta;
     logic       range_sync;
     logic       booting;
@@ -24,10 +26,27 @@ module sar (
     logic       range_change;
 
     // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+    // RST_N is asserted at once and released through two flops, so the wait
+    // counter and the search always leave reset in the same cycle. The
+    // 16-cycle wait counts from that release. With the pin released between
+    // two edges, the first decision falls on the 19th edge after it and
+    // READY rises on the 24th.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_stages <= 2'b00;
+        else
+            reset_stages <= {reset_stages[0], 1'b1};
+    end
+
+    assign rst_n_sync = reset_stages[1];
+
+    // ------------------------------------------------------------------------
     // RANGE synchroniser
     // ------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             range_meta <= 1'b0;
             range_sync <= 1'b0;
         end else begin
@@ -45,8 +64,8 @@ module sar (
     // ------------------------------------------------------------------------
     // Search
     // ------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             dac        <= MIDSCALE;
             ready      <= 1'b0;
             range_sel  <= 1'b0;
