@@ -180,9 +180,9 @@ module sar_model_tb #(
     // every flop at zero and RST_N, low from the start, has no falling edge.
     always @(posedge clk) begin
         #2;
-        if (edge_number == 0) begin
-        end else if (in_reset) begin
-            check_reset_values("in reset");
+        if (in_reset) begin
+            if (edge_number > 0)
+                check_reset_values("in reset");
         end else begin
             while (pending_seen.size() > 0 && edge_number >= pending_seen[0]) begin
                 wait_from  = pending_seen.pop_front();
@@ -329,8 +329,9 @@ module sar_model_tb #(
             finish_search();
         end
 
-        // A second change of RANGE on the next cycle is seen on the first
-        // edge of the range wait, a third one after two decisions.
+        // A change of RANGE on the cycle after another is seen on the first
+        // edge of the range wait. One made once the first is seen lands
+        // after two decisions.
         new_imbalances();
         change_range(~range_level, seen);
         change_range(~range_level, seen);
