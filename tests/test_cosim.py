@@ -34,14 +34,15 @@ def test_cosim_search_and_range_change(tmp_path):
     def at(vector, moment):
         return vector[np.searchsorted(time, moment)]
 
-    # edges counted from the reset release at 131 ns, sampled 30 ns after each
+    # Edges counted from the reset release at 131 ns, sampled 30 ns after each.
+    # The logic sees the release two edges later, through its synchroniser.
     samples = [(at(code, t + 30e-9), at(ready, t + 30e-9) > 0.6, at(strobe, t + 30e-9) > 0.6,
                 at(range_sel, t + 30e-9) > 0.6) for t in rises[1:]]
     codes = [round(sample[0]) for sample in samples]
-    assert codes[:15] == [32] * 15
-    assert codes[15:22] == [32, 48, 40, 36, 38, 37, 37]
-    assert [sample[2] for sample in samples[:25]] == [False] * 15 + [True] * 6 + [False] * 4
-    assert [sample[1] for sample in samples[:25]] == [False] * 21 + [True] * 4
+    assert codes[:17] == [32] * 17
+    assert codes[17:24] == [32, 48, 40, 36, 38, 37, 37]
+    assert [sample[2] for sample in samples[:25]] == [False] * 17 + [True] * 6 + [False] * 2
+    assert [sample[1] for sample in samples[:25]] == [False] * 23 + [True] * 2
 
     # RANGE rises before edge 30 and reaches range_sel on edge 32
     assert [sample[3] for sample in samples[28:33]] == [False] * 3 + [True] * 2
