@@ -41,6 +41,15 @@ check:
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+.PHONY: flow
+
+# the SAR through ORFS into build/flow, NUM_CORES from the environment
+flow:
+	$(PYTHON) scripts/flow.py
+
+# ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
