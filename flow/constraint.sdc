@@ -25,7 +25,8 @@ set_output_delay -clock ph1 -min 0.0  $outputs
 
 # Asynchronous inputs
 # rst_n and range_in are asynchronous to PH1 and pass synchronisers in the
-# RTL, so their ports keep only a bound on the wire to the first stage.
+# RTL, so their ports keep only a bound on the wire to the first stage. The
+# input delay just gives them a clock, and the max delay overrides it.
 set asynchronous [get_ports {rst_n range_in}]
 set_input_delay -clock ph1 0.0 $asynchronous
 set_max_delay 5.0 -ignore_clock_latency -from $asynchronous

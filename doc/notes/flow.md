@@ -47,9 +47,9 @@ The router writes `5_route_drc.rpt` and `drt_antennas.log` as empty files when r
 
 The last run was started from the project's root with the following command.
 
-    NUM_CORES=2 signoff sim signoff/bobrec.toml flow --out /work/runs/flow_try2
+    NUM_CORES=2 signoff sim signoff/bobrec.toml flow --out /work/runs/flow_try3
 
-It took 1 min 6 s of wall time. The block holds 114 cells and 618 fill cells, at 20 % utilization. The figures are listed below.
+It took 1 min 12 s of wall time. The block holds 114 cells and 618 fill cells, at 20 % utilization. The figures are listed below.
 
 | Figure | Value | Worst path |
 |---|---|---|
