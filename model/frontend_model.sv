@@ -6,8 +6,7 @@
 // it. The defaults are the design's values at the typical corner; the model
 // bench replaces them with figures fitted at the corner being judged.
 //
-// Left out: noise, the swing dependence of the amplifier's gain and of the
-// output common mode, the charge that a sample leaves for the next one, slew
+// Left out: noise, the swing dependence of the output common mode, the charge that a sample leaves for the next one, slew
 // limiting, capacitor voltage coefficients, the comparator's decision time
 // and its hysteresis.
 module frontend_model #(
@@ -20,6 +19,8 @@ module frontend_model #(
 
     // amplifier
     parameter real GAIN_VV     = 3500.0,  // open-loop DC gain
+    parameter real GAIN_S2     = 0.0,     // input for an output v: v/GAIN_VV
+    parameter real GAIN_S3     = 0.0,     // + GAIN_S2 v^2 + GAIN_S3 v^3
     parameter real TSAMPLE_NS  = 49.0,    // phi2 start to strobe
     parameter real TAU0_NS     = 5.0,     // main settling constant, 0.5 pF range
     parameter real TAIL0       = 0.0,     // tail share of the step, 0.5 pF range
@@ -76,18 +77,26 @@ module frontend_model #(
     // ------------------------------------------------------------------------
     // One cycle
     // ------------------------------------------------------------------------
+    // differential input that holds the output at v
+    function automatic real amplifier_input(input real v);
+        return v / GAIN_VV + GAIN_S2 * v * v + GAIN_S3 * v * v * v;
+    endfunction
+
     // Charge in pC from pF and V, output in V. The sensor sees the rotor's
     // step less the summing nodes' common-mode shift; the DAC's two sides are
-    // equal, so the shift takes no differential charge from them.
+    // equal, so the shift takes no differential charge from them. The output
+    // falls short of charge over Cf by the amplifier's input over beta.
     function automatic real sample(input logic rng, input logic [5:0] code,
                                    input real imbalance_pf);
-        real shift_v, charge_pc, ideal, gain_error, offset, final_value;
-        shift_v     = (rng ? VCM1_MV : VCM0_MV) * 1.0e-3;
-        charge_pc   = (VEXC_V - shift_v) * imbalance_pf - VEXC_V * dac_pf(code);
-        ideal       = charge_pc / feedback_pf(rng);
-        gain_error  = 1.0 / (1.0 + GAIN_VV * beta(rng));
-        offset      = VOS_AMP_MV * 1.0e-3 / beta(rng) + QINJ_FC * 1.0e-3 / feedback_pf(rng);
-        final_value = (ideal + offset) * (1.0 - gain_error);
+        real shift_v, charge_pc, target, offset, final_value;
+        shift_v   = (rng ? VCM1_MV : VCM0_MV) * 1.0e-3;
+        charge_pc = (VEXC_V - shift_v) * imbalance_pf - VEXC_V * dac_pf(code);
+        offset    = VOS_AMP_MV * 1.0e-3 / beta(rng) + QINJ_FC * 1.0e-3 / feedback_pf(rng);
+        target    = charge_pc / feedback_pf(rng) + offset;
+
+        final_value = target;
+        repeat (4)
+            final_value = target - amplifier_input(final_value) / beta(rng);
         return final_value * (1.0 - unsettled(rng, TSAMPLE_NS));
     endfunction
 

@@ -124,11 +124,61 @@ def without_includes(deck_text):
 # ----------------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------------
-def amplifier_gain(header, netlist, folder):
+TRANSFER_LEVELS = (-0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45)
+SERVO = ("VOL='V(VCMI) + (V(OUTN) - V(OUTP))/2'", "VOL='V(VCMI) + (V(OUTP) - V(OUTN))/2'")
+SERVO_OFFSET = ("VOL='V(VCMI) + (V(OUTN) - V(OUTP) + vx)/2'",
+                "VOL='V(VCMI) + (V(OUTP) - V(OUTN) - vx)/2'")
+
+
+def amplifier(header, netlist, folder):
+    """Open-loop DC gain from the ota_ac bench, and the static transfer with
+    the same bench's servo moved by vx, so that the output sits near vx."""
     body = without_includes((ROOT / "bench" / "ota_ac.spice").read_text())
-    deck = "model open-loop gain\n" + cells(header, netlist) + probes(body, netlist)
-    text = ngspice(deck, "gain", folder)
-    return need(figures(text), "dc_gain_db", "gain run")
+    text = ngspice("model open-loop gain\n" + cells(header, netlist) + probes(body, netlist),
+                   "gain", folder)
+    gain_db = need(figures(text), "dc_gain_db", "gain run")
+
+    for old, new in zip(SERVO, SERVO_OFFSET):
+        if body.count(old) != 1:
+            raise BenchError("the ota_ac bench's servo has changed")
+        body = body.replace(old, new)
+    levels = " ".join(f"{level:g}" for level in TRANSFER_LEVELS)
+    control = f""".param vx=0
+.control
+save V(OUTP) V(OUTN) V(INP) V(INN)
+foreach level {levels}
+  alterparam vx = $level
+  reset
+  op
+  let vid = V(INP) - V(INN)
+  let vod = V(OUTP) - V(OUTN)
+  echo "transfer $&vod $&vid"
+end
+.endc
+.end
+"""
+    body = body[:body.index(".control")] + control
+    text = ngspice("model amplifier transfer\n" + cells(header, netlist) + probes(body, netlist),
+                   "transfer", folder)
+    points = [tuple(map(float, line.split()[1:3])) for line in text.splitlines()
+              if line.startswith("transfer ")]
+    if len(points) != len(TRANSFER_LEVELS):
+        raise BenchError(f"transfer run gave {len(points)} of {len(TRANSFER_LEVELS)} points")
+    return gain_db, fit_transfer(points)
+
+
+def fit_transfer(points):
+    """Second and third order terms of the input that holds an output v,
+    vin(v) - vin(0) = s1 v + s2 v^2 + s3 v^3; s1 is taken from the AC gain."""
+    output = np.array([p[0] for p in points])
+    needed = np.array([p[1] for p in points])
+    centre = np.argmin(np.abs(output))
+    if abs(output[centre]) > 1e-3 or np.ptp(output) < 0.5:
+        raise BenchError("transfer run does not span the output")
+    needed = needed - needed[centre]
+    matrix = np.column_stack([output, output ** 2, output ** 3])
+    (_, s2, s3), *_ = np.linalg.lstsq(matrix, needed, rcond=None)
+    return float(s2), float(s3)
 
 
 def comparator_offset(header, netlist, folder):
@@ -257,10 +307,12 @@ def read_columns(path, count):
 def fit_settling(time_ns, vout):
     """Main constant, tail share and tail constant of a step response.
 
-    The final value is the mean from 80 ns to 120 ns, well past the sample
-    and before the slow drift of the bench's DC paths. The error from it
-    falls from 10 % to 1 % on the main constant. What is left from five main
-    constants after the 1 % point is fitted as one exponential, the tail, whose share is its
+    The final value is a line fitted from 80 ns to 120 ns and taken back to
+    each time, because the bench's DC paths let the output drift slowly (by
+    about 0.1 % in 100 ns at the fast corner), which a clocked phi2 never
+    sees. The error from it falls from 10 % to 1 % on the main constant. What is left from five main
+    constants after the 1 % point to 60 ns, while above 0.002 %, is fitted as
+    one exponential, the tail, whose share is its
     value at the step; a tail no slower than twice the main constant, or an
     error that changes sign there, is taken as none.
     """
@@ -271,10 +323,11 @@ def fit_settling(time_ns, vout):
     if time_ns.size < 20 or time_ns[-1] < FINAL_NS[1]:
         raise BenchError("step response too short")
     last = (time_ns >= FINAL_NS[0]) & (time_ns <= FINAL_NS[1])
-    final = float(np.mean(vout[last]))
+    slope, intercept = np.polyfit(time_ns[last], vout[last], 1)
+    final = intercept + slope * np.mean(time_ns[last])
     if abs(final) < 1e-3:
         raise BenchError("step response has no final value")
-    error = 1.0 - vout / final
+    error = 1.0 - vout / (intercept + slope * time_ns)
 
     def crossing(level):
         outside = np.nonzero(np.abs(error[time_ns < FINAL_NS[0]]) >= level)[0]
@@ -288,7 +341,7 @@ def fit_settling(time_ns, vout):
     tau = (t1 - t10) / math.log(10.0)
 
     tail, tail_ns = 0.0, tau
-    window = (time_ns >= t1 + 5.0 * tau) & (time_ns < FINAL_NS[0])
+    window = (time_ns >= t1 + 5.0 * tau) & (time_ns < 60.0) & (np.abs(error) > 2e-5)
     if np.count_nonzero(window) >= 10 and np.all(error[window] > 0):
         slope, intercept = np.polyfit(time_ns[window], np.log(error[window]), 1)
         if slope < 0 and -1.0 / slope > 2.0 * tau:
@@ -412,19 +465,21 @@ def run_frontend(title, header, netlist, schedule, name, folder):
 def run_schedule():
     """The cycles of the front-end run and the cycles that it measures.
 
-    Each range starts at balance with the codes either side of zero in turn,
-    READY low for the wait that the logic would keep, then high; the last
-    four balance cycles give the offset and the common-mode shift. The ramp
-    follows with the code of a 0.3 pF rest.
+    Each range starts at rest with the code of a 0.3 pF rest and READY low
+    for the wait that the logic would keep, then high. The ramp follows, and
+    then balance with the codes either side of zero in turn, whose last four
+    cycles give the offset and the summing nodes' common-mode shift. Balance
+    comes after the ramp because the input common mode is still settling
+    for the first 30 cycles after start-up.
     """
     schedule, balance, points = [], [], []
-    for rng, count, waiting in ((0, 16, 12), (1, 6, 2)):
-        for cycle in range(count):
-            schedule.append((rng, OFFSET_CODES[cycle % 2], 0.0, cycle >= waiting))
-        balance.append(list(range(len(schedule) - 4, len(schedule))))
+    for rng, warmup, waiting in ((0, 16, 12), (1, 4, 2)):
+        schedule += [(rng, HELD_CODE, REST_PF, cycle >= waiting) for cycle in range(warmup)]
         for dc in ramp(rng):
             points.append(len(schedule))
             schedule.append((rng, HELD_CODE, dc, True))
+        schedule += [(rng, OFFSET_CODES[cycle % 2], 0.0, True) for cycle in range(4)]
+        balance.append(list(range(len(schedule) - 4, len(schedule))))
     return schedule, balance, points
 
 
@@ -446,7 +501,7 @@ def split_offsets(offset_mv, feedback_pf, summing_pf):
     return amplifier, slope - amplifier * summing_pf
 
 
-def parameters(gain_db, caps, steps, offsets_mv, shifts_mv, comparator_mv):
+def parameters(gain_db, transfer, caps, steps, offsets_mv, shifts_mv, comparator_mv):
     feedback_unit, dac_unit, reference = caps
     feedback = tuple(units * feedback_unit for units in FEEDBACK_UNITS)
     summing = summing_node_pf(reference, dac_unit)
@@ -458,6 +513,8 @@ def parameters(gain_db, caps, steps, offsets_mv, shifts_mv, comparator_mv):
         "CU_FF": dac_unit,
         "CSUM_PF": summing,
         "GAIN_VV": 10.0 ** (gain_db / 20.0),
+        "GAIN_S2": transfer[0],
+        "GAIN_S3": transfer[1],
         "TSAMPLE_NS": STEP_NS,
         "TAU0_NS": steps[0]["tau_ns"],
         "TAIL0": steps[0]["tail"],
@@ -527,7 +584,7 @@ def main():
         print(f"error: {missing} is not set; run through signoff", file=sys.stderr)
         return 1
     try:
-        gain_db = amplifier_gain(header, netlist, folder)
+        gain_db, (s2, s3) = amplifier(header, netlist, folder)
         caps = capacitors(header, folder)
         comparator_mv = comparator_offset(header, netlist, folder)
         steps = settling(header, netlist, folder)
@@ -538,7 +595,8 @@ def main():
         offsets_mv = tuple(1e3 * np.mean([outputs[k] for k in cycles]) for cycles in balance)
         shifts_mv = tuple(1e3 * np.mean([shifts[k] for k in cycles]) for cycles in balance)
 
-        values = parameters(gain_db, caps, steps, offsets_mv, shifts_mv, comparator_mv)
+        values = parameters(gain_db, (s2, s3), caps, steps, offsets_mv, shifts_mv,
+                            comparator_mv)
         write_parameters(values, folder / "model_params.svh")
 
         transistors = [outputs[k] for k in points]
@@ -554,6 +612,7 @@ def main():
             table.write(f"{rng} {code} {dc:.4f} {a:.6f} {b:.6f} {1e3 * shifts[k]:.3f}\n")
     half = len(points) // 2
     print(f"open_loop_gain_db = {gain_db:.3f}")
+    print(f"transfer_cubic_per_v2 = {s3:.6g}")
     print(f"feedback_unit_pf = {caps[0]:.5f}")
     print(f"dac_unit_ff = {caps[1]:.4f}")
     print(f"comparator_offset_mv = {comparator_mv:.4f}")

@@ -4,6 +4,8 @@
     .CU_FF      (4.71),
     .CSUM_PF    (4.05),
     .GAIN_VV    (3500.0),
+    .GAIN_S2    (0.0),
+    .GAIN_S3    (0.0),
     .TSAMPLE_NS (48.0),
     .TAU0_NS    (5.0),
     .TAIL0      (0.0),
