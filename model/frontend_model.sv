@@ -19,8 +19,7 @@ module frontend_model #(
 
     // amplifier
     parameter real GAIN_VV     = 3500.0,  // open-loop DC gain
-    parameter real GAIN_S2     = 0.0,     // input for an output v: v/GAIN_VV
-    parameter real GAIN_S3     = 0.0,     // + GAIN_S2 v^2 + GAIN_S3 v^3
+    parameter real SWING_V     = 10.0,    // output v = SWING_V tanh(GAIN_VV vin / SWING_V)
     parameter real TSAMPLE_NS  = 49.0,    // phi2 start to strobe
     parameter real TAU0_NS     = 5.0,     // main settling constant, 0.5 pF range
     parameter real TAIL0       = 0.0,     // tail share of the step, 0.5 pF range
@@ -79,7 +78,9 @@ module frontend_model #(
     // ------------------------------------------------------------------------
     // differential input that holds the output at v
     function automatic real amplifier_input(input real v);
-        return v / GAIN_VV + GAIN_S2 * v * v + GAIN_S3 * v * v * v;
+        real x;
+        x = v / SWING_V;
+        return 0.5 * SWING_V / GAIN_VV * $ln((1.0 + x) / (1.0 - x));
     endfunction
 
     // Charge in pC from pF and V, output in V. The sensor sees the rotor's
@@ -88,15 +89,23 @@ module frontend_model #(
     // falls short of charge over Cf by the amplifier's input over beta.
     function automatic real sample(input logic rng, input logic [5:0] code,
                                    input real imbalance_pf);
-        real shift_v, charge_pc, target, offset, final_value;
+        real shift_v, charge_pc, target, offset, final_value, low, high, middle;
         shift_v   = (rng ? VCM1_MV : VCM0_MV) * 1.0e-3;
         charge_pc = (VEXC_V - shift_v) * imbalance_pf - VEXC_V * dac_pf(code);
         offset    = VOS_AMP_MV * 1.0e-3 / beta(rng) + QINJ_FC * 1.0e-3 / feedback_pf(rng);
         target    = charge_pc / feedback_pf(rng) + offset;
 
-        final_value = target;
-        repeat (4)
-            final_value = target - amplifier_input(final_value) / beta(rng);
+        // v + vin(v) / beta = target, by bisection inside the swing
+        low  = -SWING_V * (1.0 - 1.0e-12);
+        high =  SWING_V * (1.0 - 1.0e-12);
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (middle + amplifier_input(middle) / beta(rng) > target)
+                high = middle;
+            else
+                low = middle;
+        end
+        final_value = 0.5 * (low + high);
         return final_value * (1.0 - unsettled(rng, TSAMPLE_NS));
     endfunction
 

@@ -131,8 +131,9 @@ SERVO_OFFSET = ("VOL='V(VCMI) + (V(OUTN) - V(OUTP) + vx)/2'",
 
 
 def amplifier(header, netlist, folder):
-    """Open-loop DC gain from the ota_ac bench, and the static transfer with
-    the same bench's servo moved by vx, so that the output sits near vx."""
+    """Open-loop DC gain from the ota_ac bench, and the swing limit from the
+    static transfer with the same bench's servo moved by vx, so that the
+    output sits near vx."""
     body = without_includes((ROOT / "bench" / "ota_ac.spice").read_text())
     text = ngspice("model open-loop gain\n" + cells(header, netlist) + probes(body, netlist),
                    "gain", folder)
@@ -164,21 +165,39 @@ end
               if line.startswith("transfer ")]
     if len(points) != len(TRANSFER_LEVELS):
         raise BenchError(f"transfer run gave {len(points)} of {len(TRANSFER_LEVELS)} points")
-    return gain_db, fit_transfer(points)
+    return gain_db, fit_swing(points, gain_db)
 
 
-def fit_transfer(points):
-    """Second and third order terms of the input that holds an output v,
-    vin(v) - vin(0) = s1 v + s2 v^2 + s3 v^3; s1 is taken from the AC gain."""
+NO_SWING_LIMIT_V = 10.0
+
+
+def fit_swing(points, gain_db):
+    """Swing limit of v = S tanh(A vin / S) through the widest pair of points.
+
+    A is the AC gain at zero; the odd part of the two widest points gives how
+    far the input they need exceeds v / A, which atanh(x) / x matches at
+    x = v / S. No excess leaves the amplifier linear.
+    """
+    gain = 10.0 ** (gain_db / 20.0)
     output = np.array([p[0] for p in points])
     needed = np.array([p[1] for p in points])
-    centre = np.argmin(np.abs(output))
-    if abs(output[centre]) > 1e-3 or np.ptp(output) < 0.5:
+    top, bottom = int(np.argmax(output)), int(np.argmin(output))
+    if output[top] < 0.2 or output[bottom] > -0.2:
         raise BenchError("transfer run does not span the output")
-    needed = needed - needed[centre]
-    matrix = np.column_stack([output, output ** 2, output ** 3])
-    (_, s2, s3), *_ = np.linalg.lstsq(matrix, needed, rcond=None)
-    return float(s2), float(s3)
+    swing = 0.5 * (output[top] - output[bottom])
+    excess = 0.5 * (needed[top] - needed[bottom]) / (swing / gain)
+    if not math.isfinite(excess) or excess <= 0:
+        raise BenchError("transfer run gave no usable input")
+    if excess <= 1.0 + 1e-6:
+        return NO_SWING_LIMIT_V
+    low, high = 1e-9, 1.0 - 1e-15
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if math.atanh(middle) / middle > excess:
+            high = middle
+        else:
+            low = middle
+    return swing / (0.5 * (low + high))
 
 
 def comparator_offset(header, netlist, folder):
@@ -501,7 +520,7 @@ def split_offsets(offset_mv, feedback_pf, summing_pf):
     return amplifier, slope - amplifier * summing_pf
 
 
-def parameters(gain_db, transfer, caps, steps, offsets_mv, shifts_mv, comparator_mv):
+def parameters(gain_db, swing_v, caps, steps, offsets_mv, shifts_mv, comparator_mv):
     feedback_unit, dac_unit, reference = caps
     feedback = tuple(units * feedback_unit for units in FEEDBACK_UNITS)
     summing = summing_node_pf(reference, dac_unit)
@@ -513,8 +532,7 @@ def parameters(gain_db, transfer, caps, steps, offsets_mv, shifts_mv, comparator
         "CU_FF": dac_unit,
         "CSUM_PF": summing,
         "GAIN_VV": 10.0 ** (gain_db / 20.0),
-        "GAIN_S2": transfer[0],
-        "GAIN_S3": transfer[1],
+        "SWING_V": swing_v,
         "TSAMPLE_NS": STEP_NS,
         "TAU0_NS": steps[0]["tau_ns"],
         "TAIL0": steps[0]["tail"],
@@ -584,7 +602,7 @@ def main():
         print(f"error: {missing} is not set; run through signoff", file=sys.stderr)
         return 1
     try:
-        gain_db, (s2, s3) = amplifier(header, netlist, folder)
+        gain_db, swing_v = amplifier(header, netlist, folder)
         caps = capacitors(header, folder)
         comparator_mv = comparator_offset(header, netlist, folder)
         steps = settling(header, netlist, folder)
@@ -595,7 +613,7 @@ def main():
         offsets_mv = tuple(1e3 * np.mean([outputs[k] for k in cycles]) for cycles in balance)
         shifts_mv = tuple(1e3 * np.mean([shifts[k] for k in cycles]) for cycles in balance)
 
-        values = parameters(gain_db, (s2, s3), caps, steps, offsets_mv, shifts_mv,
+        values = parameters(gain_db, swing_v, caps, steps, offsets_mv, shifts_mv,
                             comparator_mv)
         write_parameters(values, folder / "model_params.svh")
 
@@ -612,7 +630,7 @@ def main():
             table.write(f"{rng} {code} {dc:.4f} {a:.6f} {b:.6f} {1e3 * shifts[k]:.3f}\n")
     half = len(points) // 2
     print(f"open_loop_gain_db = {gain_db:.3f}")
-    print(f"transfer_cubic_per_v2 = {s3:.6g}")
+    print(f"swing_limit_v = {swing_v:.4f}")
     print(f"feedback_unit_pf = {caps[0]:.5f}")
     print(f"dac_unit_ff = {caps[1]:.4f}")
     print(f"comparator_offset_mv = {comparator_mv:.4f}")
