@@ -118,3 +118,27 @@ def test_model_follows_its_equation(tmp_path):
 def test_model_without_points_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run_model([], DESIGN.parent, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Swing limit
+# ----------------------------------------------------------------------------
+def transfer(swing, gain_db=72.0, levels=(-0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45)):
+    gain = 10.0 ** (gain_db / 20.0)
+    return [(v, swing / gain * math.atanh(v / swing)) for v in levels]
+
+
+def test_swing_limit_of_a_tanh_amplifier():
+    assert bench.fit_swing(transfer(0.52), 72.0) == pytest.approx(0.52, rel=1e-3)
+    assert bench.fit_swing(transfer(0.4501), 72.0) == pytest.approx(0.4501, rel=1e-3)
+
+
+def test_linear_amplifier_has_no_swing_limit():
+    gain = 10.0 ** (72.0 / 20.0)
+    points = [(v, v / gain) for v in (-0.45, 0.0, 0.45)]
+    assert bench.fit_swing(points, 72.0) == bench.NO_SWING_LIMIT_V
+
+
+def test_transfer_without_span_fails():
+    with pytest.raises(bench.BenchError):
+        bench.fit_swing(transfer(0.5, levels=(-0.1, 0.0, 0.1)), 72.0)
