@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from results_table import TableError, extracted_cells, read_values, table, worst  # noqa: E402
+from results_table import (TableError, datasheet_table, extracted_cells, read_values,  # noqa: E402
+                           table, worst)
 
 SPEC_MAX = {"name": "offset", "figure": "convert.offset_after_mv", "max": 30, "unit": "mV"}
 SPEC_MIN = {"name": "gain", "figure": "ota_ac.dc_gain_db", "min": 60, "unit": "dB"}
@@ -76,3 +77,14 @@ def test_netlist_names_the_extracted_cell(tmp_path):
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(TableError):
         extracted_cells(tmp_path / "none")
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_datasheet_names_the_worst_corner(tmp_path, order):
+    values = {"slow": 61.5, "fast": 72.0}
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "gain,typical,70.1,dB,schematic\n"
+                    + "".join(f"gain,{where},{values[where]},dB,schematic\n" for where in order))
+    row = datasheet_table(read_values(path), [SPEC_MIN]).splitlines()[2]
+    assert "| 70.1 | 61.5 (slow) | - | schematic |" in row
