@@ -19,3 +19,5 @@ The circuit follows the plan of the architecture document, with the changes belo
 | `clockgen` | phases phi1e, phi1, phi2 and the strobe | a correction window PHS, about 21 ns to 32 ns after the clock rises at the typical corner, and a hold phase PHH from the window to phi1 | the input correction must sample after the settling and before the strobe | input-common-mode |
 | `sc_cmfb` | sense switches like the other transmission gates | 2 um NMOS and 10 um PMOS halves | at full swing each output passes through one half only, and the strobe's kick left a swing-dependent charge on the bank with equal halves | output-common-mode |
 | `feedback` | output short of 8 um a half | 24 um a half, six fingers | at the ss corners 0.6 % of each sample was left in the next | output-short |
+| `sar` | reset cleared every flop at once and was released asynchronously, 16 cycles of wait from the pin's release | reset asserted at once and released through two flops of the logic clock; the wait counts from the logic's release, so READY comes two cycles later (about 2.4 us after the pin) | a release near a clock edge could leave the wait counter and the search in different cycles (design review, finding 15) | logic |
+| `model` bench | one short block run for the gain, the settling constants and the offsets | block runs for the gain, the swing limit, the MIM units, the comparator and the settling; the offsets and the summing nodes' common-mode shift come from balance cycles after each ramp in the front-end run that also holds the ramp | the front end needs 16 cycles and more from its operating point before the input common mode is steady, which a separate short run did not give | model |
