@@ -264,8 +264,13 @@ otherwise. Section 5 gives the budget figure by figure.
    * - 15
      - The SAR left reset asynchronously.
      - moderate
-     - Not yet built: it comes with the logic bench.
-     - Listed as pending.
+     - Reset asserted at once and released through two flops of the logic
+       clock, whose output resets every other flop; the wait counts from
+       that release, so READY comes about 2.4 us after the pin's release.
+     - The Icarus reset test (``logic.reset_unknowns``) with releases 10 ps
+       before and after a clock edge; the Verilator testbench around the
+       model (``logic.failures``) with releases at random points, 10 ps from
+       an edge among them.
    * - 16
      - The output common mode moved with full swing in steady state.
      - serious
