@@ -15,7 +15,7 @@ module frontend_model #(
     parameter real CF0_PF      = 0.75,    // feedback, 0.5 pF range
     parameter real CF1_PF      = 3.0,     // feedback, 2 pF range
     parameter real CU_FF       = 4.71,    // DAC unit
-    parameter real CSUM_PF     = 4.05,    // summing node without Cf
+    parameter real CSUM_PF     = 4.6,     // summing node without Cf
 
     // amplifier
     parameter real GAIN_VV     = 3500.0,  // open-loop DC gain

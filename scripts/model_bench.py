@@ -23,6 +23,7 @@ FEEDBACK_UNIT   = "w=22.31u l=22.31u"      # 0.75 pF
 FEEDBACK_UNITS  = (1, 4)                   # 0.5 pF and 2 pF ranges
 DAC_UNIT        = "w=1.72u l=1.72u"        # 4.71 fF
 REFERENCE_CAP   = "w=31.57u l=31.57u"      # 1.5 pF
+CORRECTION_CAP  = "w=18.2u l=18.2u"        # 0.5 pF, input correction
 DAC_UNITS_SIDE  = 63
 SENSOR_SIDE_PF  = 1.5                      # board sensor, each stator
 PAD_PF          = 0.5                      # board pin
@@ -216,21 +217,26 @@ VU   nu  0  DC 0 AC 1
 XCU  nu  0  cap_cmim {DAC_UNIT}
 VR   nr  0  DC 0 AC 1
 XCR  nr  0  cap_cmim {REFERENCE_CAP}
+VI   ni  0  DC 0 AC 1
+XCI  ni  0  cap_cmim {CORRECTION_CAP}
 .control
 ac lin 1 1meg 1meg
 let feedback_unit_pf = 1e12*mag(i(vf))/(2*pi*1e6)
 let dac_unit_ff = 1e15*mag(i(vu))/(2*pi*1e6)
 let reference_pf = 1e12*mag(i(vr))/(2*pi*1e6)
+let correction_pf = 1e12*mag(i(vi))/(2*pi*1e6)
 echo "feedback_unit_pf = $&feedback_unit_pf"
 echo "dac_unit_ff = $&dac_unit_ff"
 echo "reference_pf = $&reference_pf"
+echo "correction_pf = $&correction_pf"
 .endc
 .end
 """
     found = figures(ngspice(deck, "capacitors", folder))
     return (need(found, "feedback_unit_pf", "capacitor run"),
             need(found, "dac_unit_ff", "capacitor run"),
-            need(found, "reference_pf", "capacitor run"))
+            need(found, "reference_pf", "capacitor run"),
+            need(found, "correction_pf", "capacitor run"))
 
 
 STEP_DECK = """model settling of the phi2 network
@@ -505,8 +511,9 @@ def run_schedule():
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
-def summing_node_pf(reference_pf, dac_unit_ff):
-    return SENSOR_SIDE_PF + PAD_PF + OTA_INPUT_PF + reference_pf + DAC_UNITS_SIDE * dac_unit_ff * 1e-3
+def summing_node_pf(reference_pf, correction_pf, dac_unit_ff):
+    return (SENSOR_SIDE_PF + PAD_PF + OTA_INPUT_PF + reference_pf + correction_pf
+            + DAC_UNITS_SIDE * dac_unit_ff * 1e-3)
 
 
 def split_offsets(offset_mv, feedback_pf, summing_pf):
@@ -521,9 +528,9 @@ def split_offsets(offset_mv, feedback_pf, summing_pf):
 
 
 def parameters(gain_db, swing_v, caps, steps, offsets_mv, shifts_mv, comparator_mv):
-    feedback_unit, dac_unit, reference = caps
+    feedback_unit, dac_unit, reference, correction = caps
     feedback = tuple(units * feedback_unit for units in FEEDBACK_UNITS)
-    summing = summing_node_pf(reference, dac_unit)
+    summing = summing_node_pf(reference, correction, dac_unit)
     amplifier, charge = split_offsets(offsets_mv, feedback, summing)
     return {
         "VEXC_V": VEXC_V,
