@@ -129,36 +129,55 @@ Two commands do all the set-up on a machine with the tools of section 5.
 `.ci/run` installs what the project uses and calls `make test`. A single bench
 runs at one corner with `signoff sim signoff/bobrec.toml BENCH --corner typical`
 (add `--samples 0` for `convert`, whose rows carry mismatch samples), after
-`make cosim layout extracted`. The longer records run outside CI: `make
-crossings` (about 76 CPU minutes) and `make mismatch` (`convert` with 16
-samples at the fast and cold corners; `MISMATCH_JOBS` sets its cores).
+`make cosim layout extracted`. The longer records run outside CI, each a make
+target whose results, failures included, are written into `doc/`.
+
+| command | record |
+|---|---|
+| `make crossings` | every bench at four crossings of supply, temperature and passives (`doc/crossings.md`, about 76 CPU minutes) |
+| `make mismatch` | `convert` with 16 samples at the fast and cold corners (`doc/mismatch.md`; `MISMATCH_JOBS` sets its cores) |
+| `make model-records` | the model bench at the four corners, then 257-point ramps and 1,000 calibrations on the model (`doc/model.md`) |
+| `make plots` | the settling and noise curves of the datasheet |
+| `make logic`, `make flow` | the logic testbenches, and the OpenROAD flow of the SAR |
 
 ## 4 Status
 
-`signoff run signoff/ota_core.toml` judges the drawn core alone and ends
-SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of 97
-devices and 24 ports, and the DC gain row on the extracted netlist at every
-corner (70.39 dB to 72.86 dB), and the layout fault is caught by LVS. The core
-is 95.1 um by 235.5 um, 22391 um2 (`doc/ota_core_layout.png`, written by
-`scripts/layout_png.py` from the GDS of `make layout`). The kit's KLayout
-deck in that sign-off is the measurement of the two rules that the
-specification names. In the CI run of commit cd0b353 its logs list the latch-up rules LU.a, LU.b (every N+
-area outside a well within 20 um of a substrate tie), LU.c, LU.c1, LU.d and
-LU.d1, and the spacing rules beside wide metal M1.e, M1.f, M2.e, M2.f, M3.e,
-M3.f, M4.e, M4.f, M5.e and M5.f as executed, and its three result databases
-hold no violation. Density and antenna rules were not run. The note on the core's layout lists every rule that ran and the
-extracted wiring.
+The datasheet is `doc/datasheet.md`. `signoff run signoff/ota_core.toml`
+judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an
+LVS match of 97 devices and 24 ports, and the DC gain row on the extracted
+netlist at every corner, and the layout fault is caught by LVS. The core is
+95.1 um by 235.5 um, 22391 um2 (`doc/ota_core_layout.png`, written by
+`scripts/layout_png.py` from the GDS of `make layout`). Its logs list the
+latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1 and the wide-metal
+spacing rules M1.e to M5.f as executed, with no violation. Density and
+antenna rules were not run. The note on the core's layout lists every rule
+that ran and the extracted wiring.
 
-`signoff run signoff/bobrec.toml` ends SIGNOFF OPEN, because the parts below
-are not built yet and stand in `signoff/pending`.
+`signoff run signoff/bobrec.toml` judges every row of the specification (the
+table in section 2). The SAR is released from reset through two flops of the
+logic clock (`doc/notes/logic.md`). The `logic` bench runs the SAR around the
+real-number model in Verilator with random imbalances, comparator offsets,
+range changes and resets near the clock edge, and the Icarus reset test. The
+`model` bench fits the model at each corner and compares it with the
+transistors (`doc/notes/model.md`). The `flow` bench takes the SAR through
+the kit's stock OpenROAD flow at 10 MHz and times the routed block at the
+slow and fast corners with a 5 % derate (`doc/notes/flow.md`). Four faults
+are planted, each a patch in `tests/faults/` that signoff applies to a copy:
 
-| part | state |
+| fault | slip | caught by |
+|---|---|---|
+| `cascode_bias_wrong_gate` | the PMOS cascode bias's triode device takes its gate from VBP | `dc_gain` |
+| `feedback_unit_short` | one fixed feedback unit drawn 20.31 um long instead of 22.31 um | `model_agreement` |
+| `sar_short_wait` | the post-reset wait counter loaded with 15 | `logic_bench` |
+| `mirror_output_open` | the folding-node column of the drawn core misses the mirror output track | LVS of `ota_core` |
+
+The items below stand in `signoff/pending`, which CI prints. They are records
+outside CI or budgets of the architecture, not rows of the sign-off
+configuration.
+
+| item | state |
 |---|---|
-| real-number model, its `model` bench and the logic bench around it | not built; the SAR has a directed Icarus testbench with a behavioural comparator (`bench/sar_tb.sv`), run by pytest |
-| OpenROAD flow for the SAR | not built |
-| planted faults | the circuit fault (`tests/faults/cascode_bias_wrong_gate.patch`, caught by `dc_gain`) and the layout fault (`tests/faults/mirror_output_open.patch`, caught by LVS) are built; the circuit fault that must move a figure of the model and the logic fault come with the model and the logic bench |
-| datasheet | not written |
-| common-mode budget of the architecture, section 5.3 | not met everywhere on the extracted core (section 5 of `doc/design_review.rst`): the output common mode moves with full swing by 0.5 mV to 1.2 mV in the 2 pF range against 0.4 mV, and the summing nodes end phi2 up to 1.8 mV from VCMI in the first cycle after READY against 1 mV; the differential error 40 ns into phi2 and the memory of the previous sample meet their budget |
+| common-mode budget of the architecture, section 5.3 | not met everywhere on the extracted core (section 5 of `doc/design_review.rst`): the output common mode moves with full swing by 0.5 mV to 1.2 mV in the 2 pF range against 0.4 mV, and the summing nodes end phi2 up to 1.8 mV from VCMI in the first cycle after READY against 1 mV |
 | the crossing slow_bcs (ss, 1.14 V, -40 C, passives bcs) | the gain ratio reads 1.22 % against 1 % (`doc/crossings.md`, `doc/notes/crossings.md`) |
 | mismatch at the cold corner | one of 16 samples puts the gain ratio at 1.42 % against 1 % (`doc/mismatch.md`); the locked row with samples, judged at the typical corner, reads 0.40 % at worst, and the fast corner 0.27 % |
 
@@ -166,22 +185,19 @@ The stretch rows are printed and gate nothing. The 25 ns settling stretch is
 missed at the slow and cold corners in both ranges and at the typical corner in
 the 2 pF range, and the 400 uV noise stretch at every corner.
 
-The crossings of the specification's ranges are recorded in
-`doc/crossings.md` (`make crossings`) and the mismatch runs at the fast and
-cold corners in `doc/mismatch.md` (`make mismatch`), both outside CI.
-
-The whole-circuit benches (`settle`, `convert`, `startup`) select ngspice's
-KLU solver, because the sparse solver's operating point fails at the fast
-corner. The `noise` deck keeps the sparse solver, since KLU gives wrong
-`.noise` results. The bench sensor is a set of fixed capacitor pairs switched
-in phi1, because a time-varying capacitance written as a B source did not
-conserve charge (see the note on whole-circuit bring-up). Magic extracts each
-finger of a device as a device of its own, which made the whole-circuit
-transients about 2.5 times slower than on the schematic, so `make extracted`
-joins the fingers of each device again (`scripts/merge_fingers.py`) and the
-whole circuit simulates that netlist, with every extracted capacitor kept.
-Design failures and their fixes are kept in `doc/notes/`, the departures from
-the plan in `doc/notes/plan-departures.md`, and the plan review in
+The whole-circuit benches (`settle`, `convert`, `startup`, and the front-end
+run of `model`) select ngspice's KLU solver, because the sparse solver's
+operating point fails at the fast corner. The `noise` deck keeps the sparse
+solver, since KLU gives wrong `.noise` results. The bench sensor is a set of
+fixed capacitor pairs switched in phi1, because a time-varying capacitance
+written as a B source did not conserve charge (see the note on whole-circuit
+bring-up). Magic extracts each finger of a device as a device of its own,
+which made the whole-circuit transients about 2.5 times slower than on the
+schematic, so `make extracted` joins the fingers of each device again
+(`scripts/merge_fingers.py`) and the whole circuit simulates that netlist,
+with every extracted capacitor kept. Design failures and their fixes are kept
+in `doc/notes/`, the departures from the plan in
+`doc/notes/plan-departures.md`, and the plan review in
 `doc/design_review.rst`.
 
 
@@ -194,5 +210,6 @@ signed off. SIGNOFF OPEN means that every item that failed stands in
 `signoff/pending`. The project also needs ngspice 45 with the IHP SG13G2 models
 and the kit's Magic and KLayout set-up under `$PDK_ROOT`, Magic, Netgen, KLayout
 with its Python module (`$PYTHON_EXE`), Verilator with ngspice's `vlnggen`
-script, Icarus Verilog, GNU make, and Python 3 with numpy and pytest
-(`requirements.txt`).
+script, Icarus Verilog, Yosys, OpenROAD and OpenSTA with the
+OpenROAD-flow-scripts in `$FLOW_HOME` (its ihp-sg13g2 platform), GNU make,
+and Python 3 with numpy, pytest and matplotlib (`requirements.txt`).
