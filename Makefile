@@ -206,3 +206,42 @@ plots: cosim layout extracted
 	signoff sim $(PLOT_CONFIG) noise --corner typical --samples 0 --out $(PLOT_DIR)/noise
 	$(PYTHON) scripts/plot_settling.py $(PLOT_DIR)/settle doc/settling_slow.png
 	$(PYTHON) scripts/plot_noise.py $(PLOT_DIR)/noise doc/noise_density.png
+
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+MODEL_CONFIG  := signoff/bobrec.toml
+MODEL_CORNERS := typical slow cold fast
+MODEL_DIR     := build/model
+MODEL_SAMPLES := 16
+MODEL_RUNS    := $(MODEL_DIR)/typical.status $(MODEL_DIR)/comparator.status \
+                 $(foreach corner,$(filter-out typical,$(MODEL_CORNERS)),$(MODEL_DIR)/$(corner).status)
+
+.PHONY: model-records model-records-doc
+
+# the model bench at every corner and the comparator's mismatch run, two at
+# a time, then doc/model.md and doc/model_ramp.png
+model-records: cosim layout extracted
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	$(MAKE) -j2 model-records-doc
+
+model-records-doc: $(MODEL_RUNS)
+	$(PYTHON) scripts/model_records.py --runs $(MODEL_DIR) \
+	    --corners $(MODEL_CORNERS) --command "make model-records" \
+	    --output doc/model.md --figure doc/model_ramp.png
+
+# A failed run is kept as its status for the records, so the recipe itself
+# always succeeds.
+$(MODEL_DIR)/comparator.status:
+	mkdir -p $(@D)
+	$(TIME) -o $(MODEL_DIR)/comparator.time \
+	    signoff sim $(MODEL_CONFIG) comparator --corner typical \
+	    --samples $(MODEL_SAMPLES) -j 1 --out $(MODEL_DIR)/comparator \
+	    > $(MODEL_DIR)/comparator.log 2>&1; echo $$? > $@
+
+$(MODEL_DIR)/%.status:
+	mkdir -p $(@D)
+	$(TIME) -o $(MODEL_DIR)/$*.time \
+	    signoff sim $(MODEL_CONFIG) model --corner $* --samples 0 -j 1 \
+	    --out $(MODEL_DIR)/$* > $(MODEL_DIR)/$*.log 2>&1; echo $$? > $@
