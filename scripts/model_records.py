@@ -268,17 +268,20 @@ def icarus(sources, params_folder, folder, image_name):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RecordError(f"{tool} not found")
+    # vvp runs in the work folder, so every path given to the tools is absolute
+    shown = folder
+    folder, params_folder = folder.resolve(), params_folder.resolve()
     image = folder / image_name
     build = subprocess.run(["iverilog", "-g2012", "-I", str(params_folder), "-o", str(image)]
                            + [str(source) for source in sources],
                            capture_output=True, text=True)
     (folder / "iverilog.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
-        raise RecordError(f"iverilog failed, see {folder / 'iverilog.log'}")
+        raise RecordError(f"iverilog failed, see {shown / 'iverilog.log'}")
     run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     (folder / "vvp.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "error:" in run.stdout:
-        raise RecordError(f"vvp failed, see {folder / 'vvp.log'}")
+        raise RecordError(f"vvp failed, see {shown / 'vvp.log'}")
     return run.stdout
 
 
@@ -456,6 +459,12 @@ def runs_section(runs, comparator):
     lines.append(f"| comparator, {comparator['corner']} | "
                  f"`{comparator_command(comparator['corner'])}` | {status} | {row} | "
                  f"{fixed(comparator['minutes'], 1)} |")
+    missed = [run["corner"] for run in runs if run["status"] and not run["failure"]]
+    if missed:
+        lines += ["", f"The runs at the {' and '.join(missed)} "
+                  f"corner{'s' if len(missed) > 1 else ''} exited with a failure (a missed "
+                  "row above), and their parameters were still used below, so the model's "
+                  "figures there are only as close to the transistors as that row says."]
     return lines
 
 
@@ -470,7 +479,8 @@ def linearity_section(runs, linear, figure_name, figure_corner):
              f"{dac_pf(HELD_CODE):.5f} pF. Full scale is the ideal output's span over the "
              "ramp (0.8 V in both ranges). DNL is each step between neighbouring points "
              "against the ideal step. Every worst value keeps its sign.", "",
-             "The model's figures at each corner's fitted parameters are given below.", "",
+             "The model's figures at the parameters fitted in each corner's run of section 1 "
+             "are given below.", "",
              "| corner | range | INL to ideal (mV) | (% FS) | INL to end points (mV) | (% FS) "
              "| DNL (%) | gain error (%) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -546,7 +556,8 @@ def calibration_section(comparator, calibration, imbalance_count):
               "so that difference is given as a range of its own. The residual offset is the output at rest "
               f"at the first strobe after READY, and the specification's limit on it is "
               f"{LIMIT_MV:g} mV.", "",
-              "The results at each corner's parameters are given below.", "",
+              "The model's results at the parameters fitted in each corner's run of section 1 "
+              "are given below.", "",
               "| corner | cases | code - ideal (cases) | outside one step | code - design "
               "code | residual mean (mV) | sigma (mV) | least (mV) | greatest (mV) "
               "| worst (mV) | over limit | no READY |",
@@ -564,7 +575,9 @@ def calibration_section(comparator, calibration, imbalance_count):
                      f"{summary['worst_mv']:.3f} | {summary['over_limit']} | {summary['stuck']} |")
         failing += [(corner, *case) for case in summary["failing"]]
     lines.append("")
-    if failing:
+    if not any(isinstance(summary, dict) for summary in calibration.values()):
+        lines.append("No case was calibrated.")
+    elif failing:
         lines += [f"{len(failing)} cases fell outside one step, over the limit or never "
                   f"reached READY. The first {min(len(failing), LISTED)} are listed below.", "",
                   "| corner | case | imbalance (pF) | comparator (mV) | code | ideal | "
