@@ -627,7 +627,7 @@ def document(command, runs, comparator, linear, calibration, figure_name, figure
 # Main
 # ----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="long records of the real-number model")
     parser.add_argument("--runs", type=Path, required=True)
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--command", default="make model-records")
