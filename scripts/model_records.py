@@ -497,11 +497,12 @@ def linearity_section(runs, linear, figure_name, figure_corner):
                          f"{result['worst_end_pct']:.2g} | {result['worst_dnl_pct']:.4f} | "
                          f"{result['gain_error_pct']:.4f} |")
     lines += ["",
-              "The model has no term that bends the transfer (the swing dependence of the "
-              "gain is left out of it), so its INL to the end points stays at the "
-              "testbench's print resolution of 1 nV and its DNL equals its gain error. The "
-              "INL to the ideal line holds the gain error of the capacitors, the finite "
-              "gain and the settling, together with the offsets that the bench fitted.", "",
+              "The only term of the model that bends the transfer is the amplifier's "
+              "saturation, v = S tanh(A vin / S), which the feedback holds to a small "
+              "part of the input, so the INL to the end points is small and the DNL "
+              "stays near the gain error. The INL to the ideal line holds the gain error "
+              "of the capacitors at the corner, the finite gain and the settling, "
+              "together with the offsets that the bench fitted.", "",
               "For comparison, the same figures of the nine transistor points of each "
               "model bench run are given below. These come from the transistors, not from "
               "the model, and their DNL is taken over steps of 1/8 of the ramp.", "",
@@ -609,8 +610,9 @@ def document(command, runs, comparator, linear, calibration, figure_name, figure
     lines += linearity_section(runs, linear, figure_name, figure_corner) + [""]
     lines += calibration_section(comparator, calibration, CASES) + [""]
     lines += ["## 4 Not run", "",
-              "The model holds no noise, no slew limit, no swing dependence and no "
-              "charge left from one sample to the next, so none of these is in the "
+              "The model holds no noise, no slew limit, no swing dependence of the output "
+              "common mode and no charge left from one sample to the next, so none of "
+              "these is in the "
               "records. The calibration was run in the 0.5 pF range only, with the "
               "comparator's offset as the only mismatch, and with the comparator's spread "
               f"from the {comparator['corner']} corner at every corner. The ramps hold the code "
