@@ -10,13 +10,11 @@ Each corner's parameters were fitted by one run of the model bench, and the comp
 
 | run | command | exit status | agreement row | CPU (min) |
 |---|---|---|---|---|
-| model, typical | `signoff sim signoff/bobrec.toml model --corner typical --samples 0 -j 1 --out build/model/typical` | 0 | model_agreement, met on the schematic: 1.3387 mV (at most 2) at typical | 3.7 |
-| model, slow | `signoff sim signoff/bobrec.toml model --corner slow --samples 0 -j 1 --out build/model/slow` | 1 | **model_agreement, missed on the schematic: 2.2691 mV (at most 2) at slow** | 4.1 |
-| model, cold | `signoff sim signoff/bobrec.toml model --corner cold --samples 0 -j 1 --out build/model/cold` | 0 | model_agreement, met on the schematic: 1.4804 mV (at most 2) at cold | 4.5 |
-| model, fast | `signoff sim signoff/bobrec.toml model --corner fast --samples 0 -j 1 --out build/model/fast` | 1 | **model_agreement, missed on the schematic: 15.4085 mV (at most 2) at fast** | 4.4 |
-| comparator, typical | `signoff sim signoff/bobrec.toml comparator --corner typical --samples 16 -j 1 --out build/model/comparator` | 0 | - | 3.4 |
-
-The runs at the slow and fast corners exited with a failure (a missed row above), and their parameters were still used below, so the model's figures there are only as close to the transistors as that row says.
+| model, typical | `signoff sim signoff/bobrec.toml model --corner typical --samples 0 -j 1 --out build/model/typical` | 0 | model_agreement, met on the schematic: 0.3707 mV (at most 2) at typical | 4.6 |
+| model, slow | `signoff sim signoff/bobrec.toml model --corner slow --samples 0 -j 1 --out build/model/slow` | 0 | model_agreement, met on the schematic: 0.1768 mV (at most 2) at slow | 4.7 |
+| model, cold | `signoff sim signoff/bobrec.toml model --corner cold --samples 0 -j 1 --out build/model/cold` | 0 | model_agreement, met on the schematic: 0.8095 mV (at most 2) at cold | 5.0 |
+| model, fast | `signoff sim signoff/bobrec.toml model --corner fast --samples 0 -j 1 --out build/model/fast` | 0 | model_agreement, met on the schematic: 1.0141 mV (at most 2) at fast | 4.5 |
+| comparator, typical | `signoff sim signoff/bobrec.toml comparator --corner typical --samples 16 -j 1 --out build/model/comparator` | 0 | - | 3.5 |
 
 ## 2 Linearity
 
@@ -26,29 +24,29 @@ The model's figures at the parameters fitted in each corner's run of section 1 a
 
 | corner | range | INL to ideal (mV) | (% FS) | INL to end points (mV) | (% FS) | DNL (%) | gain error (%) |
 |---|---|---|---|---|---|---|---|
-| typical | 0.5 pF | 1.345 | 0.1681 | -8.5e-07 | -1.1e-07 | 0.1692 | 0.1692 |
-| typical | 2 pF | 1.013 | 0.1266 | 8.2e-07 | 1e-07 | 0.2171 | 0.2171 |
-| slow | 0.5 pF | -54.830 | -6.8537 | -6.3e-07 | -7.9e-08 | -8.8314 | -8.8314 |
-| slow | 2 pF | -40.624 | -5.0780 | 8e-07 | 1e-07 | -8.9126 | -8.9126 |
-| cold | 0.5 pF | -55.617 | -6.9522 | -8.8e-07 | -1.1e-07 | -8.9500 | -8.9499 |
-| cold | 2 pF | -40.378 | -5.0472 | -9.5e-07 | -1.2e-07 | -8.8580 | -8.8580 |
-| fast | 0.5 pF | 54.062 | 6.7578 | 5.7e-07 | 7.1e-08 | 7.4205 | 7.4205 |
-| fast | 2 pF | 49.569 | 6.1961 | 9.1e-07 | 1.1e-07 | 10.7946 | 10.7946 |
+| typical | 0.5 pF | 0.579 | 0.0724 | 0.12 | 0.014 | -0.2860 | -0.0742 |
+| typical | 2 pF | 0.902 | 0.1128 | 0.038 | 0.0047 | 0.2109 | 0.1907 |
+| slow | 0.5 pF | -56.865 | -7.1081 | -0.18 | -0.022 | -9.5500 | -9.1988 |
+| slow | 2 pF | -40.658 | -5.0823 | -0.053 | -0.0066 | -9.0236 | -8.9182 |
+| cold | 0.5 pF | -56.703 | -7.0879 | -0.17 | -0.021 | -9.4876 | -9.1604 |
+| cold | 2 pF | -40.594 | -5.0742 | -0.049 | -0.0061 | -8.9996 | -8.9017 |
+| fast | 0.5 pF | 69.358 | 8.6697 | 0.088 | 0.011 | 11.0679 | 11.0323 |
+| fast | 2 pF | 51.464 | 6.4329 | 0.023 | 0.0029 | 11.2879 | 11.2757 |
 
-The model has no term that bends the transfer (the swing dependence of the gain is left out of it), so its INL to the end points stays at the testbench's print resolution of 1 nV and its DNL equals its gain error. The INL to the ideal line holds the gain error of the capacitors, the finite gain and the settling, together with the offsets that the bench fitted.
+The only term of the model that bends the transfer is the amplifier's saturation, v = S tanh(A vin / S), which the feedback holds to a small part of the input, so the INL to the end points is small and the DNL stays near the gain error. The INL to the ideal line holds the gain error of the capacitors at the corner, the finite gain and the settling, together with the offsets that the bench fitted.
 
 For comparison, the same figures of the nine transistor points of each model bench run are given below. These come from the transistors, not from the model, and their DNL is taken over steps of 1/8 of the ramp.
 
 | corner | range | INL to ideal (mV) | (% FS) | INL to end points (mV) | (% FS) | DNL (%) | model against transistors (mV) |
 |---|---|---|---|---|---|---|---|
-| typical | 0.5 pF | 0.357 | 0.0446 | 0.174 | 0.0218 | -0.182 | 1.339 |
-| typical | 2 pF | -1.036 | -0.1295 | 0.204 | 0.0255 | 0.417 | 0.312 |
-| slow | 0.5 pF | -57.099 | -7.1374 | 0.348 | 0.0435 | -9.520 | 2.269 |
-| slow | 2 pF | -40.685 | -5.0856 | -0.132 | -0.0165 | -9.055 | 0.119 |
-| cold | 0.5 pF | -57.098 | -7.1373 | -0.784 | -0.0980 | -10.095 | 1.481 |
-| cold | 2 pF | -40.930 | -5.1162 | -0.218 | -0.0273 | -9.186 | 0.552 |
-| fast | 0.5 pF | 69.471 | 8.6839 | 0.155 | 0.0193 | 11.112 | -15.409 |
-| fast | 2 pF | 52.164 | 6.5205 | -0.300 | -0.0375 | 11.659 | -2.595 |
+| typical | 0.5 pF | 0.359 | 0.0449 | 0.184 | 0.0230 | -0.192 | 0.228 |
+| typical | 2 pF | -0.994 | -0.1243 | 0.180 | 0.0224 | 0.342 | 0.371 |
+| slow | 0.5 pF | -57.041 | -7.1301 | 0.332 | 0.0415 | -9.507 | 0.176 |
+| slow | 2 pF | -40.668 | -5.0835 | 0.136 | 0.0170 | -9.036 | -0.071 |
+| cold | 0.5 pF | -57.047 | -7.1309 | -0.784 | -0.0980 | -10.089 | -0.810 |
+| cold | 2 pF | -40.921 | -5.1151 | 0.253 | 0.0317 | -9.181 | 0.327 |
+| fast | 0.5 pF | 69.467 | 8.6834 | 0.225 | 0.0282 | 11.160 | 0.218 |
+| fast | 2 pF | 52.222 | 6.5278 | 0.349 | 0.0436 | 11.846 | 1.015 |
 
 The figure below shows the model's output over both ramps at the typical corner's fitted parameters (lines) with the nine transistor points of the same corner's model bench run (circles), and the INL to the ideal line of both below.
 
@@ -62,13 +60,13 @@ The model's results at the parameters fitted in each corner's run of section 1 a
 
 | corner | cases | code - ideal (cases) | outside one step | code - design code | residual mean (mV) | sigma (mV) | least (mV) | greatest (mV) | worst (mV) | over limit | no READY |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1000 | -1: 85, +0: 862, +1: 53 | 0 | -1 to +1 | 8.184 | 4.919 | -3.665 | 19.367 | 19.367 | 0 | 0 |
-| slow | 1000 | -1: 65, +0: 883, +1: 52 | 0 | -3 to +3 | 8.048 | 4.668 | -3.574 | 18.641 | 18.641 | 0 | 0 |
-| cold | 1000 | -1: 61, +0: 888, +1: 51 | 0 | -3 to +3 | 8.020 | 4.703 | -3.411 | 18.708 | 18.708 | 0 | 0 |
-| fast | 1000 | -1: 86, +0: 879, +1: 35 | 0 | -3 to +3 | 7.651 | 4.515 | -2.952 | 19.503 | 19.503 | 0 | 0 |
+| typical | 1000 | -1: 81, +0: 868, +1: 51 | 0 | -1 to +1 | 8.169 | 4.923 | -3.608 | 19.584 | 19.584 | 0 | 0 |
+| slow | 1000 | -1: 61, +0: 892, +1: 47 | 0 | -3 to +3 | 8.084 | 4.688 | -3.781 | 18.918 | 18.918 | 0 | 0 |
+| cold | 1000 | -1: 60, +0: 894, +1: 46 | 0 | -3 to +3 | 8.089 | 4.689 | -3.762 | 18.905 | 18.905 | 0 | 0 |
+| fast | 1000 | -1: 81, +0: 886, +1: 33 | 0 | -3 to +3 | 7.881 | 4.634 | -3.298 | 19.898 | 19.898 | 0 | 0 |
 
 No case fell outside one step of the ideal code or over the limit, and every case reached READY.
 
 ## 4 Not run
 
-The model holds no noise, no slew limit, no swing dependence and no charge left from one sample to the next, so none of these is in the records. The calibration was run in the 0.5 pF range only, with the comparator's offset as the only mismatch, and with the comparator's spread from the typical corner at every corner. The ramps hold the code at 47, so the DAC's own linearity over its codes is not recorded, and the transistors give nine points a range only.
+The model holds no noise, no slew limit, no swing dependence of the output common mode and no charge left from one sample to the next, so none of these is in the records. The calibration was run in the 0.5 pF range only, with the comparator's offset as the only mismatch, and with the comparator's spread from the typical corner at every corner. The ramps hold the code at 47, so the DAC's own linearity over its codes is not recorded, and the transistors give nine points a range only.
