@@ -63,7 +63,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def figures(text):
-    """name = number lines of a log; a line that names a figure twice fails."""
+    """name = number lines of a log, the last value of each name."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
