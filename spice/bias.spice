@@ -60,19 +60,28 @@ XMNC3  NCX    VBNC   VSS    VSS   sg13_lv_nmos w=1u  l=2u              $ triode,
 * ----------------------------------------------------------------------------
 * Common-mode dividers
 * ----------------------------------------------------------------------------
-* Four equal units of about 30 kohm a divider, about 10 uA each. VICR, the
-* phi1 level of the input correction's follower, has a divider of its own,
-* because the follower's gate capacitance kicks its reference every time VIC
-* steps, and on VCMI that kick moved the level the summing nodes reset to.
+* VCMI and VICR are four equal units of about 30 kohm, about 10 uA each. VICR,
+* the phi1 level of the input correction's follower, has a divider of its
+* own, because the follower's gate capacitance kicks its reference every time
+* VIC steps, and on VCMI that kick moved the level the summing nodes reset to.
 XRI1   VDD    RI1    VSS   rppd w=0.5u l=57u b=0
 XRI2   RI1    RI2    VSS   rppd w=0.5u l=57u b=0
 XRI3   RI2    VCMI   VSS   rppd w=0.5u l=57u b=0
 XRI4   VCMI   VSS    VSS   rppd w=0.5u l=57u b=0
 
-XRO1   VDD    RO1    VSS   rppd w=0.5u l=57u b=0
-XRO2   RO1    VCMO   VSS   rppd w=0.5u l=57u b=0
-XRO3   VCMO   RO3    VSS   rppd w=0.5u l=57u b=0
-XRO4   RO3    VSS    VSS   rppd w=0.5u l=57u b=0
+* VCMO mixes 0.434 of VDD with 0.31 of FOLD, a diode at the current density
+* of the booster inputs, so that it follows the folding nodes. At 1.14 V it
+* sits 36 mV above VDD/2 at -40 C and within about 20 mV of it at 105 C,
+* which shares the full-scale swing between M5 and M6 over the folding nodes
+* and the PMOS stack.
+XMPF   FOLD   VBP    VDD    VDD   sg13_lv_pmos w=4u  l=0.5u            $ 10 uA, tail / 36
+XMNF   FOLD   FOLD   VSS    VSS   sg13_lv_nmos w=24u l=0.5u  ng=6      $ MB5 / 2
+XRO1   VDD    RO1    VSS   rppd w=0.5u l=65.67u b=0
+XRO2   RO1    VCMO   VSS   rppd w=0.5u l=65.67u b=0
+XRO3   VCMO   RO3    VSS   rppd w=0.5u l=111.33u b=0
+XRO4   RO3    VSS    VSS   rppd w=0.5u l=111.33u b=0
+XRO5   VCMO   RO5    VSS   rppd w=0.5u l=91.94u b=0
+XRO6   RO5    FOLD   VSS   rppd w=0.5u l=91.94u b=0
 
 XRV1   VDD    RV1    VSS   rppd w=0.5u l=57u b=0
 XRV2   RV1    RV2    VSS   rppd w=0.5u l=57u b=0

@@ -21,3 +21,4 @@ The circuit follows the plan of the architecture document, with the changes belo
 | `feedback` | output short of 8 um a half | 24 um a half, six fingers | at the ss corners 0.6 % of each sample was left in the next | output-short |
 | `sar` | reset cleared every flop at once and was released asynchronously, 16 cycles of wait from the pin's release | reset asserted at once and released through two flops of the logic clock; the wait counts from the logic's release, so READY comes two cycles later (about 2.4 us after the pin) | a release near a clock edge could leave the wait counter and the search in different cycles (design review, finding 15) | logic |
 | `model` bench | one short block run for the gain, the settling constants and the offsets | block runs for the gain, the swing limit, the MIM units, the comparator and the settling; the offsets and the summing nodes' common-mode shift come from balance cycles after each ramp in the front-end run that also holds the ramp | the front end needs 16 cycles and more from its operating point before the input common mode is steady, which a separate short run did not give | model |
+| `bias` | VCMO from an rppd divider at VDD/2 | VCMO mixed by rppd resistors from VDD (0.434) and a diode replica of the folding nodes (0.31), 0.606 V at -40 C and 0.574 V at 105 C on ss devices at 1.14 V | with VCMO at VDD/2 the low output of a full-scale swing put M5 or M6 deep in triode at -40 C, and the gain ratio at the crossing slow_bcs read 1.22 % | crossings, section 3 |
