@@ -16,16 +16,16 @@ One row is still missed. At slow_bcs the gain ratio reads 1.22 %. The input corr
 
 ### 3.1 Cause
 
-The DC transfer of the amplifier was swept in the ota_ac testbench with its servo moved, so that OUTP - OUTN sits between -0.5 V and 0.5 V, on the schematic core at the cold corner. The DC operating point at slow_bcs is that of the cold corner, because the passives there change the MIM capacitance and the rppd sheet resistance but not the ratio of any divider. The table below gives the voltage across each output device and its saturation voltage (vdss) on the side that swings down.
+The DC transfer of the amplifier was swept in the ota_ac testbench with its servo moved, so that OUTP - OUTN sits between -0.5 V and 0.5 V, on the schematic core at the cold corner. The DC operating point at slow_bcs is that of the cold corner, because the passives there change the MIM capacitance and the rppd sheet resistance but not the ratio of any divider. The table below gives the voltage across each output device on the side that swings down, with its saturation voltage (vdss) at rest.
 
-| OUTP - OUTN (V) | input needed (mV) | M6 VDS / VDSAT (mV) | M8 VSD / VDSAT (mV) | M10 VSD / VDSAT (mV) |
+| OUTP - OUTN (V) | input needed (mV) | M6 VDS (mV) | M8 VSD (mV) | M10 VSD (mV) |
 |---|---|---|---|---|
-| 0 | 0 | 212 / 135 | 387 / 146 | 185 / 166 |
+| 0 | 0 | 212 (vdss 135) | 387 (vdss 146) | 185 (vdss 166) |
 | -0.36 | 0.17 | 34 | 565 | 186 |
 | -0.44 | 1.04 | 15 | 602 | 187 |
 | -0.5 | 2.19 | 12 | 628 | 189 |
 
-The folding nodes sit at 0.357 V at -40 C on ss devices and the output common mode at VDD/2 (0.569 V), so the low output takes M5 or M6 into triode from about 0.15 V of differential output. The booster then drives the cascode gate up to 1.09 V, close to the rail, and the gain collapses. The PMOS side keeps at least 0.17 V of margin over its saturation voltage at the same swing. The static error of a range is about vid / (beta vod), so the two ranges (beta 0.16 and 0.43) differ by about 3.9 vid / vod. That gives 0.95 % at 0.44 V, the full scale of slow_bcs, and 0.19 % at 0.36 V, the full scale of the cold corner, against 1.22 % and 0.33 % from `convert`. The compression of the low output is therefore most of the error, and the figure 3.9 vid / vod at 0.44 V is used below to rank changes before a `convert` run.
+The folding nodes sit at 0.357 V at -40 C on ss devices and the output common mode at VDD/2 (0.569 V), so the low output takes M5 or M6 into triode from about 0.15 V of differential output. The booster then drives the cascode gate up to 1.09 V, close to the rail, and the gain collapses. M8 and M10 on the PMOS side stay in saturation at the same swing. The static error of a range is about vid / (beta vod), so the two ranges (beta 0.16 and 0.43) differ by about 3.9 vid / vod. That gives 0.95 % at 0.44 V, the full scale of slow_bcs, and 0.19 % at 0.36 V, the full scale of the cold corner, against 1.22 % and 0.33 % from `convert`. The compression of the low output is therefore most of the error, and the figure 3.9 vid / vod at 0.44 V is used below to rank changes before a `convert` run.
 
 ### 3.2 Attempts
 
@@ -38,7 +38,7 @@ Three changes to `bias` were tried, each alone on the tree of section 2. The tab
 | 2 | triode device XMPC9 from 4 um to 6 um, so VBPC rises and M9 runs with 0.144 V instead of 0.185 V | 1.01 | 67.30 | 1.23 | no gain |
 | 3 | VCMO from VDD and a replica of the folding nodes | 0.25 | 70.32 | 0.385 | kept |
 
-Attempt 1 moved the output common mode up into the middle of the window that M5 and the PMOS stack leave. Fractions of 0.53, 0.555, 0.58 and 0.6 gave 0.26 %, 0.28 %, 0.44 % and 0.68 % predicted at the cold corner, so the best level is near 0.6 V, with M5 and M6 kept longer out of triode because their boosters can still raise the cascode gate. The hot corners want the opposite. The folding nodes fall to 0.236 V at the slow corner (ss, 105 C) and 0.143 V at fast_hot (ff, 105 C), where the hot PMOS stack is the limit. At the slow corner the predicted ratio at its 0.36 V full scale rose from 0.28 % to 0.39 % with the fraction at 0.53, and at fast_hot (0.44 V full scale) from 0.39 % to 0.63 %, against 0.61 % from `convert` there before. A fixed fraction therefore trades the cold corner against the hot ones.
+Attempt 1 moved the output common mode up into the middle of the window that M5 and the PMOS stack leave. Fractions of 0.53, 0.555, 0.58 and 0.6 gave 0.26 %, 0.28 %, 0.44 % and 0.68 % predicted at the cold corner, so the best level is near 0.6 V. That is below the middle of the window, because the boosters keep M5 and M6 useful some way into triode by raising their gates. The hot corners want the opposite. The folding nodes fall to 0.236 V at the slow corner (ss, 105 C) and 0.143 V at fast_hot (ff, 105 C), where the hot PMOS stack is the limit. At the slow corner the predicted ratio at its 0.36 V full scale rose from 0.28 % to 0.39 % with the fraction at 0.53, and at fast_hot (0.44 V full scale) from 0.39 % to 0.63 %, against 0.61 % from `convert` there before. A fixed fraction therefore trades the cold corner against the hot ones.
 
 Attempt 2 aimed at the PMOS stack. With XMPC9 at 6 um and 10 um, M9 and M10 ran with 0.144 V and 0.105 V against a saturation voltage near 0.17 V, and the DC gain at the cold corner fell to 67.30 dB and 62.16 dB, because the cascodes M7 and M8 now stand on devices in triode. The PMOS side was not the limit at -40 C, so the predicted ratio only grew (1.01 % and 1.16 %), and `convert` read 1.23 % at slow_bcs with 6 um. It was dropped.
 
