@@ -52,7 +52,7 @@ Attempt 3 makes VCMO follow the folding nodes. A diode-connected NMOS at the cur
 | typical | 0.599 | 0.605 | 0.44 | 0.14 | 0.15 |
 | fast | 0.630 | 0.632 | 0.44 | 0.11 | 0.11 |
 
-`convert` at slow_bcs read 0.385 % with it, and the supply power there rose from 1.022 mW to 1.033 mW. The new branch and the divider draw about 18 uA, against 9.5 uA for the old divider. The DC gain at the cold corner fell by 1 dB, because M7 and M8 have 36 mV less across them at rest.
+`convert` at slow_bcs read 0.385 % with it, and at fast_hot 0.433 % against 0.61 % before (`signoff sim crossings/bobrec.toml convert --corner fast_hot --samples 0`). The supply power at slow_bcs rose from 1.022 mW to 1.033 mW. `cmstep` at slow_bcs puts the move of the output common mode with full swing at -0.14 mV (0.5 pF range) and 0.87 mV (2 pF range) against 3.4 mV and 4.6 mV before, while VL still sits at 0.07 V, near the bottom of its range. The new branch and the divider draw about 18 uA, against 9.5 uA for the old divider. The DC gain at the cold corner fell by 1 dB, because M7 and M8 have 36 mV less across them at rest.
 
 ### 3.3 Checks of attempt 3
 
