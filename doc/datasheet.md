@@ -17,8 +17,8 @@ sensor's imbalance at rest. A successive-approximation search sets its code
 through a StrongARM comparator on the outputs after every reset and every
 change of range, and READY rises when the search ends. The IP is built on the
 IHP SG13G2 open PDK with its 1.2 V devices. The amplifier and its two
-common-mode loops form one drawn cell, `ota_core`, whose extracted netlist
-every figure below that names it was simulated with.
+common-mode loops form one drawn cell, `ota_core`, and the figures marked
+"extracted core" come from its extracted netlist.
 
 ```
            VEXC                                   RST_N  RANGE
@@ -31,7 +31,7 @@ every figure below that names it was simulated with.
   INP <---- + <---- capdac <----------------------+   | feedback (0.75 / 3 pF)
   INN <---- +                                         |   |
             v                                         |   v
-         ota_core (rfc_ota, sc_cmfb, icmfb) ---> OUTP, OUTN --> comparator
+         ota_core (rfc_ota, sc_cmfb, icmfb) ---> OUTP, OUTN --> comparator --> sar
             ^
            bias <-- IREF
 ```
@@ -50,7 +50,7 @@ The top cell `bobrec` has the pins in the table below.
 | VEXC | input | 0.6 V excitation reference |
 | ROT | output | rotor drive, 0 V in phi1 and VEXC in phi2 |
 | INP, INN | analog | sensor stators and amplifier summing nodes |
-| OUTP, OUTN | output | differential output; common mode VCMO, 0.57 V to 0.64 V over the corners, set by a replica of the amplifier's folding nodes |
+| OUTP, OUTN | output | differential output; common mode VCMO, 0.57 V to 0.63 V over the corners, set by a replica of the amplifier's folding nodes |
 | READY | output | high once a calibration has ended, low during one |
 
 ## 3 Electrical characteristics
@@ -118,8 +118,8 @@ and gate nothing.
 The offset before calibration is quoted, not limited. The power is drawn at
 10 MHz in normal operation and counts the 20 uA reference current as taken
 from VDD. The conversion rows hold the full-scale output against
-dC x 0.6 V / Cf with the design's Cf, so the MIM corner's 10 % moves the
-slow, cold and fast values; the gain ratio between the ranges does not move
+dC x 0.6 V / Cf with the design's Cf, and the MIM corner's 10 % moves the
+slow, cold and fast values. The gain ratio between the ranges does not move
 with it.
 
 ### 3.3 Output noise
@@ -194,7 +194,7 @@ rises. The logic changes the DAC code inside phi1 only.
 After RST_N rises the logic sees the release two logic clock edges later,
 waits 16 cycles for the common-mode loops and the references, and decides one
 bit a cycle from the MSB down. READY rises about 2.4 us after the release
-(2.34 us in `convert` at the typical corner). A change of RANGE passes a
+(2.34 us in `convert` at the typical corner in the CI run). A change of RANGE passes a
 two-flop synchroniser, drops READY, waits 2 cycles and searches again, so
 READY returns about 1.1 us after the change (1.09 us in `convert`). The
 search truncates, so the residual after calibration lies within one DAC step
