@@ -28,21 +28,21 @@ samples are left out, because the mismatch runs record them.
 
 | row | figure | limit | unit | cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|
-| dc_gain | ota_ac.dc_gain_db | >= 60 | dB | 71.29 | 67.67 | 71.29 | 67.67 |
-| phase_margin_range0 | loop.pm_range0_deg | >= 55 | deg | 87.63 | 84.41 | 87.14 | 84.6 |
-| phase_margin_range1 | loop.pm_range1_deg | >= 55 | deg | 83.1 | 81.04 | 82.78 | 81.25 |
-| cm_phase_margin | cmloop.pm_deg | >= 45 | deg | 68.57 | 71.3 | 68.94 | 70.85 |
-| settling_range0 | settle.range0_ns | <= 40 | ns | 31.46 | 28.66 | 27.36 | 26.04 |
-| settling_range1 | settle.range1_ns | <= 40 | ns | 33.07 | 14.71 | 27.45 | 27.9 |
-| settling_range0_stretch | settle.range0_ns | <= 25 (stretch) | ns | **31.46 missed** | **28.66 missed** | **27.36 missed** | **26.04 missed** |
-| settling_range1_stretch | settle.range1_ns | <= 25 (stretch) | ns | **33.07 missed** | 14.71 | **27.45 missed** | **27.9 missed** |
-| output_noise | noise.out_uv | <= 600 | uV rms | 435.8 | 548.7 | 474.4 | 501.5 |
-| output_noise_stretch | noise.out_uv | <= 400 (stretch) | uV rms | **435.8 missed** | **548.7 missed** | **474.4 missed** | **501.5 missed** |
-| offset_after_calibration_corners | convert.offset_after_mv | <= 30 | mV | 1.288 | 1.106 | 1.39 | 1.637 |
-| gain_ratio_corners | convert.ratio_error_pct | <= 1 | % | 0.3341 | 0.6079 | **1.22 missed** | 0.4424 |
-| power | convert.power_mw | <= 1.3 at typical | mW | 1.018 | 1.075 | 1.022 | 1.073 |
-| conversion_typical | convert.fs_error_pct | <= 2 at typical | % | 9.277 | 11.04 | 10.3 | 9.228 |
-| conversion | convert.fs_error_pct | <= 15 | % | 9.277 | 11.04 | 10.3 | 9.228 |
+| dc_gain | ota_ac.dc_gain_db | >= 60 | dB | 70.32 | 68.14 | 70.31 | 68.15 |
+| phase_margin_range0 | loop.pm_range0_deg | >= 55 | deg | 87.72 | 84.39 | 87.24 | 84.58 |
+| phase_margin_range1 | loop.pm_range1_deg | >= 55 | deg | 82.98 | 81.02 | 82.67 | 81.24 |
+| cm_phase_margin | cmloop.pm_deg | >= 45 | deg | 68.6 | 71.17 | 68.98 | 70.73 |
+| settling_range0 | settle.range0_ns | <= 40 | ns | 20.87 | 27.76 | 30.39 | 25.48 |
+| settling_range1 | settle.range1_ns | <= 40 | ns | 29.48 | 14.98 | 31.83 | 28.67 |
+| settling_range0_stretch | settle.range0_ns | <= 25 (stretch) | ns | 20.87 | **27.76 missed** | **30.39 missed** | **25.48 missed** |
+| settling_range1_stretch | settle.range1_ns | <= 25 (stretch) | ns | **29.48 missed** | 14.98 | **31.83 missed** | **28.67 missed** |
+| output_noise | noise.out_uv | <= 600 | uV rms | 436.2 | 549.2 | 474.7 | 501.9 |
+| output_noise_stretch | noise.out_uv | <= 400 (stretch) | uV rms | **436.2 missed** | **549.2 missed** | **474.7 missed** | **501.9 missed** |
+| offset_after_calibration_corners | convert.offset_after_mv | <= 30 | mV | 1.464 | 1.192 | 1.491 | 1.725 |
+| gain_ratio_corners | convert.ratio_error_pct | <= 1 | % | 0.227 | 0.4332 | 0.3851 | 0.332 |
+| power | convert.power_mw | <= 1.3 at typical | mW | 1.028 | 1.086 | 1.033 | 1.085 |
+| conversion_typical | convert.fs_error_pct | <= 2 at typical | % | 9.138 | 11.05 | 11.13 | 9.115 |
+| conversion | convert.fs_error_pct | <= 15 | % | 9.138 | 11.05 | 11.13 | 9.115 |
 
 ## 3 Design aims
 
@@ -62,20 +62,21 @@ to the aims below, and a figure outside its aim is marked in bold.
 The run ended with the following failures, missing figures and misses.
 
 - MISSING figure: cmstep.fast_tau_r0_ns at cold
+- MISSING figure: cmstep.slow_tau_r0_ns at cold
 - MISSING figure: cmstep.fast_tau_r0_ns at fast_hot
+- MISSING figure: cmstep.slow_tau_r0_ns at fast_hot
 - MISSING figure: cmstep.fast_tau_r0_ns at slow_bcs
-- MISSED stretch row: settling_range0_stretch at cold, settle.range0_ns = 31.46 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range0_stretch at fast_hot, settle.range0_ns = 28.66 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range0_stretch at slow_bcs, settle.range0_ns = 27.36 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range0_stretch at fast_wcs, settle.range0_ns = 26.04 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range1_stretch at cold, settle.range1_ns = 33.07 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range1_stretch at slow_bcs, settle.range1_ns = 27.45 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range1_stretch at fast_wcs, settle.range1_ns = 27.9 ns (<= 25 (stretch))
-- MISSED stretch row: output_noise_stretch at cold, noise.out_uv = 435.8 uV rms (<= 400 (stretch))
-- MISSED stretch row: output_noise_stretch at fast_hot, noise.out_uv = 548.7 uV rms (<= 400 (stretch))
-- MISSED stretch row: output_noise_stretch at slow_bcs, noise.out_uv = 474.4 uV rms (<= 400 (stretch))
-- MISSED stretch row: output_noise_stretch at fast_wcs, noise.out_uv = 501.5 uV rms (<= 400 (stretch))
-- MISSED row: gain_ratio_corners at slow_bcs, convert.ratio_error_pct = 1.22 % (<= 1)
+- MISSING figure: cmstep.slow_tau_r0_ns at slow_bcs
+- MISSED stretch row: settling_range0_stretch at fast_hot, settle.range0_ns = 27.76 ns (<= 25 (stretch))
+- MISSED stretch row: settling_range0_stretch at slow_bcs, settle.range0_ns = 30.39 ns (<= 25 (stretch))
+- MISSED stretch row: settling_range0_stretch at fast_wcs, settle.range0_ns = 25.48 ns (<= 25 (stretch))
+- MISSED stretch row: settling_range1_stretch at cold, settle.range1_ns = 29.48 ns (<= 25 (stretch))
+- MISSED stretch row: settling_range1_stretch at slow_bcs, settle.range1_ns = 31.83 ns (<= 25 (stretch))
+- MISSED stretch row: settling_range1_stretch at fast_wcs, settle.range1_ns = 28.67 ns (<= 25 (stretch))
+- MISSED stretch row: output_noise_stretch at cold, noise.out_uv = 436.2 uV rms (<= 400 (stretch))
+- MISSED stretch row: output_noise_stretch at fast_hot, noise.out_uv = 549.2 uV rms (<= 400 (stretch))
+- MISSED stretch row: output_noise_stretch at slow_bcs, noise.out_uv = 474.7 uV rms (<= 400 (stretch))
+- MISSED stretch row: output_noise_stretch at fast_wcs, noise.out_uv = 501.9 uV rms (<= 400 (stretch))
 
 ## 5 Every figure
 
@@ -84,132 +85,133 @@ times with different values is shown as its range.
 
 | bench | figure | cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|
-| convert | alternating_error_pct | 0.0375 | 0.1148 | 0.0278 | 0.0272 |
+| convert | alternating_error_pct | 0.077 | 0.0908 | 0.0093 | 0.019 |
 | convert | calibration_sequence | 1 | 1 | 1 | 1 |
-| convert | from_rest_error_pct | 0.0645 | 0.325 | 0.2615 | 0.0605 |
-| convert | fs_error_pct | 9.277 | 11.04 | 10.3 | 9.228 |
-| convert | idd | -0.000847 | -0.0008984 | -0.0008524 | -0.000895 |
-| convert | iexc | -4.956e-05 | -4.639e-05 | -4.53e-05 | -5.054e-05 |
-| convert | input_cm_end_mv | -0.415 | 1.864 | -1.06 | -0.8852 |
-| convert | input_cm_ready_r0_mv | -0.3269 | 0.192 | -0.2837 | -1.282 |
-| convert | input_cm_ready_r1_mv | -0.3897 | -0.301 | -0.1021 | -1.624 |
-| convert | input_cm_shift_r0_mv | 0.03595 | 0.4897 | -0.1809 | -1.063 |
-| convert | input_cm_shift_r1_mv | -0.2565 | 0.131 | 0.01776 | -1.308 |
-| convert | offset_after_mv | 1.288 | 1.106 | 1.39 | 1.637 |
-| convert | offset_before_mv | 211 | 257.4 | 258.5 | 210.5 |
-| convert | power_mw | 1.018 | 1.075 | 1.022 | 1.073 |
-| convert | ratio_error_pct | 0.3341 | 0.6079 | 1.22 | 0.4424 |
+| convert | from_rest_error_pct | 0.0438 | 0.2903 | 0.073 | 0.058 |
+| convert | fs_error_pct | 9.138 | 11.05 | 11.13 | 9.115 |
+| convert | idd | -0.0008557 | -0.000908 | -0.0008625 | -0.0009049 |
+| convert | iexc | -4.96e-05 | -4.644e-05 | -4.534e-05 | -5.059e-05 |
+| convert | input_cm_end_mv | -0.265 | 1.696 | -0.2439 | -0.9506 |
+| convert | input_cm_ready_r0_mv | -0.407 | 0.2134 | -0.3724 | -1.28 |
+| convert | input_cm_ready_r1_mv | -0.4994 | -0.209 | -0.2888 | -1.597 |
+| convert | input_cm_shift_r0_mv | -0.5073 | 0.1226 | -0.4933 | -1.435 |
+| convert | input_cm_shift_r1_mv | -0.2624 | 0.1693 | -0.05313 | -1.329 |
+| convert | offset_after_mv | 1.464 | 1.192 | 1.491 | 1.725 |
+| convert | offset_before_mv | 211 | 257.4 | 258.5 | 210.6 |
+| convert | power_mw | 1.028 | 1.086 | 1.033 | 1.085 |
+| convert | ratio_error_pct | 0.227 | 0.4332 | 0.3851 | 0.332 |
 | convert | ready_first | 1.14 | 1.14 | 1.14 | 1.14 |
-| convert | ready_low | -2.91e-06 | 9.403e-06 | -2.961e-06 | 9.343e-06 |
+| convert | ready_low | -3.185e-06 | 8.774e-06 | -3.061e-06 | 9.259e-06 |
 | convert | ready_second | 1.14 | 1.14 | 1.14 | 1.14 |
-| convert | shift0 | 3.595e-05 | 0.0004897 | -0.0001809 | -0.001063 |
-| convert | shift1 | -0.0002565 | 0.000131 | 1.776e-05 | -0.001308 |
-| convert | shift_end | -0.000415 | 0.001864 | -0.00106 | -0.0008852 |
-| convert | shift_ready0 | -0.0003269 | 0.000192 | -0.0002837 | -0.001282 |
-| convert | shift_ready1 | -0.0003897 | -0.000301 | -0.0001021 | -0.001624 |
-| convert | t_ready0 | 2.369e-06 | 2.364e-06 | 2.365e-06 | 2.368e-06 |
+| convert | shift0 | -0.0005073 | 0.0001226 | -0.0004933 | -0.001435 |
+| convert | shift1 | -0.0002624 | 0.0001693 | -5.313e-05 | -0.001329 |
+| convert | shift_end | -0.000265 | 0.001697 | -0.0002439 | -0.0009506 |
+| convert | shift_ready0 | -0.000407 | 0.0002134 | -0.0003724 | -0.00128 |
+| convert | shift_ready1 | -0.0004994 | -0.000209 | -0.0002888 | -0.001597 |
+| convert | t_ready0 | 2.569e-06 | 2.564e-06 | 2.565e-06 | 2.568e-06 |
 | convert | t_ready1 | 4.069e-06 | 4.064e-06 | 4.065e-06 | 4.068e-06 |
-| convert | vn0 | -0.3617 | -0.4404 | -0.4347 | -0.3615 |
-| convert | vn1 | -0.3637 | -0.4439 | -0.4409 | -0.3643 |
-| convert | vna1 | -0.3641 | -0.4429 | -0.4419 | -0.3641 |
-| convert | vneg_alternate_r1_v | -0.3641 | -0.4429 | -0.4419 | -0.3641 |
-| convert | vneg_r0_v | -0.3617 | -0.4404 | -0.4347 | -0.3615 |
-| convert | vneg_r1_v | -0.3637 | -0.4439 | -0.4409 | -0.3643 |
-| convert | vneg_static_r1_v | -0.364 | -0.4434 | -0.4418 | -0.3642 |
-| convert | vns1 | -0.364 | -0.4434 | -0.4418 | -0.3642 |
-| convert | vp0 | 0.3641 | 0.4425 | 0.437 | 0.3647 |
-| convert | vp1 | 0.3645 | 0.4445 | 0.4415 | 0.3651 |
-| convert | vpa1 | 0.3647 | 0.4435 | 0.4426 | 0.3649 |
-| convert | vpos_alternate_r1_v | 0.3647 | 0.4435 | 0.4426 | 0.3649 |
-| convert | vpos_r0_v | 0.3641 | 0.4425 | 0.437 | 0.3647 |
-| convert | vpos_r1_v | 0.3645 | 0.4445 | 0.4415 | 0.3651 |
-| convert | vpos_static_r1_v | 0.3648 | 0.4432 | 0.4425 | 0.3649 |
-| convert | vps1 | 0.3648 | 0.4432 | 0.4425 | 0.3649 |
-| convert | vr0 | 0.001288 | 0.001106 | 0.00139 | 0.001637 |
-| convert | vrb | 0.211 | 0.2574 | 0.2585 | 0.2105 |
-| convert | vrest_before_v | 0.211 | 0.2574 | 0.2585 | 0.2105 |
-| convert | vrest_r0_v | 0.001288 | 0.001106 | 0.00139 | 0.001637 |
-| settle | range0_error_40ns_pct | -0.0235 | -0.005 | 0.0233 | 0.0087 |
-| settle | range0_icm_40ns_mv | 1.587 | -0.2955 | -1.331 | 0.5127 |
-| settle | range0_icm_end_mv | 4.766 | -2.55 | 1.072 | -2.554 |
-| settle | range0_ns | 31.46 | 28.66 | 27.36 | 26.04 |
-| settle | range0_ocm_40ns_mv | -0.0825 | -0.1437 | 0.1132 | -0.1013 |
-| settle | range0_select_v | 1.003e-06 | 6.328e-06 | -1.425e-06 | 9.603e-06 |
-| settle | range1_error_40ns_pct | -0.0152 | 0.02 | -0.0014 | -0.0032 |
-| settle | range1_icm_40ns_mv | -0.9576 | 0.7878 | 1.413 | -0.4504 |
-| settle | range1_icm_end_mv | -0.2985 | 0.9822 | 1.606 | -0.7616 |
-| settle | range1_ns | 33.07 | 14.71 | 27.45 | 27.9 |
-| settle | range1_ocm_40ns_mv | -0.0614 | -0.0182 | 0.1074 | 0.0519 |
+| convert | vn0 | -0.362 | -0.4411 | -0.4414 | -0.3618 |
+| convert | vn1 | -0.3638 | -0.4439 | -0.4441 | -0.3643 |
+| convert | vna1 | -0.3641 | -0.4431 | -0.4446 | -0.3642 |
+| convert | vneg_alternate_r1_v | -0.3641 | -0.4431 | -0.4446 | -0.3642 |
+| convert | vneg_r0_v | -0.362 | -0.4411 | -0.4414 | -0.3618 |
+| convert | vneg_r1_v | -0.3638 | -0.4439 | -0.4441 | -0.3643 |
+| convert | vneg_static_r1_v | -0.3642 | -0.4435 | -0.4445 | -0.3643 |
+| convert | vns1 | -0.3642 | -0.4435 | -0.4445 | -0.3642 |
+| convert | vp0 | 0.3649 | 0.4435 | 0.4442 | 0.3652 |
+| convert | vp1 | 0.3648 | 0.4445 | 0.4449 | 0.3652 |
+| convert | vpa1 | 0.3646 | 0.4437 | 0.4452 | 0.365 |
+| convert | vpos_alternate_r1_v | 0.3646 | 0.4437 | 0.4452 | 0.365 |
+| convert | vpos_r0_v | 0.3649 | 0.4435 | 0.4442 | 0.3652 |
+| convert | vpos_r1_v | 0.3648 | 0.4446 | 0.4449 | 0.3652 |
+| convert | vpos_static_r1_v | 0.3649 | 0.4434 | 0.4452 | 0.365 |
+| convert | vps1 | 0.3649 | 0.4434 | 0.4452 | 0.365 |
+| convert | vr0 | 0.001464 | 0.001192 | 0.001491 | 0.001725 |
+| convert | vrb | 0.211 | 0.2574 | 0.2585 | 0.2106 |
+| convert | vrest_before_v | 0.211 | 0.2574 | 0.2585 | 0.2106 |
+| convert | vrest_r0_v | 0.001464 | 0.001192 | 0.001491 | 0.001725 |
+| settle | range0_error_40ns_pct | 0.0065 | 0.0067 | -0 | 0.0114 |
+| settle | range0_icm_40ns_mv | 2.304 | -0.3557 | -1.648 | 0.5335 |
+| settle | range0_icm_end_mv | 6.138 | -2.932 | 1.233 | -2.992 |
+| settle | range0_ns | 20.87 | 27.76 | 30.39 | 25.48 |
+| settle | range0_ocm_40ns_mv | -0.1191 | 0.0179 | 0.0885 | -0.0375 |
+| settle | range0_select_v | 1.058e-06 | 6.378e-06 | -1.532e-06 | 9.627e-06 |
+| settle | range1_error_40ns_pct | 0.0163 | 0.0083 | -0.0306 | -0.0083 |
+| settle | range1_icm_40ns_mv | -0.333 | 1.544 | 1.529 | -0.0685 |
+| settle | range1_icm_end_mv | 0.1233 | 1.439 | 1.452 | -0.7819 |
+| settle | range1_ns | 29.48 | 14.98 | 31.83 | 28.67 |
+| settle | range1_ocm_40ns_mv | -0.1653 | 0.1727 | 0.2214 | 0.119 |
 | settle | range1_select_v | 1.14 | 1.14 | 1.14 | 1.14 |
-| cmreset | error16 | -0.007596 | -0.002336 | -0.008798 | -0.001888 |
-| cmreset | error28 | -0.007586 | -0.002349 | -0.008792 | -0.001923 |
-| cmreset | error6 | -0.00778 | -0.002133 | -0.008957 | -0.001675 |
+| cmreset | error16 | -0.009186 | -0.001916 | -0.01064 | -0.001499 |
+| cmreset | error28 | -0.009172 | -0.001928 | -0.01064 | -0.001537 |
+| cmreset | error6 | -0.00935 | -0.001697 | -0.0108 | -0.001258 |
 | cmreset | vcm_in_v | 0.2852 | 0.2858 | 0.2852 | 0.284 |
-| cmreset | vocm_error_16_mv | 7.596 | 2.336 | 8.798 | 1.888 |
-| cmreset | vocm_error_6_mv | 7.78 | 2.133 | 8.957 | 1.675 |
-| cmreset | vocm_error_mv | 7.586 | 2.349 | 8.792 | 1.923 |
-| cmreset | vocm_settle_6_mv | 0.1943 | 0.2161 | 0.1649 | 0.2474 |
-| cmstep | creep_50_r0_mv | 0.0233 | -0.1362 | 0.0179 | 0.0322 |
-| cmstep | creep_50_r1_mv | -0.0256 | -0.1179 | 0.0126 | 0.0125 |
-| cmstep | err_40_r0_pct | -0.00815 | -0.01693 | 0.00453 | -0.0006895 |
-| cmstep | err_40_r1_pct | -0.01967 | 0.02338 | -0.003075 | -0.001701 |
-| cmstep | fast_tau_r0_ns | MISSING | MISSING | MISSING | 1.721 |
-| cmstep | icm_fs0 | 0.0006447 | 0.0002306 | 1.081e-05 | -0.001093 |
-| cmstep | icm_fs1 | -0.0005543 | -7.417e-05 | -0.0005103 | -0.001711 |
-| cmstep | icm_fs_r0_mv | 0.6447 | 0.2306 | 0.01081 | -1.093 |
-| cmstep | icm_fs_r1_mv | -0.5543 | -0.07417 | -0.5103 | -1.711 |
-| cmstep | icm_rest0 | -0.0008009 | -0.0006753 | -0.0001 | -0.0007083 |
-| cmstep | icm_rest1 | -0.0004309 | -0.0001969 | -0.0001426 | -0.001371 |
-| cmstep | icm_rest_r0_mv | -0.8009 | -0.6753 | -0.1 | -0.7083 |
-| cmstep | icm_rest_r1_mv | -0.4309 | -0.1969 | -0.1426 | -1.371 |
-| cmstep | ocm_12_0 | 0.5654 | 0.5672 | 0.5666 | 0.5724 |
-| cmstep | ocm_12_1 | 0.5952 | 0.58 | 0.5998 | 0.5861 |
-| cmstep | ocm_150_0 | 0.563 | 0.5704 | 0.5647 | 0.5723 |
-| cmstep | ocm_150_1 | 0.5635 | 0.569 | 0.565 | 0.571 |
-| cmstep | ocm_40_0 | 0.5628 | 0.57 | 0.5648 | 0.5721 |
-| cmstep | ocm_40_1 | 0.5634 | 0.5687 | 0.565 | 0.5708 |
-| cmstep | ocm_40_r0_mv | -0.11 | -0.3267 | 0.0418 | -0.1939 |
-| cmstep | ocm_40_r1_mv | -0.0844 | -0.2664 | 0.0595 | -0.1095 |
-| cmstep | ocm_50_0 | 0.563 | 0.5702 | 0.5647 | 0.5723 |
-| cmstep | ocm_50_1 | 0.5634 | 0.5688 | 0.565 | 0.571 |
-| cmstep | ocm_6_0 | 0.5642 | 0.5754 | 0.565 | 0.5767 |
-| cmstep | ocm_6_1 | 0.5161 | 0.5405 | 0.5066 | 0.5478 |
-| cmstep | ocm_fin0 | 0.5629 | 0.5704 | 0.5647 | 0.5723 |
-| cmstep | ocm_fin1 | 0.5635 | 0.5689 | 0.565 | 0.5709 |
-| cmstep | ocm_fp1_0 | 0.566 | 0.5807 | 0.5665 | 0.5806 |
-| cmstep | ocm_fp1_1 | 0.5676 | 0.5772 | 0.5665 | 0.5771 |
-| cmstep | ocm_fp2_0 | 0.5629 | 0.5706 | 0.5648 | 0.573 |
-| cmstep | ocm_fp2_1 | 0.5642 | 0.5686 | 0.5657 | 0.5707 |
-| cmstep | ocm_fp40_0 | 0.5628 | 0.5704 | 0.5649 | 0.5728 |
-| cmstep | ocm_fp40_1 | 0.5642 | 0.5684 | 0.5657 | 0.5706 |
-| cmstep | ocm_fs_40_r0_mv | -0.1299 | -0.1734 | 0.0237 | -0.2193 |
-| cmstep | ocm_fs_40_r1_mv | -0.0641 | -0.1296 | 0.0475 | -0.113 |
-| cmstep | ocm_phase_fs_r0_mv | -3.089 | -10.09 | -1.616 | -7.599 |
-| cmstep | ocm_phase_fs_r1_mv | -3.392 | -8.672 | -0.8519 | -6.368 |
-| cmstep | ocm_phase_rest_r0_mv | -3.852 | -10.09 | -5.007 | -8.126 |
-| cmstep | ocm_phase_rest_r1_mv | -4.579 | -8.266 | -5.48 | -6.672 |
-| cmstep | ocm_phase_swing_r0_mv | 0.7632 | 0.0016 | 3.391 | 0.5267 |
-| cmstep | ocm_phase_swing_r1_mv | 1.187 | -0.406 | 4.628 | 0.3042 |
-| cmstep | ocm_rp1_0 | 0.5633 | 0.5828 | 0.5647 | 0.5832 |
-| cmstep | ocm_rp1_1 | 0.5671 | 0.5775 | 0.5665 | 0.5776 |
-| cmstep | ocm_rp2_0 | 0.5595 | 0.5727 | 0.5597 | 0.5751 |
-| cmstep | ocm_rp2_1 | 0.5625 | 0.5692 | 0.561 | 0.5709 |
-| cmstep | sum_40_0 | 0.2862 | 0.2847 | 0.2856 | 0.2824 |
-| cmstep | sum_40_1 | 0.2843 | 0.285 | 0.2847 | 0.2834 |
-| cmstep | sum_40_r0_mv | -0.111 | -0.1555 | -0.0791 | -0.1952 |
-| cmstep | sum_40_r1_mv | -0.1117 | -0.2076 | -0.0408 | -0.1785 |
-| cmstep | sum_fin0 | 0.2863 | 0.2849 | 0.2857 | 0.2826 |
-| cmstep | sum_fin1 | 0.2844 | 0.2852 | 0.2847 | 0.2836 |
-| cmstep | vl_0 | 0.4468 | 0.09313 | 0.06502 | 0.4457 |
-| cmstep | vl_1 | 0.4398 | 0.1075 | 0.04729 | 0.4404 |
-| cmstep | vl_r0_v | 0.4468 | 0.09313 | 0.06502 | 0.4457 |
-| cmstep | vl_r1_v | 0.4398 | 0.1075 | 0.04729 | 0.4404 |
-| cmstep | vod_40_0 | 0.3559 | 0.4332 | 0.4292 | 0.3553 |
-| cmstep | vod_40_1 | 0.3626 | 0.4421 | 0.4403 | 0.3627 |
-| cmstep | vod_fin0 | 0.3559 | 0.4333 | 0.4292 | 0.3554 |
-| cmstep | vod_fin1 | 0.3626 | 0.442 | 0.4403 | 0.3628 |
-| cmstep | vod_rest0 | -0.007263 | -0.007864 | -0.007925 | -0.007237 |
-| cmstep | vod_rest1 | -0.001819 | -0.001964 | -0.001989 | -0.001815 |
+| cmreset | vocm_error_16_mv | 9.186 | 1.916 | 10.64 | 1.499 |
+| cmreset | vocm_error_6_mv | 9.35 | 1.697 | 10.8 | 1.258 |
+| cmreset | vocm_error_mv | 9.172 | 1.928 | 10.64 | 1.537 |
+| cmreset | vocm_settle_6_mv | 0.1781 | 0.2309 | 0.1647 | 0.2782 |
+| cmstep | creep_50_r0_mv | 0.0255 | -0.0294 | -0.0027 | 0.0744 |
+| cmstep | creep_50_r1_mv | -0.0359 | -0.0092 | 0.0414 | 0.049 |
+| cmstep | err_40_r0_pct | 0.009548 | -0.005568 | -0.003815 | 0.002287 |
+| cmstep | err_40_r1_pct | 0.01215 | 0.01409 | -0.03049 | -0.004908 |
+| cmstep | fast_tau_r0_ns | MISSING | MISSING | MISSING | 2.766 |
+| cmstep | icm_fs0 | 0.0006883 | 0.0002347 | 0.0001131 | -0.001081 |
+| cmstep | icm_fs1 | -0.0004731 | 6.506e-05 | -0.0009954 | -0.001638 |
+| cmstep | icm_fs_r0_mv | 0.6883 | 0.2347 | 0.1131 | -1.081 |
+| cmstep | icm_fs_r1_mv | -0.4731 | 0.06506 | -0.9954 | -1.638 |
+| cmstep | icm_rest0 | -0.0003852 | -0.0008157 | -6.259e-05 | -0.0007516 |
+| cmstep | icm_rest1 | -0.0004445 | -0.0001213 | -0.0002501 | -0.001361 |
+| cmstep | icm_rest_r0_mv | -0.3852 | -0.8157 | -0.06259 | -0.7516 |
+| cmstep | icm_rest_r1_mv | -0.4445 | -0.1213 | -0.2501 | -1.361 |
+| cmstep | ocm_12_0 | 0.5984 | 0.5458 | 0.5972 | 0.5498 |
+| cmstep | ocm_12_1 | 0.6309 | 0.5583 | 0.6269 | 0.5633 |
+| cmstep | ocm_150_0 | 0.5975 | 0.5484 | 0.5971 | 0.5494 |
+| cmstep | ocm_150_1 | 0.5981 | 0.547 | 0.5968 | 0.548 |
+| cmstep | ocm_40_0 | 0.5974 | 0.5482 | 0.5971 | 0.5492 |
+| cmstep | ocm_40_1 | 0.5979 | 0.5469 | 0.597 | 0.5478 |
+| cmstep | ocm_40_r0_mv | -0.1363 | -0.1617 | -0.022 | -0.1277 |
+| cmstep | ocm_40_r1_mv | -0.2034 | -0.098 | 0.1567 | -0.0578 |
+| cmstep | ocm_50_0 | 0.5975 | 0.5483 | 0.5971 | 0.5494 |
+| cmstep | ocm_50_1 | 0.5981 | 0.547 | 0.5969 | 0.548 |
+| cmstep | ocm_6_0 | 0.5962 | 0.5528 | 0.596 | 0.5532 |
+| cmstep | ocm_6_1 | 0.5498 | 0.5166 | 0.5405 | 0.5233 |
+| cmstep | ocm_fin0 | 0.5975 | 0.5484 | 0.5971 | 0.5493 |
+| cmstep | ocm_fin1 | 0.5981 | 0.547 | 0.5968 | 0.5479 |
+| cmstep | ocm_fp1_0 | 0.6022 | 0.5578 | 0.6036 | 0.5572 |
+| cmstep | ocm_fp1_1 | 0.604 | 0.5543 | 0.6036 | 0.5535 |
+| cmstep | ocm_fp2_0 | 0.5976 | 0.5488 | 0.5975 | 0.5503 |
+| cmstep | ocm_fp2_1 | 0.599 | 0.5468 | 0.5977 | 0.5478 |
+| cmstep | ocm_fp40_0 | 0.5975 | 0.5487 | 0.5975 | 0.5501 |
+| cmstep | ocm_fp40_1 | 0.5988 | 0.5467 | 0.5978 | 0.5477 |
+| cmstep | ocm_fs_40_r0_mv | -0.1581 | -0.1216 | -0.0188 | -0.1983 |
+| cmstep | ocm_fs_40_r1_mv | -0.1617 | -0.0769 | 0.1063 | -0.1005 |
+| cmstep | ocm_phase_fs_r0_mv | -4.56 | -9.049 | -6.125 | -6.982 |
+| cmstep | ocm_phase_fs_r1_mv | -5.03 | -7.535 | -5.932 | -5.72 |
+| cmstep | ocm_phase_rest_r0_mv | -4.625 | -9.735 | -5.985 | -7.841 |
+| cmstep | ocm_phase_rest_r1_mv | -5.72 | -7.919 | -6.803 | -6.373 |
+| cmstep | ocm_phase_swing_r0_mv | 0.0652 | 0.686 | -0.1407 | 0.8588 |
+| cmstep | ocm_phase_swing_r1_mv | 0.6901 | 0.3835 | 0.8711 | 0.6531 |
+| cmstep | ocm_rp1_0 | 0.5984 | 0.5603 | 0.6002 | 0.5602 |
+| cmstep | ocm_rp1_1 | 0.6031 | 0.5548 | 0.6027 | 0.554 |
+| cmstep | ocm_rp2_0 | 0.5937 | 0.5506 | 0.5942 | 0.5523 |
+| cmstep | ocm_rp2_1 | 0.5974 | 0.5469 | 0.5959 | 0.5477 |
+| cmstep | slow_tau_r0_ns | MISSING | MISSING | MISSING | 428.1 |
+| cmstep | sum_40_0 | 0.2865 | 0.2847 | 0.2857 | 0.2822 |
+| cmstep | sum_40_1 | 0.2844 | 0.2851 | 0.2842 | 0.2834 |
+| cmstep | sum_40_r0_mv | -0.1127 | -0.1311 | -0.0858 | -0.1859 |
+| cmstep | sum_40_r1_mv | -0.1604 | -0.138 | -0.0017 | -0.1561 |
+| cmstep | sum_fin0 | 0.2866 | 0.2848 | 0.2858 | 0.2824 |
+| cmstep | sum_fin1 | 0.2845 | 0.2852 | 0.2842 | 0.2835 |
+| cmstep | vl_0 | 0.4496 | 0.09155 | 0.0742 | 0.4451 |
+| cmstep | vl_1 | 0.4508 | 0.1027 | 0.07484 | 0.4378 |
+| cmstep | vl_r0_v | 0.4496 | 0.09155 | 0.0742 | 0.4451 |
+| cmstep | vl_r1_v | 0.4508 | 0.1027 | 0.07484 | 0.4378 |
+| cmstep | vod_40_0 | 0.3562 | 0.4339 | 0.4351 | 0.3556 |
+| cmstep | vod_40_1 | 0.3628 | 0.4423 | 0.443 | 0.3628 |
+| cmstep | vod_fin0 | 0.3562 | 0.434 | 0.4351 | 0.3556 |
+| cmstep | vod_fin1 | 0.3627 | 0.4422 | 0.4431 | 0.3629 |
+| cmstep | vod_rest0 | -0.007257 | -0.007867 | -0.007912 | -0.007239 |
+| cmstep | vod_rest1 | -0.001816 | -0.001966 | -0.00198 | -0.001816 |
 | clockgen | gap_ph1_ph2_ns | 0.4443 | 0.3153 | 0.4444 | 0.3153 |
 | clockgen | gap_ph1e_ph1_ns | 0.4149 | 0.3047 | 0.4148 | 0.3046 |
 | clockgen | gap_ph1e_rise_ph1_ns | 0.3913 | 0.2724 | 0.3913 | 0.2725 |
@@ -303,31 +305,31 @@ times with different values is shown as its range.
 | comparator | tqb | 7.137e-08 | 7.136e-08 | 7.137e-08 | 7.136e-08 |
 | comparator | ts2 | 4.525e-08 | 4.525e-08 | 4.525e-08 | 4.525e-08 |
 | comparator | ts3 | 7.025e-08 | 7.025e-08 | 7.025e-08 | 7.025e-08 |
-| loop | crossover_range0_hz | 5.807e+07 | 4.09e+07 | 5.779e+07 | 4.098e+07 |
-| loop | crossover_range1_hz | 7.841e+07 | 5.393e+07 | 7.98e+07 | 5.307e+07 |
-| loop | dc_loop0 | 54.25 | 49.76 | 53.46 | 50.56 |
-| loop | dc_loop1 | 63.16 | 58.65 | 62.59 | 59.24 |
-| loop | loop_gain_range0_db | 54.25 | 49.76 | 53.46 | 50.56 |
-| loop | loop_gain_range1_db | 63.16 | 58.65 | 62.59 | 59.24 |
-| loop | phase0 | -92.37 | -95.59 | -92.86 | -95.4 |
-| loop | phase1 | -96.9 | -98.96 | -97.22 | -98.75 |
-| loop | pm_range0_deg | 87.63 | 84.41 | 87.14 | 84.6 |
-| loop | pm_range1_deg | 83.1 | 81.04 | 82.78 | 81.25 |
+| loop | crossover_range0_hz | 5.789e+07 | 4.097e+07 | 5.759e+07 | 4.105e+07 |
+| loop | crossover_range1_hz | 7.755e+07 | 5.406e+07 | 7.886e+07 | 5.319e+07 |
+| loop | dc_loop0 | 53.3 | 50.23 | 52.5 | 51.03 |
+| loop | dc_loop1 | 62.21 | 59.08 | 61.62 | 59.69 |
+| loop | loop_gain_range0_db | 53.3 | 50.23 | 52.5 | 51.03 |
+| loop | loop_gain_range1_db | 62.21 | 59.08 | 61.62 | 59.69 |
+| loop | phase0 | -92.28 | -95.61 | -92.76 | -95.42 |
+| loop | phase1 | -97.02 | -98.98 | -97.33 | -98.76 |
+| loop | pm_range0_deg | 87.72 | 84.39 | 87.24 | 84.58 |
+| loop | pm_range1_deg | 82.98 | 81.02 | 82.67 | 81.24 |
 | loop | vcm_in_v | 0.285 | 0.285 | 0.285 | 0.285 |
-| loop | vcm_out_v | 0.5689 | 0.5711 | 0.5689 | 0.5711 |
-| loop | vout_diff0_v | -3.972e-07 | 1.309e-07 | -8.037e-07 | 1.313e-07 |
-| loop | vout_diff1_v | -2.323e-10 | 1.281e-07 | 1.215e-10 | 1.284e-07 |
-| cmloop | cm_crossover_range0_hz | 7.297e+07 | 5.908e+07 | 7.265e+07 | 5.953e+07 |
-| cmloop | cm_crossover_range1_hz | 3.509e+07 | 2.666e+07 | 3.492e+07 | 2.69e+07 |
-| cmloop | cm_loop_gain_db | 53.86 | 48.25 | 52.96 | 49.45 |
+| loop | vcm_out_v | 0.6056 | 0.549 | 0.6059 | 0.5484 |
+| loop | vout_diff0_v | -2.289e-10 | 1.352e-07 | 9.048e-12 | 1.356e-07 |
+| loop | vout_diff1_v | 1.239e-10 | 1.322e-07 | -2.63e-10 | 1.319e-07 |
+| cmloop | cm_crossover_range0_hz | 7.259e+07 | 5.917e+07 | 7.226e+07 | 5.962e+07 |
+| cmloop | cm_crossover_range1_hz | 3.467e+07 | 2.673e+07 | 3.446e+07 | 2.697e+07 |
+| cmloop | cm_loop_gain_db | 52.81 | 48.9 | 51.9 | 50.11 |
 | cmloop | doublet_hz | 2.615e+09 | 1.886e+09 | 2.615e+09 | 1.886e+09 |
-| cmloop | phase0 | -111.4 | -108.7 | -111.1 | -109.2 |
-| cmloop | phase1 | -101.2 | -99.45 | -101.6 | -99.2 |
-| cmloop | pm_deg | 68.57 | 71.3 | 68.94 | 70.85 |
-| cmloop | pm_range0_deg | 68.57 | 71.3 | 68.94 | 70.85 |
-| cmloop | pm_range1_deg | 78.78 | 80.55 | 78.39 | 80.8 |
+| cmloop | phase0 | -111.4 | -108.8 | -111 | -109.3 |
+| cmloop | phase1 | -101 | -99.55 | -101.4 | -99.29 |
+| cmloop | pm_deg | 68.6 | 71.17 | 68.98 | 70.73 |
+| cmloop | pm_range0_deg | 68.6 | 71.17 | 68.98 | 70.73 |
+| cmloop | pm_range1_deg | 79.03 | 80.45 | 78.63 | 80.71 |
 | cmloop | vcm_in_v | 0.285 | 0.285 | 0.285 | 0.285 |
-| cmloop | vcm_out_v | 0.5689 | 0.5711 | 0.5689 | 0.5711 |
+| cmloop | vcm_out_v | 0.6056 | 0.549 | 0.6059 | 0.5484 |
 | capdac | major_step_ff | 20.65 | 17.07 | 17.08 | 20.62 |
 | capdac | qn | -1.944e-13..1.954e-13 | -1.612e-13..1.616e-13 | -1.609e-13..1.618e-13 | -1.947e-13..1.952e-13 |
 | capdac | qp | -1.944e-13..1.954e-13 | -1.612e-13..1.616e-13 | -1.609e-13..1.618e-13 | -1.947e-13..1.952e-13 |
@@ -335,20 +337,20 @@ times with different values is shown as its range.
 | capdac | span_neg_pf | -0.6496 | -0.538 | -0.5379 | -0.6498 |
 | capdac | span_pos_pf | 0.6496 | 0.538 | 0.5379 | 0.6498 |
 | capdac | step_ff | 20.63 | 17.08 | 17.08 | 20.63 |
-| noise | onoise_total_uv | 434.8 | 547.9 | 473.2 | 500.7 |
-| noise | out_uv | 435.8 | 548.7 | 474.4 | 501.5 |
+| noise | onoise_total_uv | 435.1 | 548.3 | 473.5 | 501.1 |
+| noise | out_uv | 436.2 | 549.2 | 474.7 | 501.9 |
 | noise | vcm_in_v | 0.285 | 0.285 | 0.285 | 0.285 |
-| noise | vcm_out_v | 0.5689 | 0.5711 | 0.5689 | 0.5711 |
-| ota_ac | dc_gain | 71.29 | 67.67 | 71.29 | 67.67 |
-| ota_ac | dc_gain_db | 71.29 | 67.67 | 71.29 | 67.67 |
-| ota_ac | ugf_hz | 7.85e+08 | 4.738e+08 | 7.878e+08 | 4.701e+08 |
+| noise | vcm_out_v | 0.6056 | 0.549 | 0.6059 | 0.5484 |
+| ota_ac | dc_gain | 70.32 | 68.14 | 70.31 | 68.15 |
+| ota_ac | dc_gain_db | 70.32 | 68.14 | 70.31 | 68.15 |
+| ota_ac | ugf_hz | 7.894e+08 | 4.74e+08 | 7.922e+08 | 4.703e+08 |
 | ota_ac | vcm_in_v | 0.285 | 0.285 | 0.285 | 0.285 |
-| ota_ac | vcm_out_v | 0.5689 | 0.5709 | 0.5689 | 0.5709 |
+| ota_ac | vcm_out_v | 0.6056 | 0.5488 | 0.6059 | 0.5481 |
 
 ## 6 Run
 
 The tables were made by `make crossings`, which runs
 `signoff sim crossings/bobrec.toml BENCH --corner CORNER --samples 0 -j 1`
 once for each bench and crossing, three at a time, and collects the figures
-with `scripts/collect_figures.py`. The 48 runs took 76.4 CPU
-minutes and 14.4 minutes of wall time.
+with `scripts/collect_figures.py`. The 48 runs took 70.9 CPU
+minutes and 25.8 minutes of wall time.

@@ -6,9 +6,9 @@ The first crossing run (`make crossings`, schematic, nominal devices) met every 
 
 ## 2 After the common-mode work
 
-The crossing record of the design with `icmfb`, the double-sampled `sc_cmfb` and the drawn core comes from `make crossings` on the extracted core (the crossing record, its command and CPU time included). Settling now takes 14.7 ns to 33.1 ns at the four crossings, the gain ratio reads 0.33 % (cold), 0.61 % (fast_hot) and 0.44 % (fast_wcs), and the summing nodes end phi2 within 0.5 mV of VCMI in `convert` at cold, fast_hot and slow_bcs, with 1.9 mV (fast_hot) and 1.1 mV (slow_bcs) after the full-scale points, and within 1.0 mV to 1.6 mV at fast_wcs.
+The crossing record made before the change of section 3, of the design with `icmfb`, the double-sampled `sc_cmfb` and the drawn core, came from `make crossings` on the extracted core. Section 3.5 gives the record made after it. Settling now takes 14.7 ns to 33.1 ns at the four crossings, the gain ratio reads 0.33 % (cold), 0.61 % (fast_hot) and 0.44 % (fast_wcs), and the summing nodes end phi2 within 0.5 mV of VCMI in `convert` at cold, fast_hot and slow_bcs, with 1.9 mV (fast_hot) and 1.1 mV (slow_bcs) after the full-scale points, and within 1.0 mV to 1.6 mV at fast_wcs.
 
-One row is still missed. At slow_bcs the gain ratio reads 1.22 %. The input correction holds the summing nodes within 0.3 mV there, but VL sits at 0.05 V, the bottom of its range, and the output common mode moves by 3.4 mV (0.5 pF range) and 4.6 mV (2 pF range) with full swing in `cmstep`, against 1.2 mV at the cold corner, whose devices are the same. The devices are those of the cold corner, so the passives make the difference. With MIM at bcs the full-scale output is 11 % larger, and headroom of the output stage at that swing on 1.14 V and -40 C is a likely cause, which was not checked. The case stands in the pending list. It is not a row of the sign-off configuration, because a row's `at` sets supply and temperature but not the passives, and a fifth corner would run every row there in CI.
+One row was missed. At slow_bcs the gain ratio read 1.22 %. The input correction holds the summing nodes within 0.3 mV there, but VL sits at 0.05 V, the bottom of its range, and the output common mode moves by 3.4 mV (0.5 pF range) and 4.6 mV (2 pF range) with full swing in `cmstep`, against 1.2 mV at the cold corner, whose devices are the same. The devices are those of the cold corner, so the passives make the difference. With MIM at bcs the full-scale output is 11 % larger, and headroom of the output stage at that swing on 1.14 V and -40 C is a likely cause, which was not checked. The case stands in the pending list. It is not a row of the sign-off configuration, because a row's `at` sets supply and temperature but not the passives, and a fifth corner would run every row there in CI.
 
 `cmstep` prints a time constant only where the recovery is a single decay between its two sample points, and says so in its log otherwise. At cold, fast_hot and slow_bcs the fast recovery of the 0.5 pF range is not, so the record lists those figures as missing.
 
@@ -88,3 +88,14 @@ The sample of the mismatch record that reads 1.42 % at the cold corner is sample
 | attempt 3 (a new draw) | 0.234 | 0.182 | -1.18 | 220.4 |
 
 On the tree before the change the memory from rest and the summing nodes match the mismatch record exactly, while the gain ratio reads 1.37 % against 1.42 %, which was not explained. With the output common mode raised the same draw reads 0.33 %, so that sample failed for the same lack of headroom. Attempt 3 draws the mismatch anew, so seed 15 there is another sample, and it reads 0.23 %. The mismatch record itself was not made again (16 samples at about 8 CPU minutes each).
+
+### 3.5 Crossing record made again
+
+`make crossings` was run again on commit a32b39d, whose circuit is that of
+attempt 3 (48 runs, 70.9 CPU minutes, extracted core). Every row of the
+sign-off configuration is met at the four crossings. The gain ratio reads
+0.227 % (cold), 0.433 % (fast_hot), 0.385 % (slow_bcs) and 0.332 %
+(fast_wcs), and the 0.1 % settling takes 14.98 ns to 31.83 ns. The record
+lists six missing figures of `cmstep`, the time constants of the 0.5 pF
+range's recovery at cold, fast_hot and slow_bcs, which the bench prints only
+for a single decay, and the stretch rows that are missed.
