@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from logic_sim import ROOT, RTL, SimulationError, figure, run_bench  # noqa: E402
+from logic_sim import ROOT, RTL, SimulationError, figure, print_failures, run_bench  # noqa: E402
 
 BENCH = ROOT / "bench" / "sar_tb.sv"
 
@@ -24,9 +24,7 @@ def main():
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    for line in log.splitlines():
-        if line.startswith("FAIL"):
-            print(line)
+    print_failures(log)
     print(f"failures = {failures}")
 
 

@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from logic_sim import ROOT, SimulationError, figure  # noqa: E402
+from logic_sim import ROOT, SimulationError, figure, print_failures  # noqa: E402
 
 BENCH   = ROOT / "bench" / "sar_model_tb.sv"
 MODEL   = ROOT / "model" / "frontend_model.sv"
@@ -58,9 +58,7 @@ def main():
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    for line in log.splitlines():
-        if line.startswith("FAIL"):
-            print(line)
+    print_failures(log)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from logic_model import model_failures  # noqa: E402
 from logic_reset import reset_unknowns  # noqa: E402
-from logic_sim import SimulationError  # noqa: E402
+from logic_sim import SimulationError, print_failures  # noqa: E402
 
 
 def main():
@@ -17,9 +17,7 @@ def main():
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    for line in log.splitlines():
-        if line.startswith("FAIL"):
-            print(line)
+    print_failures(log)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")

@@ -41,3 +41,10 @@ def figure(log, name):
     if len(values) != 1:
         raise SimulationError(f"{name} printed {len(values)} times, expected once")
     return int(values[0])
+
+
+def print_failures(log):
+    """The FAIL lines of a testbench log, as the bench printed them."""
+    for line in log.splitlines():
+        if line.startswith("FAIL"):
+            print(line)

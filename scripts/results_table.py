@@ -96,16 +96,22 @@ def worst(spec, numbers):
     return max(numbers, key=abs)
 
 
+def row_values(spec, values, extracted):
+    """A row's value at each corner, its samples, its bench and its netlists."""
+    entries = values.get(spec["name"], [])
+    corner = {where: value for where, value, _ in entries if where in CORNERS}
+    samples = [value for where, value, _ in entries if "sample" in where]
+    bench = spec["figure"].split(".", 1)[0]
+    netlists = sorted({netlist_text(netlist, bench, extracted or {}) for _, _, netlist in entries})
+    return corner, samples, bench, netlists
+
+
 def table(values, specs, extracted=None):
     lines = ["| row | figure | limit | typical | slow | cold | fast | 16 samples, worst | netlist |",
              "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs:
-        entries = values.get(spec["name"], [])
-        corner = {where: value for where, value, _ in entries if where in CORNERS}
-        samples = [value for where, value, _ in entries if "sample" in where]
-        bench = spec["figure"].split(".", 1)[0]
-        netlists = sorted({netlist_text(netlist, bench, extracted or {})
-                           for _, _, netlist in entries}) or ["not run"]
+        corner, samples, bench, netlists = row_values(spec, values, extracted)
+        netlists = netlists or ["not run"]
         cells = [f"{corner[name]:.4g}" if name in corner else "-" for name in CORNERS]
         sample_cell = f"{worst(spec, samples):.4g}" if samples else "-"
         unit = spec.get("unit", "")
@@ -138,12 +144,7 @@ def datasheet_table(values, specs, extracted=None):
     lines = ["| parameter | figure | limit | typical | worst corner | 16 samples, worst | source |",
              "|---|---|---|---|---|---|---|"]
     for spec in specs:
-        entries = values.get(spec["name"], [])
-        corner = {where: value for where, value, _ in entries if where in CORNERS}
-        samples = [value for where, value, _ in entries if "sample" in where]
-        bench = spec["figure"].split(".", 1)[0]
-        netlists = sorted({netlist_text(netlist, bench, extracted or {})
-                           for _, _, netlist in entries})
+        corner, samples, bench, netlists = row_values(spec, values, extracted)
         typical = f"{corner['typical']:.4g}" if "typical" in corner else "-"
         sample_cell = f"{worst(spec, samples):.4g}" if samples else "-"
         unit = spec.get("unit", "")
