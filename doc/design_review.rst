@@ -248,8 +248,10 @@ otherwise. Section 5 gives the budget figure by figure.
        window and an integrator. The ratio error is 0.36 % or less at the
        four corners, 0.40 % in the worst of 16 mismatch samples at the
        typical corner and 0.27 % at the fast corner. One of 16 samples at
-       the cold corner reads 1.42 %, and the crossing slow_bcs 1.22 %; both
-       stand in the pending list.
+       the cold corner read 1.42 %, and the crossing slow_bcs 1.22 %, with
+       the low output's cascode in triode at full swing. With VCMO following
+       the folding nodes they read 0.318 % (worst of 16 at cold) and
+       0.385 %.
      - ``convert`` at every corner (``ratio_error_pct``,
        ``input_cm_shift_rN_mv``); ``make mismatch`` at the fast and cold
        corners, recorded in the mismatch record.

@@ -135,7 +135,7 @@ target whose results, failures included, are written into `doc/`.
 | command | record |
 |---|---|
 | `make crossings` | every bench at four crossings of supply, temperature and passives (`doc/crossings.md`, about 76 CPU minutes) |
-| `make mismatch` | `convert` with 16 samples at the fast and cold corners (`doc/mismatch.md`; `MISMATCH_JOBS` sets its cores) |
+| `make mismatch` | `convert` with 16 samples at the fast and cold corners (`doc/mismatch.md`, last made at the cold corner alone; `MISMATCH_JOBS` sets its cores) |
 | `make model-records` | the model bench at the four corners, then 257-point ramps and 1,000 calibrations on the model (`doc/model.md`) |
 | `make plots` | the settling and noise curves of the datasheet |
 | `make logic`, `make flow` | the logic testbenches, and the OpenROAD flow of the SAR |
@@ -171,19 +171,20 @@ are planted, each a patch in `tests/faults/` that signoff applies to a copy:
 | `sar_short_wait` | the post-reset wait counter loaded with 15 | `logic_bench` |
 | `mirror_output_open` | the folding-node column of the drawn core misses the mirror output track | LVS of `ota_core` |
 
-The items below stand in `signoff/pending`, which CI prints. They are records
-outside CI or budgets of the architecture, not rows of the sign-off
-configuration.
+The items below stand in `signoff/pending`, which CI prints. Neither is a row
+of the sign-off configuration. The crossing record and the mismatch record at
+the cold corner were made again on commit a32b39d, after VCMO was made to
+follow the folding nodes, and every row holds there (gain ratio 0.385 % at the
+crossing slow_bcs, 0.318 % in the worst of 16 samples at the cold corner).
 
 | item | state |
 |---|---|
+| CI time | 36 minutes on 8 cores against the aim of 30 (`doc/notes/ci-time.md`) |
 | common-mode budget of the architecture, section 5.3 | not met everywhere on the extracted core (section 5 of `doc/design_review.rst`): the output common mode moves with full swing by 0.5 mV to 1.2 mV in the 2 pF range against 0.4 mV, and the summing nodes end phi2 up to 1.8 mV from VCMI in the first cycle after READY against 1 mV |
-| the crossing slow_bcs (ss, 1.14 V, -40 C, passives bcs) | the gain ratio reads 1.22 % against 1 % (`doc/crossings.md`, `doc/notes/crossings.md`) |
-| mismatch at the cold corner | one of 16 samples puts the gain ratio at 1.42 % against 1 % (`doc/mismatch.md`); the locked row with samples, judged at the typical corner, reads 0.40 % at worst, and the fast corner 0.27 % |
 
 The stretch rows are printed and gate nothing. The 25 ns settling stretch is
-missed at the slow and cold corners in both ranges and at the typical corner in
-the 2 pF range, and the 400 uV noise stretch at every corner.
+missed at the slow corner in both ranges and in the 2 pF range at the typical
+and cold corners, and the 400 uV noise stretch at every corner.
 
 The whole-circuit benches (`settle`, `convert`, `startup`, and the front-end
 run of `model`) select ngspice's KLU solver, because the sparse solver's

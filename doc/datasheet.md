@@ -276,8 +276,9 @@ CLK. Samples taken while READY is low are not calibrated.
   milliseconds of conversion.
 - Extraction of the blocks other than `ota_core`: they are schematics with
   estimated wire loads.
-- Mismatch at the slow corner. The fast and cold corners ran 16 samples each
-  outside CI (the mismatch record), and the typical corner in CI.
+- Mismatch at the slow and fast corners on the final circuit. The cold corner
+  ran 16 samples outside CI (the mismatch record: gain ratio 0.318 % and
+  offset after calibration 14.9 mV at worst), and the typical corner in CI.
 - The crossings of supply, temperature and passives beyond the four corners,
   which `make crossings` records outside CI (the crossing record).
 - Linearity and calibration statistics on the transistors: the 257-point
@@ -290,5 +291,6 @@ The open items of the sign-off's pending list are these:
   to 1.8 mV from VCMI in the first cycle after READY against 1 mV. Its effect
   on the gain is what the gain-ratio and model rows measure, and both are met.
   The figures were taken before VCMO was made to follow the folding nodes.
-- @RECORDS@
+- The CI run took 36 minutes on 8 cores, over its aim of 30 (the note on the
+  CI time).
 - The stretch rows for 25 ns settling and 0.4 mV of noise are missed.
