@@ -1,7 +1,8 @@
 # CI time
 
 `.ci/run` on a clean clone of commit a32b39d took 36 minutes on 8 cores,
-against an aim of 30. The last run before the model, the logic bench and the
+against an aim of 30, and 38 minutes on commit 1894dd0, whose circuits and
+benches are the same. The last run before the model, the logic bench and the
 flow took 23 minutes.
 
 ## 1 Where the time goes
