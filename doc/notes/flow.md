@@ -47,7 +47,7 @@ The router writes `5_route_drc.rpt` and `drt_antennas.log` as empty files when r
 
 The last run was started from the project's root with the following command.
 
-    NUM_CORES=2 signoff sim signoff/bobrec.toml flow --out /work/runs/flow_try3
+    NUM_CORES=2 signoff sim signoff/bobrec.toml flow --out build/flow_check
 
 It took 1 min 12 s of wall time. The block holds 114 cells and 618 fill cells, at 20 % utilization. The figures are listed below.
 
@@ -58,5 +58,7 @@ It took 1 min 12 s of wall time. The block holds 114 cells and 618 fill cells, a
 | fast_slack_ns | 0.124 | hold, `range_meta` to `range_sync` |
 
 The worst setup slack is 3.49 ns at the slow corner and 3.80 ns at the fast one, from `cmp` to `dac[2]`. The outputs settle with 29.1 ns of slack against the 30 ns budget at the slow corner.
+
+That run had the SAR before its reset synchroniser. With the synchroniser, the CI run of commit 1894dd0 gave 0 violations, 0.269 ns at the slow corner and 0.114 ns at the fast one.
 
 One RC set is extracted, as the platform's rules hold a single model. The corners therefore differ by their Liberty and the derates only.
