@@ -159,14 +159,47 @@ crossings-table: $(CROSSING_RUNS)
 	    --benches $(CROSSING_BENCHES) --command "make crossings" \
 	    --output doc/crossings.md
 
-# A run that misses a row exits non-zero, so the status is kept for the
-# collector and the recipe itself always succeeds.
-$(CROSSING_DIR)/%.status:
-	mkdir -p $(@D)
-	$(TIME) -o $(CROSSING_DIR)/$*.time \
-	    signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(@D)) \
-	    --samples 0 -j 1 --out $(CROSSING_DIR)/$* \
-	    > $(CROSSING_DIR)/$*.log 2>&1; echo $$? > $@
+# One bench at one corner into DIR/CORNER/BENCH. A run that misses a row
+# exits non-zero, so the status is kept for the collector and the recipe
+# itself always succeeds.
+define CORNER_RUN
+$(2)/%.status:
+	mkdir -p $$(@D)
+	$$(TIME) -o $(2)/$$*.time \
+	    signoff sim $(1) $$(notdir $$*) --corner $$(notdir $$(@D)) \
+	    --samples 0 -j 1 --out $(2)/$$* \
+	    > $(2)/$$*.log 2>&1; echo $$$$? > $$@
+endef
+
+$(eval $(call CORNER_RUN,$(CROSSING_CONFIG),$(CROSSING_DIR)))
+
+# ----------------------------------------------------------------------------
+# Benches recorded outside CI
+# ----------------------------------------------------------------------------
+RECORD_CONFIG  := records/bobrec.toml
+RECORD_CORNERS := typical slow cold fast
+RECORD_BENCHES := memory
+RECORD_DIR     := build/records
+RECORD_RUNS    := $(foreach corner,$(RECORD_CORNERS), \
+                    $(foreach bench,$(RECORD_BENCHES),$(RECORD_DIR)/$(corner)/$(bench).status))
+
+.PHONY: records records-table
+
+# every recorded bench at the four corners, three at a time, then
+# doc/records.md
+records: cosim layout extracted
+	rm -rf $(RECORD_DIR)
+	mkdir -p $(RECORD_DIR)
+	touch $(RECORD_DIR)/started
+	$(MAKE) -j$(PARALLEL) records-table
+
+records-table: $(RECORD_RUNS)
+	$(PYTHON) scripts/collect_figures.py records --config $(RECORD_CONFIG) \
+	    --runs $(RECORD_DIR) --corners $(RECORD_CORNERS) \
+	    --benches $(RECORD_BENCHES) --budgets records/budgets.toml \
+	    --command "make records" --output doc/records.md
+
+$(eval $(call CORNER_RUN,$(RECORD_CONFIG),$(RECORD_DIR)))
 
 # convert with mismatch samples at each corner, one corner after the other
 mismatch: cosim layout extracted

@@ -40,9 +40,14 @@ Xrest rot inp inn ctl_rest sensor_state cp=1.65p cn=1.35p
 * converges at once. KLU is kept out of the .noise deck, where it is wrong.
 .option klu
 
+* The samples are read where the output has settled, so the default
+* relative tolerance and a 0.5 ns step limit give the same figures within
+* 10 uV at half the CPU time (the note on the CI time).
+.option reltol=1e-3
+
 .control
 save v(vdd) v(ready) v(outp) v(outn) v(xdut.xfe.vcmo) v(inp) v(inn) v(xdut.xfe.vcmi)
-tran 0.2n 4u 0 0.2n uic
+tran 0.2n 4u 0 0.5n uic
 
 * ----------------------------------------------------------------------------
 * Time to READY

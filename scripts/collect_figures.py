@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# collect_figures.py    figure tables of the crossing and mismatch runs
+# collect_figures.py    figure tables of the crossing, record and mismatch runs
 # ----------------------------------------------------------------------------
 import argparse
 import math
@@ -323,6 +323,53 @@ minutes and {wall / 60:.1f} minutes of wall time.
 """
 
 
+def records_document(report, corner_table, command, config, runs, cpu, wall):
+    return f"""# Bobrec benches recorded outside CI
+
+These benches run the whole circuit on cases that the rows of the
+specification do not hold: a sample after other samples, a clock that stands
+still, a supply step within a phase and a calibration at the edge of the
+DAC's span. Each runs once at each corner of the sign-off configuration.
+Where a bench holds `ota_core`, it is the drawn cell extracted (capacitance
+only); every other block is its schematic with estimated wire loads. Devices
+are nominal.
+
+## 1 Corners
+
+The corners are the locked ones below.
+
+{corner_table}
+
+## 2 Budgets
+
+Each figure is held to its budget from the architecture, and a figure
+outside it is marked in bold.
+
+{report['aims']}
+
+## 3 Failures and misses
+
+The run ended with the following failures, missing figures and misses.
+
+{bullet_list(report['problems'])}
+
+## 4 Every figure
+
+Every figure that a bench printed is given below. A figure printed several
+times with different values is shown as its range.
+
+{report['figures']}
+
+## 5 Run
+
+The tables were made by `{command}`, which runs
+`signoff sim {config} BENCH --corner CORNER --samples 0 -j 1`
+once for each bench and corner, three at a time, and collects the figures
+with `scripts/collect_figures.py`. The {runs} runs took {cpu / 60:.1f} CPU
+minutes and {wall / 60:.1f} minutes of wall time.
+"""
+
+
 # ----------------------------------------------------------------------------
 # Mismatch tables
 # ----------------------------------------------------------------------------
@@ -454,7 +501,7 @@ def config_corners(path):
     return corners
 
 
-def corner_table(config, corners, why):
+def corner_table(config, corners, why, source=TABLE):
     found = config_corners(config)
     lines = ["| corner | devices | supply (V) | temperature (C) | rppd | MIM | hbt | chosen as |",
              "|---|---|---|---|---|---|---|---|"]
@@ -462,7 +509,7 @@ def corner_table(config, corners, why):
         if name not in found:
             raise CollectError(f"{config}: corner {name} is not defined")
         if name not in why:
-            raise CollectError(f"{TABLE}: corner {name} has no reason")
+            raise CollectError(f"{source}: corner {name} has no reason")
         corner = found[name]
         lines.append(f"| {name} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | "
                      f"{corner['res']} | {corner['cap']} | {corner['hbt']} | {why[name]} |")
@@ -494,6 +541,18 @@ def crossings(arguments):
     return text, report["problems"]
 
 
+def records(arguments):
+    results = {(bench, corner): read_run(arguments.runs / corner / bench, bench, corner)
+               for bench in arguments.benches for corner in arguments.corners}
+    budgets = tomllib.loads(arguments.budgets.read_text())
+    report = crossing_report(results, arguments.corners, arguments.benches, [], budgets["aim"])
+    cpu = sum(run["cpu"] for run in results.values())
+    table = corner_table(arguments.config, arguments.corners, budgets.get("why", {}), arguments.budgets)
+    text = records_document(report, table, arguments.command, arguments.config, len(results), cpu,
+                            wall_time(arguments.runs))
+    return text, report["problems"]
+
+
 def mismatch(arguments):
     rows = load_entries(LIMITS, "spec")
     sections = []
@@ -517,12 +576,16 @@ def main():
     crossing = tables.add_parser("crossings")
     crossing.add_argument("--config", required=True)
     crossing.add_argument("--benches", nargs="+", required=True)
+    recorded = tables.add_parser("records")
+    recorded.add_argument("--config", required=True)
+    recorded.add_argument("--benches", nargs="+", required=True)
+    recorded.add_argument("--budgets", type=Path, required=True)
     mismatches = tables.add_parser("mismatch")
     mismatches.add_argument("--bench", required=True)
     mismatches.add_argument("--samples", type=int, required=True)
     mismatches.add_argument("--run-command", action="append", default=[])
     mismatches.add_argument("--left-out", nargs="*", default=[])
-    for sub in (crossing, mismatches):
+    for sub in (crossing, recorded, mismatches):
         sub.add_argument("--runs", type=Path, required=True)
         sub.add_argument("--corners", nargs="+", required=True)
         sub.add_argument("--command", required=True)
@@ -530,7 +593,8 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        text, problems = crossings(arguments) if arguments.table == "crossings" else mismatch(arguments)
+        table = {"crossings": crossings, "records": records, "mismatch": mismatch}[arguments.table]
+        text, problems = table(arguments)
     except (CollectError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

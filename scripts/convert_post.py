@@ -9,8 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waveform import MeasurementError, fail, run_dir  # noqa: E402
 
-NAMES = ("vrest_before_v", "vrest_r0_v", "vpos_r0_v", "vneg_r0_v", "vpos_r1_v", "vneg_r1_v",
-         "vneg_static_r1_v", "vpos_alternate_r1_v", "vpos_static_r1_v", "vneg_alternate_r1_v")
+NAMES = ("vrest_before_v", "vrest_r0_v", "vpos_r0_v", "vneg_r0_v", "vpos_r1_v", "vneg_r1_v")
 
 # ----------------------------------------------------------------------------
 # Ranges
@@ -55,18 +54,11 @@ def figures(values):
         gain[rng] = spread / (2 * DELTA_C[rng])
         ideal = EXCITATION / FEEDBACK_C[rng]
         error[rng] = abs(gain[rng] / ideal - 1) * 100
-    # each full-scale sample that follows its opposite, and the first one
-    # after rest, against the same input held for three cycles
-    alternating = max(abs(values["vpos_alternate_r1_v"] - values["vpos_static_r1_v"]),
-                      abs(values["vneg_alternate_r1_v"] - values["vneg_static_r1_v"]))
-    from_rest = abs(values["vpos_r1_v"] - values["vpos_static_r1_v"])
     return {
         "offset_before_mv": abs(values["vrest_before_v"]) * 1e3,
         "offset_after_mv":  abs(values["vrest_r0_v"]) * 1e3,
         "fs_error_pct":     max(error[0], error[1]),
         "ratio_error_pct":  abs(gain[0] / gain[1] / 4 - 1) * 100,
-        "alternating_error_pct": alternating / FULL_SCALE * 100,
-        "from_rest_error_pct":   from_rest / FULL_SCALE * 100,
     }
 
 

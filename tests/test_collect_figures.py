@@ -229,3 +229,44 @@ def test_mismatch_ignores_rows_of_other_corners_and_quoted_rows(tmp_path):
     report = mismatch_report(read_samples(stem, "convert", "fast", 2), rows, "convert", "fast")
     assert report["problems"] == []
     assert "| power_mw | - | 1.08 | 1 |" in report["worst"]
+
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+BUDGETS = """
+[[aim]]
+figure = "memory.after_ready_error_pct"
+max    = 0.05
+unit   = "% of FS"
+
+[why]
+typical = "typical"
+fast    = "fast"
+"""
+
+
+def records_arguments(tmp_path, corners):
+    from argparse import Namespace
+    budgets = tmp_path / "budgets.toml"
+    budgets.write_text(BUDGETS)
+    (tmp_path / "runs" / "started").write_text("")
+    return Namespace(runs=tmp_path / "runs", corners=corners, benches=["memory"], budgets=budgets,
+                     config="signoff/bobrec.toml", command="make records", output=tmp_path / "out.md")
+
+
+def test_records_mark_a_figure_over_its_budget(tmp_path):
+    from collect_figures import records
+    write_run(tmp_path / "runs", "memory", "typical", {"after_ready_error_pct": 0.031}, {})
+    write_run(tmp_path / "runs", "memory", "fast", {"after_ready_error_pct": 0.18}, {})
+    text, problems = records(records_arguments(tmp_path, ["typical", "fast"]))
+    assert "| memory.after_ready_error_pct | <= 0.05 | % of FS | 0.031 | **0.18 outside** |" in text
+    assert problems == ["OUTSIDE aim: memory.after_ready_error_pct at fast = 0.18 % of FS (<= 0.05)"]
+    assert "The 2 runs took" in text
+
+
+def test_records_need_a_reason_for_each_corner(tmp_path):
+    from collect_figures import records
+    write_run(tmp_path / "runs", "memory", "slow", {"after_ready_error_pct": 0.02}, {})
+    with pytest.raises(CollectError, match="corner slow has no reason"):
+        records(records_arguments(tmp_path, ["slow"]))

@@ -23,10 +23,6 @@ IDEAL = {
     "vneg_r0_v":     -0.4,
     "vpos_r1_v":      0.4,
     "vneg_r1_v":     -0.4,
-    "vneg_static_r1_v":    -0.4,
-    "vpos_alternate_r1_v":  0.4,
-    "vpos_static_r1_v":     0.4,
-    "vneg_alternate_r1_v": -0.4,
 }
 
 
@@ -70,31 +66,6 @@ def test_worst_range_in_both_orders(spread0, spread1, worst):
     assert figures(parse_figures(log_text(values)))["fs_error_pct"] == pytest.approx(worst)
 
 
-def test_known_alternating_value_from_case():
-    result = figures(parse_figures(CASE.read_text()))
-    assert result["alternating_error_pct"] == pytest.approx(0.3 / 0.4 * 100 * 1e-3)
-    assert result["from_rest_error_pct"] == pytest.approx(0.1 / 0.4 * 100 * 1e-3)
-
-
-@pytest.mark.parametrize("first", [0.3997, 0.4003])
-def test_from_rest_uses_magnitude(first):
-    values = dict(IDEAL, vpos_r1_v=first)
-    result = figures(parse_figures(log_text(values)))
-    assert result["from_rest_error_pct"] == pytest.approx(0.075)
-
-
-@pytest.mark.parametrize("positive, negative, worst", [
-    (0.4002, -0.4001, 0.05),
-    (0.4001, -0.4002, 0.05),
-    (0.3998, -0.4001, 0.05),
-    (0.4001, -0.3998, 0.05),
-])
-def test_alternating_worst_in_both_orders(positive, negative, worst):
-    values = dict(IDEAL, vpos_alternate_r1_v=positive, vneg_alternate_r1_v=negative)
-    result = figures(parse_figures(log_text(values)))
-    assert result["alternating_error_pct"] == pytest.approx(worst)
-
-
 def test_offsets_use_magnitude():
     values = dict(IDEAL, vrest_before_v=-0.0253, vrest_r0_v=-0.0071)
     result = figures(parse_figures(log_text(values)))
@@ -132,8 +103,7 @@ def test_post_prints_figures(tmp_path):
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert names == ["offset_before_mv", "offset_after_mv", "fs_error_pct", "ratio_error_pct",
-                     "alternating_error_pct", "from_rest_error_pct"]
+    assert names == ["offset_before_mv", "offset_after_mv", "fs_error_pct", "ratio_error_pct"]
 
 
 def test_post_fails_without_log(tmp_path):
