@@ -21,8 +21,9 @@ Cpad_rot rot   0 1p
 Cload_p  outp  0 0.5p
 Cload_n  outn  0 0.5p
 Cload_r  ready 0 0.2p
+Cload_c  calsat 0 0.2p
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xdut vdd 0 clk rst_n range iref vexc rot inp inn outp outn ready bobrec
+Xdut vdd 0 clk rst_n range iref vexc rot inp inn outp outn ready calsat bobrec

@@ -36,8 +36,19 @@ BD0  d0b 0  v = {vdd} - v(d0)
 
 XDAC  vdd 0 inp inn exc excb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b  capdac
 
+* Split form at the reset code on both sides, and with the INN side one code
+* below, as the search holds it while a bit is tried
+VINPE  inpe  0  {vcmi}
+VINNE  inne  0  {vcmi}
+VINPH  inph  0  {vcmi}
+VINNH  innh  0  {vcmi}
+XEVEN  vdd 0 inpe inne exc excb vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd
++      vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd  capdac_split
+XHALF  vdd 0 inph innh exc excb vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd
++      0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0  capdac_split
+
 .control
-save i(vinp) i(vinn)
+save i(vinp) i(vinn) i(vinpe) i(vinne) i(vinph) i(vinnh)
 op
 let vh = @vdd[dc]
 set vhigh = $&vh
@@ -54,6 +65,12 @@ meas tran qp integ i(vinp) from=0 to=20n
 meas tran qn integ i(vinn) from=0 to=20n
 let charge = (qp - qn)/0.6
 set c_zeros = $&charge
+meas tran qpe integ i(vinpe) from=0 to=20n
+meas tran qne integ i(vinne) from=0 to=20n
+meas tran qph integ i(vinph) from=0 to=20n
+meas tran qnh integ i(vinnh) from=0 to=20n
+let half = ((qph - qnh) - (qpe - qne))/0.6
+set c_half = $&half
 
 * code 111111
 alter VD5 dc = $vhigh
@@ -112,6 +129,7 @@ let span_pos_pf = $c_zeros*1e12
 let step_ff = abs($c_one - $c_zeros)*1e15
 let major_step_ff = abs($c_reset - $c_below)*1e15
 let reset_code_ff = $c_reset*1e15
+let half_step_ff = $c_half*1e15
 if span_pos_pf < 0.5 | span_neg_pf > -0.5
   echo "capdac: span does not cover 0.5 pF either side"
 end
@@ -120,5 +138,6 @@ echo "span_pos_pf = $&span_pos_pf"
 echo "step_ff = $&step_ff"
 echo "major_step_ff = $&major_step_ff"
 echo "reset_code_ff = $&reset_code_ff"
+echo "half_step_ff = $&half_step_ff"
 .endc
 .end

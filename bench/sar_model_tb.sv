@@ -17,6 +17,7 @@ module sar_model_tb #(
     localparam int         BITS        = 6;
     localparam int         NEVER       = 32'h7fff_ffff;
     localparam logic [5:0] MIDSCALE    = 6'b100000;
+    localparam real        TOLERANCE   = 0.01;    // of a step, either side of a threshold
 
     // ------------------------------------------------------------------------
     // Clocks
@@ -55,7 +56,9 @@ module sar_model_tb #(
     real        imbalance_pf [LANES];
     logic       cmp          [LANES];
     logic [5:0] dac          [LANES];
+    logic [5:0] dac_n        [LANES];
     logic       ready        [LANES];
+    logic       calsat       [LANES];
     logic       range_sel    [LANES];
     logic       strobe_en    [LANES];
     real        vout_v       [LANES];
@@ -72,7 +75,9 @@ module sar_model_tb #(
             .range_in  (range_in),
             .cmp       (cmp[lane]),
             .dac       (dac[lane]),
+            .dac_n     (dac_n[lane]),
             .ready     (ready[lane]),
+            .calsat    (calsat[lane]),
             .range_sel (range_sel[lane]),
             .strobe_en (strobe_en[lane])
         );
@@ -83,6 +88,7 @@ module sar_model_tb #(
             .phase2    (clk),
             .range_sel (range_sel[lane]),
             .dac       (dac[lane]),
+            .dac_n     (dac_n[lane]),
             .dc_pf     (imbalance_pf[lane]),
             .vout_v    (vout_v[lane]),
             .cmp       (cmp[lane])
@@ -92,24 +98,35 @@ module sar_model_tb #(
     // ------------------------------------------------------------------------
     // Ideal code
     // ------------------------------------------------------------------------
-    // The largest code whose DAC level lies below the imbalance, with every
-    // offset of the model referred to the imbalance. The model's own design
-    // values are read so that the bench follows them.
-    function automatic int ideal_code(input real imbalance, input real comparator_mv,
-                                      input logic range_value);
-        real feedback, summing, unit, offset_pf, level;
+    // The imbalance in DAC steps from the level of code 0, with every offset
+    // of the model referred to the imbalance. The model's own design values
+    // are read so that the bench follows them.
+    function automatic real ideal_level(input real imbalance, input real comparator_mv,
+                                        input logic range_value);
+        real feedback, summing, unit, offset_pf;
         feedback  = range_value ? lanes[0].model.CF1_PF : lanes[0].model.CF0_PF;
         summing   = lanes[0].model.CSUM_PF;
         unit      = lanes[0].model.CU_FF * 1.0e-3;
         offset_pf = (comparator_mv * feedback
                      + lanes[0].model.VOS_AMP_MV * (feedback + summing)
                      + lanes[0].model.QINJ_FC) * 1.0e-3 / lanes[0].model.VEXC_V;
-        level     = ((imbalance + offset_pf) / (2.0 * unit) + 63.0) / 2.0;
+        return ((imbalance + offset_pf) / (2.0 * unit) + 63.0) / 2.0;
+    endfunction
+
+    // The search rounds, so the ideal is the nearest code within the range.
+    function automatic int rounded(input real level);
         if (level <= 0.0)
             return 0;
         if (level >= 63.0)
             return 63;
-        return int'($floor(level));
+        return int'($floor(level + 0.5));
+    endfunction
+
+    // A code is right when it is the ideal, or the ideal of a level moved by
+    // the tolerance, so that the model's finite gain and settling may tip a
+    // decision that lies right on a threshold.
+    function automatic logic code_right(input int code, input real level);
+        return code >= rounded(level - TOLERANCE) && code <= rounded(level + TOLERANCE);
     endfunction
 
     function automatic real span_pf();
@@ -147,8 +164,9 @@ module sar_model_tb #(
     int   pending_seen  [$];      // range changes not seen yet
     int   pending_ready [$];
 
-    int checks   = 0;
-    int failures = 0;
+    int checks       = 0;
+    int failures     = 0;
+    int rail_results = 0;
 
     always @(posedge logic_clk) edge_number++;
 
@@ -161,13 +179,15 @@ module sar_model_tb #(
     endtask
 
     function automatic string lane_state(input int lane);
-        return $sformatf("lane %0d dac=%b ready=%b range_sel=%b strobe_en=%b",
-                         lane, dac[lane], ready[lane], range_sel[lane], strobe_en[lane]);
+        return $sformatf("lane %0d dac=%b dac_n=%b ready=%b calsat=%b range_sel=%b strobe_en=%b",
+                         lane, dac[lane], dac_n[lane], ready[lane], calsat[lane],
+                         range_sel[lane], strobe_en[lane]);
     endfunction
 
     task automatic check_reset_values(input string label);
         for (int lane = 0; lane < LANES; lane++)
-            check(dac[lane] === MIDSCALE && ready[lane] === 1'b0 && range_sel[lane] === 1'b0
+            check(dac[lane] === MIDSCALE && dac_n[lane] === MIDSCALE && ready[lane] === 1'b0
+                  && calsat[lane] === 1'b0 && range_sel[lane] === 1'b0
                   && strobe_en[lane] === 1'b0,
                   $sformatf("%s: reset values, %s", label, lane_state(lane)));
     endtask
@@ -201,18 +221,30 @@ module sar_model_tb #(
                       $sformatf("strobe_en, READY due on edge %0d, %s",
                                 ready_edge, lane_state(lane)));
                 if (edge_number >= wait_from && edge_number < ready_edge - BITS)
-                    check(dac[lane] === MIDSCALE,
+                    check(dac[lane] === MIDSCALE && dac_n[lane] === MIDSCALE,
                           $sformatf("code not at midscale in the wait, %s", lane_state(lane)));
+                else if (edge_number >= ready_edge - BITS && edge_number < ready_edge)
+                    check(int'(dac_n[lane]) == int'(dac[lane]) - 1,
+                          $sformatf("INN side not one code below in the search, %s",
+                                    lane_state(lane)));
+                else if (edge_number >= ready_edge)
+                    check(dac_n[lane] === dac[lane],
+                          $sformatf("INN side differs after READY, %s", lane_state(lane)));
+                check(calsat[lane] === (ready[lane] === 1'b1
+                                        && (dac[lane] == 6'd0 || dac[lane] == 6'd63)),
+                      $sformatf("CALSAT against the code, %s", lane_state(lane)));
                 if (edge_number == ready_edge) begin
-                    int expected;
-                    expected = ideal_code(imbalance_pf[lane], offset_mv(lane), range_level);
+                    real level;
+                    level = ideal_level(imbalance_pf[lane], offset_mv(lane), range_level);
                     check(range_sel[lane] === range_level,
                           $sformatf("range_sel against RANGE %b, %s", range_level,
                                     lane_state(lane)));
-                    check(int'(dac[lane]) - expected <= 1 && expected - int'(dac[lane]) <= 1,
-                          $sformatf("code %0d for %.4f pF and %.1f mV, ideal %0d, %s",
-                                    dac[lane], imbalance_pf[lane], offset_mv(lane), expected,
-                                    lane_state(lane)));
+                    check(code_right(int'(dac[lane]), level),
+                          $sformatf("code %0d for %.4f pF and %.1f mV, ideal %0d (%.3f), %s",
+                                    dac[lane], imbalance_pf[lane], offset_mv(lane),
+                                    rounded(level), level, lane_state(lane)));
+                    if (dac[lane] == 6'd0 || dac[lane] == 6'd63)
+                        rail_results++;
                 end
             end
         end
@@ -224,6 +256,17 @@ module sar_model_tb #(
     task automatic new_imbalances();
         for (int lane = 0; lane < LANES; lane++)
             imbalance_pf[lane] = uniform(-span_pf(), span_pf());
+    endtask
+
+    // Places each lane's imbalance at the given level in steps from code 0,
+    // its own offset included, in the range that the search will run in.
+    task automatic place_levels(input real levels [LANES]);
+        real unit;
+        unit = lanes[0].model.CU_FF * 1.0e-3;
+        for (int lane = 0; lane < LANES; lane++)
+            imbalance_pf[lane] = 2.0 * unit * (2.0 * levels[lane] - 63.0)
+                                 - 2.0 * unit * (2.0 * ideal_level(0.0, offset_mv(lane),
+                                                                   range_level) - 63.0);
     endtask
 
     // Asserts RST_N 20 ns into phi2, away from the logic edge.
@@ -281,6 +324,15 @@ module sar_model_tb #(
     // ------------------------------------------------------------------------
     int resets = 0;
     int range_changes = 0;
+
+    real rail_levels [6][LANES] = '{
+        '{64.5, -1.5, 90.0},
+        '{-30.0, 66.0, -0.6},
+        '{62.7, 0.3, 62.55},
+        '{0.45, 62.9, 0.05},
+        '{62.3, 0.7, 62.45},
+        '{0.55, 61.8, 1.2}
+    };
 
     initial begin
         int seen;
@@ -375,8 +427,18 @@ module sar_model_tb #(
             finish_search();
         end
 
+        // Ends of the range, each started by a change of RANGE: beyond either
+        // end, within half a step of it, and just inside it. A level of 62.5
+        // or more rounds to 63, and one under 0.5 to 0.
+        foreach (rail_levels[index]) begin
+            change_range(~range_level, seen);
+            place_levels(rail_levels[index]);
+            finish_search();
+        end
+
         $display("random cases = %0d (%0d by reset, %0d by RANGE), lanes = %0d, offset = +-%.1f mV",
                  RANDOM_CASES, resets, range_changes, LANES, VOS_CMP_MV);
+        $display("results at either end of the range = %0d", rail_results);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

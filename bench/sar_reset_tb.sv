@@ -12,8 +12,8 @@ module sar_reset_tb;
     logic       rst_n = 1'b0;
     logic       range_in = 1'bx;
     logic       cmp = 1'bx;
-    logic [8:0] out;
-    logic [8:0] unknown = '0;
+    logic [15:0] out;
+    logic [15:0] unknown = '0;
 
     sar_cosim dut (
         .in  ({clk, rst_n, range_in, cmp}),
@@ -24,13 +24,13 @@ module sar_reset_tb;
 
     // Marks every output bit that is x or z now.
     task automatic sample();
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 16; i++)
             if (out[i] === 1'bx || out[i] === 1'bz)
                 unknown[i] = 1'b1;
     endtask
 
     // Samples after every edge through the wait and the search, with the
-    // decision alternating so that every DAC bit is written.
+    // decision alternating so that every DAC bit of both sides is written.
     task automatic follow_search();
         repeat (SEARCH_EDGES) begin
             @(posedge clk);
@@ -75,7 +75,7 @@ module sar_reset_tb;
         release_near_edge(-0.01);
 
         count = 0;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 16; i++)
             count += unknown[i];
         $display("unknown_bits = %b", unknown);
         $display("reset_unknowns = %0d", count);

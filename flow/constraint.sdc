@@ -17,9 +17,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock ph1 -max 96.0 [get_ports cmp]
 set_input_delay -clock ph1 -min 88.0 [get_ports cmp]
 
-# DAC code and status
+# DAC codes and status
 # The outputs must settle within 30 ns of the PH1 edge, inside phi1.
-set outputs [get_ports {dac[*] ready range_sel strobe_en}]
+set outputs [get_ports {dac[*] dac_n[*] ready calsat range_sel strobe_en}]
 set_output_delay -clock ph1 -max 70.0 $outputs
 set_output_delay -clock ph1 -min 0.0  $outputs
 

@@ -41,6 +41,7 @@ module calibration_tb;
     logic       cmp;
     logic       model_cmp;
     logic [5:0] dac;
+    logic [5:0] dac_n;
     logic       ready;
     logic       range_sel;
     logic       strobe_en;
@@ -52,7 +53,9 @@ module calibration_tb;
         .range_in  (1'b0),
         .cmp       (cmp),
         .dac       (dac),
+        .dac_n     (dac_n),
         .ready     (ready),
+        .calsat    (),
         .range_sel (range_sel),
         .strobe_en (strobe_en)
     );
@@ -63,6 +66,7 @@ module calibration_tb;
         .phase2    (clk),
         .range_sel (range_sel),
         .dac       (dac),
+        .dac_n     (dac_n),
         .dc_pf     (imbalance_pf),
         .vout_v    (vout_v),
         .cmp       (model_cmp)

@@ -39,7 +39,8 @@ module frontend_model #(
 ) (
     input  logic       phase2,     // high in the amplification phase
     input  logic       range_sel,  // 1 for the 2 pF range
-    input  logic [5:0] dac,
+    input  logic [5:0] dac,        // INP side of the DAC
+    input  logic [5:0] dac_n,      // INN side
     input  real        dc_pf,      // sensor imbalance, Cp - Cn
     output real        vout_v,     // differential output at the strobe
     output logic       cmp
@@ -48,9 +49,10 @@ module frontend_model #(
     // ------------------------------------------------------------------------
     // DAC
     // ------------------------------------------------------------------------
-    // A code D stands for 2 x sum((2 b_k - 1) 2^k) units, so 2 (2 D - 63).
-    function automatic real dac_pf(input logic [5:0] code);
-        return 2.0 * (2.0 * real'(code) - 63.0) * CU_FF * 1.0e-3;
+    // Each side's code D stands for sum((2 b_k - 1) 2^k) units, so 2 D - 63,
+    // and equal codes on both sides give 2 (2 D - 63).
+    function automatic real dac_pf(input logic [5:0] code_p, input logic [5:0] code_n);
+        return (2.0 * real'(code_p) + 2.0 * real'(code_n) - 126.0) * CU_FF * 1.0e-3;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -84,14 +86,15 @@ module frontend_model #(
     endfunction
 
     // Charge in pC from pF and V, output in V. The sensor sees the rotor's
-    // step less the summing nodes' common-mode shift; the DAC's two sides are
-    // equal, so the shift takes no differential charge from them. The output
+    // step less the summing nodes' common-mode shift; the DAC's two sides have
+    // equal capacitance whatever their codes, so the shift takes no
+    // differential charge from them. The output
     // falls short of charge over Cf by the amplifier's input over beta.
-    function automatic real sample(input logic rng, input logic [5:0] code,
-                                   input real imbalance_pf);
+    function automatic real sample(input logic rng, input logic [5:0] code_p,
+                                   input logic [5:0] code_n, input real imbalance_pf);
         real shift_v, charge_pc, target, offset, final_value, low, high, middle;
         shift_v   = (rng ? VCM1_MV : VCM0_MV) * 1.0e-3;
-        charge_pc = (VEXC_V - shift_v) * imbalance_pf - VEXC_V * dac_pf(code);
+        charge_pc = (VEXC_V - shift_v) * imbalance_pf - VEXC_V * dac_pf(code_p, code_n);
         offset    = VOS_AMP_MV * 1.0e-3 / beta(rng) + QINJ_FC * 1.0e-3 / feedback_pf(rng);
         target    = charge_pc / feedback_pf(rng) + offset;
 
@@ -115,7 +118,7 @@ module frontend_model #(
     end
 
     always @(negedge phase2) begin
-        vout_v = sample(range_sel, dac, dc_pf);
+        vout_v = sample(range_sel, dac, dac_n, dc_pf);
         cmp    = (vout_v + VOS_CMP_MV * 1.0e-3) > 0.0;
     end
 

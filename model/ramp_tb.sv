@@ -21,6 +21,7 @@ module ramp_tb;
         .phase2    (phase2),
         .range_sel (range_sel),
         .dac       (dac),
+        .dac_n     (dac),
         .dc_pf     (dc_pf),
         .vout_v    (vout_v),
         .cmp       (cmp)

@@ -7,7 +7,9 @@ module sar (
     input  logic       range_in,
     input  logic       cmp,
     output logic [5:0] dac,
+    output logic [5:0] dac_n,
     output logic       ready,
+    output logic       calsat,
     output logic       range_sel,
     output logic       strobe_en
 );
@@ -15,6 +17,8 @@ module sar (
     localparam logic [4:0] RESET_WAIT = 5'd16;
     localparam logic [4:0] RANGE_WAIT = 5'd2;
     localparam logic [5:0] MIDSCALE   = 6'b100000;
+    localparam logic [5:0] LOWEST     = 6'b000000;
+    localparam logic [5:0] HIGHEST    = 6'b111111;
 
     logic [1:0] reset_stages;
     logic       rst_n_sync;
@@ -24,6 +28,7 @@ module sar (
     logic [4:0] wait_count;
     logic [2:0] bit_index;
     logic       range_change;
+    logic [5:0] decided;
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
@@ -62,12 +67,27 @@ module sar (
     assign range_change = (range_sync != range_sel) && !booting;
 
     // ------------------------------------------------------------------------
+    // Decision and next trial
+    // ------------------------------------------------------------------------
+    always_comb begin
+        decided = dac;
+        decided[bit_index] = cmp;
+        if (bit_index != 3'd0)
+            decided[bit_index - 3'd1] = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
     // Search
     // ------------------------------------------------------------------------
+    // The INN side of the DAC runs one code below the INP side while a bit is
+    // tried, so every trial level sits half a step under the code's own
+    // level and the search rounds. Both sides take the result at the end.
     always_ff @(posedge clk or negedge rst_n_sync) begin
         if (!rst_n_sync) begin
             dac        <= MIDSCALE;
+            dac_n      <= MIDSCALE;
             ready      <= 1'b0;
+            calsat     <= 1'b0;
             range_sel  <= 1'b0;
             strobe_en  <= 1'b0;
             booting    <= 1'b1;
@@ -78,7 +98,9 @@ module sar (
 
             if (range_change) begin
                 dac        <= MIDSCALE;
+                dac_n      <= MIDSCALE;
                 ready      <= 1'b0;
+                calsat     <= 1'b0;
                 strobe_en  <= 1'b0;
                 wait_count <= RANGE_WAIT;
                 bit_index  <= 3'd5;
@@ -87,14 +109,17 @@ module sar (
                 if (wait_count == 5'd1) begin
                     booting   <= 1'b0;
                     strobe_en <= 1'b1;
+                    dac_n     <= MIDSCALE - 6'd1;
                 end
             end else if (strobe_en) begin
-                dac[bit_index] <= cmp;
+                dac <= decided;
                 if (bit_index != 3'd0) begin
-                    dac[bit_index - 3'd1] <= 1'b1;
-                    bit_index             <= bit_index - 3'd1;
+                    dac_n     <= decided - 6'd1;
+                    bit_index <= bit_index - 3'd1;
                 end else begin
+                    dac_n     <= decided;
                     ready     <= 1'b1;
+                    calsat    <= (decided == LOWEST) || (decided == HIGHEST);
                     strobe_en <= 1'b0;
                 end
             end

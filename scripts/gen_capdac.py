@@ -15,9 +15,15 @@ HEADER = f"""{RULE}
 * bit on EXC, and the INN side is the opposite. Every unit is its own
 * instance, top plate (PLUS) on the summing node, bottom plate (MINUS) on the
 * group's plate node.
-.subckt capdac VDD VSS INP INN EXC EXCB D5 D4 D3 D2 D1 D0 D5B D4B D3B D2B D1B
-+ D0B
+* capdac drives both sides from one code, as the block benches hold it.
+* capdac_split, which the front end uses, gives each side its own code, so
+* that the logic can hold the INN side one code (half a step) below the INP
+* side while it tries a bit.
 """
+
+BITS = range(5, -1, -1)
+TIED = ("capdac", [f"D{bit}" for bit in BITS], [f"D{bit}" for bit in BITS])
+SPLIT = ("capdac_split", [f"DP{bit}" for bit in BITS], [f"DN{bit}" for bit in BITS])
 
 UNIT = "cap_cmim w=1.72u l=1.72u"
 
@@ -26,18 +32,39 @@ WIDTHS = {5: ("4u", "2u"), 4: ("2u", "1u"), 3: ("1u", "0.5u"),
           2: ("0.5u", "0.5u"), 1: ("0.5u", "0.5u"), 0: ("0.5u", "0.5u")}
 
 
-def switches():
+def ports(positive, negative):
+    names = positive + [f"{name}B" for name in positive]
+    if negative != positive:
+        names += negative + [f"{name}B" for name in negative]
+    return names
+
+
+def subckt_line(name, positive, negative):
+    words = [".subckt", name, "VDD", "VSS", "INP", "INN", "EXC", "EXCB"]
+    words += ports(positive, negative)
+    lines, line = [], ""
+    for word in words:
+        if len(line) + len(word) + 1 > 78:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def switches(positive, negative):
     lines = [RULE, "* Plate switches", RULE,
              "* Widths scale with the group so that every plate follows its driver alike."]
-    for bit in range(5, -1, -1):
+    for index, bit in enumerate(BITS):
         wn, wp = WIDTHS[bit]
         size = f"tgate wn={wn} wp={wp} lnmos=0.3u lpmos=0.3u"
-        on, off = f"D{bit}", f"D{bit}B"
+        p_on, p_off = positive[index], f"{positive[index]}B"
+        n_on, n_off = negative[index], f"{negative[index]}B"
         for name, plate, level, enable, enable_bar in (
-                (f"XSPB{bit}", f"PLATEP{bit}", "EXCB", on, off),
-                (f"XSPA{bit}", f"PLATEP{bit}", "EXC", off, on),
-                (f"XSNA{bit}", f"PLATEN{bit}", "EXC", on, off),
-                (f"XSNB{bit}", f"PLATEN{bit}", "EXCB", off, on)):
+                (f"XSPB{bit}", f"PLATEP{bit}", "EXCB", p_on, p_off),
+                (f"XSPA{bit}", f"PLATEP{bit}", "EXC", p_off, p_on),
+                (f"XSNA{bit}", f"PLATEN{bit}", "EXC", n_on, n_off),
+                (f"XSNB{bit}", f"PLATEN{bit}", "EXCB", n_off, n_on)):
             lines.append(f"{name:<6} {plate:<8} {level:<4}  {enable:<4} {enable_bar:<4} VDD  VSS  {size}")
         lines.append("")
     return lines
@@ -45,7 +72,7 @@ def switches():
 
 def units(side, node):
     lines = [RULE, f"* Units, {node} side", RULE]
-    for bit in range(5, -1, -1):
+    for bit in BITS:
         lines.append(f"* bit {bit}, {2 ** bit} units")
         for index in range(1, 2 ** bit + 1):
             lines.append(f"XC{side}{bit}_{index:02d}  {node}  PLATE{side}{bit}  {UNIT}")
@@ -53,20 +80,25 @@ def units(side, node):
     return lines
 
 
-FOOTER = f"""{RULE}
+def footer(name):
+    return f"""{RULE}
 * Wiring
 {RULE}
 Cwire_inp   INP   VSS  10f
 Cwire_inn   INN   VSS  10f
 Cwire_exc   EXC   VSS  10f
 Cwire_excb  EXCB  VSS  10f
-.ends capdac
+.ends {name}
 """
 
 
+def subckt(name, positive, negative):
+    body = switches(positive, negative) + units("P", "INP") + units("N", "INN")
+    return subckt_line(name, positive, negative) + "\n\n" + "\n".join(body) + "\n" + footer(name)
+
+
 def netlist():
-    body = switches() + units("P", "INP") + units("N", "INN")
-    return HEADER + "\n" + "\n".join(body) + "\n" + FOOTER
+    return HEADER + "\n".join(subckt(*form) for form in (TIED, SPLIT))
 
 
 if __name__ == "__main__":

@@ -378,8 +378,12 @@ def fit_settling(time_ns, vout):
 # ----------------------------------------------------------------------------
 # Front end with the code held
 # ----------------------------------------------------------------------------
+# The cell netlist holds `capdac` alone, so the front end's capdac_split is
+# taken from the project's DAC netlist, whose other subcircuits ngspice then
+# ignores as redefinitions. Both are schematic, since the DAC is not drawn.
 FRONTEND_DECK = """{title}
-{cells}.include {root}/spice/frontend.spice
+{cells}.include {root}/spice/capdac.spice
+.include {root}/spice/frontend.spice
 .include {root}/bench/sensor.inc
 
 * ----------------------------------------------------------------------------
@@ -402,15 +406,18 @@ Cpad_rot rot       0 1p
 Cload_p  outp      0 0.5p
 Cload_n  outn      0 0.5p
 Cload_r  ready     0 0.2p
+Cload_c  calsat    0 0.2p
 
-Xfe vdd 0 clk rst_n range iref vexc rot inp inn outp outn ready
-+   lclk lrstn lrange lcmp ld5 ld4 ld3 ld2 ld1 ld0 lready lrsel lsen frontend
+Xfe vdd 0 clk rst_n range iref vexc rot inp inn outp outn ready calsat
++   lclk lrstn lrange lcmp ldp5 ldp4 ldp3 ldp2 ldp1 ldp0 ldn5 ldn4 ldn3 ldn2 ldn1 ldn0
++   lready lcalsat lrsel lsen frontend
 
 * ----------------------------------------------------------------------------
 * Logic side, held by sources
 * ----------------------------------------------------------------------------
 {logic}
 Vsen lsen 0 0
+Vsat lcalsat 0 0
 
 * ----------------------------------------------------------------------------
 * Sensor states, one a cycle, moved in phi1
@@ -448,7 +455,8 @@ def frontend_deck(title, header, netlist, schedule):
     logic = []
     for bit in range(5, -1, -1):
         levels = [("{vdd}" if (code >> bit) & 1 else "0") for _, code, _, _ in schedule]
-        logic.append(f"Vd{bit} ld{bit} 0 {pwl(levels)}")
+        logic.append(f"Vd{bit} ldp{bit} 0 {pwl(levels)}")
+        logic.append(f"Vdn{bit} ldn{bit} 0 {pwl(levels)}")
     logic.append(f"Vrsel lrsel 0 {pwl(['{vdd}' if r else '0' for r, _, _, _ in schedule])}")
     logic.append(f"Vrdy lready 0 {pwl(['{vdd}' if ready else '0' for _, _, _, ready in schedule])}")
     logic = "\n".join(logic)

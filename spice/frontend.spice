@@ -2,10 +2,12 @@
 * frontend.spice    Bobrec analog top, blocks and logic receivers
 * ----------------------------------------------------------------------------
 * The L* pins face the logic: LCLK, LRSTN, LRANGE and LCMP go to it, the
-* others come from it. The top cell bobrec joins them to the SAR.
+* others come from it. LDP5 to LDP0 carry the INP side's DAC code and LDN5 to
+* LDN0 the INN side's. The top cell bobrec joins them to the SAR.
 
 .subckt frontend VDD VSS CLK RST_N RANGE IREF VEXC ROT INP INN OUTP OUTN READY
-+ LCLK LRSTN LRANGE LCMP LD5 LD4 LD3 LD2 LD1 LD0 LREADY LRSEL LSEN
++ CALSAT LCLK LRSTN LRANGE LCMP LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDN5 LDN4 LDN3
++ LDN2 LDN1 LDN0 LREADY LCALSAT LRSEL LSEN
 
 * ----------------------------------------------------------------------------
 * Blocks
@@ -15,7 +17,8 @@ Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B
 +     PH2 PH2B PHS PHSB PHH PHHB RST LRSTN LREADY ota_core
 Xfb   VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B RNG RNGB feedback
 Xexc  VDD VSS VEXC ROT EXC EXCB INP INN PH1 PH1B PH2 PH2B excitation
-Xdac  VDD VSS INP INN EXC EXCB D5 D4 D3 D2 D1 D0 D5B D4B D3B D2B D1B D0B capdac
+Xdac  VDD VSS INP INN EXC EXCB DP5 DP4 DP3 DP2 DP1 DP0 DP5B DP4B DP3B DP2B DP1B
++     DP0B DN5 DN4 DN3 DN2 DN1 DN0 DN5B DN4B DN3B DN2B DN1B DN0B capdac_split
 Xcmp  VDD VSS OUTP OUTN STRB CMPQ CMPQB comparator
 Xclk  VDD VSS CLK EN PH1E PH1EB PH1 PH1B PH2 PH2B PHS PHSB PHH PHHB STRB
 +     clockgen
@@ -49,31 +52,55 @@ XMcq2p LCMP  CMPD  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Logic receivers
 * ----------------------------------------------------------------------------
-* DAC bits, each into four plate switches
-XMd5an D5B LD5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd5ap D5B LD5 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd5bn D5  D5B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd5bp D5  D5B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd4an D4B LD4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd4ap D4B LD4 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd4bn D4  D4B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd4bp D4  D4B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd3an D3B LD3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd3ap D3B LD3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd3bn D3  D3B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd3bp D3  D3B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd2an D2B LD2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd2ap D2B LD2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd2bn D2  D2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd2bp D2  D2B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd1an D1B LD1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd1ap D1B LD1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd1bn D1  D1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd1bp D1  D1B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd0an D0B LD0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd0ap D0B LD0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMd0bn D0  D0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd0bp D0  D0B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+* DAC bits, each into the two plate switches of its side
+XMdp5an DP5B  LDP5  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp5ap DP5B  LDP5  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp5bn DP5   DP5B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp5bp DP5   DP5B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp4an DP4B  LDP4  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp4ap DP4B  LDP4  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp4bn DP4   DP4B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp4bp DP4   DP4B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp3an DP3B  LDP3  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp3ap DP3B  LDP3  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp3bn DP3   DP3B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp3bp DP3   DP3B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp2an DP2B  LDP2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp2ap DP2B  LDP2  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp2bn DP2   DP2B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp2bp DP2   DP2B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp1an DP1B  LDP1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp1ap DP1B  LDP1  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp1bn DP1   DP1B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp1bp DP1   DP1B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp0an DP0B  LDP0  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp0ap DP0B  LDP0  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdp0bn DP0   DP0B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp0bp DP0   DP0B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn5an DN5B  LDN5  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn5ap DN5B  LDN5  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn5bn DN5   DN5B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn5bp DN5   DN5B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn4an DN4B  LDN4  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn4ap DN4B  LDN4  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn4bn DN4   DN4B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn4bp DN4   DN4B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn3an DN3B  LDN3  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn3ap DN3B  LDN3  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn3bn DN3   DN3B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn3bp DN3   DN3B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn2an DN2B  LDN2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn2ap DN2B  LDN2  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn2bn DN2   DN2B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn2bp DN2   DN2B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn1an DN1B  LDN1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn1ap DN1B  LDN1  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn1bn DN1   DN1B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn1bp DN1   DN1B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn0an DN0B  LDN0  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn0ap DN0B  LDN0  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMdn0bn DN0   DN0B  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdn0bp DN0   DN0B  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 
 * range select, about 1.4 pF of feedback switch gates; it moves only in phi1
 XMrs1n RNGB LRSEL VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
@@ -92,6 +119,12 @@ XMrd1n READYB LREADY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrd1p READYB LREADY VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMrd2n READY  READYB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
 XMrd2p READY  READYB VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+
+* calibration-at-rail pin driver, as READY's
+XMcs1n CALSATB LCALSAT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMcs1p CALSATB LCALSAT VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMcs2n CALSAT  CALSATB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+XMcs2p CALSAT  CALSATB VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
 
 * ----------------------------------------------------------------------------
 * Wiring between blocks

@@ -37,12 +37,22 @@ def test_reset_leaves_no_unknown_output():
 
 
 def test_reset_bench_counts_unknowns(tmp_path):
-    # A copy without the code's reset value must leave all six DAC bits unknown.
+    # A copy without the code's reset value must leave the six DAC bits of
+    # each side unknown, since the INN side's trials follow the INP code.
     source = (ROOT / "rtl" / "sar.sv").read_text()
     assert source.count(RESET_LINE) == 1
     broken = tmp_path / "sar.sv"
     broken.write_text(source.replace(RESET_LINE, "\n"))
-    assert reset_unknowns([broken, COSIM]) == 6
+    assert reset_unknowns([broken, COSIM]) == 12
+
+
+def test_reset_bench_counts_an_unreset_calsat(tmp_path):
+    source = (ROOT / "rtl" / "sar.sv").read_text()
+    line = "\n            calsat     <= 1'b0;\n"
+    assert source.count(line) == 1
+    broken = tmp_path / "sar.sv"
+    broken.write_text(source.replace(line, "\n"))
+    assert reset_unknowns([broken, COSIM]) == 1
 
 
 def test_reset_bench_counts_unknowns_of_an_unreset_synchroniser(tmp_path):
@@ -52,6 +62,40 @@ def test_reset_bench_counts_unknowns_of_an_unreset_synchroniser(tmp_path):
     broken = tmp_path / "sar.sv"
     broken.write_text(source.replace(line, "            ;\n"))
     assert reset_unknowns([broken, COSIM]) > 0
+
+
+# A search that truncates, with the INN side equal to the INP side in every
+# trial, and a CALSAT that sees one end of the range only.
+MUTANTS = {
+    "truncating": [("dac_n     <= decided - 6'd1;", "dac_n     <= decided;"),
+                   ("dac_n     <= MIDSCALE - 6'd1;", "dac_n     <= MIDSCALE;")],
+    "calsat_top_only": [("(decided == LOWEST) || (decided == HIGHEST)",
+                         "(decided == HIGHEST)")],
+}
+
+
+def mutant(tmp_path, name):
+    source = (ROOT / "rtl" / "sar.sv").read_text()
+    for old, new in MUTANTS[name]:
+        assert source.count(old) == 1, old
+        source = source.replace(old, new)
+    broken = tmp_path / "sar.sv"
+    broken.write_text(source)
+    return broken
+
+
+@pytest.mark.parametrize("name", sorted(MUTANTS))
+def test_directed_bench_catches_a_search_mutant(tmp_path, name):
+    failures, _ = bench_failures([mutant(tmp_path, name), COSIM])
+    assert failures > 0
+
+
+@pytest.mark.parametrize("name", sorted(MUTANTS))
+def test_model_bench_catches_a_search_mutant(tmp_path, name):
+    failures, checks, log = model_failures([mutant(tmp_path, name), MODEL])
+    assert checks > 0 and failures > 0
+    expected = "CALSAT against the code" if name.startswith("calsat") else ": code "
+    assert expected in log
 
 
 def test_directed_bench_catches_a_short_wait(tmp_path):

@@ -142,3 +142,21 @@ def test_linear_amplifier_has_no_swing_limit():
 def test_transfer_without_span_fails():
     with pytest.raises(bench.BenchError):
         bench.fit_swing(transfer(0.5, levels=(-0.1, 0.0, 0.1)), 72.0)
+
+
+# ----------------------------------------------------------------------------
+# Front-end deck
+# ----------------------------------------------------------------------------
+def test_frontend_deck_holds_both_dac_sides_on_the_code():
+    schedule = [(0, 47, 0.3, False), (0, 47, 0.3, True), (0, 31, 0.0, True)]
+    text = bench.frontend_deck("deck", "header.spice", "cells.spice", schedule)
+    lines = text.splitlines()
+    for bit in range(6):
+        inp = [line for line in lines if line.startswith(f"Vd{bit} ldp{bit} 0 ")]
+        inn = [line for line in lines if line.startswith(f"Vdn{bit} ldn{bit} 0 ")]
+        assert len(inp) == 1 and len(inn) == 1
+        assert inp[0].split(None, 3)[3] == inn[0].split(None, 3)[3]
+    # 47 is 101111 and 31 is 011111, so bit 5 falls and bit 4 rises
+    assert "Vd5 ldp5 0 PWL(0 {vdd} 275n {vdd} 275.5n 0)" in lines
+    assert "Vdn4 ldn4 0 PWL(0 0 275n 0 275.5n {vdd})" in lines
+    assert text.index("spice/capdac.spice") < text.index("spice/frontend.spice")
