@@ -1,39 +1,69 @@
 # CI time
 
-`.ci/run` on a clean clone of commit a32b39d took 36 minutes on 8 cores,
-against an aim of 30, and 38 minutes on commit 1894dd0, whose circuits and
-benches are the same. The last run before the model, the logic bench and the
-flow took 23 minutes.
+The whole check must fit in 180 CPU minutes, so that it ends within CI's
+120 minutes on a machine with two cores, and every block drawn later must fit
+inside that budget too. `.ci/run` prints the user and system time of every
+process that it ran, installs included, as `ci cpu time`. The last runs of
+the earlier design took 36 and 38 minutes of wall time on 8 cores, about 300
+CPU minutes, most of it in the 20 runs of `convert` (16 mismatch samples and
+four corners) and in the `model` bench, which its fault ran again at every
+corner.
 
-## 1 Where the time goes
+## 1 What was cut
 
-The times below are read from the run folders of that CI run.
+The locked rows need one calibration in the 0.5 pF range, one range change
+and the full-scale points of both ranges. `convert` now holds only those. The
+memory cases (a full-scale sample after its opposite, after rest and right
+after READY) moved to the `memory` bench, which runs outside CI at the four
+corners (`make records`). Reset is released 100 ns earlier, and each point
+follows its calibration with one spare cycle, enough for a search one
+decision longer. The deck simulates 4.26 us instead of 5.26 us.
 
-| stage | wall time | what runs |
-|---|---|---|
-| tests, logic model, layout, extraction | about 1 min | pytest (211 tests, 48 s), vlnggen, Magic, signoff extract |
-| spec of bobrec | 27 min | every bench at four corners, `convert` with 16 mismatch samples at the typical corner |
-| faults of bobrec | 8 min | the three faults, each rerunning its row at the four corners |
-| ota_core | about 1.5 min | DRC, LVS, extraction, its gain row and the layout fault |
+The feedback-unit fault no longer reruns the `model` bench. The `feedback`
+bench measures the feedback capacitance of each side in both ranges by an AC
+run of the `feedback` block in phi2, in about 2 CPU seconds, and the
+project's own row `feedback_balance` holds the two sides within 0.5 % of each
+other. The planted unit 20.31 um long reads 9.8 % there.
 
-`convert` dominates the spec stage, with 20 runs of about 7 CPU minutes each
-on the extracted core. The `model` bench adds about 4.5 CPU minutes a corner,
-and its fault reruns it at the four corners, two at a time in that run, so
-the fault stage took two rounds of it.
+The `convert` and `startup` decks set the default relative tolerance of 1e-3
+and a 0.5 ns step limit. Both read their figures where the output has
+settled.
 
-## 2 Tried
+## 2 Measured
 
-- The largest time step of `convert` from 0.2 ns to 0.5 ns, at the typical
-  corner (`signoff sim signoff/bobrec.toml convert --corner typical
-  --samples 0`, a copy of the tree, both runs at the same time on a loaded
-  machine): 378 s of CPU against 414 s, 9 % less, with the figures unchanged
-  to the fourth digit (gain ratio 0.2113 % against 0.2109 %, offset after
-  calibration 6.9435 mV against 6.9437 mV). The change was not made, because
-  9 % of `convert` would not bring the run under 30 minutes and it had not
-  been through CI.
+Each run below is one `signoff sim` of the bench at one corner, on the
+extracted core of commit 537e2bb (the design before the current common-mode
+and logic work), timed with `/usr/bin/time`. Several other runs shared the
+machine, so the times are those of a loaded machine.
 
-## 3 Not tried
+| run | corner | CPU (s) | what changed |
+|---|---|---|---|
+| `convert`, before | typical | 416 | |
+| `convert`, points only | typical | 320 | memory cases moved out |
+| the same, 0.5 ns step limit | typical | 287 | |
+| the same, relative tolerance 1e-3 | typical | 197 | |
+| the same, both | typical | 160 | adopted |
+| `convert`, points only, before and with both | slow | 310 and 154 | |
+| the same | cold | 353 and 172 | |
+| the same | fast | 355 and 190 | |
+| `startup`, before and with both | typical | 274 and 150 | adopted |
+| `settle` | typical | 180 | unchanged, since it measures the 0.1 % band itself |
+| `model` | typical | 305 | |
+| `ota_ac`, `loop`, `cmloop`, `noise`, `feedback` | typical | 4, 8, 7, 4, 2 | |
 
-Shorter warm-up and balance sections in the `model` bench's front-end run
-(46 cycles) would cut that bench by about a third, at the cost of a summing
-node common mode that is still settling (the note on the model, section 4).
+With both settings the sampled outputs of `convert` moved by at most 10 uV
+at the four corners (0.0025 % of full scale), and the gain ratio at the
+typical corner by 0.0001 %. `startup` gave the same READY time to the
+picosecond and the output common mode at READY 0.05 mV apart.
+
+Added up from these runs, the whole check was estimated at about 120 CPU
+minutes: 58 in
+`convert`, 20 in `model`, 12 in `settle`, 10 in `startup`, about 5 in the
+short benches, 6 in the logic bench and the flow, 3 in the faults, 3 in the
+core's own configuration and 2 in the build and the tests.
+
+## 3 Tried and not taken
+
+The 0.5 ns step limit alone saved 10 % of `convert`, which would not have
+reached the budget. `settle` keeps the tolerance of the configuration,
+because it measures the time to enter a 0.4 mV band.

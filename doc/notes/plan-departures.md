@@ -22,3 +22,5 @@ The circuit follows the plan of the architecture document, with the changes belo
 | `sar` | reset cleared every flop at once and was released asynchronously, 16 cycles of wait from the pin's release | reset asserted at once and released through two flops of the logic clock; the wait counts from the logic's release, so READY comes two cycles later (about 2.4 us after the pin) | a release near a clock edge could leave the wait counter and the search in different cycles (design review, finding 15) | logic |
 | `model` bench | one short block run for the gain, the settling constants and the offsets | block runs for the gain, the swing limit, the MIM units, the comparator and the settling; the offsets and the summing nodes' common-mode shift come from balance cycles after each ramp in the front-end run that also holds the ramp | the front end needs 16 cycles and more from its operating point before the input common mode is steady, which a separate short run did not give | model |
 | `bias` | VCMO from an rppd divider at VDD/2 | VCMO mixed by rppd resistors from VDD (0.434) and a diode replica of the folding nodes (0.31), 0.606 V at -40 C and 0.574 V at 105 C on ss devices at 1.14 V | with VCMO at VDD/2 the low output of a full-scale swing put M5 or M6 deep in triode at -40 C, and the gain ratio at the crossing slow_bcs read 1.22 % | crossings, section 3 |
+| `capdac`, `sar` | one 6-bit code, the two sides in opposite sense, and a search that rounds by a final half-step decision or against a half-step offset | a 6-bit code for each side (DP and DN), equal at READY; while a bit is tried the N side sits one code below the P side, so every decision is taken half a step below its trial level | the half-step offset needs a level half a step below every code, and driving bit 0 of one side alone reaches only three of the four half-step levels between two codes | logic, section 2 |
+| `convert`, `startup` benches | the configuration's relative tolerance of 1e-4 and a 0.2 ns step limit | the default relative tolerance of 1e-3 and a 0.5 ns step limit in the deck | the sampled outputs moved by at most 10 uV at the four corners for half the CPU time, which the CI budget of 180 CPU minutes needs | ci-time |
