@@ -24,9 +24,9 @@ common-mode loops form one drawn cell, `ota_core`, and the figures marked
            VEXC                                   RST_N  RANGE
             |                                        |     |
   CLK --> clockgen --- phases, strobe        +-----------------+
-            |                                |   sar (logic)   |--> READY
+            |                                |   sar (logic)   |--> READY, CALSAT
         excitation --> ROT                   +-----------------+
-            | references (EXCB)                D[5:0] ^   | range select
+            | references (EXCB)          DP, DN[5:0] ^   | range select
             v                                     |   |   v
   INP <---- + <---- capdac <----------------------+   | feedback (0.75 / 3 pF)
   INN <---- +                                         |   |
@@ -52,6 +52,7 @@ The top cell `bobrec` has the pins in the table below.
 | INP, INN | analog | sensor stators and amplifier summing nodes |
 | OUTP, OUTN | output | differential output; common mode VCMO, 0.57 V to 0.63 V over the corners, set by a replica of the amplifier's folding nodes |
 | READY | output | high once a calibration has ended, low during one |
+| CALSAT | output | valid while READY is high; high when the last calibration ended at code 0 or 63, so the imbalance at rest may lie beyond what the DAC cancels; low during a calibration |
 
 ## 3 Electrical characteristics
 
@@ -196,11 +197,23 @@ waits 16 cycles for the common-mode loops and the references, and decides one
 bit a cycle from the MSB down. READY rises about 2.4 us after the release
 (2.34 us in `convert` at the typical corner in the CI run). A change of RANGE passes a
 two-flop synchroniser, drops READY, waits 2 cycles and searches again, so
-READY returns about 1.1 us after the change (1.09 us in `convert`). The
-search truncates, so the residual after calibration lies within one DAC step
-(15.1 mV in the 0.5 pF range at the typical corner) plus the comparator's
-offset. The DAC spans +-0.59 pF at the typical corner and +-0.54 pF at the
-fast corner, whose MIM is 10 % small.
+READY returns about 1.1 us after the change (1.09 us in `convert`).
+
+The two sides of the DAC take a 6-bit code each. While a bit is tried, the
+INN side sits one code below the INP side, so each decision is taken half a
+step below the level that it tests. At READY both sides hold the same code,
+and the residual after calibration lies within half a DAC step (7.6 mV in the
+0.5 pF range at the typical corner) plus the comparator's offset. The DAC
+spans +-0.59 pF at the typical corner and +-0.54 pF at the fast corner, whose
+MIM is 10 % small.
+
+CALSAT rises with READY when the search ended at code 0 or 63, that is, when
+the imbalance at rest, with every offset, lay within half a step of either
+end of the span or beyond it. The DAC then cancels what it can, and the
+residual at rest can exceed the offset limit of section 3.2, so a readout
+chip that sees CALSAT high should treat the offset as unknown. CALSAT falls
+when RST_N is asserted or a change of RANGE starts a new calibration, and
+stays low during the search.
 
 | event | logic clock edges after the release of RST_N |
 |---|---|
