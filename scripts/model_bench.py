@@ -424,9 +424,16 @@ Vsat lcalsat 0 0
 * ----------------------------------------------------------------------------
 {sensor}
 .option klu
+
+* Every sample is read 49 ns into phi2, where the output has settled, so
+* the default relative tolerance and a 0.5 ns step limit are used. At the
+* typical corner they moved the samples by less than 25 uV and the fitted
+* shift by less than 10 uV, at 40 % of the CPU time.
+.option reltol=1e-3
+
 .control
 save v(outp) v(outn) v(inp) v(inn)
-tran 0.2n {stop}n 0 0.2n
+tran 0.2n {stop}n 0 0.5n
 let vod = v(outp) - v(outn)
 let vic = 0.5*(v(inp) + v(inn))
 {samples}.endc

@@ -313,9 +313,14 @@ def calibration_cases(mean_mv, sigma_mv, count=CASES, seed=SEED):
 
 
 def ideal_code(imbalance_pf, unit_ff=UNIT_FF):
-    """The code of a truncating search with no offset and the given DAC unit."""
+    """The code of a rounding search with no offset and the given DAC unit,
+    whose level 2 (2 D - 63) Cu lies nearest the imbalance.
+
+    A level exactly between two codes goes to the upper one, as in the
+    logic's own testbench around the model.
+    """
     level = (np.asarray(imbalance_pf) / (2.0 * unit_ff * 1e-3) + 63.0) / 2.0
-    return np.clip(np.floor(level), 0, 63).astype(int)
+    return np.clip(np.floor(level + 0.5), 0, 63).astype(int)
 
 
 def model_calibration(params_folder, folder, imbalance, offset):
@@ -550,12 +555,15 @@ def calibration_section(comparator, calibration, imbalance_count):
               f"{len(offsets)} samples of the comparator's mismatch run at the "
               f"{comparator['corner']} corner (least {offsets.min():.3f} mV, greatest "
               f"{offsets.max():.3f} mV). The same cases were run at each corner's fitted "
-              "parameters. The ideal code is that of a truncating search with no offset and the "
-              "DAC unit fitted at the corner, and a case more than one code from it is "
-              "listed. Because the sensor does not follow the MIM corner, the code also "
+              "parameters. The search rounds, so the ideal code is the one whose level "
+              "2 (2 D - 63) Cu lies nearest the imbalance, with no offset and the DAC unit "
+              "fitted at the corner, and a case more than one code from it is listed. "
+              "The code recorded is the INP side's, which the INN side equals once READY "
+              "is high. Because the sensor does not follow the MIM corner, the code also "
               f"moves away from the one that the design's {UNIT_FF:g} fF unit would give, "
-              "so that difference is given as a range of its own. The residual offset is the output at rest "
-              f"at the first strobe after READY, and the specification's limit on it is "
+              "so that difference is given as a range of its own. The residual offset is "
+              "the output at rest at the first strobe after READY, and the specification's "
+              "limit on it is "
               f"{LIMIT_MV:g} mV.", "",
               "The model's results at the parameters fitted in each corner's run of section 1 "
               "are given below.", "",

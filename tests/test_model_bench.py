@@ -160,3 +160,26 @@ def test_frontend_deck_holds_both_dac_sides_on_the_code():
     assert "Vd5 ldp5 0 PWL(0 {vdd} 275n {vdd} 275.5n 0)" in lines
     assert "Vdn4 ldn4 0 PWL(0 0 275n 0 275.5n {vdd})" in lines
     assert text.index("spice/capdac.spice") < text.index("spice/frontend.spice")
+
+
+def test_frontend_deck_solver_settings():
+    schedule = [(0, 47, 0.3, False), (0, 47, 0.3, True)]
+    lines = bench.frontend_deck("deck", "header.spice", "cells.spice", schedule).splitlines()
+    assert ".option reltol=1e-3" in lines
+    assert "tran 0.2n 300n 0 0.5n" in lines
+    assert lines.index(".option reltol=1e-3") < lines.index(".control")
+
+
+def test_step_deck_keeps_its_tolerance_and_step():
+    text = bench.STEP_DECK.format(cells="", vexc=bench.VEXC_V, stop=bench.STEP_STOP_NS)
+    lines = text.splitlines()
+    assert not any("reltol" in line for line in lines)
+    assert "tran 0.05n 150.0n 0 0.05n" in lines
+
+
+def test_schedule_keeps_its_warmup_and_balance():
+    schedule, balance, points = bench.run_schedule()
+    assert len(schedule) == 46
+    assert balance == [[25, 26, 27, 28], [42, 43, 44, 45]]
+    assert points == list(range(16, 25)) + list(range(33, 42))
+    assert [entry[3] for entry in schedule[:16]] == [False] * 12 + [True] * 4

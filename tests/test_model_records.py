@@ -115,11 +115,36 @@ def test_bad_ramp_fails(dc, vout):
 # ----------------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------------
-def test_ideal_code():
-    assert records.ideal_code([0.0])[0] == 31
-    assert records.ideal_code([records.dac_pf(47) + 1e-6])[0] == 47
-    assert records.ideal_code([records.dac_pf(47) - 1e-6])[0] == 46
+def test_ideal_code_rounds():
+    # one step is 4 units of imbalance, so the code changes 2 units either
+    # side of each code's level
+    half = 2.0 * records.UNIT_FF * 1e-3
+    level = records.dac_pf(47)
+    assert list(records.ideal_code([level - 1e-6, level, level + 1e-6])) == [47, 47, 47]
+    assert list(records.ideal_code([level + 0.99 * half, level + 1.01 * half])) == [47, 48]
+    assert list(records.ideal_code([level - 1.01 * half, level - 0.99 * half])) == [46, 47]
+    assert records.ideal_code([level + half])[0] == 48
+
+
+def test_ideal_code_is_not_truncated():
+    # 0.005 pF lies 0.77 of a step above the level of code 31, where a
+    # truncating search stops and the rounding search goes on to 32
+    assert records.ideal_code([0.005])[0] == 32
+    assert records.ideal_code([-0.005])[0] == 31
+
+
+def test_ideal_code_at_the_ends():
+    half = 2.0 * records.UNIT_FF * 1e-3
     assert list(records.ideal_code([-1.0, 1.0])) == [0, 63]
+    assert records.ideal_code([records.dac_pf(0) + 0.99 * half])[0] == 0
+    assert records.ideal_code([records.dac_pf(63) - 1.01 * half])[0] == 62
+
+
+def test_ideal_code_follows_the_unit():
+    # 0.1 pF lies 0.81 of a step above the level of code 36 with a 4.71 fF
+    # unit and 0.31 of a step above it with a 5.2 fF unit
+    assert records.ideal_code([0.1])[0] == 37
+    assert records.ideal_code([0.1], unit_ff=5.2)[0] == 36
 
 
 def test_cases_are_fixed_by_the_seed():
@@ -130,9 +155,10 @@ def test_cases_are_fixed_by_the_seed():
 
 
 def test_calibration_findings():
-    imbalance = np.array([0.0, 0.0, 0.0, 0.1])
+    # 0.005 pF has the ideal code 32, and 0.1 pF has 37
+    imbalance = np.array([0.005, 0.005, 0.005, 0.1])
     offset = np.zeros(4)
-    codes = {0: 31, 1: 33, 2: 30}
+    codes = {0: 32, 1: 34, 2: 31}
     outputs = {0: 0.0075, 1: -0.0100, 2: 0.0310}
     summary = records.calibration_summary(imbalance, offset, codes, outputs, [3])
     assert summary["difference"] == {-1: 1, 0: 1, 2: 1}

@@ -78,3 +78,53 @@ corner gave 20.5 mV (5.5 mV in the 2 pF range).
   input needed at 0.45 V is 12 times the linear one). A tanh output with one
   swing limit fits every corner within a few percent at 0.3 V, and took the
   cold corner from 4.5 mV to 0.91 mV.
+
+## 5 Simulation time
+
+The front-end run holds most of the bench's time. Its deck sets
+`.option reltol=1e-3` over the configuration's 1e-4 and limits the time step
+to 0.5 ns (0.2 ns before), as the `convert` and `startup` decks do, because
+every sample is read 49 ns into phi2 where the output has settled. The warm-up,
+ramp and balance cycles are unchanged (46 cycles). The step run keeps the
+configuration's tolerance and its 0.05 ns step.
+
+The deck alone was run on both settings at the typical corner, extracted
+core, with the bench's other figures held. The changes are given below.
+
+| figure | reltol 1e-4, 0.2 ns | reltol 1e-3, 0.5 ns |
+|---|---|---|
+| CPU time of the front-end run | 289 s | 115 s |
+| largest change of a sample | - | 24 uV |
+| offset r0, r1 (mV) | -0.0059, -0.0004 | -0.0060, -0.0003 |
+| shift r0, r1 (mV) | -1.137, -1.780 | -1.144, -1.775 |
+| error_mv | 0.368 | 0.367 |
+
+The whole bench, `signoff sim signoff/bobrec.toml model --corner C --samples 0`
+on the extracted core, was timed with `/usr/bin/time` (user and system CPU).
+The typical corner before the change ran alone, and the runs after it ran two
+at a time. The figures are given below. At slow, cold and fast the bench was
+not rerun before the change, and error_mv before it is the figure recorded
+for the bench before this change.
+
+| corner | CPU before (s) | CPU after (s) | error_mv before (mV) | error_mv after (mV) |
+|---|---|---|---|---|
+| typical | 298.6 | 160.3 | 0.368 | 0.367 |
+| slow | not run | 149.7 | 0.21 | 0.200 |
+| cold | not run | 159.2 | 0.13 | 0.130 |
+| fast | not run | 162.3 | 1.01 | 1.033 |
+
+Two further cuts were tried and left out.
+- Shorter warm-up in range 0 (8 cycles at rest, 4 of them with READY low, so
+  38 cycles) saved 10 % of the front-end run at the typical corner but moved
+  the range-0 shift from -1.144 mV to -1.193 mV and error_mv to 0.394 mV. With
+  4 cycles (34 in all) range 0 gave 3.42 mV, because the summing nodes' common
+  mode was still settling (section 4).
+- The step run at reltol 1e-3 took 16.6 s against 27.5 s at the typical
+  corner and moved its constants by 0.7 % and 1.8 %. At the cold corner it
+  moved them far more (main constant of range 0 from 4.10 ns to 2.76 ns,
+  range 1 from 1.87 ns to 0.98 ns with a 35 % tail of 4.2 ns), because at
+  reltol 1e-4 the step run's operating point holds the outputs at -201 mV and
+  -229 mV before the step, where the fit takes zero. Either fit leaves less
+  than 4 uV unsettled at the 48 ns sample at the cold corner, so error_mv
+  does not see the difference, but the cold corner's constants with the
+  configuration's tolerance are not those of a clean step.
