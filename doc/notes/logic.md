@@ -122,5 +122,5 @@ The rest imbalance of `convert` (0.3 pF) lies 0.43 of a step above code 47 at th
 The benches missed the following before this change, and some still do.
 - The model testbench accepted any code within one step of the ideal and the directed testbench a residual from zero to one step, so neither could tell a rounding search from a truncating one. Both now hold the rounded code.
 - No transistor-level bench checks CALSAT after a change of RANGE or in `startup`. `calrange` covers calibrations from reset, and the logic benches cover the rest.
-- The truncating `ideal_code` of `scripts/model_records.py` still describes the calibration records, which accept a code one step off and so still pass.
+- The calibration records of `scripts/model_records.py` judged codes against a truncating ideal. They now take the rounded code as ideal (the note on the model, section 5).
 - `startup` was not run with this change. READY's edges are unchanged, and `convert` gave the same READY times as the truncating copy.
