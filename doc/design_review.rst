@@ -392,3 +392,124 @@ The ``settle`` bench takes its range-0 step six cycles after reset, before the
 correction has learned the static charge, and holds phi2 for 500 ns, so its
 summing-node figures of range 0 (3.5 mV at 40 ns and 8.1 mV at the end at the
 typical corner) show that start and are not figures of the budget.
+
+6 Findings of the review of the built front end and of the plan change
+-----------------------------------------------------------------------
+
+The built front end was run on cases that its benches did not hold (a clock
+that stands still, supply steps within a phase, calibrations at the edge of
+the DAC's span), and the plan's answer was read again. Findings 21 to 25 came
+from those runs, 26 to 30 from the reading of the answer, and 31 and 32 from
+further runs. The figures in the table name their run; the records outside
+CI are in the record of the benches outside CI, made by ``make records``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The input correction integrated a held sample continuously, so a
+       clock held 2 us in phi2 ran its learned voltage down by 6.7 mV and
+       moved the next samples by up to 0.26 % of full scale.
+     - serious
+     - ``icmfb`` moves its learned voltage VL once a cycle by a charge
+       transfer from a sampled error on a one-shot (PHU, about 6 ns from the
+       rise of phi1e), and nothing reaches VL between pulses. The pulse is
+       skipped after a cycle in which the search tried a bit.
+     - ``clockstop`` (``phi2_error_pct``, ``phi1_error_pct``) and ``memory``
+       (``alternating_error_pct``, ``from_rest_error_pct``), in the record.
+   * - 22
+     - The hold and window switches of the correction changed state about
+       21 ns into phi2, while the output still settled.
+     - moderate
+     - VIC has no hold switch. The sample of the summing nodes is taken
+       through the whole of phi2 and cut when the clock falls, and no switch
+       on the correction's path moves between the start of phi2 and the
+       strobe.
+     - ``settle`` (``range0_kink_pct``, ``range1_kink_pct``), in CI.
+   * - 23
+     - A 50 mV supply step within phi2 moved the held output by 5.8 mV at
+       full scale in the 0.5 pF range.
+     - serious
+     - The output common-mode loop controls a current referenced to VSS
+       (finding 26), and VCMI, VICR, VCMR and VCMO come from VEXC or the
+       folding-node replica.
+     - ``supply`` (``fs_move_mv``, ``rest_move_mv``), in the record.
+   * - 24
+     - A calibration that ended at the end of the DAC's span was silent.
+     - moderate
+     - The pin CALSAT rises with READY when the search ended at code 0 or
+       63, and falls when a new calibration starts.
+     - The logic benches (cases beyond, on and just inside both ends);
+       ``calrange`` (``calsat_errors``), in the record.
+   * - 25
+     - The search truncated, so its residual lay anywhere within one step.
+     - minor
+     - Each side of the DAC takes its own code, and while a bit is tried the
+       INN side sits one code below the INP side, so every decision is taken
+       half a step below its trial level and the residual lies within half a
+       step.
+     - The logic benches (the rounded code exactly); ``convert``
+       (``offset_after_mv``); ``calrange``.
+   * - 26
+     - The output common mode followed the supply through its own loop,
+       because M9 and M10 hung from VDD with their gates on the floating
+       control node.
+     - serious
+     - VCMFB drives an NMOS pair against VCMR with a tail from the bias
+       replica (VBT), and the pair's other side is a PMOS diode mirrored
+       1:8 into M9 and M10. A rising VCMFB lowers the pull-up current, so
+       the loop keeps its sign; a plain NMOS into a PMOS diode would not.
+     - ``supply`` in both ranges; ``cmloop`` (``pm_deg``) in CI.
+   * - 27
+     - Restarting the correction at every calibration would undo a range
+       change.
+     - serious
+     - VL returns to VICR (zero correction) on reset only, and a change of
+       range keeps it.
+     - ``convert`` (gain ratio after the range change), in CI.
+   * - 28
+     - The correction's range was sized for one sign of the static charge.
+     - serious
+     - VL starts from VICR and moves either way. The range at 1.14 V and
+       -40 C is not yet shown by a bench, and stands in the pending list.
+     - Pending (``icm_range``).
+   * - 29
+     - The CI budget of 180 CPU minutes could not come from small savings.
+     - serious
+     - ``convert`` keeps one calibration, one range change and the
+       full-scale points; the memory cases moved to ``memory``, outside CI;
+       the feedback-unit fault is caught by the ``feedback`` bench and the
+       row ``feedback_balance``; the long decks read their settled samples at
+       the default tolerance.
+     - The CPU minutes that ``.ci/run`` prints; the note on the CI time.
+   * - 30
+     - A 50 mV step at the end corners left the supply range.
+     - moderate
+     - The supply bench steps inward: +50 mV at 1.14 V, -50 mV at 1.26 V,
+       both ways at the typical corner.
+     - ``supply``.
+   * - 31
+     - The correction compared the summing nodes with VCMI at the moment of
+       its sample, and VCMI moves by 17 mV within every cycle.
+     - serious
+     - The summing nodes' common mode is held on VR through phi1 and the
+       preamplifier compares them with VR; a correlated double sample
+       removes the preamplifier's offset.
+     - ``settle`` and ``memory`` print the summing nodes' change from the
+       end of phi1 (``icm_*``); ``convert`` prints it at rest and full
+       scale.
+   * - 32
+     - Leakage walks the output common-mode control node through a long
+       clock stop.
+     - moderate
+     - Not fixed. The loop holds VCMFB where the currents balance, so a path
+       from VCMFB to VBCM does not bound the walk; a DC reference for the
+       output common mode itself is needed. The longest stop after which
+       the first sample stays within 0.05 % is not yet measured.
+     - Pending (``clock_stop_leakage``).
