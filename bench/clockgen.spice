@@ -23,7 +23,7 @@ RCLK  clks  clk  50
 VEN   ens   0  pwl(0 {vdd} 180n {vdd} 181n 0)
 REN   ens   en   1k
 
-XCG  vdd  0  clk  en  ph1e  ph1eb  ph1  ph1b  ph2  ph2b  phs  phsb  phh  phhb  strb
+XCG  vdd  0  clk  en  ph1e  ph1eb  ph1  ph1b  ph2  ph2b  phs  phsb  phu  phub  strb
 +    clockgen
 
 * ----------------------------------------------------------------------------
@@ -53,13 +53,13 @@ CWPH1B   ph1b  0  50f
 CWPH2    ph2   0  50f
 CWPH2B   ph2b  0  50f
 CWSTRB   strb  0  20f
-CWPHS    phs   0  25f
-CWPHSB   phsb  0  15f
-CWPHH    phh   0  15f
-CWPHHB   phhb  0  10f
+CWPHS    phs   0  15f
+CWPHSB   phsb  0  10f
+CWPHU    phu   0  15f
+CWPHUB   phub  0  10f
 
 .control
-save v(clk) v(ph1e) v(ph1) v(ph1b) v(ph2) v(ph2b) v(strb) v(phs)
+save v(clk) v(ph1e) v(ph1) v(ph1b) v(ph2) v(ph2b) v(strb) v(phs) v(phu)
 tran 0.01n 300n
 let vh = 0.5*@vdd[dc]
 let vlo = 0.1*@vdd[dc]
@@ -95,9 +95,16 @@ meas tran tr1b  when v(ph1)=vhi rise=2
 meas tran tf1a  when v(ph1)=vhi fall=2
 meas tran tf1b  when v(ph1)=vlo fall=2
 
-* correction window, second cycle
+* correction sample and transfer, second cycle
 meas tran tqr   when v(phs)=vh  rise=2
 meas tran tqf   when v(phs)=vh  fall=2
+meas tran tur   when v(phu)=vh  rise=2
+meas tran tuf   when v(phu)=vh  fall=2
+meas tran tsq   when v(phs)=vlo fall=2
+meas tran tp1ea when v(ph1e)=vhi fall=2
+meas tran tuhi  when v(phu)=vlo fall=2
+meas tran tp2lo2 when v(ph2)=vlo rise=2
+meas tran tqlo  when v(phs)=vlo rise=2
 
 * third cycle, EN low
 meas tran strbmax max v(strb) from=205n to=300n
@@ -127,6 +134,10 @@ let strb_gated_v = strbmax
 let phs_open_ns    = (tqr - tcr)*1e9
 let phs_close_ns   = (tqf - tcr)*1e9
 let phs_lead_ns    = (tsr - tqf)*1e9
+let phs_after_ph2_ns = (tqlo - tp2lo2)*1e9
+let phu_delay_ns   = (tur - tp1er)*1e9
+let phu_width_ns   = (tuf - tur)*1e9
+let phu_lead_ph1e_ns = (tp1ea - tuhi)*1e9
 
 echo "ph1_delay_ns = $&ph1_delay_ns"
 echo "ph1e_delay_ns = $&ph1e_delay_ns"
@@ -149,5 +160,9 @@ echo "strb_gated_v = $&strb_gated_v"
 echo "phs_open_ns = $&phs_open_ns"
 echo "phs_close_ns = $&phs_close_ns"
 echo "phs_lead_ns = $&phs_lead_ns"
+echo "phs_after_ph2_ns = $&phs_after_ph2_ns"
+echo "phu_delay_ns = $&phu_delay_ns"
+echo "phu_width_ns = $&phu_width_ns"
+echo "phu_lead_ph1e_ns = $&phu_lead_ph1e_ns"
 .endc
 .end

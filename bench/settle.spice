@@ -60,16 +60,16 @@ Xfull1 rot inp inn ctl_full1 sensor_state cp=2.5p  cn=0.5p
 .option klu
 
 .control
-save v(clk) v(outp) v(outn) v(inp) v(inn) v(xdut.xfe.vcmi) v(xdut.xfe.rng)
+save v(clk) v(outp) v(outn) v(inp) v(inn) v(xdut.xfe.rng)
 tran 0.1n 2500n 0 0.1n
 
 * range select at each step
 meas tran range0_select_v find v(xdut.xfe.rng) at=690n
 meas tran range1_select_v find v(xdut.xfe.rng) at=1990n
 
-* output common mode, and that of the summing nodes against VCMI
+* output and summing-node common modes
 let ocm = 0.5*(v(outp) + v(outn))
-let icm = 0.5*(v(inp) + v(inn)) - v(xdut.xfe.vcmi)
+let icm = 0.5*(v(inp) + v(inn))
 wrdata settle.txt v(clk) v(outp,outn) ocm icm
 .endc
 .end

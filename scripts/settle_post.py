@@ -14,8 +14,11 @@ FINAL_WINDOW  = 20e-9
 MIN_RECORD    = 300e-9
 FALL_GUARD    = 1e-9
 PROBE_DELAY   = 40e-9
+FULL_SCALE    = 0.4
+KINK_DELTA    = 1e-9
+KINK_DWELL    = 5e-9
 
-# clock, differential output, output common mode, input common mode against VCMI
+# clock, differential output, output common mode, summing nodes' common mode
 VECTORS = 4
 
 
@@ -74,9 +77,11 @@ def settling_time(time, clock, output, band=BAND):
 def probe_figures(time, clock, output, output_cm, input_cm, delay=PROBE_DELAY):
     """Errors `delay` after the last rising clock edge.
 
-    The differential error is in percent of the step, the output common mode
-    in millivolts against its own final value, and the input common mode
-    (already taken against VCMI) in millivolts at the probe and at the end.
+    The differential error is in percent of the step and the output common
+    mode in millivolts against its own final value. The summing nodes'
+    common mode is taken against its reset level at the clock edge, where
+    phi1e still holds it, in millivolts at the probe and at the end of the
+    record, which the deck ends just ahead of the strobe.
     """
     edge = checked_edge(time, clock)
     probe = edge + delay
@@ -85,12 +90,49 @@ def probe_figures(time, clock, output, output_cm, input_cm, delay=PROBE_DELAY):
     if step == 0:
         raise MeasurementError("no step at the edge")
     error = (float(np.interp(probe, time, output)) - final) / abs(step)
+    reset_level = float(np.interp(edge, time, input_cm))
     return {
         "error_40ns_pct": 100 * error,
         "ocm_40ns_mv":    1e3 * (float(np.interp(probe, time, output_cm)) - final_value(time, output_cm)),
-        "icm_40ns_mv":    1e3 * float(np.interp(probe, time, input_cm)),
-        "icm_end_mv":     1e3 * final_value(time, input_cm),
+        "icm_40ns_mv":    1e3 * (float(np.interp(probe, time, input_cm)) - reset_level),
+        "icm_strobe_mv":  1e3 * (float(input_cm[-1]) - reset_level),
     }
+
+
+def kink(time, clock, output, band=BAND, delta=KINK_DELTA, dwell=KINK_DWELL,
+         full_scale=FULL_SCALE):
+    """Largest abrupt step of the error, in percent of full scale.
+
+    Only the part of the record after the error first enters the band counts,
+    and an entry counts once the error stays inside for `dwell`, so a ringing
+    output that only crosses its final value does not start it. The step at a time t is the change of the error over the next
+    `delta` less the change over the `delta` before, both as magnitudes, so a
+    settling tail, whose changes only shrink, gives zero, and a switching
+    event of either sign gives the size of its step.
+    """
+    edge = checked_edge(time, clock)
+    final = final_value(time, output)
+    step = final - float(np.interp(edge, time, output))
+    if step == 0:
+        raise MeasurementError("no step at the edge")
+    after = np.nonzero(time > edge)[0]
+    outside = np.abs(output[after] - final) > band * abs(step)
+    entry = None
+    for index in np.nonzero(~outside)[0]:
+        start = time[after[index]]
+        span = (time[after] >= start) & (time[after] <= start + dwell)
+        if not outside[span].any() and time[-1] >= start + dwell:
+            entry = start
+            break
+    if entry is None:
+        raise MeasurementError("output never enters the band")
+    probes = time[(time >= entry + delta) & (time <= time[-1] - delta)]
+    if probes.size == 0:
+        raise MeasurementError("no record left after the output enters the band")
+    now = np.interp(probes, time, output)
+    forward = np.abs(np.interp(probes + delta, time, output) - now)
+    backward = np.abs(now - np.interp(probes - delta, time, output))
+    return 100 * max(0.0, float(np.max(forward - backward))) / full_scale
 
 
 def step_windows(time, clock, minimum=MIN_RECORD):
@@ -128,7 +170,8 @@ def settle_record(path, count=2):
     for index, (start, end) in enumerate(windows):
         part = slice(start, end)
         try:
-            figures = {"ns": 1e9 * settling_time(time[part], clock[part], output[part])}
+            figures = {"ns": 1e9 * settling_time(time[part], clock[part], output[part]),
+                       "kink_pct": kink(time[part], clock[part], output[part])}
             figures.update(probe_figures(time[part], clock[part], output[part],
                                          output_cm[part], input_cm[part]))
         except MeasurementError as error:

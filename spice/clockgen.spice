@@ -5,7 +5,7 @@
 * each phase starts only once the other has fallen at its driver. PH1E and
 * PH1 fall straight from CK when the clock rises, and only their rising edges
 * wait for the RC delay.
-.subckt clockgen VDD VSS CLK EN PH1E PH1EB PH1 PH1B PH2 PH2B PHS PHSB PHH PHHB
+.subckt clockgen VDD VSS CLK EN PH1E PH1EB PH1 PH1B PH2 PH2B PHS PHSB PHU PHUB
 + STRB
 
 * ----------------------------------------------------------------------------
@@ -103,57 +103,39 @@ XMH3N  PH1   PH1B  VSS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
 XMH3P  PH1   PH1B  VDD   VDD  sg13_lv_pmos w=8u   l=0.13u ng=2
 
 * ----------------------------------------------------------------------------
-* Correction window
+* Correction sample and transfer
 * ----------------------------------------------------------------------------
-* PHS is high from about 21 ns to about 32 ns after the clock rises, from two
-* RC delays, and falls from CKB at the latest, three stages before the strobe
-* rises, because the strobe's turn-on draws charge from the outputs. The
-* second delay bounds the window when the amplification phase is stretched.
-XMQ1P  QTOP  CKB   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
-XRQ    DLQ   QTOP  VSS   rppd w=0.5u l=104u b=0                 $ 53 kohm
-XMQ1N  DLQ   CKB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
-XCQ    DLQ   VSS   cap_cmim w=18.2u l=18.2u                     $ 0.5 pF
-XMQ2N  DLQB  DLQ   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMQ2P  DLQB  DLQ   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+* PHS is high while CK and PH2 are both high. It falls from CKB, three stages
+* before the strobe rises, because the strobe's turn-on draws charge from the
+* outputs.
+XMQ1N  PHS   CKB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMQ2N  PHS   PH2B  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMQ1P  QS    PH2B  VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
+XMQ2P  PHS   CKB   QS    VDD  sg13_lv_pmos w=2u   l=0.13u
+XMQ3N  PHSB  PHS   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMQ3P  PHSB  PHS   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 
-XMU1P  UTOP  CKB   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
-XRU    DLU   UTOP  VSS   rppd w=0.5u l=159u b=0                 $ 81 kohm
-XMU1N  DLU   CKB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
-XCU    DLU   VSS   cap_cmim w=18.2u l=18.2u
-XMU2N  DLUB  DLU   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMU2P  DLUB  DLU   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
-XMU3N  DLUD  DLUB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMU3P  DLUD  DLUB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+* PHU is a one-shot of about 5 ns from the rise of PH1E. Its RC, not the
+* length of phi1, ends it, so a clock held low gives one transfer.
+XMU1P  UTOP  PH1EB VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XRU    UD    UTOP  VSS   rppd w=0.5u l=53u b=0                  $ 27 kohm
+XMU1N  UD    PH1EB VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
+XCU    UD    VSS   cap_cmim w=13u l=13u                         $ 0.25 pF
+XMU2N  UDB   UD    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMU2P  UDB   UD    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 
-* PHS = NOR(CKB, DLQB, DLUD)
-XMQ3N  PHS   CKB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMQ4N  PHS   DLQB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMQ6N  PHS   DLUD  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMQ6P  QS2   DLUD  VDD   VDD  sg13_lv_pmos w=3u   l=0.13u
-XMQ3P  QS    DLQB  QS2   VDD  sg13_lv_pmos w=3u   l=0.13u
-XMQ4P  PHS   CKB   QS    VDD  sg13_lv_pmos w=3u   l=0.13u
-XMQ5N  PHSB  PHS   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMQ5P  PHSB  PHS   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
-
-* PHH holds the correction from the window to phi1, NAND(DLQB, HX) with
-* HX = NAND(CKB, PH1EB). DLQ is reset about 3 ns after CKB rises, long after
-* HX has fallen, so PHH has no gap at the clock's falling edge.
-XMH4N  HXS   CKB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
-XMH5N  HX    PH1EB HXS   VSS  sg13_lv_nmos w=1u   l=0.13u
-XMH4P  HX    CKB   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
-XMH5P  HX    PH1EB VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
-XMH6N  PHHS  DLQB  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
-XMH7N  PHH   HX    PHHS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XMH6P  PHH   DLQB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
-XMH7P  PHH   HX    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
-XMH8N  PHHB  PHH   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMH8P  PHHB  PHH   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+* PHUB = NAND(PH1E, UDB)
+XMU3N  UX    PH1E  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
+XMU4N  PHUB  UDB   UX    VSS  sg13_lv_nmos w=1u   l=0.13u
+XMU3P  PHUB  PH1E  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XMU4P  PHUB  UDB   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XMU5N  PHU   PHUB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMU5P  PHU   PHUB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 
 * ----------------------------------------------------------------------------
 * Wiring
 * ----------------------------------------------------------------------------
 Cwire_ck    CK    VSS  5f
 Cwire_dly   DLY   VSS  3f
-Cwire_dlq   DLQ   VSS  3f
-Cwire_dlu   DLU   VSS  3f
+Cwire_ud    UD    VSS  3f
 .ends clockgen

@@ -12,12 +12,12 @@
 * ----------------------------------------------------------------------------
 Xbias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
 Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B
-+     PH2 PH2B PHS PHSB PHH PHHB RST LRSTN LREADY ota_core
++     PH2 PH2B PHS PHSB PHU PHUB RST LRSTN LREADY ota_core
 Xfb   VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B RNG RNGB feedback
 Xexc  VDD VSS VEXC ROT EXC EXCB INP INN PH1 PH1B PH2 PH2B excitation
 Xdac  VDD VSS INP INN EXC EXCB D5 D4 D3 D2 D1 D0 D5B D4B D3B D2B D1B D0B capdac
 Xcmp  VDD VSS OUTP OUTN STRB CMPQ CMPQB comparator
-Xclk  VDD VSS CLK EN PH1E PH1EB PH1 PH1B PH2 PH2B PHS PHSB PHH PHHB STRB
+Xclk  VDD VSS CLK EN PH1E PH1EB PH1 PH1B PH2 PH2B PHS PHSB PHU PHUB STRB
 +     clockgen
 
 * ----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * icmfb.spice    learned common-mode correction of the summing nodes
 * ----------------------------------------------------------------------------
-.subckt icmfb VDD VSS INP INN VCMI VICR VBP PH1 PH1B PHS PHSB PHH PHHB LREADY
+.subckt icmfb VDD VSS INP INN VICR VBP PH1 PH1B PHS PHSB PHU PHUB RST LREADY
 
 * ----------------------------------------------------------------------------
 * Correction capacitors
@@ -14,78 +14,93 @@ XCICN  VIC    INN    cap_cmim w=18.2u l=18.2u
 * ----------------------------------------------------------------------------
 * VIC driver
 * ----------------------------------------------------------------------------
-* Two matched PMOS followers share one current source at VF. MFR holds VF at
-* VICR plus its gate-source voltage in phi1, MFL at VL plus the same voltage
-* outside phi1, so the step is VL - VICR at every corner. Their gates never
-* switch, so no charge is taken from VL.
-XMFI   VF     VBP    VDD    VDD   sg13_lv_pmos w=16u l=0.5u ng=4       $ 40 uA, twice the bias diode
-XMFR   DR     VICR   VF     VF    sg13_lv_pmos w=24u l=0.5u ng=6
-XMFL   DL     VL     VF     VF    sg13_lv_pmos w=24u l=0.5u ng=6
+* Two matched PMOS followers share one current source. MFR holds VIC at VH
+* plus its gate-source voltage in phi1, MFL at VLH plus the same voltage
+* outside phi1, so the step is VLH - VH at every corner.
+XMFI   VIC    VBP    VDD    VDD   sg13_lv_pmos w=16u l=0.5u ng=4       $ 40 uA, twice the bias diode
+XMFR   DR     VH     VIC    VIC   sg13_lv_pmos w=24u l=0.5u ng=6
+XMFL   DL     VLH    VIC    VIC   sg13_lv_pmos w=24u l=0.5u ng=6
 XMSR   DR     PH1    VSS    VSS   sg13_lv_nmos w=2u  l=0.13u
 XMSL   DL     PH1B   VSS    VSS   sg13_lv_nmos w=2u  l=0.13u
 
-* VIC is cut from VF while PHH is high, from the window until phi1, so an
-* update of VL never reaches the summing nodes within the phase that it was
-* learned in. The half-size dummy takes back most of the switch's channel
-* charge.
-XMFH   VF     PHH    VIC    VDD   sg13_lv_pmos w=8u  l=0.13u ng=2
-XMFD   VIC    PHHB   VIC    VDD   sg13_lv_pmos w=4u  l=0.13u
+* The follower gates carry about 15 fC more or less at every phase edge. On
+* VICR that kick recovered through the divider, so the phi1 level depended on
+* how long the phases lasted, and on VL the integrator restored it well into
+* phi2. Each gate therefore sits on a capacitor of its own, joined to its
+* source in phi1 after the transfer pulse, once MFR is on and MFL is off,
+* and floating from the end of phi1. The charge then leaves and returns on
+* the held node alone, and VIC is still through phi2.
+XMHA   VICR   PH1    HM     VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMHB   HM     PHUB   VH     VSS   sg13_lv_nmos w=0.5u l=0.13u
+XCVH   VH     VSS    cap_cmim w=25.8u l=25.8u                           $ 1 pF
+XMLA   VL     PH1    LM     VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMLB   LM     PHUB   VLH    VSS   sg13_lv_nmos w=0.5u l=0.13u
+XCVL   VLH    VSS    cap_cmim w=25.8u l=25.8u                           $ 1 pF
+
+* ----------------------------------------------------------------------------
+* Reset level
+* ----------------------------------------------------------------------------
+* VR joins both summing nodes in phi1, where VCMI holds them together, and
+* keeps their common mode from their release on.
+XMRP   INP    PH1    VR     VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMRN   INN    PH1    VR     VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMRD   VR     PH1B   VR     VSS   sg13_lv_nmos w=0.5u l=0.13u         $ dummy, half of the two switches
+XCR    VR     VSS    cap_cmim w=18.2u l=18.2u                           $ 0.5 pF
 
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
-* Always on, so the summing nodes never see a switched channel. Its gain of
-* about seven divides the integrator's offset, which follows VL through the
-* integrator's low output resistance.
-XMPT   PT     VBP    VDD    VDD   sg13_lv_pmos w=2u   l=0.5u          $ 5 uA
-XMPSP  PAS    INP    PT     PT    sg13_lv_pmos w=8u   l=1u    ng=2
-XMPSN  PAS    INN    PT     PT    sg13_lv_pmos w=8u   l=1u    ng=2
-XMPRP  PAR    VCMI   PT     PT    sg13_lv_pmos w=8u   l=1u    ng=2
-XMPRN  PAR    VCMI   PT     PT    sg13_lv_pmos w=8u   l=1u    ng=2
-XRAS1  PAS    AS1    VSS   rppd w=0.5u l=57u b=0                      $ 150 kohm a side
-XRAS2  AS1    AS2    VSS   rppd w=0.5u l=57u b=0
-XRAS3  AS2    AS3    VSS   rppd w=0.5u l=57u b=0
-XRAS4  AS3    AS4    VSS   rppd w=0.5u l=57u b=0
-XRAS5  AS4    VSS    VSS   rppd w=0.5u l=57u b=0
-XRAR1  PAR    AR1    VSS   rppd w=0.5u l=57u b=0
-XRAR2  AR1    AR2    VSS   rppd w=0.5u l=57u b=0
-XRAR3  AR2    AR3    VSS   rppd w=0.5u l=57u b=0
-XRAR4  AR3    AR4    VSS   rppd w=0.5u l=57u b=0
-XRAR5  AR4    VSS    VSS   rppd w=0.5u l=57u b=0
+* Always on, so no channel on the summing nodes switches in phi2. PA is the
+* reference side, which rises with the summing nodes, and the summing-node
+* side drains straight to VSS. PA settles within about 5 ns, so the sample
+* in phi2 does not depend on how long the phase lasted.
+XMPT   PT     VBP    VDD    VDD   sg13_lv_pmos w=6u   l=0.5u  ng=2    $ 15 uA
+XMPSP  VSS    INP    PT     PT    sg13_lv_pmos w=8u   l=1u    ng=2
+XMPSN  VSS    INN    PT     PT    sg13_lv_pmos w=8u   l=1u    ng=2
+XMPRP  PA     VR     PT     PT    sg13_lv_pmos w=8u   l=1u    ng=2
+XMPRN  PA     VR     PT     PT    sg13_lv_pmos w=8u   l=1u    ng=2
+XRA1   PA     RA1    VSS   rppd w=0.5u l=71.5u b=0                    $ 75 kohm
+XRA2   RA1    VSS    VSS   rppd w=0.5u l=71.5u b=0
 
 * ----------------------------------------------------------------------------
-* Sample and hold
+* Correlated double sampling
 * ----------------------------------------------------------------------------
-* The preamplifier is tracked in the window PHS, late in phi2 and before the
-* comparator's strobe, and held for the rest of the cycle. The held nodes
-* take the bottom plates, since the other way round the whole circuit's
-* operating point failed at the fast corner.
-XMHS   PAR    PHS    HS     VSS   sg13_lv_nmos w=0.5u l=0.13u
-XMHR   PAS    PHS    HR     VSS   sg13_lv_nmos w=0.5u l=0.13u
-XMDS   HS     PHSB   HS     VSS   sg13_lv_nmos w=0.25u l=0.13u         $ half-size dummies
-XMDR   HR     PHSB   HR     VSS   sg13_lv_nmos w=0.25u l=0.13u
-XCHS   VSS    HS     cap_cmim w=4u l=4u                                 $ 25 fF
-XCHR   VSS    HR     cap_cmim w=4u l=4u
+* Q is held at VICR through phi1 and released at its end, so from then on it
+* carries the change of PA since the reset level, which removes the
+* preamplifier's offset. CS follows Q in phi2 and is cut before the strobe
+* rises.
+XCC    Q      PA     cap_cmim w=8.1u l=8.1u                             $ 0.1 pF
+XMSQ   Q      PH1    VICR   VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMST   Q      PHS    CS     VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMDT   CS     PHSB   CS     VSS   sg13_lv_nmos w=0.25u l=0.13u        $ half-size dummy
+XCSS   CS     VSS    cap_cmim w=8.1u l=8.1u                             $ 0.1 pF
 
 * ----------------------------------------------------------------------------
 * Integrator
 * ----------------------------------------------------------------------------
-* Always biased, so no node of it switches. The second tail source doubles
-* the current while READY is low.
-XMTS   TAIL   VBP    VDD    VDD   sg13_lv_pmos w=0.15u l=2u           $ 0.1 uA
-XMTF   TAILF  VBP    VDD    VDD   sg13_lv_pmos w=0.15u l=2u           $ 0.1 uA
-XMTE   TAIL   LREADY TAILF  VDD   sg13_lv_pmos w=0.5u  l=0.13u
+* A charge transfer from CS into the virtual ground X once a cycle, on the
+* one-shot PHU early in phi1. The amplifier stays biased and no charge
+* reaches X between pulses, so VL moves by what the sample holds and never
+* by how long a phase lasts.
+XMSU   CS     PHU    X      VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMDU   X      PHUB   X      VSS   sg13_lv_nmos w=0.25u l=0.13u        $ half-size dummy
 
-XMSP   VL     HS     TAIL   TAIL  sg13_lv_pmos w=1u   l=1u
-XMSN   VL     HS     TAIL   TAIL  sg13_lv_pmos w=1u   l=1u
-XMRP   DIO    HR     TAIL   TAIL  sg13_lv_pmos w=1u   l=1u
-XMRN   DIO    HR     TAIL   TAIL  sg13_lv_pmos w=1u   l=1u
-XMLD   DIO    DIO    VSS    VSS   sg13_lv_nmos w=0.5u l=8u
-XMLO   VL     DIO    VSS    VSS   sg13_lv_nmos w=0.5u l=8u
+XMOT   OT     VBP    VDD    VDD   sg13_lv_pmos w=1.6u l=0.5u          $ 4 uA
+XMOR   DO     VICR   OT     OT    sg13_lv_pmos w=2u   l=1u
+XMOX   VL     X      OT     OT    sg13_lv_pmos w=2u   l=1u
+XMOD   DO     DO     VSS    VSS   sg13_lv_nmos w=4u   l=1u
+XMOL   VL     DO     VSS    VSS   sg13_lv_nmos w=4u   l=1u
 
-* ----------------------------------------------------------------------------
-* Learned voltage
-* ----------------------------------------------------------------------------
-XCH    VL     VSS    cap_cmim w=11.4u l=11.4u                           $ 0.2 pF
+* The rate changes with the integrating capacitor alone, so the learned
+* level is the same at both rates. While READY is low CHB waits on VICR
+* with VL on its other plate, so it joins X with almost the charge it needs.
+XCHA   X      VL     cap_cmim w=5.7u l=5.7u                             $ 50 fF
+XCHB   XB     VL     cap_cmim w=14u  l=14u                              $ 0.3 pF
+XMFN   FAST   LREADY VSS    VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMFP   FAST   LREADY VDD    VDD   sg13_lv_pmos w=1u   l=0.13u
+XMBX   XB     LREADY X      VSS   sg13_lv_nmos w=0.5u l=0.13u
+XMBR   XB     FAST   VICR   VSS   sg13_lv_nmos w=0.5u l=0.13u
 
+* reset to zero correction, VL = VICR
+XMSZ   X      RST    VL     VSS   sg13_lv_nmos w=0.5u l=0.13u
 .ends icmfb

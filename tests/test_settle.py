@@ -14,12 +14,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from settle_post import probe_figures, settle_record, settling_time  # noqa: E402
+from settle_post import kink, probe_figures, settle_record, settling_time  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
 VDD   = 1.2
 EDGE  = 250e-9
-FIGURES = ("ns", "error_40ns_pct", "ocm_40ns_mv", "icm_40ns_mv", "icm_end_mv")
+FIGURES = ("ns", "kink_pct", "error_40ns_pct", "ocm_40ns_mv", "icm_40ns_mv", "icm_strobe_mv")
 DELAY = 2e-9
 STEP  = 1e-11
 
@@ -119,14 +119,29 @@ def test_probe_error_keeps_its_sign(start, final, sign):
 
 
 def test_probe_common_modes():
+    # summing nodes reset to 0.31 V, dipping 20 mV and settling 0.3 mV low
     time = record()
     output = response(time, 0.0, 0.4, [2e-9], [1.0])
     output_cm = response(time, 0.605, 0.6, [20e-9], [1.0])
-    input_cm = response(time, -0.0203, -0.0003, [5e-9], [1.0])
+    input_cm = response(time, 0.31, 0.3097, [5e-9], [1.0]) - 0.02 * np.exp(
+        -np.clip(time - EDGE - DELAY, 0.0, None) / 5e-9) * (time > EDGE + DELAY)
     figures = probe_figures(time, clock(time), output, output_cm, input_cm)
     assert figures["ocm_40ns_mv"] == pytest.approx(5 * math.exp(-38 / 20), rel=5e-3)
-    assert figures["icm_40ns_mv"] == pytest.approx(-0.3 - 20 * math.exp(-38 / 5), rel=5e-3)
-    assert figures["icm_end_mv"] == pytest.approx(-0.3, rel=1e-3)
+    assert figures["icm_40ns_mv"] == pytest.approx(
+        -0.3 * (1 - math.exp(-38 / 5)) - 20 * math.exp(-38 / 5), rel=5e-3)
+    assert figures["icm_strobe_mv"] == pytest.approx(-0.3, rel=1e-3)
+
+
+def test_probe_common_mode_against_its_own_reset_level():
+    # a reference that drifts does not enter: only the change since the edge
+    time = record()
+    output = response(time, 0.0, 0.4, [2e-9], [1.0])
+    flat = np.full(time.size, 0.6)
+    for level in (0.29, 0.33):
+        input_cm = np.full(time.size, level) + 1e-3 * (time > EDGE + DELAY)
+        figures = probe_figures(time, clock(time), output, flat, input_cm)
+        assert figures["icm_40ns_mv"] == pytest.approx(1.0, rel=1e-6)
+        assert figures["icm_strobe_mv"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_probe_measures_from_the_edge():
@@ -138,6 +153,81 @@ def test_probe_measures_from_the_edge():
     late = probe_figures(time, clock(time),
                          response(time, 0, 0.4, [tau], [1.0], edge=EDGE + 10e-9), flat, flat)
     assert late["error_40ns_pct"] / early["error_40ns_pct"] == pytest.approx(math.e, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Kink after the band is entered
+# ----------------------------------------------------------------------------
+def with_step(time, output, at, size):
+    # an abrupt step of the output `at` after the edge, as a switch would give
+    return output + size * (time >= EDGE + at)
+
+
+def test_clean_settling_has_no_kink():
+    time = record()
+    for start, final in ((-0.4, 0.4), (0.4, -0.4)):
+        output = response(time, start, final, [4e-9], [1.0])
+        assert kink(time, clock(time), output) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("size", [100e-6, -100e-6])
+def test_kink_known_step(size):
+    # 100 uV of 0.4 V is 0.025 % of full scale, whichever way it goes,
+    # 60 ns into the step where the tail has long died away
+    time = record()
+    output = with_step(time, response(time, 0.0, 0.4, [3e-9], [1.0]), 60e-9, size)
+    assert kink(time, clock(time), output) == pytest.approx(0.025, rel=1e-2)
+
+
+def test_kink_during_the_tail():
+    # the same step 30 ns in, inside the band, where the tail still moves
+    time = record()
+    output = with_step(time, response(time, 0.0, 0.4, [3e-9], [1.0]), 30e-9, 100e-6)
+    assert kink(time, clock(time), output) == pytest.approx(0.025, abs=0.002)
+
+
+def test_kink_against_full_scale_not_step():
+    # the same 40 uV step reads 0.01 % after a half-scale step too
+    time = record()
+    output = with_step(time, response(time, 0.0, 0.2, [3e-9], [1.0]), 80e-9, 40e-6)
+    assert kink(time, clock(time), output) == pytest.approx(0.01, rel=1e-2)
+
+
+@pytest.mark.parametrize("first, second", [(20e-6, 60e-6), (60e-6, 20e-6)])
+def test_kink_takes_the_larger_step(first, second):
+    time = record()
+    output = response(time, 0.0, 0.4, [3e-9], [1.0])
+    output = with_step(time, output, 50e-9, first)
+    output = with_step(time, output, 120e-9, -second)
+    assert kink(time, clock(time), output) == pytest.approx(100 * 60e-6 / 0.4, rel=1e-2)
+
+
+def test_kink_ignores_steps_before_the_band():
+    # a 2 mV step 5 ns in lies outside the 0.1 % band and does not count
+    time = record()
+    output = with_step(time, response(time, 0.0, 0.4, [3e-9], [1.0]), 5e-9, 2e-3)
+    assert kink(time, clock(time), output) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kink_ignores_ringing_through_the_band():
+    # this response crosses its final value 10 ns in, long before it stays,
+    # and the overshoot of 2.7 mV after that crossing must not count
+    time = record()
+    x = np.clip(time - EDGE - DELAY, 0.0, None)
+    output = 0.4 - 0.4 * np.exp(-x / 3e-9) * np.cos(2 * np.pi * x / 40e-9)
+    assert kink(time, clock(time), output) < 1e-3
+
+
+def test_kink_fails_without_a_step():
+    time = record()
+    with pytest.raises(MeasurementError, match="no step"):
+        kink(time, clock(time), np.full(time.size, 0.1))
+
+
+def test_kink_fails_on_truncated_record():
+    time = record(length=200e-9)
+    with pytest.raises(MeasurementError, match="truncated"):
+        kink(time, clock(time), response(time, 0.0, 0.4, [3e-9], [1.0]))
 
 
 # ----------------------------------------------------------------------------

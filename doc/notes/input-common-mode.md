@@ -98,3 +98,97 @@ The first extraction of the drawn core moved the summing nodes' common mode by 2
 
 The rest figures of the 0.5 pF range are read in the first cycle after READY. The budget is missed there and at full scale in the 2 pF range at the slow corner, and the case stands in the pending list with the output common mode.
 
+
+## 7 Discrete update
+
+The design of sections 1 to 6 integrated a held sample continuously, so a clock held in phi2 ran VL down, its preamplifier compared the summing nodes with VCMI while VCMI recovered from its phi1 kick, and its sample and hold switches moved about 21 ns into phi2 (design review, findings 21, 22 and 31). The correction now changes once a cycle by a charge transfer, senses the change of the summing nodes' common mode since their own reset level, and has no switch on its path between the start of phi2 and the strobe.
+
+### 7.1 Operation
+
+VR joins both summing nodes through two switches in phi1, where VCMI holds them together, and keeps their common mode from the end of phi1. The preamplifier compares the summing nodes with VR, so its output PA moves with the change of the summing nodes since their release and not with VCMI. Q, the far plate of CC, is held at VICR in phi1 and released with the summing nodes, so from then on Q carries the change of PA, which removes the preamplifier's offset. CS follows Q through phi2 and is cut by PHS as the clock falls, three gate delays before the strobe rises. Early in phi1 the one-shot PHU joins CS to X, the virtual ground of an integrator built on a 4 uA amplifier, which moves VL by the charge that CS holds. The amplifier stays biased and no charge reaches X between pulses, so a stopped clock leaves VL alone.
+
+The two followers of the VIC driver have their gates on held copies, VH of VICR and VLH of VL. Each is joined to its source in phi1 after PHU, once MFR is on and MFL is off, and floats from the end of phi1. The gate charge that a follower gains or loses at a phase edge, about 15 fC, then stays on its own capacitor. On VICR that charge recovered through the divider and made the phi1 level depend on how long phi1 lasted, and on VL the integrator restored it well into phi2.
+
+The parts are listed in the table below.
+
+| part | devices | purpose |
+|---|---|---|
+| VIC driver | MFI 40 uA, MFR and MFL 24 um / 0.5 um, drain switches on PH1 and PH1B | steps VIC by VLH - VH |
+| gate holds | VH and VLH, 1 pF each, each joined to its source by two series switches on PH1 and PHUB | VIC does not depend on phase length and is still through phi2 |
+| reset level | XMRP and XMRN on PH1 from INP and INN to VR, 0.5 pF | the summing nodes' own level at their release |
+| preamplifier | 15 uA, PMOS pairs of 16 um / 1 um, summing-node side drained to VSS, 75 kohm rppd load on PA | gain about 4, PA settles in about 5 ns |
+| double sampling | CC 0.1 pF from PA to Q, XMSQ on PH1 to VICR, XMST on PHS to CS 0.1 pF, half-size dummy | sample of the change since the reset level |
+| integrator | XMSU on PHU with half-size dummy, 4 uA amplifier with VICR as its reference, CHA 50 fF, CHB 0.3 pF | VL moves once a cycle by the sampled charge |
+| rate | CHB joins CHA while READY is high and waits on VICR while it is low | the update is about six times faster while READY is low, and the learned level is the same at both rates |
+| reset | XMSZ across CHA on RST | VL = VICR, the level of zero correction |
+
+The phases come from `clockgen` as in the table below, taken from the `clockgen` testbench on the schematic.
+
+| phase | typical | slow | cold | fast |
+|---|---|---|---|---|
+| PHS rises after PH2 rises (ns) | 0.27 | 0.39 | 0.37 | 0.20 |
+| PHS falls ahead of the strobe (ns) | 0.09 | 0.12 | 0.12 | 0.06 |
+| PHU rises after PH1E rises (ns) | 0.19 | 0.27 | 0.26 | 0.14 |
+| PHU width (ns) | 6.2 | 7.7 | 7.9 | 4.9 |
+| phi1 delay after CLK falls (ns) | 12.6 | 16.0 | 15.6 | 10.0 |
+
+The ports of `icmfb` follow. `ota_core` keeps its port list, with PHU and PHUB in the places of PHH and PHHB, and its VCMI port now reaches no device inside the core.
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | |
+| INP, INN | analog | summing nodes |
+| VICR | input | level of zero correction and the integrator's reference |
+| VBP | input | tail bias |
+| PH1, PH1B | input | phi1 and its complement |
+| PHS, PHSB | input | sample window, PH2 and CLK both high |
+| PHU, PHUB | input | transfer pulse early in phi1 |
+| RST | input | high returns VL to VICR |
+| LREADY | input | READY from the logic, low selects the fast update |
+
+### 7.2 Failures on the way
+
+Each of these was seen in the `clockstop` testbench at the typical corner on the schematic, with the correction's nodes saved, and was fixed as the table says.
+
+| failure | cause | fix |
+|---|---|---|
+| the loop ran away from zero error | PA was taken on the summing-node side, which falls as the summing nodes rise | PA on the reference side |
+| a phase-dependent error at the reset level | PA lagged VCMI's recovery in phi1 by its own time constant, about 0.13 mV/ns times 5 ns | the reference side samples the summing nodes themselves (VR), so PA is still in phi1 |
+| the first sample after a phi1 stop 0.12 % of full scale off | MFR's gate charge kicked VICR by about 2.4 mV at every phase edge, and VICR recovered during the stop | MFR's gate on the held node VH |
+| VIC still moving 30 ns into phi2, VL kicked by 117 mV at each phase edge | MFL's gate charge on VL, which the integrator then restored | MFL's gate on the held node VLH |
+| the first full-scale sample after READY 0.32 % off the one 32 cycles later | the fast and slow rates came from two sample capacitors, whose switch charges set two different learned levels | one sample capacitor, the rate set by the integrating capacitor |
+| the learned level about 0.9 mV off the reset level | charge of the two VR switches as they open | a dummy on PH1B |
+
+### 7.3 Results
+
+The figures below come from `signoff sim` on a schematic configuration (the core not extracted) at the design as built. The `settle` figures were taken before the VR dummy was added, the others after it.
+
+| figure | typical | slow | cold | fast | budget |
+|---|---|---|---|---|---|
+| settle.range0_ns | 21.7 | 27.8 | 21.5 | 17.5 | 40 |
+| settle.range1_ns | 25.6 | 27.9 | 28.3 | 22.9 | 40 |
+| settle.range0_kink_pct | 0 | 0 | 0 | 0 | 0.01 |
+| settle.range1_kink_pct | 0 | 0 | 0 | 0 | 0.01 |
+| settle.range0_error_40ns_pct | 0.012 | 0.002 | 0.010 | 0.014 | 0.05 |
+| settle.range1_error_40ns_pct | 0.004 | -0.010 | 0.003 | 0.010 | 0.05 |
+| settle.range0_icm_40ns_mv | -3.84 | -9.28 | -2.78 | 2.84 | |
+| settle.range0_icm_strobe_mv | -3.72 | -9.17 | -2.66 | 2.97 | |
+| settle.range1_icm_40ns_mv | -2.58 | -9.23 | -6.45 | 2.70 | |
+| settle.range1_icm_strobe_mv | -2.50 | -9.20 | -6.35 | 2.81 | |
+| clockstop.phi2_error_pct | 0.014 | | | | 0.05 |
+| clockstop.phi1_error_pct | 0.084 | | | | 0.05 |
+| clockstop.after_ready_error_pct | -0.078 | | | | 0.05 |
+| convert.power_mw | 1.152 | | | | 1.3 |
+| convert.ratio_error_pct | 0.24 | | | | 1 |
+| convert.offset_after_mv | 6.2 | | | | 30 |
+| noise.out_uv | 506 | | | | 540 |
+
+The `settle` step falls six cycles after the reset, before the correction has learned, so its common-mode figures show the static charge that is still left at that point and not the learned error. Between 40 ns and the strobe the summing nodes move by at most 0.13 mV, which is what finding 22 asks for.
+
+### 7.4 Open
+
+The first sample after a 2 us stop in phi1 reads 0.084 % of full scale high at the typical corner, against 0.05 %. The correction itself does not move through the stop: VIC's step differs by 0.16 mV from the cycles before it, which is 0.02 mV at the summing nodes, while their common-mode change from the end of phi1 differs by 0.46 mV. VCMI and the reset level are 1.1 mV higher after the stop, the excitation nodes are settled in both cases, and the output common mode was not saved, so the cause lies outside `icmfb` but is not yet found. The output common-mode loop's walk in a long phi1 (design review, finding 32) is the first candidate.
+
+The learned level in conversion still moves by about 0.5 mV at the summing nodes over the first 30 cycles after READY, since the slow rate is about 0.07 a cycle and the level at READY is left from the fast rate. That leaves `after_ready_error_pct` at -0.078 % against 0.05 %.
+
+The clock-stop figures at the slow, cold and fast corners and the longest stop that keeps the first sample within 0.05 % at the slow corner were not run. The range of VIC was not checked by a forced run at 1.14 V and -40 C. A DC check of the follower alone at that corner gave its gate-source voltage as 0.55 V, with its current falling 15 % at VL = 0.45 V, which is VICR plus 0.16 V, so the upward half of the range is likely short of 0.2 V.
