@@ -37,7 +37,7 @@ VRDY   LREADY 0    {vdd}
 * Device under test
 * ----------------------------------------------------------------------------
 Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B PH2 PH2B
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VICR PH1 PH1B PH2 PH2B
 + PHS PHSB PHH PHHB RST RSTB LREADY ota_core
 
 * 0.5 pF next stage and about 30 fF of comparator gates

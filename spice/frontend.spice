@@ -13,7 +13,7 @@
 * Blocks
 * ----------------------------------------------------------------------------
 Xbias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B
+Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VICR PH1 PH1B
 +     PH2 PH2B PHS PHSB PHU PHUB RST LRSTN LREADY ota_core
 Xfb   VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B RNG RNGB feedback
 Xexc  VDD VSS VEXC ROT EXC EXCB INP INN PH1 PH1B PH2 PH2B excitation

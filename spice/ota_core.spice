@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * ota_core.spice    RFC amplifier with its output and input common-mode loops
 * ----------------------------------------------------------------------------
-.subckt ota_core VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR
+.subckt ota_core VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VICR
 + PH1 PH1B PH2 PH2B PHS PHSB PHU PHUB RST RSTB LREADY
 Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VCMFB rfc_ota
 Xcmfb  VDD VSS OUTP OUTN VCMO VBCM VCMFB PH1 PH1B PH2 PH2B RST RSTB sc_cmfb
