@@ -53,7 +53,11 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC CMFBG  1G
-LVL    Xicm.VL  VICR  1G
+* The input correction's integrator closes on itself, so VL sits at zero
+* correction, and the follower gates take their held levels.
+LVL    Xicm.X    Xicm.VL  1G
+LVH    Xicm.VLH  Xicm.VL  1G
+LRH    Xicm.VH   VICR         1G
 .ends phi2net
 
 * ----------------------------------------------------------------------------

@@ -59,7 +59,11 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC Xcore.VCMFB  1G
-LVL    Xcore.Xicm.VL  VICR  1G
+* The input correction's integrator closes on itself, so VL sits at zero
+* correction, and the follower gates take their held levels.
+LVL    Xcore.Xicm.X    Xcore.Xicm.VL  1G
+LVH    Xcore.Xicm.VLH  Xcore.Xicm.VL  1G
+LRH    Xcore.Xicm.VH   VICR         1G
 
 .control
 op

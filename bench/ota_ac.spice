@@ -57,8 +57,11 @@ LSN    SERVON  INN  1G
 ECM    SERVOC  0  VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC  Xcore.VCMFB  1G
 
-* learned correction at zero, so VIC sits at its phi1 level
-LVL    Xcore.Xicm.VL  VICR  1G
+* The input correction's integrator closes on itself, so VL sits at zero
+* correction, and the follower gates take their held levels.
+LVL    Xcore.Xicm.X    Xcore.Xicm.VL  1G
+LVH    Xcore.Xicm.VLH  Xcore.Xicm.VL  1G
+LRH    Xcore.Xicm.VH   VICR           1G
 
 * differential drive through 1 F
 VIN    DRIVE   0  DC 0 AC 1
