@@ -898,22 +898,25 @@ foreach {row size top bottom_n bottom_p drop} [list \
 # ----------------------------------------------------------------------------
 # Below the amplifier: the correction pair CICP CICN mirrored about the
 # centre line, a row with gate pads below, a Metal2 channel for each row, a
-# row with gate pads on top, the hold capacitors and the preamplifier loads.
-# Every device meets its channel through Metal3 columns on its tracks or
-# strips and its gate bar. Sizes and nets are read from the netlist.
+# row with gate pads on top, the follower gate capacitors and the reset
+# capacitor, the small capacitors of the sampler and integrator, and the
+# preamplifier load. Every device meets its channel through Metal3 columns
+# on its tracks or strips and its gate bar. Sizes and nets are read from the
+# netlist.
 set icm [read_subckt [file join $spice_dir icmfb.spice] icmfb]
 set cic_gap 5.0
 
 # Each row has a channel of its own with the nets that it uses. A net on
-# both is bridged by a column beyond the right end of the rows. The
-# preamplifier outputs and the held nodes lie next to their row between
-# supply lines, VSS VDD VSS VDD VSS, so that each node of a pair has the same
-# neighbours and none that moves. A name such as VSS.2 is an extra line of
-# its net, joined on the bridges. The lines of the group are spaced by one
-# empty slot (-) to keep the load on the sense nodes down.
-set icm_sense {VSS - HS - VDD - HR - VSS.2 - PAS - VDD.2 - PAR - VSS.3}
-set icm_nets(upper) [concat $icm_sense {LREADY INP VCMI INN PT TAILF DIO TAIL VBP VL}]
-set icm_nets(lower) [concat {VICR DR DL VBP VL VIC PH1 PH1B PHH PHHB PHS PHSB VF} $icm_sense]
+# both is bridged by a column beyond the right end of the rows. The held
+# nodes and the preamplifier output lie next to their row, each between a
+# VSS and a VDD line, and the clocks lie at the far side of each channel, so
+# no held node runs beside a line that switches. A name such as VSS.2 is an
+# extra line of its net, joined on the bridges.
+set icm_quiet(upper) {VSS VR VDD X VSS.2 VL VDD.2 PA VSS.3}
+set icm_quiet(lower) {VSS VH VDD VLH VSS.2 VR VDD.2 Q VSS.3 CS VDD.3 X VSS.4 VL VDD.4 PA VSS.5}
+set icm_nets(upper) [concat $icm_quiet(upper) {INP VBP INN PT OT DO VICR VSS.6 FAST LREADY PH1 PH1B}]
+set icm_nets(lower) [concat {PH1 PH1B PHS PHSB PHU PHUB RST LREADY FAST VSS.6 DR DL VIC VBP VICR HM LM XB} \
+                            $icm_quiet(lower)]
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
@@ -935,7 +938,7 @@ proc icm_geometry {name} {
         if {$ng != 1} { error "$name: $ng fingers of $finger um" }
         set pitch [expr {$finger < 0.3 ? $l + 0.44 : $l + 0.38}]
         set half [expr {$pitch / 2.0}]
-        if {$finger >= 1.0} {
+        if {$finger >= 1.0 && $pitch >= $::column_w + 0.24} {
             set kind strips
         } else {
             set kind drawn
@@ -960,8 +963,8 @@ proc icm_extra {name} {
 
 # Devices of each row, whose tallest finger sets the row's distance to its
 # tie and channel
-set icm_rows(upper) {XMPRP XMPSP XMPSN XMPRN XMPT XMTS XMTF XMTE XMSP XMRP XMRN XMSN XMLD XMLO}
-set icm_rows(lower) {XMFR XMFL XMFI XMFH XMFD XMSR XMSL XMHS XMDS XMDR XMHR}
+set icm_rows(upper) {XMPRP XMPSP XMPSN XMPRN XMPT XMOT XMFP XMRP XMRD XMRN XMOR XMOX XMOD XMOL XMFN}
+set icm_rows(lower) {XMFR XMFL XMFI XMSR XMSL XMHA XMHB XMLA XMLB XMSQ XMST XMDT XMSU XMDU XMSZ XMBX XMBR}
 proc half_height {names} {
     set half 1.0
     foreach name $names {
@@ -995,10 +998,10 @@ proc to_icm {x net {vias {}} {stacks {}}} {
     lappend ::icm_x($::icm_channel,$net) $x
 }
 
-# The two nodes of a pair lie two lines apart in the sense group, so a
-# column to the nearer line runs on without a via to the farther one. Both
-# columns then pass the same neighbours over the same length.
-set icm_partner {HS HR HR HS PAS PAR PAR PAS}
+# INP and INN lie two lines apart, so a column to the nearer line runs on
+# without a via to the farther one. Both columns then pass the same
+# neighbours over the same length.
+set icm_partner {INP INN INN INP}
 proc partner_stub {x net y_from} {
     if {![dict exists $::icm_partner $net]} { return }
     set own [icm_y $net]
@@ -1217,6 +1220,7 @@ foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     set icm_channel upper
     to_icm $x_in $bottom_net
     column $x_in [icm_y $bottom_net] [expr {$y_exit + 0.25}]
+    partner_stub $x_in $bottom_net $y_exit
 }
 set y_vic [expr {$y_cic - $cic_w / 2.0 + 2.0}]
 set x_vic [expr {$xc - 1.5}]
@@ -1236,113 +1240,129 @@ set icm_channel lower
 to_icm $x_vbp VBP
 column $x_vbp [icm_y VBP] $y_bottom
 
-# Upper row: the preamplifier in its PT well and its tail and the
-# integrator's sources in a VDD well on the left, the integrator's pairs in
-# their TAIL well and its NMOS mirror on the right
-set span_pre  [icm_group {XMPRP XMPSP XMPSN XMPRN} [expr {$xc - 2.4}] -1 $y_upper bottom $y_tie_up PT]
-set span_src  [icm_group {XMPT XMTS XMTF XMTE} [expr {[lindex $span_pre 0] - 3.0}] -1 $y_upper bottom $y_tie_up VDD]
-set span_pair [icm_group {XMSP XMRP XMRN XMSN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up TAIL {XMRP XMSN}]
-set span_mir  [icm_group {XMLD XMLO} [expr {[lindex $span_pair 1] + 2.2}] 1 $y_upper bottom $y_tie_up VSS]
+# Upper row: the preamplifier in its PT well with the current sources and
+# the READY inverter's PMOS in a VDD well on the left, the reset switches,
+# the integrator's pair in its OT well and its NMOS mirror on the right
+set span_pre   [icm_group {XMPRP XMPSP XMPSN XMPRN} [expr {$xc - 2.4}] -1 $y_upper bottom $y_tie_up PT]
+set span_src   [icm_group {XMPT XMOT XMFP} [expr {[lindex $span_pre 0] - 3.0}] -1 $y_upper bottom $y_tie_up VDD]
+set span_reset [icm_group {XMRP XMRD XMRN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up VSS {XMRN}]
+set span_int   [icm_group {XMOR XMOX} [expr {[lindex $span_reset 1] + 2.2}] 1 $y_upper bottom $y_tie_up OT]
+set span_mir   [icm_group {XMOD XMOL XMFN} [expr {[lindex $span_int 1] + 2.2}] 1 $y_upper bottom $y_tie_up VSS]
 
-# Lower row: the followers in their VF well on the left, the current source,
-# hold switch and its dummy in a VDD well on the right, then the phase
-# switches and the sampling switches with their dummies
+# Lower row: the followers in their VIC well with the gate switches beside
+# them on the left, the followers' current source in a VDD well, the phase
+# switches, then the sampler and integrator switches on the right. The gate
+# switches of VH and VLH are mirrored about their middle.
 set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
-set span_supply [icm_group {XMFI XMFH XMFD} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
-set span_sample [icm_group {XMHS XMDS XMDR XMHR} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS {XMDR XMHR}]
-set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_sample 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
+set span_hold   [icm_group {XMHA XMHB XMLB XMLA} [expr {[lindex $span_follow 0] - 2.2}] -1 $y_lower top $y_tie_low VSS {XMLB XMLA}]
+set span_supply [icm_group {XMFI} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
+set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
+set span_sample [icm_group {XMSQ XMST XMDT XMSU XMDU XMSZ XMBX XMBR} [expr {[lindex $span_switch 1] + 2.2}] 1 \
+                     $y_lower top $y_tie_low VSS]
+set icm_spans [concat $span_pre $span_src $span_reset $span_int $span_mir \
+                      $span_follow $span_hold $span_supply $span_switch $span_sample]
 
-# Hold capacitors: CH on the centre line, CHS and CHR side by side under
-# their own sampling switches, clear of the VDD well and of DR and DL
-lassign [part $icm XCH] model top_net bottom_net hold_w
-lassign [part $icm XCHS] model top_net bottom_net sample_w
-set y_hold [expr {$y_tie_low - 2.6 - ($hold_w + 1.2) / 2.0}]
-set y_below [icm_mim XCH $xc $y_hold]
-set x_sample [expr {($icm_cx(XMHS) + $icm_cx(XMHR)) / 2.0}]
-set sample_pitch [expr {$sample_w + 3.2}]
-icm_mim XCHS [expr {$x_sample - $sample_pitch / 2.0}] $y_hold -1
-icm_mim XCHR [expr {$x_sample + $sample_pitch / 2.0}] $y_hold 1
-set x_sample_right [expr {$x_sample + ($sample_pitch + $sample_w) / 2.0 + 0.6}]
+# Gate capacitors of the followers under them, mirrored about the pair's
+# centre with their top plate columns outside, and the reset capacitor on
+# the right. All three have VSS on their bottom plates, so the columns of
+# the capacitors below may pass under them.
+set cap_gap   3.0
+set y_mim_top [expr {$y_tie_low - 3.2}]
+set gate_w [part_size $icm XCVH]
+if {[part_size $icm XCVL] != $gate_w} { error "XCVH and XCVL differ" }
+set x_follow [expr {([lindex $span_follow 0] + [lindex $span_follow 1]) / 2.0}]
+set gate_pitch [expr {$gate_w + 1.2 + $cap_gap}]
+icm_mim XCVH [expr {$x_follow - $gate_pitch / 2.0}] [expr {$y_mim_top - $gate_w / 2.0}] -1
+icm_mim XCVL [expr {$x_follow + $gate_pitch / 2.0}] [expr {$y_mim_top - $gate_w / 2.0}] 1
+set reset_w [part_size $icm XCR]
+set x_reset [expr {$x_follow + $gate_pitch / 2.0 + ($gate_w + $reset_w) / 2.0 + 1.2 + $cap_gap}]
+icm_mim XCR $x_reset [expr {$y_mim_top - $reset_w / 2.0}] 1
+set cap_left  [expr {$x_follow - $gate_pitch / 2.0 - $gate_w / 2.0 - 0.6}]
+set cap_right [expr {$x_reset + $reset_w / 2.0 + 0.6}]
 
-# Preamplifier loads: the two chains of five rppd interleaved in rows, each
-# body horizontal, the links between rows on Metal3 beyond the ends, the
-# heads taken up on the right beyond CHR, next to the sampling switches,
-# and the VSS ends joined on the left
-set chains {{XRAS1 XRAS2 XRAS3 XRAS4 XRAS5} {XRAR1 XRAR2 XRAR3 XRAR4 XRAR5}}
-set load_w [dict get $icm XRAS1 w]
-set load_l [dict get $icm XRAS1 l]
-set reach [expr {$load_l / 2.0 + 0.24}]
-set y_row [expr {$y_below - 2.0}]
-set rows {}
-foreach first [lindex $chains 0] second [lindex $chains 1] {
-    lappend rows $first $second
+# Sampler and integrator capacitors in a second row, tops aligned, below the
+# reset capacitor and the VLH capacitor
+set y_mim_top [expr {$y_mim_top - $gate_w - 5.2}]
+set small_caps {XCC XCSS XCHA XCHB}
+set small_width [expr {-$cap_gap}]
+foreach name $small_caps { set small_width [expr {$small_width + [part_size $icm $name] + 1.2 + $cap_gap}] }
+set x_cap [expr {$cap_right - $small_width}]
+set y_below $y_mim_top
+foreach name $small_caps {
+    set size [part_size $icm $name]
+    set x_cap [expr {$x_cap + ($size + 1.2) / 2.0}]
+    set y_below [expr {min($y_below, [icm_mim $name $x_cap [expr {$y_mim_top - $size / 2.0}]])}]
+    set x_cap [expr {$x_cap + ($size + 1.2) / 2.0 + $cap_gap}]
 }
-set index 0
-foreach name $rows {
+lappend icm_spans $cap_left $cap_right
+
+# Preamplifier load: the two rppd along x one above the other, joined on a
+# Metal3 link beyond their left ends, the head and the VSS end taken up on
+# the right beyond everything else
+set reach [expr {[dict get $icm XRA1 l] / 2.0 + 0.24}]
+set y_row [expr {$y_below - 2.0}]
+foreach name {XRA1 XRA2} flip {1 -1} {
     lassign [dict get $icm $name nets] net_a net_b bulk
-    set w [dict get $icm $name w]
-    set l [dict get $icm $name l]
-    if {$w != $load_w || $l != $load_l || $bulk ne "VSS"} { error "$name differs from the other loads" }
-    poly_resistor_flat $name $w $l $xc $y_row
-    set chain [expr {$index % 2}]
-    set position [expr {$index / 2}]
-    set flip [expr {$position % 2 ? -1 : 1}]
+    if {$bulk ne "VSS"} { error "$name has its bulk on $bulk" }
+    if {[dict get $icm $name l] != [dict get $icm XRA1 l]} { error "$name differs from XRA1" }
+    poly_resistor_flat $name [dict get $icm $name w] [dict get $icm $name l] $xc $y_row
     foreach net [list $net_a $net_b] end [list $flip [expr {-$flip}]] {
-        lappend load_ends($net) [list [expr {$xc + $end * $reach}] $y_row $end $chain]
+        lappend load_ends($net) [list [expr {$xc + $end * $reach}] $y_row $end]
     }
     set y_row [expr {$y_row - 1.8}]
-    incr index
 }
-set load_heads [list [lindex [dict get $icm XRAS1 nets] 0] [lindex [dict get $icm XRAR1 nets] 0]]
+set load_head [lindex [dict get $icm XRA1 nets] 0]
 set icm_channel lower
-foreach net [lsort [array names load_ends]] {
+set x_out [expr {max([tcl::mathfunc::max {*}$icm_spans], $xc + $reach + 2.4)}]
+foreach net [list $load_head VSS [lindex [dict get $icm XRA1 nets] 1]] {
     set ends $load_ends($net)
     set ys {}
     foreach entry $ends { lappend ys [lindex $entry 1] }
-    lassign [lindex $ends 0] x_end y_end end chain
-    if {$net in $load_heads} {
-        set x [free_x [expr {max($x_end + 2.4, $x_sample_right + 1.0, [lindex $span_switch 1] + 0.6) + 0.8 * $chain}] $end \
-                   [tcl::mathfunc::min {*}$ys] [icm_y $net]]
-    } elseif {$net eq "VSS"} {
-        set x [free_x [expr {$x_end + $end * (2.4 + 0.8 * $chain)}] $end \
-                   [tcl::mathfunc::min {*}$ys] [icm_y $net]]
+    lassign [lindex $ends 0] x_end y_end end
+    if {$net eq $load_head || $net eq "VSS"} {
+        set x [free_x [expr {$x_out + 1.0}] 1 [tcl::mathfunc::min {*}$ys] [icm_y $net]]
+        set x_out $x
     } else {
-        set x [expr {$x_end + $end * (0.8 + 0.8 * $chain)}]
+        set x [expr {$x_end + $end * 0.8}]
     }
     foreach entry $ends {
         lassign $entry x_end y_end
         rect m2 [expr {min($x_end, $x) - 0.2}] [expr {$y_end - 0.22}] \
                 [expr {max($x_end, $x) + 0.2}] [expr {$y_end + 0.22}]
     }
-    if {$net in $load_heads || $net eq "VSS"} {
+    if {$net eq $load_head || $net eq "VSS"} {
         to_icm $x $net $ys
     } else {
         riser $x $ys
     }
 }
-set res_span [list [expr {$xc - $reach - 4.0}] [expr {$xc + $reach + 3.0}]]
-set icm_spans [concat $span_follow $span_supply $span_sample $span_switch $span_pre $span_src $span_pair $span_mir $res_span]
+lappend icm_spans [expr {$xc - $reach - 1.4}] [expr {$x_out + 0.2}]
 
-# PH1 and PH1B from the CMFB channel, VDD and VSS from the amplifier's lower
-# ties, on columns along the left edge
+# PH1, PH1B and RST from the CMFB channel, VDD and VSS from the amplifier's
+# lower ties, on columns along the left edge
 set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [tcl::mathfunc::min {*}$icm_spans]) - 1.0}]
-foreach net {PH1 PH1B} offset {0.0 -0.8} {
+foreach net {PH1 PH1B RST} offset {0.0 -0.8 -1.6} {
     set x [expr {$x_link + $offset}]
-    to_icm $x $net [channel_y $net]
+    set vias [list [channel_y $net]]
+    if {$net in $icm_nets(upper)} {
+        lappend vias [icm_y $net upper]
+        lappend icm_x(upper,$net) $x
+    }
+    to_icm $x $net $vias
     lappend channel_x($net) $x
 }
-foreach net {VDD VSS} offset {-1.6 -2.4} y [list $y_vddlow $y_ptap_low] x_tie [list $load_left $nmos_left] {
+foreach net {VDD VSS} offset {-2.4 -3.2} y [list $y_vddlow $y_ptap_low] x_tie [list $load_left $nmos_left] {
     set x [expr {$x_link + $offset}]
     to_icm $x $net $y
     track [expr {$x - 0.2}] [expr {$x_tie + 1.0}] $y
 }
-set x_icm_edge [expr {$x_link - 3.2}]
+set x_icm_edge [expr {$x_link - 4.0}]
 
-# Bridges between the channels: the sense group in the order of its lines,
-# so that each sense bridge runs between a VSS and a VDD bridge, then the
-# other nets a little further out
+# Bridges between the channels: the quiet group of the upper channel in the
+# order of its lines, so that each held node's bridge runs between a VSS and
+# a VDD bridge, then the other nets a little further out
 proc net_of {line} { return [lindex [split $line .] 0] }
-set x_bridge [expr {[tcl::mathfunc::max {*}[concat $icm_spans]] + 1.0}]
+set x_bridge [expr {[tcl::mathfunc::max {*}$icm_spans] + 1.0}]
 set bridged {}
 foreach net $icm_nets(upper) {
     if {[info exists icm_x(upper,$net)] && [info exists icm_x(lower,$net)]
@@ -1350,8 +1370,8 @@ foreach net $icm_nets(upper) {
         lappend bridged $net
     }
 }
-set sense_order [lmap line $icm_sense {expr {$line eq "-" ? [continue] : [net_of $line]}}]
-set order $sense_order
+set quiet_order [lmap line $icm_quiet(upper) {expr {[net_of $line] in $bridged ? [net_of $line] : [continue]}}]
+set order $quiet_order
 foreach net $bridged {
     if {$net ni $order} { lappend order GAP $net }
 }
@@ -1363,7 +1383,7 @@ foreach net $order {
     set ys {}
     foreach channel {upper lower} {
         foreach line $icm_nets($channel) {
-            if {[net_of $line] eq $net} { lappend ys [expr {$y_icm($channel) - 0.62 * [lsearch -exact $icm_nets($channel) $line]}] }
+            if {[net_of $line] eq $net} { lappend ys [icm_y $line $channel] }
         }
     }
     riser $x_bridge $ys
@@ -1373,30 +1393,30 @@ foreach net $order {
     set x_bridge [expr {$x_bridge + 0.8}]
 }
 
-# The two lines of a pair span the same length, and the supply lines of the
-# group span the whole group
-set sense_right [tcl::mathfunc::max {*}[concat {*}[lmap net $sense_order {set bridge_x($net)}]]]
+# INP and INN span the same length, and the supply lines of each quiet group
+# span the whole group
+set quiet_right [tcl::mathfunc::max {*}[concat {*}[lmap net $quiet_order {set bridge_x($net)}]]]
+set xs [concat $icm_x(upper,INP) $icm_x(upper,INN)]
+foreach net {INP INN} {
+    lappend icm_x(upper,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
 foreach channel {upper lower} {
-    set starts {}
-    foreach pair {{HS HR} {PAS PAR}} {
-        set xs [concat $icm_x($channel,[lindex $pair 0]) $icm_x($channel,[lindex $pair 1])]
-        foreach net $pair {
-            lappend icm_x($channel,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-        }
-        lappend starts [tcl::mathfunc::min {*}$xs]
+    set xs {}
+    foreach line $icm_quiet($channel) {
+        if {[net_of $line] in {VSS VDD} || ![info exists icm_x($channel,$line)]} continue
+        lappend xs {*}$icm_x($channel,$line)
     }
-    set sense_left($channel) [expr {[tcl::mathfunc::min {*}$starts] - 1.0}]
-    foreach net {VSS VDD} { lappend icm_x($channel,$net) $sense_left($channel) $sense_right }
+    set quiet_left($channel) [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+    foreach net {VSS VDD} { lappend icm_x($channel,$net) $quiet_left($channel) $quiet_right }
 }
 
 # Channel lines, those of ports out to the left edge in the first channel
 # that holds them
-set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
+set icm_ports {VICR PHS PHSB PHU PHUB LREADY}
 foreach channel {upper lower} {
     foreach net $icm_nets($channel) {
-        if {$net eq "-"} { continue }
         if {$net ne [net_of $net]} {
-            track $sense_left($channel) [expr {$sense_right + 0.3}] [icm_y $net $channel]
+            track $quiet_left($channel) [expr {$quiet_right + 0.3}] [icm_y $net $channel]
             continue
         }
         set edge [expr {$net in $icm_ports && ($channel eq "upper" || $net ni $icm_nets(upper))}]
@@ -1406,6 +1426,7 @@ foreach channel {upper lower} {
         } elseif {$edge} {
             set x2 [expr {$x_icm_edge + 1.0}]
         } else {
+            puts "UNUSED $net in the $channel channel"
             continue
         }
         if {$edge} {
