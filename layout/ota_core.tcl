@@ -1280,28 +1280,30 @@ icm_mim XCR $x_reset [expr {$y_mim_top - $reset_w / 2.0}] 1
 set cap_left  [expr {$x_follow - $gate_pitch / 2.0 - $gate_w / 2.0 - 0.6}]
 set cap_right [expr {$x_reset + $reset_w / 2.0 + 0.6}]
 
-# Sampler and integrator capacitors in a second row, tops aligned, below the
-# reset capacitor and the VLH capacitor
-set y_mim_top [expr {$y_mim_top - $gate_w - 5.2}]
-set small_caps {XCC XCSS XCHA XCHB}
-set small_width [expr {-$cap_gap}]
-foreach name $small_caps { set small_width [expr {$small_width + [part_size $icm $name] + 1.2 + $cap_gap}] }
-set x_cap [expr {$cap_right - $small_width}]
-set y_below $y_mim_top
-foreach name $small_caps {
-    set size [part_size $icm $name]
-    set x_cap [expr {$x_cap + ($size + 1.2) / 2.0}]
-    set y_below [expr {min($y_below, [icm_mim $name $x_cap [expr {$y_mim_top - $size / 2.0}]])}]
-    set x_cap [expr {$x_cap + ($size + 1.2) / 2.0 + $cap_gap}]
+# Sampler and integrator capacitors in a second row: XCC, XCSS and XCHA
+# under XCVL and XCHB under XCR, each group 5.2 um below the MIM above it
+set y_below [expr {$y_mim_top - $gate_w}]
+foreach {names x_group y_top} [list {XCC XCSS XCHA} [expr {$x_follow + $gate_pitch / 2.0}] \
+                                        [expr {$y_mim_top - $gate_w - 5.2}] \
+                                    {XCHB} $x_reset [expr {$y_mim_top - $reset_w - 5.2}]] {
+    set width [expr {-$cap_gap}]
+    foreach name $names { set width [expr {$width + [part_size $icm $name] + 1.2 + $cap_gap}] }
+    set x_cap [expr {$x_group - $width / 2.0}]
+    foreach name $names {
+        set size [part_size $icm $name]
+        set x_cap [expr {$x_cap + ($size + 1.2) / 2.0}]
+        set y_below [expr {min($y_below, [icm_mim $name $x_cap [expr {$y_top - $size / 2.0}]])}]
+        set x_cap [expr {$x_cap + ($size + 1.2) / 2.0 + $cap_gap}]
+    }
 }
 lappend icm_spans $cap_left $cap_right
 
 # Preamplifier load: the two rppd along x one above the other, joined on a
-# Metal3 link beyond their left ends, the head and the VSS end taken up on
-# the right beyond everything else
+# Metal3 link beyond their right ends. The head and the VSS end are taken up
+# on the left, under the VSS plate of XCVH.
 set reach [expr {[dict get $icm XRA1 l] / 2.0 + 0.24}]
 set y_row [expr {$y_below - 2.0}]
-foreach name {XRA1 XRA2} flip {1 -1} {
+foreach name {XRA1 XRA2} flip {-1 1} {
     lassign [dict get $icm $name nets] net_a net_b bulk
     if {$bulk ne "VSS"} { error "$name has its bulk on $bulk" }
     if {[dict get $icm $name l] != [dict get $icm XRA1 l]} { error "$name differs from XRA1" }
@@ -1313,15 +1315,15 @@ foreach name {XRA1 XRA2} flip {1 -1} {
 }
 set load_head [lindex [dict get $icm XRA1 nets] 0]
 set icm_channel lower
-set x_out [expr {max([tcl::mathfunc::max {*}$icm_spans], $xc + $reach + 2.4)}]
+set x_out [expr {$xc - $reach - 1.4}]
 foreach net [list $load_head VSS [lindex [dict get $icm XRA1 nets] 1]] {
     set ends $load_ends($net)
     set ys {}
     foreach entry $ends { lappend ys [lindex $entry 1] }
     lassign [lindex $ends 0] x_end y_end end
     if {$net eq $load_head || $net eq "VSS"} {
-        set x [free_x [expr {$x_out + 1.0}] 1 [tcl::mathfunc::min {*}$ys] [icm_y $net]]
-        set x_out $x
+        set x [free_x $x_out -1 [tcl::mathfunc::min {*}$ys] [icm_y $net]]
+        set x_out [expr {$x - 0.8}]
     } else {
         set x [expr {$x_end + $end * 0.8}]
     }
@@ -1336,7 +1338,7 @@ foreach net [list $load_head VSS [lindex [dict get $icm XRA1 nets] 1]] {
         riser $x $ys
     }
 }
-lappend icm_spans [expr {$xc - $reach - 1.4}] [expr {$x_out + 0.2}]
+lappend icm_spans [expr {$x_out + 0.6}] [expr {$xc + $reach + 1.4}]
 
 # PH1, PH1B and RST from the CMFB channel, VDD and VSS from the amplifier's
 # lower ties, on columns along the left edge
@@ -1360,7 +1362,7 @@ set x_icm_edge [expr {$x_link - 4.0}]
 
 # Bridges between the channels: the quiet group of the upper channel in the
 # order of its lines, so that each held node's bridge runs between a VSS and
-# a VDD bridge, then the other nets a little further out
+# a VDD bridge, then the other nets after a gap
 proc net_of {line} { return [lindex [split $line .] 0] }
 set x_bridge [expr {[tcl::mathfunc::max {*}$icm_spans] + 1.0}]
 set bridged {}
@@ -1372,8 +1374,9 @@ foreach net $icm_nets(upper) {
 }
 set quiet_order [lmap line $icm_quiet(upper) {expr {[net_of $line] in $bridged ? [net_of $line] : [continue]}}]
 set order $quiet_order
+lappend order GAP
 foreach net $bridged {
-    if {$net ni $order} { lappend order GAP $net }
+    if {$net ni $order} { lappend order $net }
 }
 foreach net $order {
     if {$net eq "GAP"} {
