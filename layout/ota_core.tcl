@@ -914,7 +914,7 @@ set cic_gap 5.0
 # extra line of its net, joined on the bridges.
 set icm_quiet(upper) {VSS VR VDD X VSS.2 VL VDD.2 PA VSS.3}
 set icm_quiet(lower) {VSS VH VDD VLH VSS.2 VR VDD.2 Q VSS.3 CS VDD.3 X VSS.4 VL VDD.4 PA VSS.5}
-set icm_nets(upper) [concat $icm_quiet(upper) {INP VBP INN PT OT DO VICR VSS.6 FAST LREADY PH1 PH1B}]
+set icm_nets(upper) [concat $icm_quiet(upper) {INP VBP INN VSS.4 PT OT DO VICR VSS.5 FAST LREADY PH1 PH1B}]
 set icm_nets(lower) [concat {PH1 PH1B PHS PHSB PHU PHUB RST LREADY FAST VSS.6 DR DL VIC VBP VICR HM LM XB} \
                             $icm_quiet(lower)]
 set cic_w     [part_size $icm XCICP]
@@ -1197,48 +1197,58 @@ proc icm_mim {name cx cy {outward -1}} {
 }
 
 # Correction pair: VIC on the top plates, bridged on TopMetal1 low in the gap
-# and taken down through a Metal5 island. INP and INN reach the bottom plates
-# on Metal5 tabs near the top and leave them near the bottom for the
-# preamplifier, so the two input columns do not run side by side past the
-# capacitors.
+# and taken down through a Metal5 island on either side of the centre line.
+# INP and INN reach the bottom plates on Metal5 tabs near the top and leave
+# them near the bottom for the preamplifier, so the two input columns do not
+# run side by side past the capacitors. Below the capacitors the columns
+# stand in the mirrored order VIC INP VBP INN VIC, so that both inputs see
+# the same neighbours.
 if {[part_size $icm XCICN] != $cic_w} { error "XCICP and XCICN differ" }
 lassign [part $icm XCICP] model vic_net
 set y_tab [expr {$y_cic + $cic_w / 2.0 - 0.6}]
 set y_exit [expr {$y_cic - $cic_w / 2.0 - 0.2}]
+set col_exit 0.75
 foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
     mim $name $cic_w $cx $y_cic
     lassign [part $icm $name] model top_net bottom_net
     if {$top_net ne $vic_net} { error "$name has its top plate on $top_net" }
     set edge [expr {$xc + $sign * ($cic_gap / 2.0 + 0.3)}]
-    foreach y [list $y_tab $y_exit] {
-        rect m5 [expr {min($edge, $x_in - 0.25 * $sign)}] [expr {$y - 0.4}] \
-                [expr {max($edge, $x_in - 0.25 * $sign)}] [expr {$y + 0.4}]
-        stack_m5 $x_in $y
+    set x_exit [expr {$xc + $sign * $col_exit}]
+    foreach y [list $y_tab $y_exit] x [list $x_in $x_exit] {
+        rect m5 [expr {min($edge, $x - 0.25 * $sign)}] [expr {$y - 0.4}] \
+                [expr {max($edge, $x - 0.25 * $sign)}] [expr {$y + 0.4}]
+        stack_m5 $x $y
     }
     column $x_in [expr {$y_tab - 0.25}] $y_bottom
     set icm_channel upper
-    to_icm $x_in $bottom_net
-    column $x_in [icm_y $bottom_net] [expr {$y_exit + 0.25}]
-    partner_stub $x_in $bottom_net $y_exit
+    to_icm $x_exit $bottom_net
+    column $x_exit [icm_y $bottom_net] [expr {$y_exit + 0.25}]
+    partner_stub $x_exit $bottom_net $y_exit
 }
 set y_vic [expr {$y_cic - $cic_w / 2.0 + 2.0}]
-set x_vic [expr {$xc - 1.5}]
 set reach [expr {$cic_gap / 2.0 + 3.0}]
 rect m6 [expr {$xc - $reach}] [expr {$y_vic - 0.82}] [expr {$xc + $reach}] [expr {$y_vic + 0.82}]
-rect m5 [expr {$x_vic - 0.41}] [expr {$y_vic - 0.41}] [expr {$x_vic + 0.41}] [expr {$y_vic + 0.41}]
-rect via5 [expr {$x_vic - 0.31}] [expr {$y_vic - 0.31}] [expr {$x_vic + 0.31}] [expr {$y_vic + 0.31}]
-stack_m5 $x_vic $y_vic
 set icm_channel lower
-to_icm $x_vic $vic_net
-column $x_vic [icm_y $vic_net] [expr {$y_vic + 0.25}]
+foreach sign {-1 1} {
+    set x_vic [expr {$xc + $sign * 2.0 * $col_exit}]
+    rect m5 [expr {$x_vic - 0.41}] [expr {$y_vic - 0.41}] [expr {$x_vic + 0.41}] [expr {$y_vic + 0.41}]
+    rect via5 [expr {$x_vic - 0.31}] [expr {$y_vic - 0.31}] [expr {$x_vic + 0.31}] [expr {$y_vic + 0.31}]
+    stack_m5 $x_vic $y_vic
+    to_icm $x_vic $vic_net
+    column $x_vic [icm_y $vic_net] [expr {$y_vic + 0.25}]
+}
 
-# VBP down the middle to both channels
+# VBP steps onto the centre line below the input tabs, then down to both
+# channels
+set y_jog [expr {$y_tab - 1.0}]
+column $x_vbp $y_bottom [expr {$y_jog - 0.18}]
+rect m3 [expr {$xc - 0.18}] [expr {$y_jog - 0.18}] [expr {$x_vbp + 0.18}] [expr {$y_jog + 0.18}]
 set icm_channel upper
-to_icm $x_vbp VBP
+to_icm $xc VBP
 set icm_channel lower
-to_icm $x_vbp VBP
-column $x_vbp [icm_y VBP] $y_bottom
+to_icm $xc VBP
+column $xc [icm_y VBP] [expr {$y_jog + 0.18}]
 
 # Upper row: the preamplifier in its PT well with the current sources and
 # the READY inverter's PMOS in a VDD well on the left, the reset switches,
