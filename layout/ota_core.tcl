@@ -998,10 +998,10 @@ proc to_icm {x net {vias {}} {stacks {}}} {
     lappend ::icm_x($::icm_channel,$net) $x
 }
 
-# INP and INN lie two lines apart, so a column to the nearer line runs on
-# without a via to the farther one. Both columns then pass the same
-# neighbours over the same length.
-set icm_partner {INP INN INN INP}
+# INP and INN lie two lines apart, as do VH and VLH, so a column to the
+# nearer line runs on without a via to the farther one. Both columns then
+# pass the same neighbours over the same length.
+set icm_partner {INP INN INN INP VH VLH VLH VH}
 proc partner_stub {x net y_from} {
     if {![dict exists $::icm_partner $net]} { return }
     set own [icm_y $net]
@@ -1135,18 +1135,19 @@ proc icm_pair {a b x0 dir y side tie_y} {
     set cx [expr {$x0 + $dir * ($total / 2.0 + 1.2)}]
     lassign [unit_row $type $finger $l $nf $cx $y $units $tracks] left right
 
-    # Columns: gates of A at its units, of B at the centre, tracks beside
+    # Columns: gates at the middle of their units, drains between the A and
+    # B units, the source on the centre and the tie at both ends, so that
+    # every gate column has one drain and one source column beside it
     set step [expr {$aw + $::unit_gap}]
     set y_bar [bar_y $y $side $finger]
-    foreach k {-1.5 1.5} {
-        to_icm [expr {$cx + $k * $step}] $gate_a {} $y_bar
-    }
-    to_icm $cx $gate_b {} $y_bar
-    to_icm [expr {$cx - 1.5 * $step + 0.9}] $drain_a [expr {$y + 1.2}]
-    to_icm [expr {$cx + 1.5 * $step - 0.9}] $drain_b [expr {$y + 0.4}]
-    to_icm [expr {$cx - 0.9}] $source [expr {$y - 0.8}]
+    foreach k {-1.5 1.5} { to_icm [expr {$cx + $k * $step}] $gate_a {} $y_bar }
+    foreach k {-0.5 0.5} { to_icm [expr {$cx + $k * $step}] $gate_b {} $y_bar }
+    to_icm [expr {$cx - $step}] $drain_a [expr {$y + 1.2}]
+    to_icm [expr {$cx + $step}] $drain_b [expr {$y + 0.4}]
+    to_icm $cx $source [expr {$y - 0.8}]
     icm_tie [expr {$left - 0.6}] [expr {$right + 0.6}] $y $tie_y $type $bulk \
-        [expr {$finger / 2.0}] [expr {$cx + 0.9}]
+        [expr {$finger / 2.0}] [expr {$cx - 2.0 * $step}]
+    to_icm [expr {$cx + 2.0 * $step}] $bulk $tie_y
     set ::icm_channel lower
     return [list [expr {$left - 0.6}] [expr {$right + 0.6}]]
 }
@@ -1171,7 +1172,7 @@ proc free_x {x0 dir y1 y2} {
 # A MIM capacitor of the netlist whose plates are taken up to the lower
 # channel on two columns beside its centre, the top plate through a
 # TopMetal1 strap and the bottom plate through a Metal5 tab
-proc icm_mim {name cx cy {outward -1}} {
+proc icm_mim {name cx cy {outward -1} {x_top_from {}}} {
     lassign [part $::icm $name] model top_net bottom_net size
     set plate [expr {$size + 1.2}]
     mim $name $size $cx $cy
@@ -1179,7 +1180,8 @@ proc icm_mim {name cx cy {outward -1}} {
     set ::icm_channel lower
     set x_plate_top [expr {$cx + $outward * min(0.8, $size / 2.0 - 1.52)}]
     set x_plate_bottom [expr {$cx - $outward * 0.8}]
-    set x_top [free_x $x_plate_top $outward $y_stack [icm_y $top_net]]
+    if {$x_top_from eq ""} { set x_top_from $x_plate_top }
+    set x_top [free_x $x_top_from $outward $y_stack [icm_y $top_net]]
     set x_bottom [free_x $x_plate_bottom [expr {-$outward}] $y_stack [icm_y $bottom_net]]
     rect m6 [expr {$x_plate_top - 0.82}] [expr {$cy + $size / 2.0 - 2.0}] [expr {$x_plate_top + 0.82}] [expr {$y_stack + 0.82}]
     rect m6 [expr {min($x_top, $x_plate_top) - 0.82}] [expr {$y_stack - 0.82}] [expr {max($x_top, $x_plate_top) + 0.82}] [expr {$y_stack + 0.82}]
@@ -1273,8 +1275,8 @@ set icm_spans [concat $span_pre $span_src $span_reset $span_int $span_mir \
                       $span_follow $span_hold $span_supply $span_switch $span_sample]
 
 # Gate capacitors of the followers under them, mirrored about the pair's
-# centre with their top plate columns outside, and the reset capacitor on
-# the right. All three have VSS on their bottom plates, so the columns of
+# centre with their top plate columns just beyond either end of the pair,
+# and the reset capacitor on the right. All three have VSS on their bottom plates, so the columns of
 # the capacitors below may pass under them.
 set cap_gap   3.0
 set y_mim_top [expr {$y_tie_low - 3.2}]
@@ -1282,8 +1284,11 @@ set gate_w [part_size $icm XCVH]
 if {[part_size $icm XCVL] != $gate_w} { error "XCVH and XCVL differ" }
 set x_follow [expr {([lindex $span_follow 0] + [lindex $span_follow 1]) / 2.0}]
 set gate_pitch [expr {$gate_w + 1.2 + $cap_gap}]
-icm_mim XCVH [expr {$x_follow - $gate_pitch / 2.0}] [expr {$y_mim_top - $gate_w / 2.0}] -1
-icm_mim XCVL [expr {$x_follow + $gate_pitch / 2.0}] [expr {$y_mim_top - $gate_w / 2.0}] 1
+set x_beside [expr {([lindex $span_follow 1] - [lindex $span_follow 0]) / 2.0 + 1.2}]
+icm_mim XCVH [expr {$x_follow - $gate_pitch / 2.0}] [expr {$y_mim_top - $gate_w / 2.0}] -1 \
+    [expr {$x_follow - $x_beside}]
+icm_mim XCVL [expr {$x_follow + $gate_pitch / 2.0}] [expr {$y_mim_top - $gate_w / 2.0}] 1 \
+    [expr {$x_follow + $x_beside}]
 set reset_w [part_size $icm XCR]
 set x_reset [expr {$x_follow + $gate_pitch / 2.0 + ($gate_w + $reset_w) / 2.0 + 1.2 + $cap_gap}]
 icm_mim XCR $x_reset [expr {$y_mim_top - $reset_w / 2.0}] 1
