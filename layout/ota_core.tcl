@@ -81,10 +81,12 @@ proc track {x1 x2 y} {
     rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
+# Each column is noted with its net where the caller knows it
+set column_net {}
 proc column {x y1 y2} {
     set half [expr {$::column_w / 2.0}]
     rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    lappend ::columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    lappend ::columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $::column_net]
 }
 
 proc pin {name layer x y} {
@@ -944,7 +946,7 @@ proc icm_geometry {name} {
             set kind drawn
             set half [expr {$half + 0.45}]
         }
-        set columns [list [expr {-$half}] $half [expr {max(1.2, $half + 0.62)}]]
+        set columns [list [expr {-$half}] $half [expr {max(1.2, $half + ($kind eq "drawn" ? 1.24 : 0.62))}]]
         if {$kind eq "strips"} {
             # drain away from the gate column, so the gate runs beside its source
             set columns [list $half [expr {-$half}] [lindex $columns 2]]
@@ -992,10 +994,12 @@ proc icm_y {net {channel {}}} {
     return [expr {$::y_icm($channel) - 0.62 * $index}]
 }
 proc to_icm {x net {vias {}} {stacks {}}} {
+    set ::column_net $net
     riser $x [concat $vias [icm_y $net]] $stacks
     set ends [concat $vias $stacks]
     if {[llength $ends]} { partner_stub $x $net [lindex $ends 0] }
     lappend ::icm_x($::icm_channel,$net) $x
+    set ::column_net {}
 }
 
 # INP and INN lie two lines apart, as do VH and VLH, so a column to the
@@ -1153,20 +1157,26 @@ proc icm_pair {a b x0 dir y side tie_y} {
 }
 
 # The nearest x from x0 in direction dir where a Metal3 column from y1 to
-# y2 keeps its spacing to every column drawn so far
-proc free_x {x0 dir y1 y2} {
+# y2 keeps its spacing to every column drawn so far. A column of a held node
+# also keeps two pitches from every column of a net that switches or swings.
+set icm_held   {VH VLH VR Q CS X XB}
+set icm_moving {DR DL VIC HM LM PH1 PH1B PHS PHSB PHU PHUB RST LREADY FAST}
+proc free_x {x0 dir y1 y2 {net {}}} {
     set low [expr {min($y1, $y2) - 0.45}]
     set high [expr {max($y1, $y2) + 0.45}]
+    set held [expr {$net in $::icm_held}]
     set x $x0
-    while 1 {
+    for {set step 0} {$step < 2000} {incr step} {
         set clear 1
         foreach entry $::columns {
-            lassign $entry xb yb1 yb2
-            if {abs($x - $xb) < 0.62 && $low < $yb2 && $yb1 < $high} { set clear 0; break }
+            lassign $entry xb yb1 yb2 other
+            set apart [expr {$held && $other in $::icm_moving ? 1.24 : 0.62}]
+            if {abs($x - $xb) < $apart && $low < $yb2 && $yb1 < $high} { set clear 0; break }
         }
         if {$clear} { return $x }
         set x [expr {$x + $dir * 0.1}]
     }
+    error "no room for a column of $net near $x0"
 }
 
 # A MIM capacitor of the netlist whose plates are taken up to the lower
@@ -1181,8 +1191,9 @@ proc icm_mim {name cx cy {outward -1} {x_top_from {}}} {
     set x_plate_top [expr {$cx + $outward * min(0.8, $size / 2.0 - 1.52)}]
     set x_plate_bottom [expr {$cx - $outward * 0.8}]
     if {$x_top_from eq ""} { set x_top_from $x_plate_top }
-    set x_top [free_x $x_top_from $outward $y_stack [icm_y $top_net]]
-    set x_bottom [free_x $x_plate_bottom [expr {-$outward}] $y_stack [icm_y $bottom_net]]
+    set x_top [free_x $x_top_from $outward $y_stack [icm_y $top_net] $top_net]
+    lappend ::columns [list $x_top $y_stack [icm_y $top_net] $top_net]
+    set x_bottom [free_x $x_plate_bottom [expr {-$outward}] $y_stack [icm_y $bottom_net] $bottom_net]
     rect m6 [expr {$x_plate_top - 0.82}] [expr {$cy + $size / 2.0 - 2.0}] [expr {$x_plate_top + 0.82}] [expr {$y_stack + 0.82}]
     rect m6 [expr {min($x_top, $x_plate_top) - 0.82}] [expr {$y_stack - 0.82}] [expr {max($x_top, $x_plate_top) + 0.82}] [expr {$y_stack + 0.82}]
     rect m5 [expr {$x_top - 0.41}] [expr {$y_stack - 0.41}] [expr {$x_top + 0.41}] [expr {$y_stack + 0.41}]
@@ -1192,8 +1203,10 @@ proc icm_mim {name cx cy {outward -1} {x_top_from {}}} {
     foreach x [list $x_top $x_bottom] net [list $top_net $bottom_net] {
         stack_m5 $x $y_stack
         to_icm $x $net
+        set ::column_net $net
         column $x [icm_y $net] [expr {$y_stack - 0.25}]
         partner_stub $x $net $y_stack
+        set ::column_net {}
     }
     return [expr {$cy - $plate / 2.0}]
 }
