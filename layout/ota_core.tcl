@@ -917,7 +917,7 @@ set cic_gap 5.0
 set icm_quiet(upper) {VSS VR VDD X VSS.2 VL VDD.2 PA VSS.3}
 set icm_quiet(lower) {VSS VH VDD VLH VSS.2 VR VDD.2 Q VSS.3 CS VDD.3 X VSS.4 VL VDD.4 PA VSS.5}
 set icm_nets(upper) [concat $icm_quiet(upper) {INP VBP INN VSS.4 PT OT DO VICR VSS.5 FAST LREADY PH1 PH1B}]
-set icm_nets(lower) [concat {PH1 PH1B PHS PHSB PHU PHUB RST LREADY FAST VSS.6 DR DL VIC VBP VICR HM LM XB} \
+set icm_nets(lower) [concat {PH1 PH1B PHS PHSB PHU PHUB RST LREADY FAST VSS.6 DR DL HM LM VIC VICR VBP XB} \
                             $icm_quiet(lower)]
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
