@@ -4,7 +4,7 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS, MIM and poly resistor generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device, then adds EXTBlock over every resistor body, which Magic leaves out. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. In the `rfc_ota` and `sc_cmfb` sections the w, l and ng of each device, as the netlist gives them, are variables at the top of the section, with its number of units where it is split. The `icmfb` section reads them, with the nets of every terminal, from `spice/icmfb.spice` itself. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
-The cell is 95.1 um wide and 235.5 um high, and the sign-off tool gives its area as 22391 um2. It holds `rfc_ota` at the sizes frozen for layout (commit 611236b of the common-mode work), `sc_cmfb` at its netlist of commit a0412c0, whose sense switches have a 2 um NMOS half and a 10 um PMOS half of two fingers, all at l = 0.5 um, and `icmfb` at its netlist of commit f61578f, with the resistively loaded preamplifier, the sampled inputs of the integrator and the 0.5 pF correction capacitors. `icmfb` takes the lower 95 um of the cell, most of it for its ten 57 um load resistors and its five capacitors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+The cell is 106.4 um wide and 249.2 um high, and the sign-off tool gives its area as 26519 um2. It holds `rfc_ota` at the sizes frozen for layout (commit 611236b of the common-mode work), `sc_cmfb` at its netlist of commit a0412c0, whose sense switches have a 2 um NMOS half and a 10 um PMOS half of two fingers, all at l = 0.5 um, and `icmfb` at its netlist of commit ddbb1dc, which updates the correction once a cycle by a charge transfer against the summing nodes' own reset level. `icmfb` takes the lower 117 um of the cell, most of it for its nine capacitors (4.05 pF in all) and its two 71.5 um load resistors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
 ## 2 Floorplan
 
@@ -39,23 +39,33 @@ Each transmission gate of `sc_cmfb` is one unit in each switch row, and one Meta
 
 | row | devices | well or tie |
 |---|---|---|
-| correction capacitors | CICP left, CICN right, 5 um apart | |
-| ties | n+ to VDD, PT and TAIL, p+ to VSS | |
-| upper row, gate pads below | XMPT XMTS XMTF XMTE, then XMPRP XMPSP XMPSN XMPRN left of the centre line, XMSP XMRP XMRN XMSN, then XMLD XMLO right of it | VDD, PT, TAIL, substrate |
-| upper channel | sense group, then 10 Metal2 lines, one for each other net of the upper row | |
-| lower channel | 13 Metal2 lines, one for each other net of the lower row, then the sense group | |
-| lower row, gate pads on top | XMFR and XMFL left of the centre line, XMFI XMFH XMFD, then XMHS XMDS XMDR XMHR, then XMSR XMSL right of it | VF, VDD, substrate |
-| ties | n+ to VF and to VDD, p+ to VSS | |
-| hold capacitors | CH on the centre line, CHS and CHR under the sampling switches | |
-| load resistors | XRAS1 to XRAS5 and XRAR1 to XRAR5 in ten rows | |
+| correction capacitors | XCICP left, XCICN right, 5 um apart | |
+| ties | n+ to VDD, PT and OT, p+ to VSS | |
+| upper row, gate pads below | XMPT XMOT XMFP, then XMPRP XMPSP XMPSN XMPRN left of the centre line, XMRP XMRD XMRN, XMOR XMOX, then XMOD XMOL XMFN right of it | VDD, PT, substrate, OT, substrate |
+| upper channel | quiet group next to the row, then 13 other lines | |
+| lower channel | 18 lines, then the quiet group next to the row | |
+| lower row, gate pads on top | XMHA XMHB XMLB XMLA, then XMFR and XMFL left of the centre line, XMFI, XMSR XMSL, then XMSQ XMST XMDT XMSU XMDU XMSZ XMBX XMBR right of it | substrate, VIC, VDD, substrate, substrate |
+| ties | n+ to VIC and to VDD, p+ to VSS | |
+| first capacitor row | XCVH and XCVL under the followers, XCR on the right | |
+| second capacitor row | XCC, XCSS and XCHA under XCVL, XCHB under XCR | |
+| load resistors | XRA1 over XRA2 | |
 
-Each device meets the channel of its row through Metal3 columns on its drain and source tracks and on its gate bar. Single-finger devices from 1 um to 1.3 um wide take one column on each strip instead of tracks. Narrower ones (the 0.15 um tail sources, the 0.5 um tail switch, the 0.25 um and 0.5 um sampling switches and the 0.5 um mirror) have their strips drawn out on Metal1 away from the gate pads, at two heights, to columns beside the device. A net used by both rows is joined between the two channels by a column beyond the right end of the rows. The script prints any two Metal3 columns of different nets closer than the spacing rule. The distance from each row to its tie and its channel follows the tallest finger of the row.
+Each device meets the channel of its row through Metal3 columns on its drain and source tracks and on its gate bar. A device with fingers of 1.3 um or more takes two tracks. A single finger from 1 um takes one column on each strip where the strip pitch leaves room for two columns (l of 0.22 um or more). Every other device, which includes all the 0.13 um switches, has its strips drawn out on Metal1 away from the gate pads, at two heights, to columns beside the device, and its gate column stands two pitches (1.24 um) beyond the nearer strip column. A net used by both rows is joined between the two channels by a column beyond the right end of the rows. The script prints any two Metal3 columns of different nets closer than the spacing rule. The distance from each row to its tie and its channel follows the tallest finger of the row.
 
-The correction capacitors have VIC on their top plates, bridged on TopMetal1 low in the gap between them and taken down through a Metal5 island to the VIC line. INP and INN are on their bottom plates. Each input column ends on a Metal5 tab near the top edge of its capacitor, and a second tab near the bottom edge takes the input on down to the preamplifier gates, so the two input columns do not run side by side past the capacitors. Each hold capacitor takes its top plate up on TopMetal1 and its bottom plate on Metal5 to two via stacks 2.3 um above it, and from there on two columns to the lower channel. The script moves each of those columns sideways until it clears every column already drawn.
+The correction capacitors have VIC on their top plates, bridged on TopMetal1 low in the gap between them and taken down through two Metal5 islands, one on either side of the centre line, to the VIC line of the lower channel. INP and INN are on their bottom plates. Each input column from the amplifier ends on a Metal5 tab near the top edge of its capacitor, and a second tab near the bottom edge takes the input on down to the upper channel. VBP steps onto the centre line below the upper tabs, so that under the capacitors the five columns stand in the order VIC, INP, VBP, INN, VIC, 0.75 um apart.
 
-Each channel holds a sense group of nine lines on the side nearest its row, in the order VSS, HS, VDD, HR, VSS, PAS, VDD, PAR, VSS from the top in both channels, with an empty slot between neighbouring lines (a pitch of 1.24 um). Each node of the two pairs thus lies between a VSS and a VDD line, and none lies beside a line that moves. The supply lines of the group span the whole group, and both lines of a pair span the same length. The two nodes of a pair are two lines apart, so each column to the nearer line runs on without a via to the line of its partner, and both columns pass the same neighbours over the same length. The group is bridged between the channels in the same order (VSS, HS, VDD, HR, VSS, PAS, VDD, PAR, VSS), each bridge with a Via2 on every line of its net, so each sense bridge runs between a VSS and a VDD bridge. VL is bridged 0.8 um further out.
+Each capacitor of the two lower rows takes its top plate up on TopMetal1 and its bottom plate on Metal5 to two via stacks 2.3 um above it, and from there on two columns to the lower channel. The script moves each of those columns sideways until it clears every column already drawn. A column of a held node (VH, VLH, VR, Q, CS, X, XB) is moved on until it is also two pitches from every column of a net that switches or swings (the clocks, LREADY, FAST, DR, DL, HM, LM and VIC). The second row sits 5.2 um below the MIM above it, which leaves room for its stacks and straps, and its columns run up under the VSS bottom plates of the first row.
 
-The load resistors lie along x, 1.8 um apart, with the two chains interleaved (XRAS1, XRAR1, XRAS2 and so on from the top). Each resistor is joined to the next of its chain by a Metal3 link beyond its end, 0.8 um out for one chain and 1.6 um out for the other. The heads PAS and PAR leave on the right, beyond CHR and the XMSR XMSL group, and the two VSS ends join on the left, each on a column to the lower channel. The heads are kept clear of CHR, whose bottom plate is HR, and of the DR and DL columns. PH1 and PH1B come down from the CMFB channel on two Metal3 columns along the left edge, as do VDD and VSS from the amplifier's lower VDD tie and lower substrate tie. VBP continues down from its input column.
+The two load resistors lie along x, 1.8 um apart, and are joined by a Metal3 link beyond their right ends. The head PA and the VSS end leave on the left, on columns up to the lower channel under the bottom plate of XCVH. PH1, PH1B and RST come down from the CMFB channel on three Metal3 columns along the left edge, with a via on every `icmfb` line of their net, as do VDD and VSS from the amplifier's lower VDD tie and lower substrate tie.
+
+Each channel holds a quiet group on the side nearest its row, in which the held nodes and PA each lie between a VSS and a VDD line. The table gives the order of the group from the row outwards.
+
+| channel | quiet group |
+|---|---|
+| upper | VSS, VR, VDD, X, VSS, VL, VDD, PA, VSS |
+| lower | VSS, PA, VDD, VL, VSS, X, VDD, CS, VSS, Q, VDD, VR, VSS, VLH, VDD, VH, VSS |
+
+The clocks lie at the far side of each channel. In the lower channel the nets that swing (DR, DL, HM, LM and VIC) lie between them and the DC lines VICR and VBP, and XB lies between VBP and the quiet group, so no held node has a line that switches or swings as its neighbour. In the upper channel INP and INN lie two lines apart with VBP between them and a VSS line on their outer sides, and VH and VLH are paired in the same way in the lower channel. Each column to the nearer line of such a pair runs on without a via to the farther one, so both nodes have columns of the same length past the same neighbours. The quiet group is bridged between the channels in the order of the upper channel's lines, each bridge with a Via2 on every line of its net, so each held node's bridge runs between a VSS and a VDD bridge. The other bridged nets (VICR, FAST, LREADY) follow after a gap.
 
 ## 3 Matching
 
@@ -85,15 +95,15 @@ The sense and transfer switches of `sc_cmfb` lie in one group left of the centre
 
 The capacitors of `sc_cmfb` are three matched pairs, each pair side by side and mirrored about the centre line with 3 um between the bottom plates. The shared top plate of a pair (VCMFB, TOPA, TOPB) is bridged on TopMetal1 and taken down through TopVia1 and a Metal5 island in the gap. The bottom plates leave on Metal5 tabs to columns beyond the switch rows, at the same distance on both sides.
 
-The correction capacitors CICP and CICN are one size, mirrored about the centre line, with their input tabs at the same heights on both sides. The followers XMFR and XMFL are split into two units of three fingers each, in the order R L L R with a one-finger dummy on VF at either end, so that the VIC step VL - VICR does not depend on a gradient across the row.
+The correction capacitors XCICP and XCICN are one size and mirrored about the centre line, with their input tabs at the same heights on both sides and the columns under them in mirrored order. The preamplifier's four devices share one PT well in the order XMPRP XMPSP XMPSN XMPRN, so the pair on INP and INN and the pair on VR have one centroid. The INP and INN lines of the upper channel span the same length. The reset switches XMRP XMRD XMRN form a group of their own with XMRN drawn mirrored, so the group is a mirror image about the dummy.
 
-The preamplifier's four input devices share one PT well in the order XMPRP XMPSP XMPSN XMPRN, so the pair on INP and INN and the pair on VCMI have one centroid. The integrator's devices share one TAIL well in the order XMSP XMRP XMRN XMSN for the same reason. Their drains take the outer strip and their sources the strip beside the gate column, and XMRP and XMSN are drawn mirrored, so each HS or HR gate column has TAIL on one side and the other gate on the other, and neither runs beside VL or DIO. The sampling switches and their dummies form a group of their own in the order XMHS XMDS XMDR XMHR, the last two mirrored, so the group is a mirror image about its centre with the two PHSB gate columns in the middle. XMSR and XMSL, whose drains DR and DL swing by some hundred millivolts, sit in a separate group 2.2 um to the right. CHS and CHR sit under the sampling group, mirrored about its centre, with their HS and HR columns facing each other and their VSS columns outside. The two load chains are interleaved row by row.
+The followers XMFR and XMFL are split into two units of three fingers each, in the order R L L R with a one-finger dummy on VIC at either end, so that the step VLH - VH does not depend on a gradient across the row. Their columns alternate VIC, VH, DR, VLH, VIC, VLH, DL, VH, VIC, so each gate column has one drain column and one VIC column beside it. The gate capacitors XCVH and XCVL lie under the pair, mirrored about its centre, and take their top plates up on columns just beyond either end of the pair. The gate switches form one group, XMHA XMHB XMLB XMLA, with the VLH half drawn mirrored.
 
 ## 4 Wells and ties
 
 The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1, which matches the bulk of M1a to M2b in the schematic. The upper VDD well holds M0, M7 to M10 and the PMOS switches and is tied to VDD below the cascodes and between the sources and the switches. It is 1.8 um from the TAIL well, as rule NW.b1 requires between wells on different nets. The lower VDD well holds ML5 and ML6 and its own tie. Three p+ substrate ties run the full width of the NMOS rows, so every NMOS Activ lies within 5 um of a tie. The kit's deck measures rules LU.a and LU.b (20 um) on the drawn cell.
 
-In `icmfb` every group of devices sits in a well on its bulk net or on a p+ tie, and the script stops if a device's bulk differs. The PMOS wells are PT (preamplifier pairs), TAIL (integrator pairs), VF (followers) and two VDD wells (XMPT, XMTS, XMTF, XMTE above the channels, XMFI, XMFH, XMFD below). Wells on different nets are at least 1.8 um apart. The NMOS groups (XMLD and XMLO above, XMSR to XMHR below) each have a p+ tie along their row, so every N+ Activ of `icmfb` is within 3 um of a substrate tie. The load resistors have no guard ring.
+In `icmfb` every group of devices sits in a well on its bulk net or on a p+ tie, and the script stops if a device's bulk differs. The PMOS wells are PT (preamplifier), OT (integrator pair), VIC (followers) and two VDD wells (XMPT, XMOT and XMFP above the channels, XMFI below). Wells on different nets are at least 1.8 um apart. Every NMOS group has a p+ tie along its row, so every N+ Activ of `icmfb` is within 3 um of a substrate tie. The load resistors have no guard ring.
 
 The Metal2 tracks and Metal3 columns are 0.36 um wide, so the wide-metal rules M2.e and M3.e (0.24 um beside a line wider than 0.195 um over more than 1 um) apply to all the routing, and M5.f (0.6 um beside a line wider than 5 um) to the capacitor bottom plates.
 
@@ -109,23 +119,26 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 | OUTN, OUTP | Metal3 | output columns, above the middle substrate tie |
 | VBPC | Metal2 | left edge, between the PMOS cascodes and the sources |
 | VBCM, VCMO, PH1, PH1B, PH2, PH2B, RST, RSTB | Metal2 | left edge, on the channel lines |
-| VCMI, VICR, PHS, PHSB, PHH, PHHB, LREADY | Metal2 | left edge, on the `icmfb` channel lines (VCMI and LREADY on the upper channel) |
+| VICR, LREADY | Metal2 | left edge, on the upper `icmfb` channel lines |
+| PHS, PHSB, PHU, PHUB | Metal2 | left edge, on the lower `icmfb` channel lines |
 
 ## 6 Checks
 
-The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit 3a23bbf, which ended SIGNOFF PASS.
+The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit a9cb8a4, which ended SIGNOFF PASS.
+
+The table gives each check with its result.
 
 | check | result |
 |---|---|
 | drc, kit's KLayout deck | no violation |
-| lvs | 97 devices and 24 ports match |
-| pex | 1224 fF of wiring capacitance, no resistors |
-| dc_gain (ota_ac on the extracted netlist) | 70.39 dB at slow, the lowest of four values from 70.39 to 72.86 dB (at least 60) |
+| lvs | 100 devices and 23 ports match |
+| pex | 1569 fF of wiring capacitance, no resistors |
+| dc_gain (ota_ac on the extracted netlist) | 70.18 dB at slow, the lowest of four values from 70.18 to 72.81 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
 The deck ran in three parts, the main deck for the front end and for the metals and the maximal deck for the rest, and their logs in `build/signoff/ota_core/drc/` list every rule executed. Among them were the active, gate and contact rules (Act.a to Act.e, Gat.a to Gat.g, Cnt.a to Cnt.j), the well enclosure rules NW.c to NW.f1, the latch-up rules LU.a and LU.b (20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ outside one to a substrate tie), LU.c, LU.c1, LU.d and LU.d1, the wide-metal spacing rules M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e and M5.f, the via rules V1 to V4, the MIM rules MIM.a to MIM.h, TopMetal1 rules TM1.a and TM1.b, and the well spacing rules NW.b and NW.b1. All reported no error. Density and antenna rules were not run, as the tool notes for a cell without `density = true`.
 
-The fault removes the via from each folding-node column to its mirror's output track, so the output units of M3 and M4 are drawn but not joined to FOLDN and FOLDP. LVS then finds 57 nets in the layout against 55 in the schematic, with the mirror output units on nets of their own, while DRC stays clean. The run can be repeated on a copy:
+The fault removes the via from each folding-node column to its mirror's output track, so the output units of M3 and M4 are drawn but not joined to FOLDN and FOLDP. LVS then finds 61 nets in the layout against 59 in the schematic, with the mirror output units on nets of their own, while DRC stays clean. The run can be repeated on a copy:
 
 ```
 git archive --prefix=copy/ HEAD | tar x -C /tmp && cd /tmp/copy
@@ -133,11 +146,11 @@ patch -p1 < tests/faults/mirror_output_open.patch
 make layout && signoff run signoff/ota_core.toml --only drc,lvs
 ```
 
-The configuration starts the operating point from gmin stepping (`noopiter`). Magic gives the body of every poly resistor a node of its own that only its capacitors reach, and with those ten nodes the first Newton step of the operating point diverged at the fast corner. Without the option the dc_gain row gave no value there, while the same deck with the ten nodes taken out gave 72.86 dB, exactly the figure of the run above.
+The configuration starts the operating point from gmin stepping (`noopiter`). Magic gives the body of every poly resistor a node of its own that only its capacitors reach, and with the ten resistor bodies of an earlier `icmfb` the first Newton step of the operating point diverged at the fast corner. The option was kept for the present cut, which has two.
 
 ## 7 Extraction
 
-`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut of commit 3a23bbf.
+`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut of commit a9cb8a4.
 
 | net | wiring capacitance (fF) |
 |---|---|
@@ -145,65 +158,72 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 | FOLDN, FOLDP | 48.3, 48.2 |
 | MIRA, MIRB | 39.6, 39.4 |
 | BOOSTN, BOOSTP | 15.0, 15.1 |
-| INP, INN | 42.1, 42.0 |
+| INP, INN | 48.8, 48.6 |
 | VCMFB | 49.0 |
 | TOPA, TOPB | 21.7, 26.0 |
 | BOTAP, BOTAN | 21.9, 28.1 |
 | BOTBP, BOTBN | 27.6, 26.3 |
-| VIC | 23.4 |
-| VL | 34.7 |
-| PAS, PAR | 33.4, 33.3 |
-| HS, HR | 28.3, 29.0 |
+| VIC | 45.3 |
+| VL | 73.2 |
+| PA | 94.4 |
 | INP or INN to OUTN or OUTP | 0.04 to 0.05 each |
-| INP to INN | 7.0 |
-| PAS to PAR, HS to HR | 3.3, 1.4 |
+| INP to INN | 5.6 |
 
-The inputs gained 18 fF with `icmfb`. About 6 fF of it is the Metal5 bottom plate of each correction capacitor over the substrate, which follows from the plate order of the netlist, about 2.4 fF to 2.9 fF the preamplifier gates over the PT well, and the rest the input columns and channel lines down to the preamplifier, which cross the sense group of the upper channel. INP to INN rose from 4.1 fF to 7.0 fF. The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2. The two outputs differ by 1.2 fF. The two halves of bank A differ by 6.2 fF, because their switches sit in different groups and their channel lines have different lengths.
+The inputs carry 6.7 fF more than with the earlier `icmfb` (42.1 fF and 42.0 fF on the cut of commit 3a23bbf), and INP to INN fell from 7.0 fF to 5.6 fF. About 6 fF of each input is the Metal5 bottom plate of its correction capacitor over the substrate, which follows from the plate order of the netlist, and the rest is the input columns and channel lines down to the preamplifier and the reset switches. The two inputs differ by 0.2 fF in total and by at most 0.1 fF to any net of `icmfb` that moves (3.53 fF and 3.43 fF to VIC, 0.61 fF and 0.62 fF to PH1). To single nets inside the amplifier, whose wiring this cut did not change, they differ by up to 1.7 fF (TAIL and VBP). The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2.
 
-The ota_ac testbench gave the figures below at the typical corner, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
+The ota_ac testbench gave the figures below at the typical corner on the cut of commit fa39c5b, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
 
 | netlist | DC gain (dB) | unity-gain frequency (MHz) |
 |---|---|---|
-| schematics | 72.27 | 709 |
-| `ota_core` extracted | 72.27 | 601 |
+| schematics | 72.13 | 709 |
+| `ota_core` extracted | 72.13 | 601 |
 
-The sign-off run of commit 3a23bbf gave DC gains from 70.39 dB (slow) to 72.86 dB (fast), the same as the run of commit a8f7e77, whose unity-gain frequencies were 472 MHz at slow, 691 MHz at cold and 752 MHz at fast. Those three were not run again on the present cut. On an earlier cut, removing every extracted wiring capacitor from the deck by hand gave back the schematic's figure, so the loss comes from the wiring and not from the junction areas. The output, folding-node, mirror and booster nets each accounted for 20 to 35 MHz of it.
+The sign-off run of commit a9cb8a4 gave DC gains from 70.18 dB (slow) to 72.81 dB (fast). The unity-gain frequencies at the other corners were not run on the present cut.
 
-### 7.1 Sense nodes of the input correction
+### 7.1 Held nodes of the input correction
 
-The preamplifier outputs PAS and PAR and the held nodes HS and HR form two pairs whose difference is the error signal of `icmfb`, so any unequal coupling from a net that moves within the cycle becomes an offset of the summing nodes' common mode. VL moves by about 25 mV within each cycle, VF, DR and DL by a few hundred millivolts, VIC steps every phase, and PHS, PHSB, PH1 and PH1B are clocks. The table gives the extracted capacitance of each sense node in fF, in total and to the other nets, from `build/extracted/ota_core.spice` of commit 37818fb (before) and of commit 3a23bbf (after). A figure of 0.00 is under 5 aF, and every cell left empty is the node itself.
+VR, VH, VLH, Q, CS, X and XB hold the state of the correction on small capacitors (0.05 pF to 1 pF), so any charge that a switching line puts on them within a cycle offsets the learned level. The table gives the extracted capacitance of each held node in fF, in total and to the nets that switch or swing, on the cut of commit a9cb8a4. A figure of 0.00 is under 5 aF.
 
-| net | layout | total | VSS | VDD | HS | HR | PAS | PAR | VL | VF | DR | DL | VIC | DIO | TAIL | PT | VICR | VCMI | INP | INN | PHS | PHSB | PH1B |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| HS | before | 34.79 | 17.75 | 3.33 |  | 4.99 | 0.17 | 0.62 | 4.21 | 0.00 | 0.06 | 0.06 | 0.02 | 0.03 | 1.78 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.41 | 0.96 | 0.33 |
-| HS | after | 28.29 | 13.04 | 6.41 |  | 1.44 | 0.14 | 0.40 | 0.26 | 0.00 | 0.04 | 0.04 | 0.02 | 0.23 | 3.32 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.65 | 2.17 | 0.04 |
-| HR | before | 33.80 | 6.52 | 0.15 | 4.99 |  | 0.37 | 0.38 | 13.79 | 0.00 | 1.30 | 0.04 | 0.01 | 2.93 | 1.68 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.19 | 1.34 | 0.04 |
-| HR | after | 28.95 | 13.69 | 6.38 | 1.44 |  | 0.44 | 0.18 | 0.18 | 0.00 | 0.05 | 0.04 | 0.01 | 0.30 | 3.31 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.65 | 2.17 | 0.04 |
-| PAS | before | 32.33 | 8.79 | 0.65 | 0.17 | 0.37 |  | 6.01 | 1.82 | 0.00 | 1.07 | 0.08 | 0.13 | 0.26 | 0.29 | 4.83 | 4.64 | 0.15 | 0.49 | 0.56 | 1.00 | 0.05 | 0.05 |
-| PAS | after | 33.43 | 13.93 | 7.69 | 0.14 | 0.44 |  | 3.34 | 0.22 | 0.00 | 0.04 | 0.04 | 0.06 | 0.22 | 0.24 | 4.08 | 0.00 | 0.29 | 0.69 | 0.47 | 1.31 | 0.07 | 0.04 |
-| PAR | before | 36.14 | 7.47 | 1.21 | 0.62 | 0.38 | 6.01 |  | 0.49 | 3.93 | 0.50 | 0.12 | 0.21 | 6.09 | 1.42 | 2.92 | 0.21 | 0.85 | 0.07 | 0.11 | 0.79 | 2.19 | 0.06 |
-| PAR | after | 33.33 | 14.06 | 7.56 | 0.40 | 0.18 | 3.34 |  | 0.22 | 0.00 | 0.04 | 0.04 | 0.07 | 0.22 | 0.24 | 4.07 | 0.00 | 0.85 | 0.10 | 0.29 | 1.31 | 0.08 | 0.04 |
+| net | total | VIC | DR | DL | HM | LM | PH1 | PH1B | PHS | PHSB | PHU | PHUB | RST | LREADY | FAST |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| VR | 57.02 | 0.29 | 0.00 | 0.00 | 0.00 | 0.00 | 0.28 | 0.29 | 0.00 | 0.10 | 0.12 | 0.05 | 0.04 | 0.15 | 0.12 |
+| VH | 28.04 | 3.30 | 1.08 | 0.45 | 0.75 | 0.08 | 0.63 | 0.00 | 0.00 | 0.00 | 0.00 | 0.08 | 0.00 | 0.00 | 0.00 |
+| VLH | 27.45 | 3.66 | 0.54 | 1.07 | 0.00 | 0.74 | 0.62 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | 0.00 | 0.00 |
+| Q | 30.47 | 0.84 | 0.10 | 0.09 | 0.00 | 0.00 | 0.53 | 0.03 | 0.46 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| CS | 28.23 | 0.05 | 0.04 | 0.03 | 0.00 | 0.00 | 0.42 | 0.03 | 0.40 | 0.44 | 0.41 | 0.00 | 0.00 | 0.00 | 0.00 |
+| X | 52.71 | 0.00 | 0.30 | 0.03 | 0.00 | 0.00 | 0.07 | 0.03 | 0.03 | 0.33 | 0.34 | 0.41 | 0.68 | 0.16 | 0.12 |
+| XB | 21.13 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.15 | 0.00 | 0.19 | 0.05 | 0.05 | 0.05 | 0.18 | 0.72 | 0.69 |
 
-On the present cut HS and HR differ by at most 0.08 fF to every net that moves, the largest being VL (0.26 fF against 0.18 fF) and DIO (0.23 fF against 0.30 fF) from the integrator's own columns. They differ by 0.65 fF to VSS and by 0.66 fF in total, which is above the 0.3 fF aimed at and was not traced. PAS and PAR match to within 0.15 fF on every net but the gate nets of their own preamplifier devices, which couple INP and INN (1.16 fF together) and VCMI (0.29 fF) to PAS, and VCMI (0.85 fF) and the inputs (0.39 fF) to PAR. Without the empty slots in the sense group (commit 230f92b) the supply lines raised PAS and PAR to 54.5 fF and HS and HR to 42 fF; with them the four nodes carry 28 fF to 33 fF. The cell grew from 91.9 um by 221.8 um to 95.1 um by 235.5 um.
+No held node carries more than 0.75 fF to a single clock. The largest are XB to LREADY and FAST, which change only when the calibration ends, and VH to HM and VLH to LM from the gate switches' own columns, which are mirrored. CS carries 0.40 fF to PHS and 0.44 fF to PHSB, and X 0.34 fF to PHU and 0.41 fF to PHUB, so each transfer switch and its dummy see nearly the same wiring. VH and VLH, whose difference sets the correction step, carry 28.0 fF and 27.5 fF in total and 3.30 fF and 3.66 fF to VIC, beside roughly 100 fF of gate capacitance of each follower. Their largest remaining difference is to DR and DL (1.08 fF against 0.54 fF to DR, 0.45 fF against 1.07 fF to DL), which the pair's column order leaves.
 
-### 7.2 Common mode of the summing nodes
+### 7.2 Whole circuit
 
-The `cmstep` testbench of `signoff/bobrec.toml` simulates the whole circuit with `build/extracted/ota_core.merged.spice`. It was run with `signoff sim signoff/bobrec.toml cmstep --corner typical --samples 0` after `make -s cosim layout extracted`, in a copy of the tree for each cut, and once with `--schematic` added. The table gives its figures in mV, r0 for the 0.5 pF range and r1 for the 2 pF range.
+The `settle` testbench of `signoff/bobrec.toml` simulates the whole circuit with `build/extracted/ota_core.merged.spice`. It was run with `signoff sim signoff/bobrec.toml settle --corner typical --samples 0` after `make -s cosim extracted`, and on a configuration without the extracted core (the schematics). The table gives its figures at the typical corner.
 
-| netlist | icm_rest_r0_mv | icm_fs_r0_mv | icm_rest_r1_mv | icm_fs_r1_mv | ocm_phase_swing_r0_mv | ocm_phase_swing_r1_mv |
+| netlist | range0_ns | range1_ns | range0_error_40ns_pct | range1_error_40ns_pct | range0_icm_40ns_mv | range1_icm_40ns_mv |
 |---|---|---|---|---|---|---|
-| schematics | -0.92 | 0.41 | -0.59 | -0.79 | -0.86 | -0.38 |
-| extracted, commit 37818fb | 5.80 | 3.27 | 2.20 | 2.53 | 0.03 | 0.78 |
-| extracted, commit 1d312ab | 1.55 | -0.30 | -1.23 | -0.61 | 0.18 | 0.88 |
-| extracted, commit 1cbc4e3 | 1.56 | -0.32 | -1.24 | -0.62 | 0.18 | 0.88 |
-| extracted, commit ad8c34f | 1.70 | -0.24 | -1.15 | -0.51 | 0.17 | 0.88 |
-| extracted, commit 230f92b | 1.70 | -0.24 | -1.15 | -0.51 | 0.17 | 0.88 |
-| extracted, commit 3a23bbf | 1.44 | 0.09 | -0.79 | -0.74 | 0.29 | 0.96 |
-| extracted, commit ad8c34f, no `icmfb` wiring | -1.09 | 0.31 | -0.50 | -0.63 | -0.27 | 0.38 |
+| schematics | 21.73 | 25.71 | 0.0119 | 0.0036 | -1.11 | -2.05 |
+| extracted, commit eaf90f3 (first cut) | 22.49 | 25.23 | 0.0118 | 0.0043 | -4.23 | -2.57 |
+| extracted, commit fa39c5b | 22.49 | 25.28 | 0.0114 | 0.0043 | -3.20 | -2.06 |
+| extracted, commit a9cb8a4 | 22.50 | 25.30 | 0.0114 | 0.0043 | -3.17 | -2.04 |
+| commit fa39c5b without the wiring of `icmfb` | 22.47 | 25.38 | 0.0114 | 0.0046 | -1.93 | -0.79 |
+| commit fa39c5b without the wiring of Q, CS, X, XB, VL, PA and VR | 22.47 | 25.46 | 0.0114 | 0.0044 | -1.71 | -0.64 |
+| commit fa39c5b without the wiring of Q, CS, X, XB and VL | 22.48 | 25.41 | 0.0113 | 0.0044 | -2.11 | -1.03 |
+| commit fa39c5b without the wiring of PA | 22.48 | 25.31 | 0.0114 | 0.0043 | -3.12 | -1.89 |
 
-Commit 1d312ab holds the sense group, the hold capacitors under their switches, the load heads on the right, the mirrored sampling group and the integrator drains moved away from the gate columns. Commit 1cbc4e3 puts the HS and HR gate columns side by side, commit ad8c34f adds the stubs to the partner lines, commit 230f92b ends the supply lines of the group at its last bridge, and commit 3a23bbf spaces the lines of the group by one empty slot. On the present cut three of the four figures are within 1 mV, and icm_rest_r0_mv is 1.44 mV, 2.4 mV above the schematic. The last row comes from a copy of the deck of commit ad8c34f with every extracted capacitor on an `icmfb` net taken out by hand, which brought all four figures back to within 0.3 mV of the schematic, so the remainder comes from the wiring of `icmfb`. It does not come from the balance of PAS and PAR. With only their capacitors taken out the same way, icm_rest_r0_mv rose from 1.70 mV to 2.87 mV, while icm_rest_r1_mv moved from -1.15 mV to -0.54 mV. The figure at rest in the 0.5 pF range follows the dynamics of the correction (the load on HS, HR, VL and VIC), and which of those nets sets it was not found.
+Both settling times on the present cut are within 0.8 ns of the schematic and far inside the 40 ns budget. The summing nodes' common mode 40 ns into the sample differs from the schematic by -2.1 mV in the 0.5 pF range and by less than 0.1 mV in the 2 pF range. The last four rows come from copies of the merged netlist with every extracted capacitor on the nets named taken out by hand. Without the wiring of `icmfb` both common-mode figures rise by 1.3 mV, so the remaining distance from the schematic comes from the extracted amplifier and devices, and in the 2 pF range the two effects cancel by chance. About 1.1 mV of the rise is carried by the wiring of the sampler and integrator nodes (Q, CS, X, XB and VL) and 0.1 mV to 0.2 mV by PA. Which of the five nodes sets it was not traced.
 
 ## 8 Design failures
+
+**Strips of a 0.13 um switch too close.** The first cut for the present netlist failed DRC on Metal2 and Metal3 spacing (M2.b, M3.b) at XMFP, a single 1 um finger at l = 0.13 um. It took one column on each strip, as the 1 um devices of the earlier netlist did, but its strips are only 0.51 um apart. A device now takes columns on its strips only where the pitch leaves 0.6 um, and XMFP has its strips drawn out.
+
+**VIC beside INP.** The first cut took VIC down on one column left of the centre line, next to the INP column, and put INP between VBP and a VSS line but INN between VBP and PT. INP carried 2.57 fF to VIC against 1.59 fF on INN, and 48.9 fF in total against 47.1 fF, so every VIC step put a differential charge on the summing nodes. VIC now comes down on two columns, one on either side of the inputs, VBP on the centre line between them, and INN has a VSS line on its far side. That gave 3.53 fF and 3.43 fF to VIC and 49.6 fF and 49.4 fF in total.
+
+**Follower gates with unequal neighbours.** With the pair's columns drawn as for the earlier followers (the VH gate columns beside the drain columns, the VLH gate column between two VIC columns) and the top plate column of XCVH beside the LM column of the gate switches, VH carried 29.8 fF with 1.9 fF to LM and 1.6 fF to DR, and VLH 31.8 fF with 4.2 fF to VIC. The pair's columns now alternate gate, drain and source columns, and the capacitor columns stand just beyond the pair, which gave 27.0 fF and 27.4 fF in total and 3.5 fF and 3.7 fF to VIC.
+
+**Gate columns beside the strips of the switches.** The gate column of each 0.13 um switch stood one pitch (0.62 um) from its nearer strip column and ran beside it up to the clock's line. Q carried 1.62 fF to PH1 and 1.56 fF to PHS, CS 1.39 fF to PHSB and 1.35 fF to PHU, X 1.45 fF to RST and VR 0.78 fF to PH1B, several times the overlap of the switches themselves. A trial with the clocks next to the rows and the quiet groups at the far side of the channels shortened the gate columns but lengthened the columns of every held node. It halved some of those figures, raised others (X to RST 2.04 fF) and added 4 fF to 10 fF to VR and X in total, so it was dropped. The gate column now stands two pitches out, which brought every one of those figures to 0.7 fF or less at a cost of 1243 um2 of cell area (25276 um2 to 26519 um2).
+
+**Capacitor columns through the follower pair.** The top plate column of XCC (Q) found its first free place between a VLH gate column and the DL drain column of the pair, and the one of XCHA (X) beside the DR column of XMSR. Q carried 1.50 fF to DL and X 0.88 fF to DR. A column of a held node now keeps two pitches from every column of a net that switches or swings, which gave 0.09 fF and 0.30 fF.
 
 **VBP shorted to VCMFB.** LVS found the two ports on one net. The gate bars were drawn one per gate net in each row, so the bar of ML5 and ML6, which then sat at both ends of the lower source row, ran over the VCMFB pads of M9 and M10. The bars are now drawn for each run of units with the same gate net on one side.
 
@@ -217,8 +237,6 @@ Commit 1d312ab holds the sense group, the hold capacitors under their switches, 
 
 **Metal2 area at the capacitor columns.** The first cut of `sc_cmfb` failed DRC on Metal2 area (M2.d) at nine places in the capacitor rows. The column of each plate placed a Via2 at the plate as well as at its channel line, which left a Via2 with nothing but its own Metal2 under the capacitors. The columns now place a Via2 at the channel line only and meet the plate through Via3 and Via4.
 
-**Stalled extraction of the first icmfb cut.** The first cut of `icmfb`, drawn for an earlier netlist, failed DRC on Metal3 and Via2 spacing, and Magic's extraction for LVS was still running after five minutes and was stopped. That cut was replaced before its cause was found. Its later cuts extract in about two seconds.
-
 **Via2 without Metal2.** The VIC and CH via stacks failed DRC on Metal2 area (M2.d) and Metal3 area (M3.d), because their columns were drawn through the generic landing, which puts a Via2 at the stack, and because one column stopped short of its stack. A column that ends at a Metal5 stack now carries no Via2 there and reaches 0.25 um past the stack.
 
 **Columns of the two rows side by side.** With one channel for both `icmfb` rows, a column going up from the lower row and one going down from the upper row met at the lines of the nets that both rows use (M3.b). Each row now has a channel of its own, a net used by both is bridged beyond the right end of the rows, and the script prints any two columns of different nets closer than the spacing rule.
@@ -229,22 +247,8 @@ Commit 1d312ab holds the sense group, the hold capacitors under their switches, 
 
 **Resistor sizes read as nets.** The resistors have three terminals in the netlist, and the first cut read the bulk net as the width. The generator failed inside Magic and left the rest of the cell drawn apart from its wiring. Widths and lengths of resistors are now read by name.
 
-**HS and HR on VSS.** LVS found the sampled nodes on VSS. The VSS column of the load resistors ran up through the switch group 0.35 um from a column of one sampled node. The columns of the resistors and hold capacitors are now moved sideways until they clear every column already drawn.
-
 **Top plate straps of the small hold capacitors.** CHS and CHR failed MIM.e and TM1.b, because their TopMetal1 strap crossed the MIM edge 0.38 um from its corner and turned 0.44 um above it. The strap now stays 0.6 um inside the corner, and the stacks sit 2.3 um above the MIM.
 
 **Input tabs drawn away from the columns.** LVS found the bottom plates of CICP and CICN off INP and INN, because each Metal5 tab ended 0.25 um short of its input column on the outer side. The tabs now run past the column towards the centre line.
 
-**Operating point at the fast corner.** The dc_gain row gave no value at the fast corner on the first full run, with gmin and source stepping failing. Taking the ten resistor body nodes out of the deck made it converge, so the configuration now starts the operating point from gmin stepping, as section 6 says.
-
-**Coupling between the preamplifier outputs.** The first full extraction gave 27.7 fF from PAS to PAR and 13.8 fF from HS to HR, because their lines were neighbours in both channels and their bridges neighbours at the right end. Putting a supply line between them cut the coupling to 3.6 fF and 4.6 fF, but left PAS at 50 fF and PAR at 62 fF, since PAR then ran beside VDD and VSS over the width of both channels. PAS and PAR now have short lines (PT, TAILF, DIO, VICR, VF) as neighbours, and CHS sits beside CHR, which gave 32 fF and 36 fF on PAS and PAR, 35 fF and 34 fF on HS and HR, and 6.0 fF and 5.0 fF between them.
-
 **Sense switch column beside the output.** With the wider sense switches the BOTBN column of SB1N first stood 0.65 um from the OUTN column and ran beside it through both switch rows. The extraction gave 73.5 fF on OUTN against 70.7 fF on OUTP and 4.7 fF from OUTN to BOTBN against 2.6 fF from OUTP to BOTBP. The group was moved 0.7 um to the left, which gave 72.2 fF and 71.0 fF and 2.9 fF from OUTN to BOTBN without changing the cell outline.
-
-**Unequal coupling of the sense pairs.** On the whole circuit the extracted core settled the summing nodes' common mode 2.2 mV to 5.8 mV above VCMI at the typical corner in `cmstep`, against -0.9 mV to +0.4 mV on the schematics. HR had 13.8 fF to VL against 4.2 fF on HS, because the HR line lay beside the VL line in both channels and the HR bridge between the HS and VL bridges. PAR saw 6.1 fF of DIO and 3.9 fF of VF as its channel neighbours, and PAS saw 4.6 fF of VICR. CHS stood with its columns beside the VDD well of the hold switch and CHR beside the DR and DL columns. The sense nodes now lie in a group between alternating VSS and VDD lines with their bridges in the same order, CHS and CHR sit under their own switches, the load heads leave on the right and the sampling switches form a mirrored group of their own, which brought the figures to -1.2 mV to +1.6 mV.
-
-**Sense columns of unequal length.** After that cut HS still had 1.42 fF to PHSB against 1.20 fF on HR. HS lies two lines further from the lower row than HR, so every HS column ran 1.24 um further beside the PHSB gate columns. Each column of a sense node now runs on without a via to the line of its partner, which gave 1.41 fF on both.
-
-**Gate columns beside the drains.** The integrator's gate columns ran 0.62 um from the drain columns of their own devices, which gave HS 1.5 fF to VL and HR 2.0 fF to DIO. The drains now take the strip away from the gate column, and XMRP and XMSN are drawn mirrored, so the gate columns have TAIL and each other as neighbours.
-
-**Load of the sense group.** With the nine lines of the sense group at the 0.62 um pitch of the channels, the supply lines on both sides raised PAS and PAR to 54.5 fF and HS and HR to 42 fF, and `cmstep` gave -1.2 mV to +1.7 mV. An empty slot between neighbouring lines of the group cut them to 33 fF and 28 fF to 29 fF and gave -0.8 mV to +1.4 mV, at the cost of 9.9 um of cell height.
