@@ -132,7 +132,7 @@ The table gives each check with its result.
 |---|---|
 | drc, kit's KLayout deck | no violation |
 | lvs | 100 devices and 23 ports match |
-| pex | 1569 fF of wiring capacitance, no resistors |
+| pex | 1570 fF of wiring capacitance, no resistors |
 | dc_gain (ota_ac on the extracted netlist) | 70.18 dB at slow, the lowest of four values from 70.18 to 72.81 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
