@@ -15,8 +15,9 @@ Bobrec clock generator, phase timing under switch loads
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-* CLK rises at 10, 110 and 210 ns. EN falls during the second phi1, so the
-* third strobe must stay low.
+* CLK rises at 10, 110, 210 and 310 ns. EN falls during the second phi1, so
+* the third strobe must stay low, and the transfer pulse comes only in the
+* third phi1, after the first amplification phase with EN low.
 VDD   vdd   0  {vdd}
 VCLK  clks  0  pulse(0 {vdd} 10n 0.5n 0.5n 49.5n 100n)
 RCLK  clks  clk  50
@@ -60,7 +61,7 @@ CWPHUB   phub  0  10f
 
 .control
 save v(clk) v(ph1e) v(ph1) v(ph1b) v(ph2) v(ph2b) v(strb) v(phs) v(phu)
-tran 0.01n 300n
+tran 0.01n 320n
 let vh = 0.5*@vdd[dc]
 let vlo = 0.1*@vdd[dc]
 let vhi = 0.9*@vdd[dc]
@@ -98,16 +99,20 @@ meas tran tf1b  when v(ph1)=vlo fall=2
 * correction sample and transfer, second cycle
 meas tran tqr   when v(phs)=vh  rise=2
 meas tran tqf   when v(phs)=vh  fall=2
-meas tran tur   when v(phu)=vh  rise=2
-meas tran tuf   when v(phu)=vh  fall=2
+meas tran tur   when v(phu)=vh  rise=1
+meas tran tuf   when v(phu)=vh  fall=1
+meas tran tp1er3 when v(ph1e)=vh rise=3
 meas tran tsq   when v(phs)=vlo fall=2
-meas tran tp1ea when v(ph1e)=vhi fall=2
-meas tran tuhi  when v(phu)=vlo fall=2
+meas tran tp1ea when v(ph1e)=vhi fall=4
+meas tran tuhi  when v(phu)=vlo fall=1
 meas tran tp2lo2 when v(ph2)=vlo rise=2
 meas tran tqlo  when v(phs)=vlo rise=2
 
 * third cycle, EN low
 meas tran strbmax max v(strb) from=205n to=300n
+
+* no transfer after the first two amplification phases, EN high
+meas tran phumax max v(phu) from=0n to=205n
 
 let ph1e_fall_ns   = (tp1ef - tcr)*1e9
 let ph1_fall_ns    = (tp1f - tcr)*1e9
@@ -131,11 +136,12 @@ let ph2_rise_edge_ns = (tr2b - tr2a)*1e9
 let ph1_rise_edge_ns = (tr1b - tr1a)*1e9
 let ph1_fall_edge_ns = (tf1b - tf1a)*1e9
 let strb_gated_v = strbmax
+let phu_gated_v = phumax
 let phs_open_ns    = (tqr - tcr)*1e9
 let phs_close_ns   = (tqf - tcr)*1e9
 let phs_lead_ns    = (tsr - tqf)*1e9
 let phs_after_ph2_ns = (tqlo - tp2lo2)*1e9
-let phu_delay_ns   = (tur - tp1er)*1e9
+let phu_delay_ns   = (tur - tp1er3)*1e9
 let phu_width_ns   = (tuf - tur)*1e9
 let phu_lead_ph1e_ns = (tp1ea - tuhi)*1e9
 
@@ -157,6 +163,7 @@ echo "ph2_rise_edge_ns = $&ph2_rise_edge_ns"
 echo "ph1_rise_edge_ns = $&ph1_rise_edge_ns"
 echo "ph1_fall_edge_ns = $&ph1_fall_edge_ns"
 echo "strb_gated_v = $&strb_gated_v"
+echo "phu_gated_v = $&phu_gated_v"
 echo "phs_open_ns = $&phs_open_ns"
 echo "phs_close_ns = $&phs_close_ns"
 echo "phs_lead_ns = $&phs_lead_ns"

@@ -124,11 +124,28 @@ XCU    UD    VSS   cap_cmim w=13u l=13u                         $ 0.25 pF
 XMU2N  UDB   UD    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
 XMU2P  UDB   UD    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 
-* PHUB = NAND(PH1E, UDB)
-XMU3N  UX    PH1E  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
-XMU4N  PHUB  UDB   UX    VSS  sg13_lv_nmos w=1u   l=0.13u
+* EN latched while CLK is high and held through phi1. A search cycle tries
+* its bit with the INN side one DAC code low, which moves the summing nodes'
+* common mode by one unit, so the transfer after such a cycle is skipped.
+* EN itself changes early in phi1, inside the pulse.
+XML1P  LS1   EN    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XML2P  ENLB  CKB   LS1   VDD  sg13_lv_pmos w=1u   l=0.13u
+XML2N  ENLB  CK    LS2   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XML1N  LS2   EN    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XML3N  ENL   ENLB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XML3P  ENL   ENLB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XML4P  LS3   ENL   VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u           $ keeper
+XML5P  ENLB  CK    LS3   VDD  sg13_lv_pmos w=0.5u l=0.13u
+XML5N  ENLB  CKB   LS4   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XML4N  LS4   ENL   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+
+* PHUB = NAND(PH1E, UDB, ENLB)
+XMU3N  UX    PH1E  VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u
+XMU6N  UY    ENLB  UX    VSS  sg13_lv_nmos w=1.5u l=0.13u
+XMU4N  PHUB  UDB   UY    VSS  sg13_lv_nmos w=1.5u l=0.13u
 XMU3P  PHUB  PH1E  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 XMU4P  PHUB  UDB   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XMU6P  PHUB  ENLB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 XMU5N  PHU   PHUB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
 XMU5P  PHU   PHUB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 
