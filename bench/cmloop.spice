@@ -29,8 +29,8 @@ VEXCS  VEXCS VSS   0.6
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC CMFBG rfc_ota
+Xbias  VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VCMR CMFBG rfc_ota
 Xcmfb  VDD VSS OUTP OUTN VCMO VBCM CMFBS VSS VDD VDD VSS VSS VDD sc_cmfb
 Xicm   VDD VSS INP INN VCMI VICR VBP VSS VDD VDD VSS VSS VDD VDD icmfb
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback

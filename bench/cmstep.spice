@@ -79,8 +79,8 @@ XMR2P    RSTB  RST    VDD  VDD  sg13_lv_pmos w=2u   l=0.13u
 * Blocks
 * ----------------------------------------------------------------------------
 * DAC at its reset code 100000, strobe enabled
-Xbias    VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore    VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B
+Xbias    VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore    VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VCMI VICR PH1 PH1B
 +        PH2 PH2B PHS PHSB PHH PHHB RST RSTB LREADY ota_core
 Xfb      VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B RNG RNGB
 +        feedback

@@ -36,9 +36,9 @@ VEXCS  VEXCS VSS   DC 0.6 AC 1
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR VSS VDD VDD VSS
-+ VDD VSS VSS VDD VSS VDD VDD ota_core
+Xbias  VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VCMI VICR VSS VDD
++ VDD VSS VDD VSS VSS VDD VSS VDD VDD ota_core
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD

@@ -15,6 +15,8 @@ VDD    VDD   0     {vdd}
 VSS    VSS   0     0
 IREF   VDD   IREF  20u
 RIREF  VDD   IREF  1meg
+VEXCS  VEXCS 0     0.6
+REXC   VEXCS VEXC  1
 
 * ----------------------------------------------------------------------------
 * Phi2 state
@@ -36,9 +38,9 @@ VRDY   LREADY 0    {vdd}
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B PH2 PH2B
-+ PHS PHSB PHH PHHB RST RSTB LREADY ota_core
+Xbias  VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VCMI VICR PH1 PH1B
++ PH2 PH2B PHS PHSB PHH PHHB RST RSTB LREADY ota_core
 
 * 0.5 pF next stage and about 30 fF of comparator gates
 CLP    OUTP  0  0.53p

@@ -10,9 +10,9 @@
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-Xbias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B
-+     PH2 PH2B PHS PHSB PHH PHHB RST LRSTN LREADY ota_core
+Xbias VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VCMI VICR
++     PH1 PH1B PH2 PH2B PHS PHSB PHH PHHB RST LRSTN LREADY ota_core
 Xfb   VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B RNG RNGB feedback
 Xexc  VDD VSS VEXC ROT EXC EXCB INP INN PH1 PH1B PH2 PH2B excitation
 Xdac  VDD VSS INP INN EXC EXCB D5 D4 D3 D2 D1 D0 D5B D4B D3B D2B D1B D0B capdac

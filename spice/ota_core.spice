@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * ota_core.spice    RFC amplifier with its output and input common-mode loops
 * ----------------------------------------------------------------------------
-.subckt ota_core VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR
-+ PH1 PH1B PH2 PH2B PHS PHSB PHH PHHB RST RSTB LREADY
-Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VCMFB rfc_ota
+.subckt ota_core VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VCMI
++ VICR PH1 PH1B PH2 PH2B PHS PHSB PHH PHHB RST RSTB LREADY
+Xota   VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VCMR VCMFB rfc_ota
 Xcmfb  VDD VSS OUTP OUTN VCMO VBCM VCMFB PH1 PH1B PH2 PH2B RST RSTB sc_cmfb
 Xicm   VDD VSS INP INN VCMI VICR VBP PH1 PH1B PHS PHSB PHH PHHB LREADY
 +      icmfb

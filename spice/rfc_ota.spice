@@ -5,7 +5,7 @@
 * diodes of the 1:3 mirrors, whose outputs sink from the opposite folding node.
 * The input wells are tied to the common source to lower |Vt| at the cold
 * corner, where VCMI leaves the tail little headroom.
-.subckt rfc_ota VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VCMFB
+.subckt rfc_ota VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VCMR VCMFB
 
 * ----------------------------------------------------------------------------
 * Tail and input halves
@@ -37,8 +37,33 @@ XM5    OUTN   BOOSTN FOLDN  VSS   sg13_lv_nmos w=36u  l=0.7u  ng=9
 XM6    OUTP   BOOSTP FOLDP  VSS   sg13_lv_nmos w=36u  l=0.7u  ng=9
 XM7    OUTN   VBPC   UPN    VDD   sg13_lv_pmos w=144u l=1u    ng=36   $ 9x the bias replica
 XM8    OUTP   VBPC   UPP    VDD   sg13_lv_pmos w=144u l=1u    ng=36
-XM9    UPN    VCMFB  VDD    VDD   sg13_lv_pmos w=40u  l=0.35u ng=20   $ 8x the bias replica
-XM10   UPP    VCMFB  VDD    VDD   sg13_lv_pmos w=40u  l=0.35u ng=20
+XM9    UPN    VG     VDD    VDD   sg13_lv_pmos w=40u  l=0.35u ng=16   $ 8x the bias replica, same fingers
+XM10   UPP    VG     VDD    VDD   sg13_lv_pmos w=40u  l=0.35u ng=16
+
+* ----------------------------------------------------------------------------
+* Common-mode control
+* ----------------------------------------------------------------------------
+* VCMFB steers a tail referenced to VSS against VCMR, and the VCMR side's
+* current is mirrored 1:8 into M9 and M10. A supply step then moves only the
+* diode's gate, which follows VDD. With M9 and M10 on VCMFB itself the
+* floating node had to move by the whole step, and the output common mode
+* with it. A rising VCMFB takes current from the diode, so the loop keeps its
+* sign. VBT comes from the replica in bias, which sets the tail so that the
+* pair balances where M9 and M10 carry what the folding nodes need. When a
+* supply step changes that need through the output resistance of M0 and the
+* pair, VBT takes it up and VCMFB stays on VBCM. Noise of the pair, tail and
+* diode is common to M9 and M10 and stays out of the differential output.
+XMCD   VG     VG     VDD    VDD   sg13_lv_pmos w=5u   l=0.35u ng=8    $ M9 / 8
+XMCR   VG     VCMR   CTAIL  VSS   sg13_lv_nmos w=8u   l=0.5u  ng=8
+XMCC   VDD    VCMFB  CTAIL  VSS   sg13_lv_nmos w=8u   l=0.5u  ng=8
+XMCT   CTAIL  VBT    VSS    VSS   sg13_lv_nmos w=16u  l=1u    ng=8    $ 8x the bias replica
+
+* The mirror pole at VG lies near 150 MHz, too close to the loop's
+* crossover. XCC behind XRZ lowers the loop gain at low frequency and
+* returns it above about 30 MHz, which leads the phase by some 15 degrees
+* and keeps the crossover of the 2 pF range above 25 MHz.
+XCC    CZ     VSS    cap_cmim w=16.3u l=16.3u                         $ 0.4 pF
+XRZ    VCMFB  CZ     VSS   rppd w=0.5u l=23.4u b=0                    $ 12 kohm
 
 * ----------------------------------------------------------------------------
 * Gain boosting of M5 and M6

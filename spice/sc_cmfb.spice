@@ -36,7 +36,10 @@ XSA1NP  BOTAP  PH2   OUTP   VSS  sg13_lv_nmos w=2u  l=0.5u
 XSA1PP  BOTAP  PH2B  OUTP   VDD  sg13_lv_pmos w=10u l=0.5u ng=2
 XSA1NN  BOTAN  PH2   OUTN   VSS  sg13_lv_nmos w=2u  l=0.5u
 XSA1PN  BOTAN  PH2B  OUTN   VDD  sg13_lv_pmos w=10u l=0.5u ng=2
-XSA2N   TOPA   PH2   VCMFB  VSS  sg13_lv_nmos w=4u l=0.5u
+* The NMOS of each top switch is short, because its channel sits on the
+* control node with its gate at VDD, and at 0.5 um it carried most of the
+* charge that a supply step put on VCMFB.
+XSA2N   TOPA   PH2   VCMFB  VSS  sg13_lv_nmos w=4u l=0.13u
 XSA2P   TOPA   PH2B  VCMFB  VDD  sg13_lv_pmos w=4u l=0.5u
 
 * ----------------------------------------------------------------------------
@@ -56,7 +59,7 @@ XSB1NP  BOTBP  PH1   OUTP   VSS  sg13_lv_nmos w=2u  l=0.5u
 XSB1PP  BOTBP  PH1B  OUTP   VDD  sg13_lv_pmos w=10u l=0.5u ng=2
 XSB1NN  BOTBN  PH1   OUTN   VSS  sg13_lv_nmos w=2u  l=0.5u
 XSB1PN  BOTBN  PH1B  OUTN   VDD  sg13_lv_pmos w=10u l=0.5u ng=2
-XSB2N   TOPB   PH1   VCMFB  VSS  sg13_lv_nmos w=4u l=0.5u
+XSB2N   TOPB   PH1   VCMFB  VSS  sg13_lv_nmos w=4u l=0.13u
 XSB2P   TOPB   PH1B  VCMFB  VDD  sg13_lv_pmos w=4u l=0.5u
 
 * ----------------------------------------------------------------------------
