@@ -67,9 +67,12 @@ The other rows of the brief's list are given in the next table.
 | `loop` pm_range0_deg, pm_range1_deg | 85.7, 82.5 | 86.0, 82.2 | 87.2, 82.5 | 85.2, 82.6 | 55 |
 | `noise` out_uv | 504.9 | 535.4 | 441.8 | 475.1 | 540 |
 | `settle` range0_ns, range1_ns | 21.7, 27.9 | 26.6, 38.3 | 19.8, 31.1 | 18.5, 19.9 | 40 |
-| `startup` ready_us, vocm_error_mv | 2.62, 1.42 | | | | 5, 50 |
+| `convert` ratio_error_pct | 0.232 | 0.377 | 0.265 | 0.260 | 1 |
+| `convert` power_mw | 1.198 | 1.077 | 1.074 | 1.344 | 1.3 at typical |
+| `startup` ready_us | 2.62 | 2.57 | 2.57 | 2.66 | 5 |
+| `startup` vocm_error_mv | 1.42 | 5.71 | 4.11 | 5.96 | 50 |
 
-The noise at the slow corner equals that of the tree before the change on the schematic (535.75 uV). The common-mode crossover is 58 MHz in the 0.5 pF range and 25 MHz in the 2 pF range at the typical corner, against 68 MHz and 31 MHz before.
+The noise at the slow corner equals that of the tree before the change on the schematic (535.75 uV). The supply power at the typical corner is 1.198 mW, against 1.166 mW for the first cut of this work (fixed tail, plain 0.2 pF on VCMFB) and 1.151 mW for the drawn core before, which leaves 0.10 mW for the input correction. `cmstep` at the typical corner puts the move of the output common mode with full swing against phi1 at -0.58 mV in the 0.5 pF range and 0.03 mV in the 2 pF range (budgets 1 mV and 0.4 mV), and the error 40 ns into phi2 at 0.006 % and -0.013 %. `cmreset` at the typical corner leaves the output common mode 3.0 mV from VCMO and 0.80 mV from its final value at cycle 6, against 0.33 mV in the note on the CMFB reset, because XCC slows the refresh's convergence. The common-mode crossover is 58 MHz in the 0.5 pF range and 25 MHz in the 2 pF range at the typical corner, against 68 MHz and 31 MHz before.
 
 ## 5 Failures
 
