@@ -58,7 +58,7 @@ Every figure below is from the schematic with nominal devices (`signoff sim buil
 | full scale, phi1, 2 pF range | 0.42 | 0.48 | 1.24 | 0.41 | 0.4 |
 | balanced, 0.5 pF range | 0.0015 | 0.0033 | 0.0024 | 0.0015 | 0.1 |
 
-The other rows of the brief's list are given in the next table.
+The next table gives the figures of the other testbenches.
 
 | figure | typical | slow | cold | fast | limit |
 |---|---|---|---|---|---|
