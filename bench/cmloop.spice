@@ -53,11 +53,13 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC CMFBG  1G
-* The input correction's integrator closes on itself, so VL sits at zero
-* correction, and the follower gates take their held levels.
+* The input correction's held nodes at their levels of the end of phi1,
+* with its integrator closed on itself
+LVR    Xicm.VR   VCMI           1G
+LQ     Xicm.Q    VICR           1G
 LVL    Xicm.X    Xicm.VL  1G
 LVH    Xicm.VLH  Xicm.VL  1G
-LRH    Xicm.VH   VICR         1G
+LRH    Xicm.VH   VICR           1G
 .ends phi2net
 
 * ----------------------------------------------------------------------------

@@ -51,11 +51,13 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OAP) + V(OAN))/2 - V(VCMO)'
 LCM    SERVOC Xcore.VCMFB  1G
-* The input correction's integrator closes on itself, so VL sits at zero
-* correction, and the follower gates take their held levels.
+* The input correction's held nodes at their levels of the end of phi1,
+* with its integrator closed on itself
+LVR    Xcore.Xicm.VR   VCMI           1G
+LQ     Xcore.Xicm.Q    VICR           1G
 LVL    Xcore.Xicm.X    Xcore.Xicm.VL  1G
 LVH    Xcore.Xicm.VLH  Xcore.Xicm.VL  1G
-LRH    Xcore.Xicm.VH   VICR         1G
+LRH    Xcore.Xicm.VH   VICR           1G
 .ends phi2net
 
 * ----------------------------------------------------------------------------
@@ -78,11 +80,6 @@ VIP1   OUTP1  OAP1  DC 0 AC 0.5
 VIN1   OUTN1  OAN1  DC 0 AC 0.5 180
 IIP1   0      OAP1  DC 0 AC 0
 IIN1   0      OAN1  DC 0 AC 0
-
-* The sparse solver found no operating point with the input correction's
-* held nodes, where KLU converges at once. Both gave the same loop gain and
-* phase on the correction before.
-.option klu
 
 .control
 save V(OAP0) V(OAN0) V(OUTP0) V(OUTN0) I(VIP0) I(VIN0)

@@ -59,11 +59,13 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC Xcore.VCMFB  1G
-* The input correction's integrator closes on itself, so VL sits at zero
-* correction, and the follower gates take their held levels.
+* The input correction's held nodes at their levels of the end of phi1,
+* with its integrator closed on itself
+LVR    Xcore.Xicm.VR   VCMI           1G
+LQ     Xcore.Xicm.Q    VICR           1G
 LVL    Xcore.Xicm.X    Xcore.Xicm.VL  1G
 LVH    Xcore.Xicm.VLH  Xcore.Xicm.VL  1G
-LRH    Xcore.Xicm.VH   VICR         1G
+LRH    Xcore.Xicm.VH   VICR           1G
 
 .control
 op
