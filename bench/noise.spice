@@ -36,9 +36,9 @@ VEXCS  VEXCS VSS   DC 0.6 AC 1
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VICR VSS VDD VDD VSS
-+ VDD VSS VSS VDD VSS VDD VDD ota_core
+Xbias  VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VICR VSS VDD
++ VDD VSS VDD VSS VSS VDD VSS VDD VDD ota_core
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN VSS VDD VDD VSS excitation
 Xdac   VDD VSS INP INN EXC EXCB VDD VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD
@@ -59,11 +59,13 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC Xcore.VCMFB  1G
-* The input correction's integrator closes on itself, so VL sits at zero
-* correction, and the follower gates take their held levels.
+* The input correction's held nodes at their levels of the end of phi1,
+* with its integrator closed on itself
+LVR    Xcore.Xicm.VR   VCMI           1G
+LQ     Xcore.Xicm.Q    VICR           1G
 LVL    Xcore.Xicm.X    Xcore.Xicm.VL  1G
 LVH    Xcore.Xicm.VLH  Xcore.Xicm.VL  1G
-LRH    Xcore.Xicm.VH   VICR         1G
+LRH    Xcore.Xicm.VH   VICR           1G
 
 .control
 op

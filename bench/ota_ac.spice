@@ -15,6 +15,8 @@ VDD    VDD   0     {vdd}
 VSS    VSS   0     0
 IREF   VDD   IREF  20u
 RIREF  VDD   IREF  1meg
+VEXCS  VEXCS 0     0.6
+REXC   VEXCS VEXC  1
 
 * ----------------------------------------------------------------------------
 * Phi2 state
@@ -36,9 +38,9 @@ VRDY   LREADY 0    {vdd}
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VICR PH1 PH1B PH2 PH2B
-+ PHS PHSB PHH PHHB RST RSTB LREADY ota_core
+Xbias  VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VICR PH1 PH1B
++ PH2 PH2B PHS PHSB PHU PHUB RST RSTB LREADY ota_core
 
 * 0.5 pF next stage and about 30 fF of comparator gates
 CLP    OUTP  0  0.53p
@@ -57,8 +59,10 @@ LSN    SERVON  INN  1G
 ECM    SERVOC  0  VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC  Xcore.VCMFB  1G
 
-* The input correction's integrator closes on itself, so VL sits at zero
-* correction, and the follower gates take their held levels.
+* The input correction's held nodes at their levels of the end of phi1,
+* with its integrator closed on itself
+LVR    Xcore.Xicm.VR   VCMI           1G
+LQ     Xcore.Xicm.Q    VICR           1G
 LVL    Xcore.Xicm.X    Xcore.Xicm.VL  1G
 LVH    Xcore.Xicm.VLH  Xcore.Xicm.VL  1G
 LRH    Xcore.Xicm.VH   VICR           1G

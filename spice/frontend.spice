@@ -12,9 +12,9 @@
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-Xbias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VICR PH1 PH1B
-+     PH2 PH2B PHS PHSB PHU PHUB RST LRSTN LREADY ota_core
+Xbias VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VICR
++     PH1 PH1B PH2 PH2B PHS PHSB PHU PHUB RST LRSTN LREADY ota_core
 Xfb   VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B RNG RNGB feedback
 Xexc  VDD VSS VEXC ROT EXC EXCB INP INN PH1 PH1B PH2 PH2B excitation
 Xdac  VDD VSS INP INN EXC EXCB DP5 DP4 DP3 DP2 DP1 DP0 DP5B DP4B DP3B DP2B DP1B
