@@ -549,29 +549,52 @@ foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
 }
 
 # ----------------------------------------------------------------------------
-# PMOS sources M9 M10
+# PMOS sources M9 M10 and the diode MCD
 # ----------------------------------------------------------------------------
-# Two rows, M9 M10 over M10 M9, each device split into equal units. The
-# VDD track runs on to the VDD columns.
+# Two rows, M9 MCD M10 over M10 MCD M9, each device split into equal units,
+# so that the diode sits between the devices it sets. All three share one
+# gate bar (VG) in each row. The diode's fingers are narrower, so its drain
+# strips reach the gate bar on Metal1 past its drawn-out gate pads. The VDD
+# track runs on to the VDD columns.
 set source_w      40.0
 set source_l      0.35
-set source_ng     20
+set source_ng     16
 set source_units  2
 set source_unit_nf [fingers $source_ng $source_units]
 set source_finger  [expr {$source_w / $source_ng}]
+set diode_w       5.0
+set diode_l       0.35
+set diode_ng      8
+set diode_unit_nf [fingers $diode_ng $source_units]
+set diode_finger  [expr {$diode_w / $diode_ng}]
 set source_tracks {UPN {0.62} VDD {0} UPP {-0.62}}
 
-foreach {row y pattern} [list 1 $y_source1 {9 10} 2 $y_source2 {10 9}] {
+foreach {row y pattern} [list 1 $y_source1 {9 D 10} 2 $y_source2 {10 D 9}] {
     set units {}
     set position 0
     foreach number $pattern {
-        set side [expr {$number == 9 ? "N" : "P"}]
-        lappend units [list XM${number}_$row$position VCMFB UP$side VDD top]
+        if {$number eq "D"} {
+            lappend units [list XMCD_$row VG VG VDD top $diode_l $diode_unit_nf $diode_finger]
+        } else {
+            set side [expr {$number == 9 ? "N" : "P"}]
+            lappend units [list XM${number}_$row$position VG UP$side VDD top]
+        }
         incr position
     }
     set source_span [unit_row sg13_lv_pmos $source_finger $source_l $source_unit_nf $xc $y $units $source_tracks]
     foreach y_track [tracks_of $y $source_tracks VDD] {
         track [expr {$xc - $col_vdd - 0.3}] [expr {$xc + $col_vdd + 0.3}] $y_track
+    }
+
+    # Diode drains up to the gate bar
+    set half_pad [expr {$diode_l / 2.0 - 0.02}]
+    for {set k 1} {$k < $diode_unit_nf} {incr k 2} {
+        set sx [strip_x $xc $diode_l $diode_unit_nf $k]
+        set x1 [expr {[finger_x $xc $diode_l $diode_unit_nf [expr {$k - 1}]] - $half_pad}]
+        set x2 [expr {[finger_x $xc $diode_l $diode_unit_nf $k] + $half_pad}]
+        rect m1 [expr {$sx - $strip_half}] [expr {$y + [strip_end $diode_finger] - 0.2}] \
+                [expr {$sx + $strip_half}] [expr {$y + [pad_in $diode_finger] + 0.1}]
+        rect m1 $x1 [expr {$y + [pad_in $diode_finger]}] $x2 [expr {$y + [bar_out $source_finger]}]
     }
 }
 
@@ -700,7 +723,9 @@ bar_stack $x_vbp [bar_y $y_tail top $tail_finger]
 set x_vbpc  [expr {$xc - $col_vbpc}]
 set x_vcmfb [expr {$xc + $col_vbpc}]
 riser $x_vbpc $y_vbpc_line [list [bar_y $y_pcas1 top $pcas_finger] [bar_y $y_pcas2 top $pcas_finger]]
-foreach y [list $y_source1 $y_source2] { bar_stack $x_vcmfb [bar_y $y top $source_finger] }
+set x_vg    $x_vcmfb
+set y_vg_line [expr {$y_vddtop - 0.9}]
+riser $x_vg [list $y_vg_line] [list [bar_y $y_source1 top $source_finger] [bar_y $y_source2 top $source_finger]]
 
 # ----------------------------------------------------------------------------
 # Switched-capacitor CMFB
@@ -719,6 +744,7 @@ set sense_nmos_w    2.0
 set sense_pmos_w    10.0
 set sense_pmos_ng   2
 set transfer_l      0.5
+set transfer_nmos_l 0.13
 set transfer_w      4.0
 set refresh_l       1.0
 set refresh_w       1.0
@@ -728,10 +754,10 @@ set sense_cap_w     8.1
 set refresh_cap_w   11.5
 set cap_gap         3.0
 
-# Sizes of each kind of switch, {l nmos_w nmos_ng pmos_w pmos_ng}
+# Sizes of each kind of switch, {l nmos_w nmos_ng pmos_w pmos_ng ?nmos_l?}
 array set switch_size [list \
     sense    [list $sense_l    $sense_nmos_w 1 $sense_pmos_w $sense_pmos_ng] \
-    transfer [list $transfer_l $transfer_w   1 $transfer_w   1] \
+    transfer [list $transfer_l $transfer_w   1 $transfer_w   1 $transfer_nmos_l] \
     refresh  [list $refresh_l  $refresh_w    1 $refresh_w    1]]
 
 # Groups of switches, each {offset switches} and each switch {name gate
@@ -769,10 +795,11 @@ foreach group $switch_groups {
     foreach switch $switches {
         lassign $switch name gate source drain kind
         lassign $device_name($name) nname pname
-        lassign $switch_size($kind) l nmos_w nmos_nf pmos_w pmos_nf
+        lassign $switch_size($kind) l nmos_w nmos_nf pmos_w pmos_nf nmos_l
+        if {$nmos_l eq ""} { set nmos_l $l }
         set nmos_finger [expr {$nmos_w / $nmos_nf}]
         set pmos_finger [expr {$pmos_w / $pmos_nf}]
-        set slot [expr {max([activ_width $l $nmos_nf], [activ_width $l $pmos_nf])}]
+        set slot [expr {max([activ_width $nmos_l $nmos_nf], [activ_width $l $pmos_nf])}]
 
         # PMOS strips under the NMOS strips, from the left
         set extra [expr {$pmos_nf - $nmos_nf}]
@@ -783,9 +810,9 @@ foreach group $switch_groups {
         set nmos_source [lindex $strip_net $first_strip]
         set nmos_drain  [lindex $strip_net $first_strip+1]
 
-        lappend nmos [list $nname $gate $nmos_drain $nmos_source top $l $nmos_nf $nmos_finger $slot $shift]
+        lappend nmos [list $nname $gate $nmos_drain $nmos_source top $nmos_l $nmos_nf $nmos_finger $slot $shift]
         lappend pmos [list $pname ${gate}B $drain $source bottom $l $pmos_nf $pmos_finger $slot 0]
-        lappend slots [list $slot $l $nmos_nf $pmos_nf $nmos_finger $pmos_finger $shift $first_strip $strip_net]
+        lappend slots [list $slot $l $nmos_nf $pmos_nf $nmos_finger $pmos_finger $shift $first_strip $strip_net $nmos_l]
         set nmos_widest [expr {max($nmos_widest, $nmos_finger)}]
         set pmos_widest [expr {max($pmos_widest, $pmos_finger)}]
     }
@@ -800,7 +827,7 @@ foreach group $switch_groups {
     set index 0
     foreach switch $switches item $slots {
         lassign $switch name gate source drain
-        lassign $item slot l nmos_nf pmos_nf nmos_finger pmos_finger shift first_strip strip_net
+        lassign $item slot l nmos_nf pmos_nf nmos_finger pmos_finger shift first_strip strip_net nmos_l
         set ux [expr {$x_slot + $slot / 2.0}]
         set x_slot [expr {$x_slot + $slot + $switch_gap}]
         for {set k 0} {$k <= $nmos_nf} {incr k} {
@@ -809,6 +836,13 @@ foreach group $switch_groups {
             strip_stack $sx $y_pswitch
             strip_stack $sx $y_nswitch
             to_channel $sx [lindex $strip_net $j] [list $y_pswitch $y_nswitch]
+
+            # A shorter NMOS half reaches the PMOS strip on Metal1
+            set nx [strip_x [expr {$ux + $shift}] $nmos_l $nmos_nf $k]
+            if {abs($nx - $sx) > 0.001} {
+                rect m1 [expr {min($nx, $sx) - $strip_half}] [expr {$y_nswitch - 0.2}] \
+                        [expr {max($nx, $sx) + $strip_half}] [expr {$y_nswitch + 0.2}]
+            }
         }
 
         # PMOS strips beyond the NMOS half to their twin on a Metal2 strap
@@ -843,7 +877,7 @@ foreach group $switch_groups {
         if {$first} {
             set y [bar_y $y_nswitch top $nmos_widest]
             if {$last} {
-                rect m1 [expr {[finger_x [expr {$ux + $shift}] $l $nmos_nf [expr {$nmos_nf - 1}]] + $half_pad}] \
+                rect m1 [expr {[finger_x [expr {$ux + $shift}] $nmos_l $nmos_nf [expr {$nmos_nf - 1}]] + $nmos_l / 2.0 - 0.02}] \
                         [expr {$y_nswitch + [pad_in $nmos_widest]}] \
                         [expr {$right_gap + 0.2}] [expr {$y_nswitch + [bar_out $nmos_widest]}]
             }
@@ -859,7 +893,6 @@ set x_vss_top [expr {$xc + 9.0}]
 riser $x_vss_top [list [lindex [tracks_of $y_mirror $mirror_tracks(P) VSS] 0] $y_ptap_top]
 
 # VCMFB from the source gates
-to_channel $x_vcmfb VCMFB {} [list [bar_y $y_source1 top $source_finger]]
 
 # Capacitors, bottom plates out to the sides beyond the switches and top
 # plates down the middle
@@ -894,6 +927,128 @@ foreach {row size top bottom_n bottom_p drop} [list \
     column $x_drop [channel_y $top] [expr {$y_row + 0.25}]
     set y_row [expr {$y_row + $plate / 2.0 + 2.0}]
 }
+
+# ----------------------------------------------------------------------------
+# Common-mode control MCR MCC MCT and its zero XCC XRZ
+# ----------------------------------------------------------------------------
+# Right of the upper VDD well at the height of the PMOS sources: the pair
+# MCR (VCMR, drain VG) and MCC (VCMFB, drain VDD) in units of half their
+# fingers in the order R C C R, the tail MCT straight below it with its gate
+# pads at the bottom, and a substrate tie. The pair's sources leave its row
+# downwards on a Metal1 comb, which the drains of MCT reach on Metal1, so
+# CTAIL needs no via. VG runs on a Metal2 line above the sources to their
+# gate column, and VCMR joins the two MCR units on a line above the VDD
+# tie. The zero resistor XRZ stands right of the CMFB capacitors with XCC
+# beside it.
+set pair_cm_w   8.0
+set pair_cm_l   0.5
+set pair_cm_ng  8
+set tail_cm_w   16.0
+set tail_cm_l   1.0
+set tail_cm_ng  8
+set zero_cap_w  16.3
+set zero_res_w  0.5
+set zero_res_l  23.4
+set pair_cm_finger [expr {$pair_cm_w / $pair_cm_ng}]
+set tail_cm_finger [expr {$tail_cm_w / $tail_cm_ng}]
+
+set x_cm    [expr {$vdd_right + 0.5 + 3.0 + [activ_width $tail_cm_l $tail_cm_ng] / 2.0}]
+set y_cm    [expr {$y_source2 + 1.0}]
+set y_cmt   [expr {$y_cm - 2.6}]
+set y_cmtie [expr {$y_cmt - 2.5}]
+set pair_cm_nf [fingers $pair_cm_ng 2]
+set unit_cm [activ_width $pair_cm_l $pair_cm_nf]
+set step_cm [expr {$unit_cm + $unit_gap}]
+set x_mcr   [list [expr {$x_cm - 1.5 * $step_cm}] [expr {$x_cm + 1.5 * $step_cm}]]
+foreach ux $x_mcr part {1 2} {
+    unit_row sg13_lv_nmos $pair_cm_finger $pair_cm_l $pair_cm_nf $ux $y_cm \
+        [list [list XMCR_$part VCMR VG CTAIL top]] {VG {0}}
+}
+unit_row sg13_lv_nmos $pair_cm_finger $pair_cm_l $pair_cm_nf $x_cm $y_cm \
+    [list [list XMCC_1 VCMFB VDD CTAIL top] [list XMCC_2 VCMFB VDD CTAIL top]] {VDD {0}}
+set x_mcc   [list [expr {$x_cm - 0.5 * $step_cm}] [expr {$x_cm + 0.5 * $step_cm}]]
+set tail_cm_span [unit_row sg13_lv_nmos $tail_cm_finger $tail_cm_l $tail_cm_ng $x_cm $y_cmt \
+    [list [list XMCT VBT CTAIL VSS bottom]] {VSS {0}}]
+
+# CTAIL comb: pair sources down, tail drains up
+set y_comb [expr {$y_cm - $pair_cm_finger / 2.0 - 0.55}]
+set comb_reach [expr {max(2.0 * $step_cm - $unit_gap / 2.0 - $activ_end, [activ_width $tail_cm_l $tail_cm_ng] / 2.0 - $activ_end) + 0.2}]
+rect m1 [expr {$x_cm - $comb_reach}] [expr {$y_comb - 0.15}] [expr {$x_cm + $comb_reach}] [expr {$y_comb + 0.15}]
+foreach ux [concat $x_mcr $x_mcc] {
+    for {set k 0} {$k <= $pair_cm_nf} {incr k 2} {
+        set sx [strip_x $ux $pair_cm_l $pair_cm_nf $k]
+        rect m1 [expr {$sx - $strip_half}] $y_comb [expr {$sx + $strip_half}] \
+                [expr {$y_cm - [strip_end $pair_cm_finger] + 0.2}]
+    }
+}
+for {set k 1} {$k < $tail_cm_ng} {incr k 2} {
+    set sx [strip_x $x_cm $tail_cm_l $tail_cm_ng $k]
+    rect m1 [expr {$sx - $strip_half}] [expr {$y_cmt + [strip_end $tail_cm_finger] - 0.2}] \
+            [expr {$sx + $strip_half}] $y_comb
+}
+
+# Tie, VSS and VBT
+tie psd psc [expr {[lindex $tail_cm_span 0] - 0.3}] [expr {[lindex $tail_cm_span 1] + 0.3}] $y_cmtie
+track [expr {$x_vss_top - 0.2}] [lindex $tail_cm_span 0] $y_cmtie
+via2 $x_vss_top $y_cmtie
+set x_cm_vss [strip_x $x_cm $tail_cm_l $tail_cm_ng $tail_cm_ng]
+riser $x_cm_vss [list $y_cmt $y_cmtie]
+set x_vbt [finger_x $x_cm $tail_cm_l $tail_cm_ng 1]
+column $x_vbt [expr {$y_cmtie + 0.6}] [expr {[bar_y $y_cmt bottom $tail_cm_finger] + 0.2}]
+bar_stack $x_vbt [bar_y $y_cmt bottom $tail_cm_finger]
+
+# VG to the sources' gate column, VDD to the upper well tie, VCMFB to its
+# channel line, VCMR on a short column
+set y_vcmr_line [expr {$y_vddtop + 0.9}]
+set y_cm_bar [bar_y $y_cm top $pair_cm_finger]
+foreach ux $x_mcr sign {-1 1} {
+    set x_vg_drain [expr {$ux - $sign * 0.9}]
+    riser $x_vg_drain [list $y_cm $y_vg_line]
+    set x_vcmr [expr {$ux + $sign * 0.9}]
+    riser $x_vcmr [list $y_vcmr_line] [list $y_cm_bar]
+}
+track [expr {$x_vg - 0.2}] [expr {$x_vg_drain + 0.2}] $y_vg_line
+track [expr {[lindex $x_mcr 0] - 1.1}] [expr {$x_vcmr + 0.2}] $y_vcmr_line
+set x_cm_vdd [expr {[lindex $x_mcc 0] - 0.9}]
+riser $x_cm_vdd [list $y_cm $y_vddtop]
+track [expr {$vdd_right - 0.5}] [expr {$x_cm_vdd + 0.2}] $y_vddtop
+set x_vcmfb_cm [expr {[lindex $x_mcc 1] + 0.9}]
+to_channel $x_vcmfb_cm VCMFB {} [list $y_cm_bar]
+
+# Zero: XRZ upright beyond the CMFB capacitor columns, XCC to its right with
+# its top plate taken to the resistor's upper end and its bottom plate down
+# to the tie
+set x_rz [expr {$xc + $tab_base + 1.6 + 2.5}]
+set rz_reach [expr {$zero_res_l / 2.0 + 0.24}]
+set y_rz [expr {[channel_y VBCM] + 1.5 + $rz_reach}]
+set cell [magic::gencell_makecell sg13g2::rppd w $zero_res_w l $zero_res_l bar 0 guard 0 doports 0]
+box [um $x_rz] [um $y_rz] [um $x_rz] [um $y_rz]
+getcell $cell child 0 0 parent [um $x_rz] [um $y_rz]
+identify XRZ
+set y_rz_low  [expr {$y_rz - $rz_reach}]
+set y_rz_high [expr {$y_rz + $rz_reach}]
+rect m2 [expr {$x_rz - 0.25}] [expr {$y_rz_low - 0.25}] [expr {$x_rz + 0.25}] [expr {$y_rz_low + 0.25}]
+to_channel $x_rz VCMFB [list $y_rz_low]
+
+set zero_plate [expr {$zero_cap_w + 1.2}]
+set x_zc [expr {$x_rz + 2.0 + $zero_plate / 2.0}]
+set y_stack $y_rz_high
+set y_zc [expr {$y_stack - 2.3 - $zero_cap_w / 2.0}]
+mim XCC $zero_cap_w $x_zc $y_zc
+set x_top [expr {$x_zc - 0.8}]
+set x_bottom [expr {$x_zc + 0.8}]
+rect m6 [expr {$x_top - 0.82}] [expr {$y_zc + $zero_cap_w / 2.0 - 2.0}] [expr {$x_top + 0.82}] [expr {$y_stack + 0.82}]
+rect m5 [expr {$x_top - 0.41}] [expr {$y_stack - 0.41}] [expr {$x_top + 0.41}] [expr {$y_stack + 0.41}]
+rect via5 [expr {$x_top - 0.31}] [expr {$y_stack - 0.31}] [expr {$x_top + 0.31}] [expr {$y_stack + 0.31}]
+stack_m5 $x_top $y_stack
+column $x_top [expr {$y_stack - 0.25}] [expr {$y_stack + 0.25}]
+via2 $x_top $y_stack
+rect m2 [expr {$x_rz - 0.25}] [expr {$y_stack - 0.25}] [expr {$x_top + 0.25}] [expr {$y_stack + 0.25}]
+rect m5 [expr {$x_bottom - 0.3}] $y_zc [expr {$x_bottom + 0.3}] [expr {$y_stack + 0.3}]
+stack_m5 $x_bottom $y_stack
+column $x_bottom [expr {$y_cmtie - 0.2}] [expr {$y_stack + 0.25}]
+via2 $x_bottom $y_cmtie
+track [expr {[lindex $tail_cm_span 1]}] [expr {$x_bottom + 0.2}] $y_cmtie
 
 # ----------------------------------------------------------------------------
 # Input common-mode feedback
@@ -1495,6 +1650,8 @@ foreach net $ports {
 foreach net $icm_ports {
     pin $net metal2 [expr {$x_icm_edge + 0.3}] $port_y($net)
 }
+pin VCMR  metal3 $x_vcmr $y_vcmr_line
+pin VBT   metal3 $x_vbt [expr {$y_cmtie + 0.8}]
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
 pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
 
