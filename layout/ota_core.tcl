@@ -1623,7 +1623,10 @@ foreach channel {upper lower} {
     }
 }
 
-# Channel lines, those of ports out to the left edge
+# Channel lines, those of ports out to the left edge. OUTP and OUTN span the
+# same length, so VCMFB between them sees both alike.
+set outputs [concat $channel_x(OUTP) $channel_x(OUTN)]
+foreach net {OUTP OUTN} { lappend channel_x($net) {*}$outputs }
 set x_edge [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4)}]
 set ports {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM}
 foreach net $channel_nets {
