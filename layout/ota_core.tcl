@@ -1444,8 +1444,8 @@ set icm_spans [concat $span_pre $span_src $span_reset $span_int $span_mir \
 
 # Gate capacitors of the followers under them, mirrored about the pair's
 # centre with their top plate columns just beyond either end of the pair,
-# and the reset capacitor on the right. All three have VSS on their bottom plates, so the columns of
-# the capacitors below may pass under them.
+# and the reset capacitor on the right. All three have VSS on their bottom
+# plates, so the columns of the capacitors below may pass under them.
 set cap_gap   3.0
 set y_mim_top [expr {$y_tie_low - 3.2}]
 set gate_w [part_size $icm XCVH]
