@@ -4,7 +4,7 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS, MIM and poly resistor generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device, then adds EXTBlock over every resistor body, which Magic leaves out. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. In the `rfc_ota` and `sc_cmfb` sections the w, l and ng of each device, as the netlist gives them, are variables at the top of the section, with its number of units where it is split. The `icmfb` section reads them, with the nets of every terminal, from `spice/icmfb.spice` itself. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
-The cell is 106.4 um wide and 249.2 um high, and the sign-off tool gives its area as 26519 um2. It holds `rfc_ota` at the sizes frozen for layout (commit 611236b of the common-mode work), `sc_cmfb` at its netlist of commit a0412c0, whose sense switches have a 2 um NMOS half and a 10 um PMOS half of two fingers, all at l = 0.5 um, and `icmfb` at its netlist of commit ddbb1dc, which updates the correction once a cycle by a charge transfer against the summing nodes' own reset level. `icmfb` takes the lower 117 um of the cell, most of it for its nine capacitors (4.05 pF in all) and its two 71.5 um load resistors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
+The cell is 106.4 um wide and 249.2 um high, and the sign-off tool gives its area as 26519 um2. It holds `rfc_ota` and `sc_cmfb` at their netlists of commit 231f20a, which references the output common-mode control to VSS and shortens the NMOS halves of the transfer switches to 0.13 um, and `icmfb` at its netlist of commit ddbb1dc, which updates the input correction once a cycle by a charge transfer against the summing nodes' own reset level. `icmfb` takes the lower 117 um of the cell, most of it for its nine capacitors (4.05 pF in all) and its two 71.5 um load resistors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS.
 
 ## 2 Floorplan
 
@@ -23,7 +23,7 @@ The rows of `rfc_ota` and `sc_cmfb` are listed below from the bottom of the ampl
 | tail | M0, 36 fingers | VDD, upper |
 | well tie | VDD | VDD, upper |
 | PMOS cascodes, rows 1 and 2 | M7 and M8 | VDD, upper |
-| PMOS sources, rows 1 and 2 | M9 and M10 | VDD, upper |
+| PMOS sources, rows 1 and 2 | M9, the diode MCD and M10 | VDD, upper |
 | well tie | VDD | VDD, upper |
 | PMOS switches | PMOS halves of the `sc_cmfb` transmission gates | VDD, upper |
 | substrate tie | VSS | substrate |
@@ -31,9 +31,11 @@ The rows of `rfc_ota` and `sc_cmfb` are listed below from the bottom of the ampl
 | channel | 17 Metal2 lines, one for each net of `sc_cmfb` | |
 | capacitors | CSP CSN, then CAP CAN, then CBP CBN | |
 
-The Metal3 columns of `rfc_ota` are mirrored about the centre line. The inputs, VBNC and VBP leave at the bottom between the two mirror arrays and between the two cascode groups, and VBP reaches the gates of ML5 and ML6 on a Metal2 line below them. Each output column runs from the NMOS cascode drain track through the drain tracks of both PMOS cascode rows up to its line in the channel, and VCMFB runs from the gates of M9 and M10 to its line. Two VDD columns run the full height of `rfc_ota` and join its four VDD ties. The substrate tie between the switch rows reaches VSS through a column from the M4 mirror row.
+The Metal3 columns of `rfc_ota` are mirrored about the centre line. The inputs, VBNC and VBP leave at the bottom between the two mirror arrays and between the two cascode groups, and VBP reaches the gates of ML5 and ML6 on a Metal2 line below them. Each output column runs from the NMOS cascode drain track through the drain tracks of both PMOS cascode rows up to its line in the channel, and a column joins the VG gate bars of the two source rows and meets the VG line, which runs on Metal2 above the sources to the common-mode control. Two VDD columns run the full height of `rfc_ota` and join its four VDD ties. The substrate tie between the switch rows reaches VSS through a column from the M4 mirror row.
 
-Each transmission gate of `sc_cmfb` is one unit in each switch row, and one Metal3 column on each strip of its NMOS half joins the PMOS and NMOS halves and runs on to the line of its net. The PMOS half of a sense switch has two 5 um fingers, so its NMOS half is shifted by half a finger pitch onto two of the three PMOS strips, and the outer PMOS strip left over is joined to its twin by a Metal2 strap 1.4 um above the row centre. Where a run of one clock mixes finger widths, its gate bar sits at the level of the widest fingers and the pads of the narrower ones are drawn out to it. The rows are spaced for the 5 um PMOS fingers and the 4 um NMOS fingers of the transfer switches. The gates of a run of switches on one clock share a Metal1 bar, which meets its line through a column in a gap of the run. Every channel line spans only the columns that land on it, and the lines of ports run on to the left edge. The outputs have VCMFB between them and a DC line (VCMO, VBCM) on their other side.
+Each transmission gate of `sc_cmfb` is one unit in each switch row, and one Metal3 column on each strip of its NMOS half joins the PMOS and NMOS halves and runs on to the line of its net. The PMOS half of a sense switch has two 5 um fingers, so its NMOS half is shifted by half a finger pitch onto two of the three PMOS strips, and the outer PMOS strip left over is joined to its twin by a Metal2 strap 1.4 um above the row centre. Where a run of one clock mixes finger widths, its gate bar sits at the level of the widest fingers and the pads of the narrower ones are drawn out to it. The rows are spaced for the 5 um PMOS fingers and the 4 um NMOS fingers of the transfer switches. The gates of a run of switches on one clock share a Metal1 bar, which meets its line through a column in a gap of the run. Every channel line spans only the columns that land on it, and the lines of ports run on to the left edge. The outputs have VCMFB between them and a DC line (VCMO, VBCM) on their other side, and the two output lines span the same length. The NMOS halves of the transfer switches (0.13 um) are shorter than their PMOS halves (0.5 um), so each of their strips reaches the PMOS strip above it on Metal1.
+
+The common-mode control stands right of the upper VDD well at the height of the PMOS sources. The pair MCR and MCC is one row, the tail MCT lies straight below it with its gate pads at the bottom, and a p+ tie lies under the tail. The pair's sources leave the row downwards on a Metal1 comb, which the drains of MCT reach on Metal1, so CTAIL has no via. MCR's drains meet the VG line, MCC's drains the upper VDD tie, whose Metal2 track runs on to them, and MCC's gates a column up to the VCMFB line of the channel. VCMR joins the two MCR units on a Metal2 line above the VDD tie. The zero resistor XRZ stands upright right of the CMFB capacitor columns, with its lower end on the VCMFB line, and XCC beside it takes its top plate on TopMetal1 to the resistor's upper end and its bottom plate down on a column to the control's tie.
 
 `icmfb` is drawn below the lower VDD well of the amplifier. Its rows are listed below from the top.
 
@@ -87,7 +89,9 @@ Each 1:3 mirror is one row of two-finger halves (8 um, l = 0.3 um). The three ou
 
 The diode, the three units together and each unit alone are centred on the middle of their array.
 
-The other pairs of `rfc_ota` are cross-coupled or mirrored. M7 and M8 are each two units of 18 fingers, in the order M7 M8 over M8 M7, and M9 and M10 are each two units of 10 fingers in the same pattern. M5 and M6, MB5 and MB6, MC5 and MC6 and ML5 and ML6 are placed as mirror images about the centre line.
+The other pairs of `rfc_ota` are cross-coupled or mirrored. M7 and M8 are each two units of 18 fingers, in the order M7 M8 over M8 M7, and M9 and M10 are each two units of 8 fingers in the same pattern, with one unit of four fingers of the diode MCD between them in each row (M9 MCD M10 over M10 MCD M9). The diode's fingers are 0.625 um wide against 2.5 um, so its pads are drawn out to the shared gate bar and its drain strips reach the bar on Metal1.
+
+MCR and MCC are each two units of four fingers in the order MCR MCC MCC MCR, so both have their centroid on the middle of the row, with the tail MCT centred under them. M5 and M6, MB5 and MB6, MC5 and MC6 and ML5 and ML6 are placed as mirror images about the centre line.
 
 Every dummy has its source, drain and gate on one net (TAIL for the input pair, VSS for the mirrors), with the gate tied to its outer strip on Metal1, so the extraction drops it as a shorted device and the schematic needs none.
 
@@ -101,7 +105,7 @@ The followers XMFR and XMFL are split into two units of three fingers each, in t
 
 ## 4 Wells and ties
 
-The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1, which matches the bulk of M1a to M2b in the schematic. The upper VDD well holds M0, M7 to M10 and the PMOS switches and is tied to VDD below the cascodes and between the sources and the switches. It is 1.8 um from the TAIL well, as rule NW.b1 requires between wells on different nets. The lower VDD well holds ML5 and ML6 and its own tie. Three p+ substrate ties run the full width of the NMOS rows, so every NMOS Activ lies within 5 um of a tie. The kit's deck measures rules LU.a and LU.b (20 um) on the drawn cell.
+The input pair sits in its own NWell, tied to TAIL by a 1 um n+ tie above row 1, which matches the bulk of M1a to M2b in the schematic. The upper VDD well holds M0, M7 to M10 and the PMOS switches and is tied to VDD below the cascodes and between the sources and the switches. It is 1.8 um from the TAIL well, as rule NW.b1 requires between wells on different nets. The lower VDD well holds ML5 and ML6 and its own tie. Three p+ substrate ties run the full width of the NMOS rows, so every NMOS Activ lies within 5 um of a tie. The common-mode control has a p+ tie of its own under its tail, which a Metal2 line joins to the VSS column of the switch tie. The kit's deck measures rules LU.a and LU.b (20 um) on the drawn cell.
 
 In `icmfb` every group of devices sits in a well on its bulk net or on a p+ tie, and the script stops if a device's bulk differs. The PMOS wells are PT (preamplifier), OT (integrator pair), VIC (followers) and two VDD wells (XMPT, XMOT and XMFP above the channels, XMFI below). Wells on different nets are at least 1.8 um apart. Every NMOS group has a p+ tie along its row, so every N+ Activ of `icmfb` is within 3 um of a substrate tie. The load resistors have no guard ring.
 
@@ -117,6 +121,8 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 | VSS | Metal2 | lower substrate tie of the amplifier |
 | INP, INN, VBNC, VBP | Metal3 | below the lower VDD well of the amplifier, near the centre line |
 | OUTN, OUTP | Metal3 | output columns, above the middle substrate tie |
+| VCMR | Metal3 | gate column of an MCR unit, on the VCMR line |
+| VBT | Metal3 | gate column of MCT, above the control's tie |
 | VBPC | Metal2 | left edge, between the PMOS cascodes and the sources |
 | VBCM, VCMO, PH1, PH1B, PH2, PH2B, RST, RSTB | Metal2 | left edge, on the channel lines |
 | VICR, LREADY | Metal2 | left edge, on the upper `icmfb` channel lines |
@@ -124,21 +130,21 @@ The ports are labelled on metal in the top cell with the names of the schematic,
 
 ## 6 Checks
 
-The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit a9cb8a4, which ended SIGNOFF PASS.
+The core is signed off with `signoff/ota_core.toml`, which lists the cell `ota_core` with layout `build/layout/{cell}.gds`, the four schematics of `spice/`, capacitance-only extraction and the four corners of the locked limits. The results below are from `make layout` followed by `signoff run signoff/ota_core.toml` (signoff 1.6c) on the layout of commit 3d0abe0, which ended SIGNOFF PASS.
 
 The table gives each check with its result.
 
 | check | result |
 |---|---|
 | drc, kit's KLayout deck | no violation |
-| lvs | 100 devices and 23 ports match |
-| pex | 1570 fF of wiring capacitance, no resistors |
-| dc_gain (ota_ac on the extracted netlist) | 70.18 dB at slow, the lowest of four values from 70.18 to 72.81 dB (at least 60) |
+| lvs | 106 devices and 25 ports match |
+| pex | 1612 fF of wiring capacitance, no resistors |
+| dc_gain (ota_ac on the extracted netlist) | 70.23 dB at slow, the lowest of four values from 70.23 to 73.83 dB (at least 60) |
 | faults, `tests/faults/mirror_output_open.patch` | caught by lvs |
 
 The deck ran in three parts, the main deck for the front end and for the metals and the maximal deck for the rest, and their logs in `build/signoff/ota_core/drc/` list every rule executed. Among them were the active, gate and contact rules (Act.a to Act.e, Gat.a to Gat.g, Cnt.a to Cnt.j), the well enclosure rules NW.c to NW.f1, the latch-up rules LU.a and LU.b (20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ outside one to a substrate tie), LU.c, LU.c1, LU.d and LU.d1, the wide-metal spacing rules M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e and M5.f, the via rules V1 to V4, the MIM rules MIM.a to MIM.h, TopMetal1 rules TM1.a and TM1.b, and the well spacing rules NW.b and NW.b1. All reported no error. Density and antenna rules were not run, as the tool notes for a cell without `density = true`.
 
-The fault removes the via from each folding-node column to its mirror's output track, so the output units of M3 and M4 are drawn but not joined to FOLDN and FOLDP. LVS then finds 61 nets in the layout against 59 in the schematic, with the mirror output units on nets of their own, while DRC stays clean. The run can be repeated on a copy:
+The fault removes the via from each folding-node column to its mirror's output track, so the output units of M3 and M4 are drawn but not joined to FOLDN and FOLDP. LVS then finds 66 nets in the layout against 64 in the schematic, with the mirror output units on nets of their own, while DRC stays clean. The run can be repeated on a copy:
 
 ```
 git archive --prefix=copy/ HEAD | tar x -C /tmp && cd /tmp/copy
@@ -150,39 +156,41 @@ The configuration starts the operating point from gmin stepping (`noopiter`). Ma
 
 ## 7 Extraction
 
-`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut of commit a9cb8a4.
+`signoff extract signoff/ota_core.toml ota_core` wrote `build/extracted/ota_core.spice`. The table gives the wiring capacitance of the main nets on it, as the sum of every extracted capacitor on the net. The schematics carry no wiring capacitors, so all of it is added by the layout. Every figure is from the cut of commit 3d0abe0.
 
 | net | wiring capacitance (fF) |
 |---|---|
-| OUTN, OUTP | 72.2, 71.0 |
+| OUTN, OUTP | 75.6, 76.7 |
 | FOLDN, FOLDP | 48.3, 48.2 |
 | MIRA, MIRB | 39.6, 39.4 |
 | BOOSTN, BOOSTP | 15.0, 15.1 |
 | INP, INN | 48.8, 48.6 |
-| VCMFB | 49.0 |
-| TOPA, TOPB | 21.7, 26.0 |
-| BOTAP, BOTAN | 21.9, 28.1 |
-| BOTBP, BOTBN | 27.6, 26.3 |
+| VCMFB | 45.1 |
+| VG, CTAIL, CZ | 21.1, 5.4, 5.2 |
+| TOPA, TOPB | 22.0, 26.3 |
+| BOTAP, BOTAN | 21.9, 28.2 |
+| BOTBP, BOTBN | 27.6, 26.4 |
 | VIC | 45.3 |
 | VL | 73.2 |
 | PA | 94.4 |
 | INP or INN to OUTN or OUTP | 0.04 to 0.05 each |
 | INP to INN | 5.6 |
+| VCMFB to OUTN, VCMFB to OUTP | 10.7, 10.2 |
 
-The inputs carry 6.7 fF more than with the earlier `icmfb` (42.1 fF and 42.0 fF on the cut of commit 3a23bbf), and INP to INN fell from 7.0 fF to 5.6 fF. About 6 fF of each input is the Metal5 bottom plate of its correction capacitor over the substrate, which follows from the plate order of the netlist, and the rest is the input columns and channel lines down to the preamplifier and the reset switches. The two inputs differ by 0.2 fF in total and by at most 0.1 fF to any net of `icmfb` that moves (3.53 fF and 3.43 fF to VIC, 0.61 fF and 0.62 fF to PH1). To single nets inside the amplifier, whose wiring this cut did not change, they differ by up to 1.7 fF (TAIL and VBP). The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2.
+The outputs carry 3.4 fF and 5.7 fF more than before the common-mode control was drawn (72.2 fF and 71.0 fF on the cut of commit a9cb8a4), because their channel lines now span the same length. That also brought the coupling from VCMFB to the two outputs to 10.7 fF and 10.2 fF, from 8.8 fF and 7.0 fF. The inputs carry 6.7 fF more than with the earlier `icmfb` (42.1 fF and 42.0 fF on the cut of commit 3a23bbf), and INP to INN fell from 7.0 fF to 5.6 fF. About 6 fF of each input is the Metal5 bottom plate of its correction capacitor over the substrate, which follows from the plate order of the netlist, and the rest is the input columns and channel lines down to the preamplifier and the reset switches. The two inputs differ by 0.2 fF in total and by at most 0.1 fF to any net of `icmfb` that moves (3.53 fF and 3.43 fF to VIC, 0.61 fF and 0.62 fF to PH1). To single nets inside the amplifier, whose wiring this cut did not change, they differ by up to 1.7 fF (TAIL and VBP). The stray capacitance from a summing node to an output stays far under the 5 fF that the architecture allows in section 5.2.
 
-The ota_ac testbench gave the figures below at the typical corner on the cut of commit fa39c5b, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
+The ota_ac testbench gave the figures below at the typical corner on the cut of commit 3d0abe0, run with `signoff sim signoff/ota_core.toml ota_ac --corner typical --samples 0` on the extracted netlist and with `--schematic` added on the schematics.
 
 | netlist | DC gain (dB) | unity-gain frequency (MHz) |
 |---|---|---|
-| schematics | 72.13 | 709 |
-| `ota_core` extracted | 72.13 | 601 |
+| schematics | 72.75 | 708 |
+| `ota_core` extracted | 72.78 | 600 |
 
-The sign-off run of commit a9cb8a4 gave DC gains from 70.18 dB (slow) to 72.81 dB (fast). The unity-gain frequencies at the other corners were not run on the present cut.
+The sign-off run of commit 3d0abe0 gave DC gains from 70.23 dB (slow) to 73.83 dB (fast). The unity-gain frequencies at the other corners were not run on the present cut.
 
 ### 7.1 Held nodes of the input correction
 
-VR, VH, VLH, Q, CS, X and XB hold the state of the correction on small capacitors (0.05 pF to 1 pF), so any charge that a switching line puts on them within a cycle offsets the learned level. The table gives the extracted capacitance of each held node in fF, in total and to the nets that switch or swing, on the cut of commit a9cb8a4. A figure of 0.00 is under 5 aF.
+VR, VH, VLH, Q, CS, X and XB hold the state of the correction on small capacitors (0.05 pF to 1 pF), so any charge that a switching line puts on them within a cycle offsets the learned level. The table gives the extracted capacitance of each held node in fF, in total and to the nets that switch or swing, on the cut of commit 3d0abe0. A figure of 0.00 is under 5 aF.
 
 | net | total | VIC | DR | DL | HM | LM | PH1 | PH1B | PHS | PHSB | PHU | PHUB | RST | LREADY | FAST |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -194,24 +202,25 @@ VR, VH, VLH, Q, CS, X and XB hold the state of the correction on small capacitor
 | X | 52.71 | 0.00 | 0.30 | 0.03 | 0.00 | 0.00 | 0.07 | 0.03 | 0.03 | 0.33 | 0.34 | 0.41 | 0.68 | 0.16 | 0.12 |
 | XB | 21.13 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.15 | 0.00 | 0.19 | 0.05 | 0.05 | 0.05 | 0.18 | 0.72 | 0.69 |
 
-No held node carries more than 0.75 fF to a single clock. The largest are XB to LREADY and FAST, which change only when the calibration ends, and VH to HM and VLH to LM from the gate switches' own columns, which are mirrored. CS carries 0.40 fF to PHS and 0.44 fF to PHSB, and X 0.34 fF to PHU and 0.41 fF to PHUB, so each transfer switch and its dummy see nearly the same wiring. VH and VLH, whose difference sets the correction step, carry 28.0 fF and 27.5 fF in total and 3.30 fF and 3.66 fF to VIC, beside roughly 100 fF of gate capacitance of each follower. Their largest remaining difference is to DR and DL (1.08 fF against 0.54 fF to DR, 0.45 fF against 1.07 fF to DL), which the pair's column order leaves.
+No held node carries more than 0.75 fF to a single clock. The largest are XB to LREADY and FAST, which change only when the calibration ends, and VH to HM and VLH to LM from the gate switches' own columns, which are mirrored. CS carries 0.40 fF to PHS and 0.44 fF to PHSB, and X 0.34 fF to PHU and 0.41 fF to PHUB, so each transfer switch and its dummy see nearly the same wiring. VH and VLH, whose difference sets the correction step, carry 28.0 fF and 27.5 fF in total and 3.30 fF and 3.66 fF to VIC. Their largest remaining difference is to DR and DL (1.08 fF against 0.54 fF to DR, 0.45 fF against 1.07 fF to DL), which the pair's column order leaves.
 
 ### 7.2 Whole circuit
 
-The `settle` testbench of `signoff/bobrec.toml` simulates the whole circuit with `build/extracted/ota_core.merged.spice`. It was run with `signoff sim signoff/bobrec.toml settle --corner typical --samples 0` after `make -s cosim extracted`, and on a configuration without the extracted core (the schematics). The table gives its figures at the typical corner.
+The `settle` testbench of `signoff/bobrec.toml` simulates the whole circuit with `build/extracted/ota_core.merged.spice`. It was run with `signoff sim signoff/bobrec.toml settle --corner typical --samples 0` after `make -s cosim extracted`, and on a configuration without the extracted core (the schematics). The table gives its figures at the typical corner, with the error in % of full scale and the common mode in mV.
 
 | netlist | range0_ns | range1_ns | range0_error_40ns_pct | range1_error_40ns_pct | range0_icm_40ns_mv | range1_icm_40ns_mv |
 |---|---|---|---|---|---|---|
-| schematics | 21.73 | 25.71 | 0.0119 | 0.0036 | -1.11 | -2.05 |
+| schematics of commit 4950676 | 21.62 | 27.22 | 0.0150 | -0.0010 | -1.82 | -1.17 |
+| extracted, commit 3d0abe0 | 22.45 | 26.68 | 0.0137 | -0.0031 | -2.30 | -1.63 |
+| schematics of commit a9cb8a4 | 21.73 | 25.71 | 0.0119 | 0.0036 | -1.11 | -2.05 |
 | extracted, commit eaf90f3 (first cut) | 22.49 | 25.23 | 0.0118 | 0.0043 | -4.23 | -2.57 |
-| extracted, commit fa39c5b | 22.49 | 25.28 | 0.0114 | 0.0043 | -3.20 | -2.06 |
 | extracted, commit a9cb8a4 | 22.50 | 25.30 | 0.0114 | 0.0043 | -3.17 | -2.04 |
 | commit fa39c5b without the wiring of `icmfb` | 22.47 | 25.38 | 0.0114 | 0.0046 | -1.93 | -0.79 |
 | commit fa39c5b without the wiring of Q, CS, X, XB, VL, PA and VR | 22.47 | 25.46 | 0.0114 | 0.0044 | -1.71 | -0.64 |
 | commit fa39c5b without the wiring of Q, CS, X, XB and VL | 22.48 | 25.41 | 0.0113 | 0.0044 | -2.11 | -1.03 |
 | commit fa39c5b without the wiring of PA | 22.48 | 25.31 | 0.0114 | 0.0043 | -3.12 | -1.89 |
 
-Both settling times on the present cut are within 0.8 ns of the schematic and far inside the 40 ns budget. The summing nodes' common mode 40 ns into the sample differs from the schematic by -2.1 mV in the 0.5 pF range and by less than 0.1 mV in the 2 pF range. The last four rows come from copies of the merged netlist with every extracted capacitor on the nets named taken out by hand. Without the wiring of `icmfb` both common-mode figures rise by 1.3 mV, so the remaining distance from the schematic comes from the extracted amplifier and devices, and in the 2 pF range the two effects cancel by chance. About 1.1 mV of the rise is carried by the wiring of the sampler and integrator nodes (Q, CS, X, XB and VL) and 0.1 mV to 0.2 mV by PA. Which of the five nodes sets it was not traced.
+The first two rows hold the present design, with the output common-mode control referenced to VSS. Both settling times of the extracted core are within 0.9 ns of the schematic and far inside the 40 ns budget, and the summing nodes' common mode 40 ns into the sample lies 0.5 mV below the schematic's in both ranges. The other rows were taken before the control was redrawn, with the earlier `sc_cmfb` and `rfc_ota`. Commit fa39c5b has the same wiring as commit a9cb8a4 but for the place of the XB line. The last four rows come from copies of the merged netlist with every extracted capacitor on the nets named taken out by hand. Without the wiring of `icmfb` both common-mode figures rose by 1.3 mV, so the rest of the distance from the schematic came from the extracted amplifier and devices, and in the 2 pF range the two effects cancelled by chance. About 1.1 mV of the rise was carried by the wiring of the sampler and integrator nodes (Q, CS, X, XB and VL) and 0.1 mV to 0.2 mV by PA. Which of the five nodes sets it was not traced.
 
 ## 8 Design failures
 
@@ -224,6 +233,10 @@ Both settling times on the present cut are within 0.8 ns of the schematic and fa
 **Gate columns beside the strips of the switches.** The gate column of each 0.13 um switch stood one pitch (0.62 um) from its nearer strip column and ran beside it up to the clock's line. Q carried 1.62 fF to PH1 and 1.56 fF to PHS, CS 1.39 fF to PHSB and 1.35 fF to PHU, X 1.45 fF to RST and VR 0.78 fF to PH1B, several times the overlap of the switches themselves. A trial with the clocks next to the rows and the quiet groups at the far side of the channels shortened the gate columns but lengthened the columns of every held node. It halved some of those figures, raised others (X to RST 2.04 fF) and added 4 fF to 10 fF to VR and X in total, so it was dropped. The gate column now stands two pitches out, which brought every one of those figures to 0.7 fF or less at a cost of 1243 um2 of cell area (25276 um2 to 26519 um2).
 
 **Capacitor columns through the follower pair.** The top plate column of XCC (Q) found its first free place between a VLH gate column and the DL drain column of the pair, and the one of XCHA (X) beside the DR column of XMSR. Q carried 1.50 fF to DL and X 0.88 fF to DR. A column of a held node now keeps two pitches from every column of a net that switches or swings, which gave 0.09 fF and 0.30 fF.
+
+**Tie of the common-mode control on its own.** The first cut of the control failed LVS, because its p+ tie and the source of MCT reached VSS only through the substrate. A Metal2 line now joins the tie to the VSS column of the switch tie.
+
+**VCMFB beside OUTN.** Once the control was drawn, the VCMFB line ran on to the right beside the OUTN line alone, whose bottom-plate column stands on that side, and VCMFB carried 10.26 fF to OUTN against 6.89 fF to OUTP (8.76 fF and 7.02 fF before the control was drawn). A differential output then moved the control node. The two output lines now span the same length, which gave 10.65 fF and 10.20 fF.
 
 **VBP shorted to VCMFB.** LVS found the two ports on one net. The gate bars were drawn one per gate net in each row, so the bar of ML5 and ML6, which then sat at both ends of the lower source row, ran over the VCMFB pads of M9 and M10. The bars are now drawn for each run of units with the same gate net on one side.
 
