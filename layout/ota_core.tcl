@@ -81,10 +81,12 @@ proc track {x1 x2 y} {
     rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
+# Each column is noted with its net where the caller knows it
+set column_net {}
 proc column {x y1 y2} {
     set half [expr {$::column_w / 2.0}]
     rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    lappend ::columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    lappend ::columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $::column_net]
 }
 
 proc pin {name layer x y} {
@@ -547,29 +549,52 @@ foreach {row y pattern} [list 1 $y_pcas1 {7 8} 2 $y_pcas2 {8 7}] {
 }
 
 # ----------------------------------------------------------------------------
-# PMOS sources M9 M10
+# PMOS sources M9 M10 and the diode MCD
 # ----------------------------------------------------------------------------
-# Two rows, M9 M10 over M10 M9, each device split into equal units. The
-# VDD track runs on to the VDD columns.
+# Two rows, M9 MCD M10 over M10 MCD M9, each device split into equal units,
+# so that the diode sits between the devices it sets. All three share one
+# gate bar (VG) in each row. The diode's fingers are narrower, so its drain
+# strips reach the gate bar on Metal1 past its drawn-out gate pads. The VDD
+# track runs on to the VDD columns.
 set source_w      40.0
 set source_l      0.35
-set source_ng     20
+set source_ng     16
 set source_units  2
 set source_unit_nf [fingers $source_ng $source_units]
 set source_finger  [expr {$source_w / $source_ng}]
+set diode_w       5.0
+set diode_l       0.35
+set diode_ng      8
+set diode_unit_nf [fingers $diode_ng $source_units]
+set diode_finger  [expr {$diode_w / $diode_ng}]
 set source_tracks {UPN {0.62} VDD {0} UPP {-0.62}}
 
-foreach {row y pattern} [list 1 $y_source1 {9 10} 2 $y_source2 {10 9}] {
+foreach {row y pattern} [list 1 $y_source1 {9 D 10} 2 $y_source2 {10 D 9}] {
     set units {}
     set position 0
     foreach number $pattern {
-        set side [expr {$number == 9 ? "N" : "P"}]
-        lappend units [list XM${number}_$row$position VCMFB UP$side VDD top]
+        if {$number eq "D"} {
+            lappend units [list XMCD_$row VG VG VDD top $diode_l $diode_unit_nf $diode_finger]
+        } else {
+            set side [expr {$number == 9 ? "N" : "P"}]
+            lappend units [list XM${number}_$row$position VG UP$side VDD top]
+        }
         incr position
     }
     set source_span [unit_row sg13_lv_pmos $source_finger $source_l $source_unit_nf $xc $y $units $source_tracks]
     foreach y_track [tracks_of $y $source_tracks VDD] {
         track [expr {$xc - $col_vdd - 0.3}] [expr {$xc + $col_vdd + 0.3}] $y_track
+    }
+
+    # Diode drains up to the gate bar
+    set half_pad [expr {$diode_l / 2.0 - 0.02}]
+    for {set k 1} {$k < $diode_unit_nf} {incr k 2} {
+        set sx [strip_x $xc $diode_l $diode_unit_nf $k]
+        set x1 [expr {[finger_x $xc $diode_l $diode_unit_nf [expr {$k - 1}]] - $half_pad}]
+        set x2 [expr {[finger_x $xc $diode_l $diode_unit_nf $k] + $half_pad}]
+        rect m1 [expr {$sx - $strip_half}] [expr {$y + [strip_end $diode_finger] - 0.2}] \
+                [expr {$sx + $strip_half}] [expr {$y + [pad_in $diode_finger] + 0.1}]
+        rect m1 $x1 [expr {$y + [pad_in $diode_finger]}] $x2 [expr {$y + [bar_out $source_finger]}]
     }
 }
 
@@ -698,7 +723,9 @@ bar_stack $x_vbp [bar_y $y_tail top $tail_finger]
 set x_vbpc  [expr {$xc - $col_vbpc}]
 set x_vcmfb [expr {$xc + $col_vbpc}]
 riser $x_vbpc $y_vbpc_line [list [bar_y $y_pcas1 top $pcas_finger] [bar_y $y_pcas2 top $pcas_finger]]
-foreach y [list $y_source1 $y_source2] { bar_stack $x_vcmfb [bar_y $y top $source_finger] }
+set x_vg    $x_vcmfb
+set y_vg_line [expr {$y_vddtop - 0.9}]
+riser $x_vg [list $y_vg_line] [list [bar_y $y_source1 top $source_finger] [bar_y $y_source2 top $source_finger]]
 
 # ----------------------------------------------------------------------------
 # Switched-capacitor CMFB
@@ -717,6 +744,7 @@ set sense_nmos_w    2.0
 set sense_pmos_w    10.0
 set sense_pmos_ng   2
 set transfer_l      0.5
+set transfer_nmos_l 0.13
 set transfer_w      4.0
 set refresh_l       1.0
 set refresh_w       1.0
@@ -726,10 +754,10 @@ set sense_cap_w     8.1
 set refresh_cap_w   11.5
 set cap_gap         3.0
 
-# Sizes of each kind of switch, {l nmos_w nmos_ng pmos_w pmos_ng}
+# Sizes of each kind of switch, {l nmos_w nmos_ng pmos_w pmos_ng ?nmos_l?}
 array set switch_size [list \
     sense    [list $sense_l    $sense_nmos_w 1 $sense_pmos_w $sense_pmos_ng] \
-    transfer [list $transfer_l $transfer_w   1 $transfer_w   1] \
+    transfer [list $transfer_l $transfer_w   1 $transfer_w   1 $transfer_nmos_l] \
     refresh  [list $refresh_l  $refresh_w    1 $refresh_w    1]]
 
 # Groups of switches, each {offset switches} and each switch {name gate
@@ -767,10 +795,11 @@ foreach group $switch_groups {
     foreach switch $switches {
         lassign $switch name gate source drain kind
         lassign $device_name($name) nname pname
-        lassign $switch_size($kind) l nmos_w nmos_nf pmos_w pmos_nf
+        lassign $switch_size($kind) l nmos_w nmos_nf pmos_w pmos_nf nmos_l
+        if {$nmos_l eq ""} { set nmos_l $l }
         set nmos_finger [expr {$nmos_w / $nmos_nf}]
         set pmos_finger [expr {$pmos_w / $pmos_nf}]
-        set slot [expr {max([activ_width $l $nmos_nf], [activ_width $l $pmos_nf])}]
+        set slot [expr {max([activ_width $nmos_l $nmos_nf], [activ_width $l $pmos_nf])}]
 
         # PMOS strips under the NMOS strips, from the left
         set extra [expr {$pmos_nf - $nmos_nf}]
@@ -781,9 +810,9 @@ foreach group $switch_groups {
         set nmos_source [lindex $strip_net $first_strip]
         set nmos_drain  [lindex $strip_net $first_strip+1]
 
-        lappend nmos [list $nname $gate $nmos_drain $nmos_source top $l $nmos_nf $nmos_finger $slot $shift]
+        lappend nmos [list $nname $gate $nmos_drain $nmos_source top $nmos_l $nmos_nf $nmos_finger $slot $shift]
         lappend pmos [list $pname ${gate}B $drain $source bottom $l $pmos_nf $pmos_finger $slot 0]
-        lappend slots [list $slot $l $nmos_nf $pmos_nf $nmos_finger $pmos_finger $shift $first_strip $strip_net]
+        lappend slots [list $slot $l $nmos_nf $pmos_nf $nmos_finger $pmos_finger $shift $first_strip $strip_net $nmos_l]
         set nmos_widest [expr {max($nmos_widest, $nmos_finger)}]
         set pmos_widest [expr {max($pmos_widest, $pmos_finger)}]
     }
@@ -798,7 +827,7 @@ foreach group $switch_groups {
     set index 0
     foreach switch $switches item $slots {
         lassign $switch name gate source drain
-        lassign $item slot l nmos_nf pmos_nf nmos_finger pmos_finger shift first_strip strip_net
+        lassign $item slot l nmos_nf pmos_nf nmos_finger pmos_finger shift first_strip strip_net nmos_l
         set ux [expr {$x_slot + $slot / 2.0}]
         set x_slot [expr {$x_slot + $slot + $switch_gap}]
         for {set k 0} {$k <= $nmos_nf} {incr k} {
@@ -807,6 +836,13 @@ foreach group $switch_groups {
             strip_stack $sx $y_pswitch
             strip_stack $sx $y_nswitch
             to_channel $sx [lindex $strip_net $j] [list $y_pswitch $y_nswitch]
+
+            # A shorter NMOS half reaches the PMOS strip on Metal1
+            set nx [strip_x [expr {$ux + $shift}] $nmos_l $nmos_nf $k]
+            if {abs($nx - $sx) > 0.001} {
+                rect m1 [expr {min($nx, $sx) - $strip_half}] [expr {$y_nswitch - 0.2}] \
+                        [expr {max($nx, $sx) + $strip_half}] [expr {$y_nswitch + 0.2}]
+            }
         }
 
         # PMOS strips beyond the NMOS half to their twin on a Metal2 strap
@@ -841,7 +877,7 @@ foreach group $switch_groups {
         if {$first} {
             set y [bar_y $y_nswitch top $nmos_widest]
             if {$last} {
-                rect m1 [expr {[finger_x [expr {$ux + $shift}] $l $nmos_nf [expr {$nmos_nf - 1}]] + $half_pad}] \
+                rect m1 [expr {[finger_x [expr {$ux + $shift}] $nmos_l $nmos_nf [expr {$nmos_nf - 1}]] + $nmos_l / 2.0 - 0.02}] \
                         [expr {$y_nswitch + [pad_in $nmos_widest]}] \
                         [expr {$right_gap + 0.2}] [expr {$y_nswitch + [bar_out $nmos_widest]}]
             }
@@ -857,7 +893,6 @@ set x_vss_top [expr {$xc + 9.0}]
 riser $x_vss_top [list [lindex [tracks_of $y_mirror $mirror_tracks(P) VSS] 0] $y_ptap_top]
 
 # VCMFB from the source gates
-to_channel $x_vcmfb VCMFB {} [list [bar_y $y_source1 top $source_finger]]
 
 # Capacitors, bottom plates out to the sides beyond the switches and top
 # plates down the middle
@@ -894,26 +929,151 @@ foreach {row size top bottom_n bottom_p drop} [list \
 }
 
 # ----------------------------------------------------------------------------
+# Common-mode control MCR MCC MCT and its zero XCC XRZ
+# ----------------------------------------------------------------------------
+# Right of the upper VDD well at the height of the PMOS sources: the pair
+# MCR (VCMR, drain VG) and MCC (VCMFB, drain VDD) in units of half their
+# fingers in the order R C C R, the tail MCT straight below it with its gate
+# pads at the bottom, and a substrate tie. The pair's sources leave its row
+# downwards on a Metal1 comb, which the drains of MCT reach on Metal1, so
+# CTAIL needs no via. VG runs on a Metal2 line above the sources to their
+# gate column, and VCMR joins the two MCR units on a line above the VDD
+# tie. The zero resistor XRZ stands right of the CMFB capacitors with XCC
+# beside it.
+set pair_cm_w   8.0
+set pair_cm_l   0.5
+set pair_cm_ng  8
+set tail_cm_w   16.0
+set tail_cm_l   1.0
+set tail_cm_ng  8
+set zero_cap_w  16.3
+set zero_res_w  0.5
+set zero_res_l  23.4
+set pair_cm_finger [expr {$pair_cm_w / $pair_cm_ng}]
+set tail_cm_finger [expr {$tail_cm_w / $tail_cm_ng}]
+
+set x_cm    [expr {$vdd_right + 0.5 + 3.0 + [activ_width $tail_cm_l $tail_cm_ng] / 2.0}]
+set y_cm    [expr {$y_source2 + 1.0}]
+set y_cmt   [expr {$y_cm - 2.6}]
+set y_cmtie [expr {$y_cmt - 2.5}]
+set pair_cm_nf [fingers $pair_cm_ng 2]
+set unit_cm [activ_width $pair_cm_l $pair_cm_nf]
+set step_cm [expr {$unit_cm + $unit_gap}]
+set x_mcr   [list [expr {$x_cm - 1.5 * $step_cm}] [expr {$x_cm + 1.5 * $step_cm}]]
+foreach ux $x_mcr part {1 2} {
+    unit_row sg13_lv_nmos $pair_cm_finger $pair_cm_l $pair_cm_nf $ux $y_cm \
+        [list [list XMCR_$part VCMR VG CTAIL top]] {VG {0}}
+}
+unit_row sg13_lv_nmos $pair_cm_finger $pair_cm_l $pair_cm_nf $x_cm $y_cm \
+    [list [list XMCC_1 VCMFB VDD CTAIL top] [list XMCC_2 VCMFB VDD CTAIL top]] {VDD {0}}
+set x_mcc   [list [expr {$x_cm - 0.5 * $step_cm}] [expr {$x_cm + 0.5 * $step_cm}]]
+set tail_cm_span [unit_row sg13_lv_nmos $tail_cm_finger $tail_cm_l $tail_cm_ng $x_cm $y_cmt \
+    [list [list XMCT VBT CTAIL VSS bottom]] {VSS {0}}]
+
+# CTAIL comb: pair sources down, tail drains up
+set y_comb [expr {$y_cm - $pair_cm_finger / 2.0 - 0.55}]
+set comb_reach [expr {max(2.0 * $step_cm - $unit_gap / 2.0 - $activ_end, [activ_width $tail_cm_l $tail_cm_ng] / 2.0 - $activ_end) + 0.2}]
+rect m1 [expr {$x_cm - $comb_reach}] [expr {$y_comb - 0.15}] [expr {$x_cm + $comb_reach}] [expr {$y_comb + 0.15}]
+foreach ux [concat $x_mcr $x_mcc] {
+    for {set k 0} {$k <= $pair_cm_nf} {incr k 2} {
+        set sx [strip_x $ux $pair_cm_l $pair_cm_nf $k]
+        rect m1 [expr {$sx - $strip_half}] $y_comb [expr {$sx + $strip_half}] \
+                [expr {$y_cm - [strip_end $pair_cm_finger] + 0.2}]
+    }
+}
+for {set k 1} {$k < $tail_cm_ng} {incr k 2} {
+    set sx [strip_x $x_cm $tail_cm_l $tail_cm_ng $k]
+    rect m1 [expr {$sx - $strip_half}] [expr {$y_cmt + [strip_end $tail_cm_finger] - 0.2}] \
+            [expr {$sx + $strip_half}] $y_comb
+}
+
+# Tie, VSS and VBT
+tie psd psc [expr {[lindex $tail_cm_span 0] - 0.3}] [expr {[lindex $tail_cm_span 1] + 0.3}] $y_cmtie
+track [expr {$x_vss_top - 0.2}] [lindex $tail_cm_span 0] $y_cmtie
+via2 $x_vss_top $y_cmtie
+set x_cm_vss [strip_x $x_cm $tail_cm_l $tail_cm_ng $tail_cm_ng]
+riser $x_cm_vss [list $y_cmt $y_cmtie]
+set x_vbt [finger_x $x_cm $tail_cm_l $tail_cm_ng 1]
+column $x_vbt [expr {$y_cmtie + 0.6}] [expr {[bar_y $y_cmt bottom $tail_cm_finger] + 0.2}]
+bar_stack $x_vbt [bar_y $y_cmt bottom $tail_cm_finger]
+
+# VG to the sources' gate column, VDD to the upper well tie, VCMFB to its
+# channel line, VCMR on a short column
+set y_vcmr_line [expr {$y_vddtop + 0.9}]
+set y_cm_bar [bar_y $y_cm top $pair_cm_finger]
+foreach ux $x_mcr sign {-1 1} {
+    set x_vg_drain [expr {$ux - $sign * 0.9}]
+    riser $x_vg_drain [list $y_cm $y_vg_line]
+    set x_vcmr [expr {$ux + $sign * 0.9}]
+    riser $x_vcmr [list $y_vcmr_line] [list $y_cm_bar]
+}
+track [expr {$x_vg - 0.2}] [expr {$x_vg_drain + 0.2}] $y_vg_line
+track [expr {[lindex $x_mcr 0] - 1.1}] [expr {$x_vcmr + 0.2}] $y_vcmr_line
+set x_cm_vdd [expr {[lindex $x_mcc 0] - 0.9}]
+riser $x_cm_vdd [list $y_cm $y_vddtop]
+track [expr {$vdd_right - 0.5}] [expr {$x_cm_vdd + 0.2}] $y_vddtop
+set x_vcmfb_cm [expr {[lindex $x_mcc 1] + 0.9}]
+to_channel $x_vcmfb_cm VCMFB {} [list $y_cm_bar]
+
+# Zero: XRZ upright beyond the CMFB capacitor columns, XCC to its right with
+# its top plate taken to the resistor's upper end and its bottom plate down
+# to the tie
+set x_rz [expr {$xc + $tab_base + 1.6 + 2.5}]
+set rz_reach [expr {$zero_res_l / 2.0 + 0.24}]
+set y_rz [expr {[channel_y VBCM] + 1.5 + $rz_reach}]
+set cell [magic::gencell_makecell sg13g2::rppd w $zero_res_w l $zero_res_l bar 0 guard 0 doports 0]
+box [um $x_rz] [um $y_rz] [um $x_rz] [um $y_rz]
+getcell $cell child 0 0 parent [um $x_rz] [um $y_rz]
+identify XRZ
+set y_rz_low  [expr {$y_rz - $rz_reach}]
+set y_rz_high [expr {$y_rz + $rz_reach}]
+rect m2 [expr {$x_rz - 0.25}] [expr {$y_rz_low - 0.25}] [expr {$x_rz + 0.25}] [expr {$y_rz_low + 0.25}]
+to_channel $x_rz VCMFB [list $y_rz_low]
+
+set zero_plate [expr {$zero_cap_w + 1.2}]
+set x_zc [expr {$x_rz + 2.0 + $zero_plate / 2.0}]
+set y_stack $y_rz_high
+set y_zc [expr {$y_stack - 2.3 - $zero_cap_w / 2.0}]
+mim XCC $zero_cap_w $x_zc $y_zc
+set x_top [expr {$x_zc - 0.8}]
+set x_bottom [expr {$x_zc + 0.8}]
+rect m6 [expr {$x_top - 0.82}] [expr {$y_zc + $zero_cap_w / 2.0 - 2.0}] [expr {$x_top + 0.82}] [expr {$y_stack + 0.82}]
+rect m5 [expr {$x_top - 0.41}] [expr {$y_stack - 0.41}] [expr {$x_top + 0.41}] [expr {$y_stack + 0.41}]
+rect via5 [expr {$x_top - 0.31}] [expr {$y_stack - 0.31}] [expr {$x_top + 0.31}] [expr {$y_stack + 0.31}]
+stack_m5 $x_top $y_stack
+column $x_top [expr {$y_stack - 0.25}] [expr {$y_stack + 0.25}]
+via2 $x_top $y_stack
+rect m2 [expr {$x_rz - 0.25}] [expr {$y_stack - 0.25}] [expr {$x_top + 0.25}] [expr {$y_stack + 0.25}]
+rect m5 [expr {$x_bottom - 0.3}] $y_zc [expr {$x_bottom + 0.3}] [expr {$y_stack + 0.3}]
+stack_m5 $x_bottom $y_stack
+column $x_bottom [expr {$y_cmtie - 0.2}] [expr {$y_stack + 0.25}]
+via2 $x_bottom $y_cmtie
+track [expr {[lindex $tail_cm_span 1]}] [expr {$x_bottom + 0.2}] $y_cmtie
+
+# ----------------------------------------------------------------------------
 # Input common-mode feedback
 # ----------------------------------------------------------------------------
 # Below the amplifier: the correction pair CICP CICN mirrored about the
 # centre line, a row with gate pads below, a Metal2 channel for each row, a
-# row with gate pads on top, the hold capacitors and the preamplifier loads.
-# Every device meets its channel through Metal3 columns on its tracks or
-# strips and its gate bar. Sizes and nets are read from the netlist.
+# row with gate pads on top, the follower gate capacitors and the reset
+# capacitor, the small capacitors of the sampler and integrator, and the
+# preamplifier load. Every device meets its channel through Metal3 columns
+# on its tracks or strips and its gate bar. Sizes and nets are read from the
+# netlist.
 set icm [read_subckt [file join $spice_dir icmfb.spice] icmfb]
 set cic_gap 5.0
 
 # Each row has a channel of its own with the nets that it uses. A net on
-# both is bridged by a column beyond the right end of the rows. The
-# preamplifier outputs and the held nodes lie next to their row between
-# supply lines, VSS VDD VSS VDD VSS, so that each node of a pair has the same
-# neighbours and none that moves. A name such as VSS.2 is an extra line of
-# its net, joined on the bridges. The lines of the group are spaced by one
-# empty slot (-) to keep the load on the sense nodes down.
-set icm_sense {VSS - HS - VDD - HR - VSS.2 - PAS - VDD.2 - PAR - VSS.3}
-set icm_nets(upper) [concat $icm_sense {LREADY INP VCMI INN PT TAILF DIO TAIL VBP VL}]
-set icm_nets(lower) [concat {VICR DR DL VBP VL VIC PH1 PH1B PHH PHHB PHS PHSB VF} $icm_sense]
+# both is bridged by a column beyond the right end of the rows. The held
+# nodes and the preamplifier output lie next to their row, each between a
+# VSS and a VDD line, and the clocks lie at the far side of each channel, so
+# no held node runs beside a line that switches. A name such as VSS.2 is an
+# extra line of its net, joined on the bridges.
+set icm_quiet(upper) {VSS VR VDD X VSS.2 VL VDD.2 PA VSS.3}
+set icm_quiet(lower) {VSS VH VDD VLH VSS.2 VR VDD.2 Q VSS.3 CS VDD.3 X VSS.4 VL VDD.4 PA VSS.5}
+set icm_nets(upper) [concat $icm_quiet(upper) {INP VBP INN VSS.4 PT OT DO VICR VSS.5 FAST LREADY PH1 PH1B}]
+set icm_nets(lower) [concat {PH1 PH1B PHS PHSB PHU PHUB RST LREADY FAST VSS.6 DR DL HM LM VIC VICR VBP XB} \
+                            $icm_quiet(lower)]
 set cic_w     [part_size $icm XCICP]
 set cic_plate [expr {$cic_w + 1.2}]
 set y_cic     [expr {$y_bottom - 1.2 - $cic_plate / 2.0}]
@@ -935,13 +1095,13 @@ proc icm_geometry {name} {
         if {$ng != 1} { error "$name: $ng fingers of $finger um" }
         set pitch [expr {$finger < 0.3 ? $l + 0.44 : $l + 0.38}]
         set half [expr {$pitch / 2.0}]
-        if {$finger >= 1.0} {
+        if {$finger >= 1.0 && $pitch >= $::column_w + 0.24} {
             set kind strips
         } else {
             set kind drawn
             set half [expr {$half + 0.45}]
         }
-        set columns [list [expr {-$half}] $half [expr {max(1.2, $half + 0.62)}]]
+        set columns [list [expr {-$half}] $half [expr {max(1.2, $half + ($kind eq "drawn" ? 1.24 : 0.62))}]]
         if {$kind eq "strips"} {
             # drain away from the gate column, so the gate runs beside its source
             set columns [list $half [expr {-$half}] [lindex $columns 2]]
@@ -960,8 +1120,8 @@ proc icm_extra {name} {
 
 # Devices of each row, whose tallest finger sets the row's distance to its
 # tie and channel
-set icm_rows(upper) {XMPRP XMPSP XMPSN XMPRN XMPT XMTS XMTF XMTE XMSP XMRP XMRN XMSN XMLD XMLO}
-set icm_rows(lower) {XMFR XMFL XMFI XMFH XMFD XMSR XMSL XMHS XMDS XMDR XMHR}
+set icm_rows(upper) {XMPRP XMPSP XMPSN XMPRN XMPT XMOT XMFP XMRP XMRD XMRN XMOR XMOX XMOD XMOL XMFN}
+set icm_rows(lower) {XMFR XMFL XMFI XMSR XMSL XMHA XMHB XMLA XMLB XMSQ XMST XMDT XMSU XMDU XMSZ XMBX XMBR}
 proc half_height {names} {
     set half 1.0
     foreach name $names {
@@ -989,16 +1149,18 @@ proc icm_y {net {channel {}}} {
     return [expr {$::y_icm($channel) - 0.62 * $index}]
 }
 proc to_icm {x net {vias {}} {stacks {}}} {
+    set ::column_net $net
     riser $x [concat $vias [icm_y $net]] $stacks
     set ends [concat $vias $stacks]
     if {[llength $ends]} { partner_stub $x $net [lindex $ends 0] }
     lappend ::icm_x($::icm_channel,$net) $x
+    set ::column_net {}
 }
 
-# The two nodes of a pair lie two lines apart in the sense group, so a
-# column to the nearer line runs on without a via to the farther one. Both
-# columns then pass the same neighbours over the same length.
-set icm_partner {HS HR HR HS PAS PAR PAR PAS}
+# INP and INN lie two lines apart, as do VH and VLH, so a column to the
+# nearer line runs on without a via to the farther one. Both columns then
+# pass the same neighbours over the same length.
+set icm_partner {INP INN INN INP VH VLH VLH VH}
 proc partner_stub {x net y_from} {
     if {![dict exists $::icm_partner $net]} { return }
     set own [icm_y $net]
@@ -1132,43 +1294,50 @@ proc icm_pair {a b x0 dir y side tie_y} {
     set cx [expr {$x0 + $dir * ($total / 2.0 + 1.2)}]
     lassign [unit_row $type $finger $l $nf $cx $y $units $tracks] left right
 
-    # Columns: gates of A at its units, of B at the centre, tracks beside
+    # Columns: gates at the middle of their units, drains between the A and
+    # B units, the source on the centre and the tie at both ends, so that
+    # every gate column has one drain and one source column beside it
     set step [expr {$aw + $::unit_gap}]
     set y_bar [bar_y $y $side $finger]
-    foreach k {-1.5 1.5} {
-        to_icm [expr {$cx + $k * $step}] $gate_a {} $y_bar
-    }
-    to_icm $cx $gate_b {} $y_bar
-    to_icm [expr {$cx - 1.5 * $step + 0.9}] $drain_a [expr {$y + 1.2}]
-    to_icm [expr {$cx + 1.5 * $step - 0.9}] $drain_b [expr {$y + 0.4}]
-    to_icm [expr {$cx - 0.9}] $source [expr {$y - 0.8}]
+    foreach k {-1.5 1.5} { to_icm [expr {$cx + $k * $step}] $gate_a {} $y_bar }
+    foreach k {-0.5 0.5} { to_icm [expr {$cx + $k * $step}] $gate_b {} $y_bar }
+    to_icm [expr {$cx - $step}] $drain_a [expr {$y + 1.2}]
+    to_icm [expr {$cx + $step}] $drain_b [expr {$y + 0.4}]
+    to_icm $cx $source [expr {$y - 0.8}]
     icm_tie [expr {$left - 0.6}] [expr {$right + 0.6}] $y $tie_y $type $bulk \
-        [expr {$finger / 2.0}] [expr {$cx + 0.9}]
+        [expr {$finger / 2.0}] [expr {$cx - 2.0 * $step}]
+    to_icm [expr {$cx + 2.0 * $step}] $bulk $tie_y
     set ::icm_channel lower
     return [list [expr {$left - 0.6}] [expr {$right + 0.6}]]
 }
 
 # The nearest x from x0 in direction dir where a Metal3 column from y1 to
-# y2 keeps its spacing to every column drawn so far
-proc free_x {x0 dir y1 y2} {
+# y2 keeps its spacing to every column drawn so far. A column of a held node
+# also keeps two pitches from every column of a net that switches or swings.
+set icm_held   {VH VLH VR Q CS X XB}
+set icm_moving {DR DL VIC HM LM PH1 PH1B PHS PHSB PHU PHUB RST LREADY FAST}
+proc free_x {x0 dir y1 y2 {net {}}} {
     set low [expr {min($y1, $y2) - 0.45}]
     set high [expr {max($y1, $y2) + 0.45}]
+    set held [expr {$net in $::icm_held}]
     set x $x0
-    while 1 {
+    for {set step 0} {$step < 2000} {incr step} {
         set clear 1
         foreach entry $::columns {
-            lassign $entry xb yb1 yb2
-            if {abs($x - $xb) < 0.62 && $low < $yb2 && $yb1 < $high} { set clear 0; break }
+            lassign $entry xb yb1 yb2 other
+            set apart [expr {$held && $other in $::icm_moving ? 1.24 : 0.62}]
+            if {abs($x - $xb) < $apart && $low < $yb2 && $yb1 < $high} { set clear 0; break }
         }
         if {$clear} { return $x }
         set x [expr {$x + $dir * 0.1}]
     }
+    error "no room for a column of $net near $x0"
 }
 
 # A MIM capacitor of the netlist whose plates are taken up to the lower
 # channel on two columns beside its centre, the top plate through a
 # TopMetal1 strap and the bottom plate through a Metal5 tab
-proc icm_mim {name cx cy {outward -1}} {
+proc icm_mim {name cx cy {outward -1} {x_top_from {}}} {
     lassign [part $::icm $name] model top_net bottom_net size
     set plate [expr {$size + 1.2}]
     mim $name $size $cx $cy
@@ -1176,8 +1345,10 @@ proc icm_mim {name cx cy {outward -1}} {
     set ::icm_channel lower
     set x_plate_top [expr {$cx + $outward * min(0.8, $size / 2.0 - 1.52)}]
     set x_plate_bottom [expr {$cx - $outward * 0.8}]
-    set x_top [free_x $x_plate_top $outward $y_stack [icm_y $top_net]]
-    set x_bottom [free_x $x_plate_bottom [expr {-$outward}] $y_stack [icm_y $bottom_net]]
+    if {$x_top_from eq ""} { set x_top_from $x_plate_top }
+    set x_top [free_x $x_top_from $outward $y_stack [icm_y $top_net] $top_net]
+    lappend ::columns [list $x_top $y_stack [icm_y $top_net] $top_net]
+    set x_bottom [free_x $x_plate_bottom [expr {-$outward}] $y_stack [icm_y $bottom_net] $bottom_net]
     rect m6 [expr {$x_plate_top - 0.82}] [expr {$cy + $size / 2.0 - 2.0}] [expr {$x_plate_top + 0.82}] [expr {$y_stack + 0.82}]
     rect m6 [expr {min($x_top, $x_plate_top) - 0.82}] [expr {$y_stack - 0.82}] [expr {max($x_top, $x_plate_top) + 0.82}] [expr {$y_stack + 0.82}]
     rect m5 [expr {$x_top - 0.41}] [expr {$y_stack - 0.41}] [expr {$x_top + 0.41}] [expr {$y_stack + 0.41}]
@@ -1187,162 +1358,196 @@ proc icm_mim {name cx cy {outward -1}} {
     foreach x [list $x_top $x_bottom] net [list $top_net $bottom_net] {
         stack_m5 $x $y_stack
         to_icm $x $net
+        set ::column_net $net
         column $x [icm_y $net] [expr {$y_stack - 0.25}]
         partner_stub $x $net $y_stack
+        set ::column_net {}
     }
     return [expr {$cy - $plate / 2.0}]
 }
 
 # Correction pair: VIC on the top plates, bridged on TopMetal1 low in the gap
-# and taken down through a Metal5 island. INP and INN reach the bottom plates
-# on Metal5 tabs near the top and leave them near the bottom for the
-# preamplifier, so the two input columns do not run side by side past the
-# capacitors.
+# and taken down through a Metal5 island on either side of the centre line.
+# INP and INN reach the bottom plates on Metal5 tabs near the top and leave
+# them near the bottom for the preamplifier, so the two input columns do not
+# run side by side past the capacitors. Below the capacitors the columns
+# stand in the mirrored order VIC INP VBP INN VIC, so that both inputs see
+# the same neighbours.
 if {[part_size $icm XCICN] != $cic_w} { error "XCICP and XCICN differ" }
 lassign [part $icm XCICP] model vic_net
 set y_tab [expr {$y_cic + $cic_w / 2.0 - 0.6}]
 set y_exit [expr {$y_cic - $cic_w / 2.0 - 0.2}]
+set col_exit 0.75
 foreach sign {-1 1} name {XCICP XCICN} x_in [list $x_inp $x_inn] {
     set cx [expr {$xc + $sign * ($cic_gap / 2.0 + $cic_plate / 2.0)}]
     mim $name $cic_w $cx $y_cic
     lassign [part $icm $name] model top_net bottom_net
     if {$top_net ne $vic_net} { error "$name has its top plate on $top_net" }
     set edge [expr {$xc + $sign * ($cic_gap / 2.0 + 0.3)}]
-    foreach y [list $y_tab $y_exit] {
-        rect m5 [expr {min($edge, $x_in - 0.25 * $sign)}] [expr {$y - 0.4}] \
-                [expr {max($edge, $x_in - 0.25 * $sign)}] [expr {$y + 0.4}]
-        stack_m5 $x_in $y
+    set x_exit [expr {$xc + $sign * $col_exit}]
+    foreach y [list $y_tab $y_exit] x [list $x_in $x_exit] {
+        rect m5 [expr {min($edge, $x - 0.25 * $sign)}] [expr {$y - 0.4}] \
+                [expr {max($edge, $x - 0.25 * $sign)}] [expr {$y + 0.4}]
+        stack_m5 $x $y
     }
     column $x_in [expr {$y_tab - 0.25}] $y_bottom
     set icm_channel upper
-    to_icm $x_in $bottom_net
-    column $x_in [icm_y $bottom_net] [expr {$y_exit + 0.25}]
+    to_icm $x_exit $bottom_net
+    column $x_exit [icm_y $bottom_net] [expr {$y_exit + 0.25}]
+    partner_stub $x_exit $bottom_net $y_exit
 }
 set y_vic [expr {$y_cic - $cic_w / 2.0 + 2.0}]
-set x_vic [expr {$xc - 1.5}]
 set reach [expr {$cic_gap / 2.0 + 3.0}]
 rect m6 [expr {$xc - $reach}] [expr {$y_vic - 0.82}] [expr {$xc + $reach}] [expr {$y_vic + 0.82}]
-rect m5 [expr {$x_vic - 0.41}] [expr {$y_vic - 0.41}] [expr {$x_vic + 0.41}] [expr {$y_vic + 0.41}]
-rect via5 [expr {$x_vic - 0.31}] [expr {$y_vic - 0.31}] [expr {$x_vic + 0.31}] [expr {$y_vic + 0.31}]
-stack_m5 $x_vic $y_vic
 set icm_channel lower
-to_icm $x_vic $vic_net
-column $x_vic [icm_y $vic_net] [expr {$y_vic + 0.25}]
-
-# VBP down the middle to both channels
-set icm_channel upper
-to_icm $x_vbp VBP
-set icm_channel lower
-to_icm $x_vbp VBP
-column $x_vbp [icm_y VBP] $y_bottom
-
-# Upper row: the preamplifier in its PT well and its tail and the
-# integrator's sources in a VDD well on the left, the integrator's pairs in
-# their TAIL well and its NMOS mirror on the right
-set span_pre  [icm_group {XMPRP XMPSP XMPSN XMPRN} [expr {$xc - 2.4}] -1 $y_upper bottom $y_tie_up PT]
-set span_src  [icm_group {XMPT XMTS XMTF XMTE} [expr {[lindex $span_pre 0] - 3.0}] -1 $y_upper bottom $y_tie_up VDD]
-set span_pair [icm_group {XMSP XMRP XMRN XMSN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up TAIL {XMRP XMSN}]
-set span_mir  [icm_group {XMLD XMLO} [expr {[lindex $span_pair 1] + 2.2}] 1 $y_upper bottom $y_tie_up VSS]
-
-# Lower row: the followers in their VF well on the left, the current source,
-# hold switch and its dummy in a VDD well on the right, then the phase
-# switches and the sampling switches with their dummies
-set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
-set span_supply [icm_group {XMFI XMFH XMFD} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
-set span_sample [icm_group {XMHS XMDS XMDR XMHR} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS {XMDR XMHR}]
-set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_sample 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
-
-# Hold capacitors: CH on the centre line, CHS and CHR side by side under
-# their own sampling switches, clear of the VDD well and of DR and DL
-lassign [part $icm XCH] model top_net bottom_net hold_w
-lassign [part $icm XCHS] model top_net bottom_net sample_w
-set y_hold [expr {$y_tie_low - 2.6 - ($hold_w + 1.2) / 2.0}]
-set y_below [icm_mim XCH $xc $y_hold]
-set x_sample [expr {($icm_cx(XMHS) + $icm_cx(XMHR)) / 2.0}]
-set sample_pitch [expr {$sample_w + 3.2}]
-icm_mim XCHS [expr {$x_sample - $sample_pitch / 2.0}] $y_hold -1
-icm_mim XCHR [expr {$x_sample + $sample_pitch / 2.0}] $y_hold 1
-set x_sample_right [expr {$x_sample + ($sample_pitch + $sample_w) / 2.0 + 0.6}]
-
-# Preamplifier loads: the two chains of five rppd interleaved in rows, each
-# body horizontal, the links between rows on Metal3 beyond the ends, the
-# heads taken up on the right beyond CHR, next to the sampling switches,
-# and the VSS ends joined on the left
-set chains {{XRAS1 XRAS2 XRAS3 XRAS4 XRAS5} {XRAR1 XRAR2 XRAR3 XRAR4 XRAR5}}
-set load_w [dict get $icm XRAS1 w]
-set load_l [dict get $icm XRAS1 l]
-set reach [expr {$load_l / 2.0 + 0.24}]
-set y_row [expr {$y_below - 2.0}]
-set rows {}
-foreach first [lindex $chains 0] second [lindex $chains 1] {
-    lappend rows $first $second
+foreach sign {-1 1} {
+    set x_vic [expr {$xc + $sign * 2.0 * $col_exit}]
+    rect m5 [expr {$x_vic - 0.41}] [expr {$y_vic - 0.41}] [expr {$x_vic + 0.41}] [expr {$y_vic + 0.41}]
+    rect via5 [expr {$x_vic - 0.31}] [expr {$y_vic - 0.31}] [expr {$x_vic + 0.31}] [expr {$y_vic + 0.31}]
+    stack_m5 $x_vic $y_vic
+    to_icm $x_vic $vic_net
+    column $x_vic [icm_y $vic_net] [expr {$y_vic + 0.25}]
 }
-set index 0
-foreach name $rows {
+
+# VBP steps onto the centre line below the input tabs, then down to both
+# channels
+set y_jog [expr {$y_tab - 1.0}]
+column $x_vbp $y_bottom [expr {$y_jog - 0.18}]
+rect m3 [expr {$xc - 0.18}] [expr {$y_jog - 0.18}] [expr {$x_vbp + 0.18}] [expr {$y_jog + 0.18}]
+set icm_channel upper
+to_icm $xc VBP
+set icm_channel lower
+to_icm $xc VBP
+column $xc [icm_y VBP] [expr {$y_jog + 0.18}]
+
+# Upper row: the preamplifier in its PT well with the current sources and
+# the READY inverter's PMOS in a VDD well on the left, the reset switches,
+# the integrator's pair in its OT well and its NMOS mirror on the right
+set span_pre   [icm_group {XMPRP XMPSP XMPSN XMPRN} [expr {$xc - 2.4}] -1 $y_upper bottom $y_tie_up PT]
+set span_src   [icm_group {XMPT XMOT XMFP} [expr {[lindex $span_pre 0] - 3.0}] -1 $y_upper bottom $y_tie_up VDD]
+set span_reset [icm_group {XMRP XMRD XMRN} [expr {$xc + 2.4}] 1 $y_upper bottom $y_tie_up VSS {XMRN}]
+set span_int   [icm_group {XMOR XMOX} [expr {[lindex $span_reset 1] + 2.2}] 1 $y_upper bottom $y_tie_up OT]
+set span_mir   [icm_group {XMOD XMOL XMFN} [expr {[lindex $span_int 1] + 2.2}] 1 $y_upper bottom $y_tie_up VSS]
+
+# Lower row: the followers in their VIC well with the gate switches beside
+# them on the left, the followers' current source in a VDD well, the phase
+# switches, then the sampler and integrator switches on the right. The gate
+# switches of VH and VLH are mirrored about their middle.
+set span_follow [icm_pair XMFR XMFL [expr {$xc - 1.8}] -1 $y_lower top $y_tie_low]
+set span_hold   [icm_group {XMHA XMHB XMLB XMLA} [expr {[lindex $span_follow 0] - 2.2}] -1 $y_lower top $y_tie_low VSS {XMLB XMLA}]
+set span_supply [icm_group {XMFI} [expr {$xc + 1.8}] 1 $y_lower top $y_tie_low VDD]
+set span_switch [icm_group {XMSR XMSL} [expr {[lindex $span_supply 1] + 2.2}] 1 $y_lower top $y_tie_low VSS]
+set span_sample [icm_group {XMSQ XMST XMDT XMSU XMDU XMSZ XMBX XMBR} [expr {[lindex $span_switch 1] + 2.2}] 1 \
+                     $y_lower top $y_tie_low VSS]
+set icm_spans [concat $span_pre $span_src $span_reset $span_int $span_mir \
+                      $span_follow $span_hold $span_supply $span_switch $span_sample]
+
+# Gate capacitors of the followers under them, mirrored about the pair's
+# centre with their top plate columns just beyond either end of the pair,
+# and the reset capacitor on the right. All three have VSS on their bottom
+# plates, so the columns of the capacitors below may pass under them.
+set cap_gap   3.0
+set y_mim_top [expr {$y_tie_low - 3.2}]
+set gate_w [part_size $icm XCVH]
+if {[part_size $icm XCVL] != $gate_w} { error "XCVH and XCVL differ" }
+set x_follow [expr {([lindex $span_follow 0] + [lindex $span_follow 1]) / 2.0}]
+set gate_pitch [expr {$gate_w + 1.2 + $cap_gap}]
+set x_beside [expr {([lindex $span_follow 1] - [lindex $span_follow 0]) / 2.0 + 1.2}]
+icm_mim XCVH [expr {$x_follow - $gate_pitch / 2.0}] [expr {$y_mim_top - $gate_w / 2.0}] -1 \
+    [expr {$x_follow - $x_beside}]
+icm_mim XCVL [expr {$x_follow + $gate_pitch / 2.0}] [expr {$y_mim_top - $gate_w / 2.0}] 1 \
+    [expr {$x_follow + $x_beside}]
+set reset_w [part_size $icm XCR]
+set x_reset [expr {$x_follow + $gate_pitch / 2.0 + ($gate_w + $reset_w) / 2.0 + 1.2 + $cap_gap}]
+icm_mim XCR $x_reset [expr {$y_mim_top - $reset_w / 2.0}] 1
+set cap_left  [expr {$x_follow - $gate_pitch / 2.0 - $gate_w / 2.0 - 0.6}]
+set cap_right [expr {$x_reset + $reset_w / 2.0 + 0.6}]
+
+# Sampler and integrator capacitors in a second row: XCC, XCSS and XCHA
+# under XCVL and XCHB under XCR, each group 5.2 um below the MIM above it
+set y_below [expr {$y_mim_top - $gate_w}]
+foreach {names x_group y_top} [list {XCC XCSS XCHA} [expr {$x_follow + $gate_pitch / 2.0}] \
+                                        [expr {$y_mim_top - $gate_w - 5.2}] \
+                                    {XCHB} $x_reset [expr {$y_mim_top - $reset_w - 5.2}]] {
+    set width [expr {-$cap_gap}]
+    foreach name $names { set width [expr {$width + [part_size $icm $name] + 1.2 + $cap_gap}] }
+    set x_cap [expr {$x_group - $width / 2.0}]
+    foreach name $names {
+        set size [part_size $icm $name]
+        set x_cap [expr {$x_cap + ($size + 1.2) / 2.0}]
+        set y_below [expr {min($y_below, [icm_mim $name $x_cap [expr {$y_top - $size / 2.0}]])}]
+        set x_cap [expr {$x_cap + ($size + 1.2) / 2.0 + $cap_gap}]
+    }
+}
+lappend icm_spans $cap_left $cap_right
+
+# Preamplifier load: the two rppd along x one above the other, joined on a
+# Metal3 link beyond their right ends. The head and the VSS end are taken up
+# on the left, under the VSS plate of XCVH.
+set reach [expr {[dict get $icm XRA1 l] / 2.0 + 0.24}]
+set y_row [expr {$y_below - 2.0}]
+foreach name {XRA1 XRA2} flip {-1 1} {
     lassign [dict get $icm $name nets] net_a net_b bulk
-    set w [dict get $icm $name w]
-    set l [dict get $icm $name l]
-    if {$w != $load_w || $l != $load_l || $bulk ne "VSS"} { error "$name differs from the other loads" }
-    poly_resistor_flat $name $w $l $xc $y_row
-    set chain [expr {$index % 2}]
-    set position [expr {$index / 2}]
-    set flip [expr {$position % 2 ? -1 : 1}]
+    if {$bulk ne "VSS"} { error "$name has its bulk on $bulk" }
+    if {[dict get $icm $name l] != [dict get $icm XRA1 l]} { error "$name differs from XRA1" }
+    poly_resistor_flat $name [dict get $icm $name w] [dict get $icm $name l] $xc $y_row
     foreach net [list $net_a $net_b] end [list $flip [expr {-$flip}]] {
-        lappend load_ends($net) [list [expr {$xc + $end * $reach}] $y_row $end $chain]
+        lappend load_ends($net) [list [expr {$xc + $end * $reach}] $y_row $end]
     }
     set y_row [expr {$y_row - 1.8}]
-    incr index
 }
-set load_heads [list [lindex [dict get $icm XRAS1 nets] 0] [lindex [dict get $icm XRAR1 nets] 0]]
+set load_head [lindex [dict get $icm XRA1 nets] 0]
 set icm_channel lower
-foreach net [lsort [array names load_ends]] {
+set x_out [expr {$xc - $reach - 1.4}]
+foreach net [list $load_head VSS [lindex [dict get $icm XRA1 nets] 1]] {
     set ends $load_ends($net)
     set ys {}
     foreach entry $ends { lappend ys [lindex $entry 1] }
-    lassign [lindex $ends 0] x_end y_end end chain
-    if {$net in $load_heads} {
-        set x [free_x [expr {max($x_end + 2.4, $x_sample_right + 1.0, [lindex $span_switch 1] + 0.6) + 0.8 * $chain}] $end \
-                   [tcl::mathfunc::min {*}$ys] [icm_y $net]]
-    } elseif {$net eq "VSS"} {
-        set x [free_x [expr {$x_end + $end * (2.4 + 0.8 * $chain)}] $end \
-                   [tcl::mathfunc::min {*}$ys] [icm_y $net]]
+    lassign [lindex $ends 0] x_end y_end end
+    if {$net eq $load_head || $net eq "VSS"} {
+        set x [free_x $x_out -1 [tcl::mathfunc::min {*}$ys] [icm_y $net]]
+        set x_out [expr {$x - 0.8}]
     } else {
-        set x [expr {$x_end + $end * (0.8 + 0.8 * $chain)}]
+        set x [expr {$x_end + $end * 0.8}]
     }
     foreach entry $ends {
         lassign $entry x_end y_end
         rect m2 [expr {min($x_end, $x) - 0.2}] [expr {$y_end - 0.22}] \
                 [expr {max($x_end, $x) + 0.2}] [expr {$y_end + 0.22}]
     }
-    if {$net in $load_heads || $net eq "VSS"} {
+    if {$net eq $load_head || $net eq "VSS"} {
         to_icm $x $net $ys
     } else {
         riser $x $ys
     }
 }
-set res_span [list [expr {$xc - $reach - 4.0}] [expr {$xc + $reach + 3.0}]]
-set icm_spans [concat $span_follow $span_supply $span_sample $span_switch $span_pre $span_src $span_pair $span_mir $res_span]
+lappend icm_spans [expr {$x_out + 0.6}] [expr {$xc + $reach + 1.4}]
 
-# PH1 and PH1B from the CMFB channel, VDD and VSS from the amplifier's lower
-# ties, on columns along the left edge
+# PH1, PH1B and RST from the CMFB channel, VDD and VSS from the amplifier's
+# lower ties, on columns along the left edge
 set x_link [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4, [tcl::mathfunc::min {*}$icm_spans]) - 1.0}]
-foreach net {PH1 PH1B} offset {0.0 -0.8} {
+foreach net {PH1 PH1B RST} offset {0.0 -0.8 -1.6} {
     set x [expr {$x_link + $offset}]
-    to_icm $x $net [channel_y $net]
+    set vias [list [channel_y $net]]
+    if {$net in $icm_nets(upper)} {
+        lappend vias [icm_y $net upper]
+        lappend icm_x(upper,$net) $x
+    }
+    to_icm $x $net $vias
     lappend channel_x($net) $x
 }
-foreach net {VDD VSS} offset {-1.6 -2.4} y [list $y_vddlow $y_ptap_low] x_tie [list $load_left $nmos_left] {
+foreach net {VDD VSS} offset {-2.4 -3.2} y [list $y_vddlow $y_ptap_low] x_tie [list $load_left $nmos_left] {
     set x [expr {$x_link + $offset}]
     to_icm $x $net $y
     track [expr {$x - 0.2}] [expr {$x_tie + 1.0}] $y
 }
-set x_icm_edge [expr {$x_link - 3.2}]
+set x_icm_edge [expr {$x_link - 4.0}]
 
-# Bridges between the channels: the sense group in the order of its lines,
-# so that each sense bridge runs between a VSS and a VDD bridge, then the
-# other nets a little further out
+# Bridges between the channels: the quiet group of the upper channel in the
+# order of its lines, so that each held node's bridge runs between a VSS and
+# a VDD bridge, then the other nets after a gap
 proc net_of {line} { return [lindex [split $line .] 0] }
-set x_bridge [expr {[tcl::mathfunc::max {*}[concat $icm_spans]] + 1.0}]
+set x_bridge [expr {[tcl::mathfunc::max {*}$icm_spans] + 1.0}]
 set bridged {}
 foreach net $icm_nets(upper) {
     if {[info exists icm_x(upper,$net)] && [info exists icm_x(lower,$net)]
@@ -1350,10 +1555,11 @@ foreach net $icm_nets(upper) {
         lappend bridged $net
     }
 }
-set sense_order [lmap line $icm_sense {expr {$line eq "-" ? [continue] : [net_of $line]}}]
-set order $sense_order
+set quiet_order [lmap line $icm_quiet(upper) {expr {[net_of $line] in $bridged ? [net_of $line] : [continue]}}]
+set order $quiet_order
+lappend order GAP
 foreach net $bridged {
-    if {$net ni $order} { lappend order GAP $net }
+    if {$net ni $order} { lappend order $net }
 }
 foreach net $order {
     if {$net eq "GAP"} {
@@ -1363,7 +1569,7 @@ foreach net $order {
     set ys {}
     foreach channel {upper lower} {
         foreach line $icm_nets($channel) {
-            if {[net_of $line] eq $net} { lappend ys [expr {$y_icm($channel) - 0.62 * [lsearch -exact $icm_nets($channel) $line]}] }
+            if {[net_of $line] eq $net} { lappend ys [icm_y $line $channel] }
         }
     }
     riser $x_bridge $ys
@@ -1373,30 +1579,30 @@ foreach net $order {
     set x_bridge [expr {$x_bridge + 0.8}]
 }
 
-# The two lines of a pair span the same length, and the supply lines of the
-# group span the whole group
-set sense_right [tcl::mathfunc::max {*}[concat {*}[lmap net $sense_order {set bridge_x($net)}]]]
+# INP and INN span the same length, and the supply lines of each quiet group
+# span the whole group
+set quiet_right [tcl::mathfunc::max {*}[concat {*}[lmap net $quiet_order {set bridge_x($net)}]]]
+set xs [concat $icm_x(upper,INP) $icm_x(upper,INN)]
+foreach net {INP INN} {
+    lappend icm_x(upper,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
 foreach channel {upper lower} {
-    set starts {}
-    foreach pair {{HS HR} {PAS PAR}} {
-        set xs [concat $icm_x($channel,[lindex $pair 0]) $icm_x($channel,[lindex $pair 1])]
-        foreach net $pair {
-            lappend icm_x($channel,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-        }
-        lappend starts [tcl::mathfunc::min {*}$xs]
+    set xs {}
+    foreach line $icm_quiet($channel) {
+        if {[net_of $line] in {VSS VDD} || ![info exists icm_x($channel,$line)]} continue
+        lappend xs {*}$icm_x($channel,$line)
     }
-    set sense_left($channel) [expr {[tcl::mathfunc::min {*}$starts] - 1.0}]
-    foreach net {VSS VDD} { lappend icm_x($channel,$net) $sense_left($channel) $sense_right }
+    set quiet_left($channel) [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+    foreach net {VSS VDD} { lappend icm_x($channel,$net) $quiet_left($channel) $quiet_right }
 }
 
 # Channel lines, those of ports out to the left edge in the first channel
 # that holds them
-set icm_ports {VCMI VICR PHS PHSB PHH PHHB LREADY}
+set icm_ports {VICR PHS PHSB PHU PHUB LREADY}
 foreach channel {upper lower} {
     foreach net $icm_nets($channel) {
-        if {$net eq "-"} { continue }
         if {$net ne [net_of $net]} {
-            track $sense_left($channel) [expr {$sense_right + 0.3}] [icm_y $net $channel]
+            track $quiet_left($channel) [expr {$quiet_right + 0.3}] [icm_y $net $channel]
             continue
         }
         set edge [expr {$net in $icm_ports && ($channel eq "upper" || $net ni $icm_nets(upper))}]
@@ -1406,6 +1612,7 @@ foreach channel {upper lower} {
         } elseif {$edge} {
             set x2 [expr {$x_icm_edge + 1.0}]
         } else {
+            puts "UNUSED $net in the $channel channel"
             continue
         }
         if {$edge} {
@@ -1416,7 +1623,10 @@ foreach channel {upper lower} {
     }
 }
 
-# Channel lines, those of ports out to the left edge
+# Channel lines, those of ports out to the left edge. OUTP and OUTN span the
+# same length, so VCMFB between them sees both alike.
+set outputs [concat $channel_x(OUTP) $channel_x(OUTN)]
+foreach net {OUTP OUTN} { lappend channel_x($net) {*}$outputs }
 set x_edge [expr {min($vdd_left - 0.5, $xc - $tab_base - 2.4)}]
 set ports {PH1 PH1B PH2 PH2B RST RSTB VCMO VBCM}
 foreach net $channel_nets {
@@ -1443,6 +1653,8 @@ foreach net $ports {
 foreach net $icm_ports {
     pin $net metal2 [expr {$x_icm_edge + 0.3}] $port_y($net)
 }
+pin VCMR  metal3 $x_vcmr $y_vcmr_line
+pin VBT   metal3 $x_vbt [expr {$y_cmtie + 0.8}]
 pin OUTN  metal3 $out_column(N) [expr {$y_ptap + 1.2}]
 pin OUTP  metal3 $out_column(P) [expr {$y_ptap + 1.2}]
 

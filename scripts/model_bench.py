@@ -253,8 +253,8 @@ VEXCS  VEXCS VSS   {vexc}
 REXC   VEXCS VEXC  1
 CEXC   VEXC  VSS   100n
 
-Xbias  VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR VSS VDD VDD VSS
+Xbias  VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore  VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VICR VSS VDD VDD VSS
 + VDD VSS VSS VDD VSS VDD VDD ota_core
 Xfb    VDD VSS INP INN OUTP OUTN VCMI VCMO VSS VDD VSS VDD RNG RNGB feedback
 Xexc   VDD VSS VEXC ROT EXC EXCB INP INN XPH1 XPH1B XPH2 XPH2B excitation
@@ -276,7 +276,13 @@ LSP    INP   VCMI  1G
 LSN    INN   VCMI  1G
 ECM    SERVOC VSS VOL='V(VBCM) + (V(OUTP) + V(OUTN))/2 - V(VCMO)'
 LCM    SERVOC Xcore.VCMFB  1G
-LVL    Xcore.Xicm.VL  VICR  1G
+* The input correction's held nodes at their levels of the end of phi1,
+* with its integrator closed on itself
+LVR    Xcore.Xicm.VR   VCMI           1G
+LQ     Xcore.Xicm.Q    VICR           1G
+LVL    Xcore.Xicm.X    Xcore.Xicm.VL  1G
+LVH    Xcore.Xicm.VLH  Xcore.Xicm.VL  1G
+LRH    Xcore.Xicm.VH   VICR           1G
 .ends stepnet
 
 * ----------------------------------------------------------------------------

@@ -12,15 +12,15 @@
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-Xbias VDD VSS IREF VBP VBPC VBNC VBCM VCMI VCMO VICR bias
-Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBCM VCMO VCMI VICR PH1 PH1B
-+     PH2 PH2B PHS PHSB PHH PHHB RST LRSTN LREADY ota_core
+Xbias VDD VSS IREF VEXC VBP VBPC VBNC VBT VBCM VCMR VCMI VCMO VICR bias
+Xcore VDD VSS INP INN OUTP OUTN VBP VBPC VBNC VBT VBCM VCMR VCMO VICR
++     PH1 PH1B PH2 PH2B PHS PHSB PHU PHUB RST LRSTN LREADY ota_core
 Xfb   VDD VSS INP INN OUTP OUTN VCMI VCMO PH1E PH1EB PH1 PH1B RNG RNGB feedback
 Xexc  VDD VSS VEXC ROT EXC EXCB INP INN PH1 PH1B PH2 PH2B excitation
 Xdac  VDD VSS INP INN EXC EXCB DP5 DP4 DP3 DP2 DP1 DP0 DP5B DP4B DP3B DP2B DP1B
 +     DP0B DN5 DN4 DN3 DN2 DN1 DN0 DN5B DN4B DN3B DN2B DN1B DN0B capdac_split
 Xcmp  VDD VSS OUTP OUTN STRB CMPQ CMPQB comparator
-Xclk  VDD VSS CLK EN PH1E PH1EB PH1 PH1B PH2 PH2B PHS PHSB PHH PHHB STRB
+Xclk  VDD VSS CLK EN PH1E PH1EB PH1 PH1B PH2 PH2B PHS PHSB PHU PHUB STRB
 +     clockgen
 
 * ----------------------------------------------------------------------------
