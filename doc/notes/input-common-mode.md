@@ -192,3 +192,13 @@ The first sample after a 2 us stop in phi1 reads 0.084 % of full scale high at t
 The learned level in conversion still moves by about 0.5 mV at the summing nodes over the first 30 cycles after READY, since the slow rate is about 0.07 a cycle and the level at READY is left from the fast rate. That leaves `after_ready_error_pct` at -0.078 % against 0.05 %.
 
 The clock-stop figures at the slow, cold and fast corners and the longest stop that keeps the first sample within 0.05 % at the slow corner were not run. The range of VIC was not checked by a forced run at 1.14 V and -40 C. A DC check of the follower alone at that corner gave its gate-source voltage as 0.55 V, with its current falling 15 % at VL = 0.45 V, which is VICR plus 0.16 V, so the upward half of the range is likely short of 0.2 V.
+
+### 7.5 Search cycles and READY
+
+The `memory` testbench at the typical corner on the schematic, with the new output common-mode loop not yet merged, gave the first full-scale sample after READY 0.21 % of full scale below the same sample 32 cycles later in the 0.5 pF range. VL, saved through the calibration, stood still through the last cycles of the wait and then rose by 14 mV over the six decisions. While a bit is tried the INN side of the DAC sits one code below the INP side, which moves the summing nodes' common mode by one unit (about 0.6 mV), and the fast rate learned it. PHU is now skipped after every amplification phase in which EN was high, through a latch of EN in `clockgen` that is transparent while the clock is high. VL then holds through the search, and the same figure reads 0.078 % (0.5 pF range) and 0.11 % (2 pF range).
+
+What is left is a step of VL as READY rises. CHB waits on VICR while READY is low, and X, the integrator's virtual ground, sits at VICR plus the integrator's offset, 4.7 mV below it at the typical corner. When CHB joins X, VL moves by about 6/7 of that offset, 3 mV, and the slow rate takes some 30 cycles to learn it back. A wait level equal to X, or an integrator with a smaller offset, would remove the step. Neither is built, and the figure stands in the pending list.
+
+### 7.6 Operating point of the AC benches
+
+The AC benches hold the core in phi2, where VR, Q, CS, X, VH and VLH have no DC path. `ota_ac` and `noise` found their operating points with those nodes on the shunt conductance alone, but `loop`, which holds two copies of the network, did not. KLU found an operating point, but a wrong one, with the summing nodes at 0.39 V and the outputs at 0.96 V, and its phase margins looked plausible. Every AC bench and the model's step deck now set VR to VCMI, Q and VH to VICR, and X and VLH to VL through 1 GH inductors, which closes the integrator on itself, and `loop` runs on the sparse solver again with the summing nodes at 0.300 V and the outputs at 0.578 V.

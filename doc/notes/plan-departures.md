@@ -24,3 +24,10 @@ The circuit follows the plan of the architecture document, with the changes belo
 | `bias` | VCMO from an rppd divider at VDD/2 | VCMO mixed by rppd resistors from VDD (0.434) and a diode replica of the folding nodes (0.31), 0.606 V at -40 C and 0.574 V at 105 C on ss devices at 1.14 V | with VCMO at VDD/2 the low output of a full-scale swing put M5 or M6 deep in triode at -40 C, and the gain ratio at the crossing slow_bcs read 1.22 % | crossings, section 3 |
 | `capdac`, `sar` | one 6-bit code, the two sides in opposite sense, and a search that rounds by a final half-step decision or against a half-step offset | a 6-bit code for each side (DP and DN), equal at READY; while a bit is tried the N side sits one code below the P side, so every decision is taken half a step below its trial level | the half-step offset needs a level half a step below every code, and driving bit 0 of one side alone reaches only three of the four half-step levels between two codes | logic, section 2 |
 | `convert`, `startup` benches | the configuration's relative tolerance of 1e-4 and a 0.2 ns step limit | the default relative tolerance of 1e-3 and a 0.5 ns step limit in the deck | the sampled outputs moved by at most 10 uV at the four corners for half the CPU time, which the CI budget of 180 CPU minutes needs | ci-time |
+| `rfc_ota`, `bias` | the control node drives an NMOS whose current a PMOS diode mirrors into M9 and M10, with VBCM the replica of that NMOS | VCMFB drives an NMOS pair against VCMR, whose other side is the PMOS diode MCD mirrored 1:8 into M9 and M10; the pair's tail VBT comes from the one-eighth replica in `bias`, and a 12 kohm rppd with 0.4 pF on VCMFB sets a zero | a single NMOS into the diode turns the sense capacitors' loop into positive feedback; with a fixed tail the 1 % of extra tail current that a 50 mV step puts through M0 still moved the output common mode by 2.6 mV; the diode's pole near 150 MHz left 50.6 degrees of common-mode margin without the zero | supply |
+| `bias` | VCMO, VCMI and VICR from levels that a supply step does not move, VCMO still following the folding-node replica | VCMI and VICR are VEXC / 2, VCMR and VBCM are VEXC filtered, and VCMO mixes 0.83 VEXC with two stacked folding-node diodes (0.13 FOLD2, 0.04 FOLD) | VEXC and one diode cannot reach 0.6 V with the replica's slope of about 0.31, and the mix keeps VCMO within 1 mV of its earlier level at both 1.14 V corners | supply, section 2 |
+| `icmfb`, `clockgen` | the correction senses the summing nodes' common-mode change against their own reset level, through the input pair's tail or the replica tail, and updates once a cycle outside phi2 | the summing nodes are held on VR in phi1, an always-on preamplifier compares them with VR, a correlated double sample on Q and CS removes its offset, and a charge transfer on the one-shot PHU moves VL once a cycle; the fast rate while READY is low comes from a smaller integrating capacitor; PHU is skipped after a cycle in which the search tried a bit | the tail nodes carry the amplifier's own swing; a search cycle's half-step offset moves the summing nodes' common mode by one DAC unit, which the correction learned and carried past READY | input-common-mode, section 7 |
+| `clockgen` | phases phi1e, phi1, phi2 and the gated strobe, with the correction's window inside phi2 | PHS high from the start of phi2 until the clock falls, PHU a 6 ns one-shot from the rise of phi1e, and a latch of EN that holds through phi1 | a window inside phi2 switched while the output still settled (design review, finding 22) | input-common-mode, section 7 |
+| `sc_cmfb` | long-channel switches | the NMOS halves of the two transfer switches at 0.13 um | at 0.5 um their channels, with the gate at VDD, coupled VDD onto VCMFB | supply |
+| `memory` bench | a full-scale sample after its opposite and after rest | both ranges, and the first full-scale sample after READY against the same sample 32 cycles later | a sample after READY had its own error, which the other cases did not show | ci-time |
+| AC benches | summing nodes and the control node set through 1 GH inductors | the input correction's held nodes (VR, Q, X, VH, VLH) are set the same way | the loop bench, with two copies of the network, found no operating point with those nodes on the shunt conductance alone | input-common-mode, section 7 |
