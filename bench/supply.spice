@@ -88,8 +88,9 @@ Xfull1 rot inp inn ctl_full1 sensor_state cp=2.5p  cn=0.5p
 .option klu
 
 .control
-save v(dv) v(vdd) v(outp) v(outn) v(xdut.ld5) v(xdut.ld4) v(xdut.ld3)
-+ v(xdut.ld2) v(xdut.ld1) v(xdut.ld0)
+save v(dv) v(vdd) v(outp) v(outn) v(xdut.ldp5) v(xdut.ldp4) v(xdut.ldp3)
++ v(xdut.ldp2) v(xdut.ldp1) v(xdut.ldp0) v(xdut.ldn5) v(xdut.ldn4) v(xdut.ldn3)
++ v(xdut.ldn2) v(xdut.ldn1) v(xdut.ldn0)
 tran 0.1n 4800n 0 0.5n
 let vod = v(outp) - v(outn)
 
@@ -98,7 +99,9 @@ let vod = v(outp) - v(outn)
 * ----------------------------------------------------------------------------
 * Every case assumes the code of the wait, so a bit that moves before the
 * last sample of a range voids the run.
-let code = v(xdut.ld5) + v(xdut.ld4) + v(xdut.ld3) + v(xdut.ld2) + v(xdut.ld1) + v(xdut.ld0)
+let codep = v(xdut.ldp5) + v(xdut.ldp4) + v(xdut.ldp3) + v(xdut.ldp2) + v(xdut.ldp1) + v(xdut.ldp0)
+let coden = v(xdut.ldn5) + v(xdut.ldn4) + v(xdut.ldn3) + v(xdut.ldn2) + v(xdut.ldn1) + v(xdut.ldn0)
+let code = codep + coden
 meas tran code_min0 min code from=200n to=2850n
 meas tran code_max0 max code from=200n to=2850n
 meas tran code_min1 min code from=3100n to=4800n
