@@ -79,7 +79,7 @@ Xfull  rot inp inn ctl_full sensor_state cp=1.75p cn=1.25p
 .option klu
 
 .control
-save v(vdd) v(outp) v(outn) v(ready) v(xdut.xfe.xcore.xicm.vl)
+save v(vdd) v(outp) v(outn) v(ready)
 tran 0.2n 11400n 0 1n
 
 * ----------------------------------------------------------------------------
@@ -101,10 +101,6 @@ meas tran before1c    find vod at=8949n
 meas tran after1a     find vod at=11149n
 meas tran after1b     find vod at=11249n
 meas tran after1c     find vod at=11349n
-meas tran vl_before2  find v(xdut.xfe.xcore.xicm.vl) at=6049n
-meas tran vl_after2   find v(xdut.xfe.xcore.xicm.vl) at=8249n
-meas tran vl_before1  find v(xdut.xfe.xcore.xicm.vl) at=8949n
-meas tran vl_after1   find v(xdut.xfe.xcore.xicm.vl) at=11149n
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -135,15 +131,11 @@ if abs(e1c) > abs(phi1_error_pct)
   let phi1_error_pct = e1c
 end
 let after_ready_error_pct = 100*(first - before2c)/full_scale
-let vl_step_phi2_mv = 1e3*(vl_after2 - vl_before2)
-let vl_step_phi1_mv = 1e3*(vl_after1 - vl_before1)
 
 if ready_full > 0.5*v(vdd)[0]
   echo "phi2_error_pct = $&phi2_error_pct"
   echo "phi1_error_pct = $&phi1_error_pct"
   echo "after_ready_error_pct = $&after_ready_error_pct"
-  echo "vl_step_phi2_mv = $&vl_step_phi2_mv"
-  echo "vl_step_phi1_mv = $&vl_step_phi1_mv"
   echo "phi2_samples_pct = $&e2a $&e2b $&e2c"
   echo "phi1_samples_pct = $&e1a $&e1b $&e1c"
 else
