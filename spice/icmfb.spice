@@ -86,10 +86,13 @@ XMSU   CS     PHU    X      VSS   sg13_lv_nmos w=0.5u l=0.13u
 XMDU   X      PHUB   X      VSS   sg13_lv_nmos w=0.25u l=0.13u        $ half-size dummy
 
 XMOT   OT     VBP    VDD    VDD   sg13_lv_pmos w=1.6u l=0.5u          $ 4 uA
-XMOR   DO     VICR   OT     OT    sg13_lv_pmos w=2u   l=1u
-XMOX   VL     X      OT     OT    sg13_lv_pmos w=2u   l=1u
-XMOD   DO     DO     VSS    VSS   sg13_lv_nmos w=4u   l=1u
-XMOL   VL     DO     VSS    VSS   sg13_lv_nmos w=4u   l=1u
+* Long channels, because the integrator's offset is the correction's error: Q
+* and CS rest at VICR while X rests at VICR plus the offset, and the output
+* swings well away from the diode's drain voltage.
+XMOR   DO     VICR   OT     OT    sg13_lv_pmos w=2u   l=4u
+XMOX   VL     X      OT     OT    sg13_lv_pmos w=2u   l=4u
+XMOD   DO     DO     VSS    VSS   sg13_lv_nmos w=4u   l=4u
+XMOL   VL     DO     VSS    VSS   sg13_lv_nmos w=4u   l=4u
 
 * The rate changes with the integrating capacitor alone, so the learned
 * level is the same at both rates. While READY is low CHB waits on VICR
