@@ -317,13 +317,13 @@ otherwise. Section 5 gives the budget figure by figure.
 ---------------------------------
 
 The budget of the architecture, section 5.3, is given below figure by figure
-on the extracted core with nominal devices. The ``settle`` and ``convert``
-figures come from the CI run of commit cd0b353. The ``cmstep`` figures come
-from ``signoff sim signoff/bobrec.toml cmstep`` runs of the final layout: the
-typical corner from the run in the note on the core's layout, the slow and
-fast corners from one run of both, and the cold corner from the crossing run.
-Each cell gives the 0.5 pF range, then the 2 pF range. A figure outside its
-budget is marked in bold.
+on the extracted core with nominal devices, for the design as it now stands.
+The ``settle`` and ``convert`` figures come from the CI run of commit
+04770d1, the ``cmstep`` figures from ``signoff sim signoff/bobrec.toml
+cmstep`` at each corner on the same design, and the ``memory`` and
+``clockstop`` figures from ``make records`` (the record of the benches
+outside CI). Each cell gives the 0.5 pF range, then the 2 pF range. A figure
+outside its budget is marked in bold.
 
 .. list-table::
    :header-rows: 1
@@ -337,61 +337,60 @@ budget is marked in bold.
    * - Output common mode in phi2 at full scale against phi1, the part that
        moves with swing (``cmstep``, ``ocm_phase_swing_rN_mv``), 1 mV and
        0.4 mV
-     - 0.29, **0.96**
-     - -0.09, **0.51**
-     - 0.76, **1.19**
-     - **1.17**, **1.24**
+     - **-1.25**, **-0.53**
+     - **-1.95**, **-0.87**
+     - -0.84, -0.21
+     - -0.93, -0.40
    * - Output common mode 40 ns into phi2 against its final value
        (``cmstep``, ``ocm_fs_40_rN_mv``), 1 mV and 0.4 mV
-     - -0.02, -0.05
-     - -0.19, -0.06
-     - -0.13, -0.06
-     - 0.01, -0.02
-   * - Summing nodes against VCMI at the end of phi2, at rest in the first
-       cycle after READY and at full scale (``cmstep``,
-       ``icm_rest_rN_mv``, ``icm_fs_rN_mv``), 1 mV
-     - **1.44**, 0.09; -0.79, -0.74
-     - **1.80**, -0.32; -0.79, **-1.37**
-     - -0.80, 0.64; -0.43, -0.55
-     - **-1.39**, -0.27; -0.79, -0.38
-   * - Summing nodes against VCMI late in the run, at READY and after the
-       full-scale points (``convert``, ``input_cm_shift_rN_mv``,
-       ``input_cm_ready_rN_mv``, ``input_cm_end_mv``), 1 mV
-     - -0.20, -0.42; -0.66, -0.80; -0.08
-     - -0.73, -0.98; -0.41, -0.98; -0.41
-     - 0.04, -0.26; -0.33, -0.39; -0.42
-     - 0.13, 0.11; -1.00, **-1.11**; 0.36
+     - -0.02, 0.20
+     - -0.12, **0.46**
+     - 0.01, 0.11
+     - -0.05, -0.06
+   * - Summing nodes' change from their reset level late in phi2, at rest
+       and at full scale (``convert``, ``input_cm_rest_rN_mv``,
+       ``input_cm_full_rN_mv``), 1 mV
+     - **-1.54**, **-1.59**; **-1.52**, **-1.40**
+     - **-5.64**, **-4.79**; **-5.76**, **-4.53**
+     - **-2.75**, **-1.78**; **-2.82**, **-1.88**
+     - **2.76**, **1.75**; **2.81**, **2.02**
    * - Differential error 40 ns into phi2 (``settle``,
        ``rangeN_error_40ns_pct``), 0.05 %
-     - 0.004, 0.010
-     - 0.010, -0.013
-     - -0.024, -0.015
-     - 0.021, 0.012
-   * - A full-scale sample after its opposite against its static value
-       (``convert``, ``alternating_error_pct``), 0.05 % at the slow and
-       cold corners
-     - 0.003
-     - 0.044
-     - 0.038
-     - 0.043
+     - 0.014, -0.003
+     - 0.001, **-0.052**
+     - 0.019, -0.003
+     - 0.015, 0.025
+   * - Largest step of the error after it first enters the 0.1 % band
+       (``settle``, ``rangeN_kink_pct``), 0.01 %
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0.0004
+   * - A full-scale sample after its opposite against its static value,
+       worst range (``memory``, ``alternating_error_pct``), 0.05 %
+     - **0.087**
+     - **0.126**
+     - **0.169**
+     - **0.068**
+   * - A sample after the clock stood still 2 us in phi2, then in phi1
+       (``clockstop``, ``phi2_error_pct``, ``phi1_error_pct``), 0.05 %
+     - -0.005, **0.081**
+     - -0.005, **0.076**
+     - 0.004, **0.097**
+     - -0.004, **0.103**
 
-The differential error and the sample memory meet their budget at every
-corner, and so do the summing nodes in ``convert`` but for one figure at the
-fast corner. The summing nodes miss their 1 mV in the first cycle after READY
-(``cmstep`` rest figures), where the update is still settling from its fast
-to its slow rate. The output common mode misses its budget in the 2 pF range
-at every corner, and at the fast corner in both ranges. On the schematic the
-sense switches of ``sc_cmfb`` brought it within budget at the typical, slow
-and fast corners, and the extracted wiring moved it again; the note on the
-output common mode keeps the attempts. Its effect on the gain is what the
-gain ratio rows measure, and those are met at the four corners with mismatch.
-At the crossing slow_bcs the output common mode moves by 3.4 mV and 4.6 mV
-and the gain ratio reads 1.22 %, which stands in the pending list.
-
-The ``settle`` bench takes its range-0 step six cycles after reset, before the
-correction has learned the static charge, and holds phi2 for 500 ns, so its
-summing-node figures of range 0 (3.5 mV at 40 ns and 8.1 mV at the end at the
-typical corner) show that start and are not figures of the budget.
+The summing nodes miss their 1 mV at every corner. The correction's loop
+settles where its sample equals the integrator's virtual ground, so the
+integrator's own offset and the charge of the switches on its held nodes
+stand as the error; the integrator on 4 um channels took the slow corner from
+-8.3 mV to -5.6 mV, and the extracted wiring of the held nodes adds about
+1 mV. Its effect on the gain is common to both ranges, which the gain-ratio
+rows measure, and those are met at the four corners and over 16 samples.
+The output common mode's swing part misses at the typical and slow corners in
+both ranges. The
+``cmstep`` summing-node figures compare with VCMI at the moment of the
+sample, which finding 31 showed to be the wrong reference, so the table takes
+the summing nodes from ``convert`` against their reset level instead.
 
 6 Findings of the review of the built front end and of the plan change
 -----------------------------------------------------------------------

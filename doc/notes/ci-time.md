@@ -62,7 +62,20 @@ minutes: 58 in
 short benches, 6 in the logic bench and the flow, 3 in the faults, 3 in the
 core's own configuration and 2 in the build and the tests.
 
-## 3 Tried and not taken
+## 3 The whole check
+
+`.ci/run` on a clean clone of commit 04770d1, with the design as it now
+stands, took 24 minutes on 8 cores and printed 101.0 CPU minutes of user and
+system time, against the budget of 180. The `make records` runs shared the
+machine for most of it, which lengthened the wall time but not the CPU time.
+On 2 cores the same run needs at least 51 minutes, inside CI's 120. The
+planted faults took 13 s, because each reruns a short bench: `dc_gain` on
+`ota_ac`, `logic_bench` once, and `feedback_balance` on the AC run of the
+`feedback` block. The CPU time of each bench at the four corners is not
+broken down by signoff, so the table of section 2 gives the measured runs of
+each bench at one corner.
+
+## 4 Tried and not taken
 
 The 0.5 ns step limit alone saved 10 % of `convert`, which would not have
 reached the budget. `settle` keeps the tolerance of the configuration,
