@@ -167,10 +167,28 @@ offsets at balance, and the agreement with the transistors.
 
 | corner | A (dB) | S (V) | Cf unit (pF) | Cu (fF) | tau r0, r1 (ns) | shift r0, r1 (mV) | offset r0, r1 (mV) | error_mv |
 |---|---|---|---|---|---|---|---|---|
-| typical | 72.13 | 0.510 | 0.7502 | 4.713 | 2.93, 1.22 | -1.14, -1.78 | -0.01, -0.00 | 0.37 |
-| slow | 70.18 | 0.450 | 0.8251 | 5.158 | 3.82, 2.67 | -1.12, -1.84 | 0.22, 0.04 | 0.21 |
-| cold | 70.32 | 0.458 | 0.8246 | 5.155 | 4.10, 1.87 | -0.80, -1.56 | 0.23, 0.03 | 0.13 |
-| fast | 72.81 | 0.693 | 0.6754 | 4.268 | 2.41, 0.93 | -1.44, -1.71 | -0.35, -0.08 | 1.01 |
+| typical | 72.78 | 0.555 | 0.7502 | 4.713 | 2.93, 1.13 | -1.84, -1.76 | 0.00, 0.00 | 0.17 |
+| slow | 70.23 | 0.450 | 0.8251 | 5.158 | 3.73, 2.78 | -7.34, -5.63 | 0.00, -0.02 | 0.27 |
+| cold | 70.33 | 0.457 | 0.8246 | 5.155 | 2.80, 0.93 | -2.74, -2.33 | 0.02, -0.04 | 0.32 |
+| fast | 73.83 | 0.759 | 0.6754 | 4.268 | 2.41, 0.93 | 2.92, 2.10 | -0.01, -0.00 | 0.19 |
+
+### 3.5 Supply steps
+
+A 50 mV step of VDD within a phase moves the held output as the table below
+gives, from the `supply` bench on the extracted core (`make records` on
+commit 04770d1, the record of the benches outside CI). The step is +50 mV at
+1.14 V, -50 mV at 1.26 V and both ways at the typical corner, at full scale
+in both ranges and with the sensor balanced. The output common-mode loop
+controls a current referenced to VSS and the common-mode levels come from
+VEXC, so the output common mode no longer follows the supply. The
+architecture's budget is 0.4 mV at full scale (0.1 % of full scale) and
+0.1 mV balanced, and the full-scale figures miss it, most for a step in
+phi1.
+
+| figure | typical | slow | cold | fast | budget |
+|---|---|---|---|---|---|
+| largest move at full scale (mV) | 0.68 | 0.57 | 0.56 | 0.76 | 0.4 |
+| largest move balanced (mV) | 0.104 | 0.094 | 0.094 | 0.116 | 0.1 |
 
 ## 4 Timing
 
@@ -182,10 +200,11 @@ The cycle below is given at the typical corner.
 |---|---|---|
 | phi1e falls, then phi1 | 0.3 ns, 0.6 ns | summing nodes released before the outputs |
 | phi2 rises | about 1.5 ns | excitation steps, amplification starts |
-| input correction window | about 21 ns to 32 ns | summing nodes' common mode sampled |
+| input correction sample | from about 1.4 ns until CLK falls | summing nodes' common-mode change since the end of phi1 |
 | output valid to 0.1 % | 40 ns at the latest (section 3.2) | |
 | CLK falls, comparator strobe | 50 ns | while the logic searches |
 | phi1e, then phi1, rise | 12.6 ns after CLK falls (9.9 ns fast, 15.9 ns slow) | summing nodes held at VCMI, outputs shorted, logic clock |
+| input correction transfer (PHU) | for about 6 ns from the rise of phi1e | the learned voltage moves once; skipped after a cycle in which the search tried a bit |
 
 A following stage samples the output between 40 ns and 50 ns after CLK
 rises. The logic changes the DAC code inside phi1 only.
@@ -215,12 +234,40 @@ chip that sees CALSAT high should treat the offset as unknown. CALSAT falls
 when RST_N is asserted or a change of RANGE starts a new calibration, and
 stays low during the search.
 
+The `calrange` bench calibrates from reset with 0.45 pF and 0.60 pF at rest,
+of either sign, and compares CALSAT with whether the imbalance lies beyond
+the DAC's span as measured in the same run. It found no disagreement at any
+of the four corners (`make records`, extracted core). At the fast corner, whose
+span of 0.54 pF is the smallest, the residual at rest is within half a step
+for 0.45 pF and about 56 mV for 0.60 pF, with CALSAT high.
+
 | event | logic clock edges after the release of RST_N |
 |---|---|
 | release seen by the logic | 2 |
 | wait | 3 to 18 |
 | bit decisions, MSB first | 19 to 24 |
 | READY rises | 24 |
+
+### 4.3 Clock stop
+
+The learned correction moves only on the transfer pulse of each phi1, so a
+clock that stands still leaves it alone but for leakage. After the clock has
+stood still for 2 us, the first three full-scale samples in the 0.5 pF range
+read as below against those before the stop (`clockstop`, extracted core,
+`make records`).
+
+| stop | typical | slow | cold | fast | budget |
+|---|---|---|---|---|---|
+| 2 us in phi2 (% of full scale) | -0.005 | -0.005 | 0.004 | -0.004 | 0.05 |
+| 2 us in phi1 (% of full scale) | 0.081 | 0.076 | 0.097 | 0.103 | 0.05 |
+
+A stop in phi2 leaves the samples within 0.005 %. A stop in phi1 leaves the
+first sample up to 0.10 % high, and the next within 0.03 %. The output
+common-mode loop's control node floats on its capacitors within a phase, so
+leakage walks the output common mode during a long stop, about 0.3 mV/us at
+the slow corner on the earlier design. The longest stop after which the
+first sample stays within 0.05 % has not been measured, so a readout chip
+should discard the first sample after any stop of the clock in phi1.
 
 ## 5 Typical curves
 
@@ -280,30 +327,46 @@ settling time, not the gain.
 CLK must run during reset and calibration, because the common-mode loops
 settle and the logic counts on it. RST_N may be released at any time against
 CLK. Samples taken while READY is low are not calibrated.
+After READY the clock may stand still in either phase. After a stop in phi1
+the first sample should be discarded (section 4.3). A readout chip that
+sees CALSAT high after READY should treat the offset at rest as unknown.
 
 ## 7 What was not run
 
 - Noise in a transient, or a periodic noise analysis: ngspice has neither, so
   both noise figures are estimates (section 3.3).
-- Supply and reference rejection, and any drift of the held correction over
+- Reference rejection (VEXC, IREF), and any drift of the held correction over
   milliseconds of conversion.
 - Extraction of the blocks other than `ota_core`: they are schematics with
   estimated wire loads.
-- Mismatch at the slow and fast corners on the final circuit. The cold corner
-  ran 16 samples outside CI (the mismatch record: gain ratio 0.318 % and
-  offset after calibration 14.9 mV at worst), and the typical corner in CI.
-- The crossings of supply, temperature and passives beyond the four corners,
-  which `make crossings` records outside CI (the crossing record).
+- Mismatch at the slow, cold and fast corners on the present circuit. The
+  typical corner runs 16 samples in CI; the mismatch record (16 samples at
+  the cold corner: gain ratio 0.318 % and offset after calibration 14.9 mV at
+  worst) was made on commit a32b39d, before the rounding search and the
+  common-mode work.
 - Linearity and calibration statistics on the transistors: the 257-point
-  ramps and the 1,000 calibrations run on the model (the model record).
+  ramps and the 1,000 calibrations run on the model, and the model record was
+  made on commit a32b39d, before the rounding search (its code check
+  now takes the rounded code; the record has not been made again).
+- The longest clock stop after which the first sample stays within 0.05 %
+  (section 4.3), and a forced run of the input correction to the ends of its
+  range at 1.14 V and -40 C.
 
 The open items of the sign-off's pending list are these:
 - The common-mode budget of the architecture, section 5.3, is missed on the
-  extracted core. The output common mode moves with full swing by 0.51 mV to
-  1.24 mV in the 2 pF range against 0.4 mV, and the summing nodes end phi2 up
-  to 1.8 mV from VCMI in the first cycle after READY against 1 mV. Its effect
-  on the gain is what the gain-ratio and model rows measure, and both are met.
-  The figures were taken before VCMO was made to follow the folding nodes.
-- The CI run took 36 minutes on 8 cores, over its aim of 30 (the note on the
-  CI time).
+  extracted core. The summing nodes' common mode late in phi2 sits -1.5 mV
+  (typical) to -5.6 mV (slow) and +2.8 mV (fast) from its reset level against
+  1 mV, and the output common mode's swing part reads up to 1.95 mV in the
+  0.5 pF range and 0.87 mV in the 2 pF range against 1 mV and 0.4 mV. Its
+  effect on the gain is common to both ranges, and the gain-ratio, conversion
+  and model rows are met.
+- The supply steps of section 3.5 miss the architecture's budget at full
+  scale.
+- A full-scale sample after its opposite differs from the static one by
+  0.068 % to 0.169 % of full scale, and the first full-scale sample after
+  READY by up to 0.125 % at the slow, cold and fast corners, against 0.05 %
+  (`memory`, the record of the benches outside CI).
+- The first sample after a 2 us clock stop in phi1 misses 0.05 % (section
+  4.3).
+- The range of the input correction at 1.14 V and -40 C is not shown.
 - The stretch rows for 25 ns settling and 0.4 mV of noise are missed.
