@@ -175,16 +175,18 @@ are planted, each a patch in `tests/faults/` that signoff applies to a copy:
 | `sar_short_wait` | the post-reset wait counter loaded with 15 | `logic_bench` |
 | `mirror_output_open` | the folding-node column of the drawn core misses the mirror output track | LVS of `ota_core` |
 
-The items below stand in `signoff/pending`, which CI prints. Neither is a row
-of the sign-off configuration. The crossing record and the mismatch record at
-the cold corner were made again on commit a32b39d, after VCMO was made to
-follow the folding nodes, and every row holds there (gain ratio 0.385 % at the
-crossing slow_bcs, 0.318 % in the worst of 16 samples at the cold corner).
+The items below stand in `signoff/pending`, which CI prints. None is a row of
+the sign-off configuration. They come from the budgets of the architecture
+and the cases of the design review, and their figures from `make records`
+(`doc/records.md`), `cmstep` and the CI run, all on the extracted core.
 
 | item | state |
 |---|---|
-| CI time | 36 minutes on 8 cores against the aim of 30 (`doc/notes/ci-time.md`) |
-| common-mode budget of the architecture, section 5.3 | not met everywhere on the extracted core (section 5 of `doc/design_review.rst`): the output common mode moves with full swing by 0.5 mV to 1.2 mV in the 2 pF range against 0.4 mV, and the summing nodes end phi2 up to 1.8 mV from VCMI in the first cycle after READY against 1 mV |
+| common-mode budget of the architecture, section 5.3 | the summing nodes sit -1.5 mV (typical) to -5.6 mV (slow) and +2.8 mV (fast) from their reset level late in phi2 against 1 mV, and the output common mode's swing part reads up to 1.95 mV against 1 mV (0.5 pF range) and 0.87 mV against 0.4 mV (2 pF range) (`doc/design_review.rst`, section 5) |
+| supply steps, architecture section 5.4 | 0.56 mV to 0.76 mV at full scale against 0.4 mV, and 0.094 mV to 0.116 mV balanced against 0.1 mV |
+| sample memory | a full-scale sample after its opposite 0.068 % to 0.169 % of full scale off its static value, and the first one after READY up to 0.125 %, against 0.05 % |
+| clock stop | the first sample after a 2 us stop in phi1 0.076 % to 0.103 % off against 0.05 %; the walk of the output common mode in a long stop (design review, finding 32) is not fixed |
+| input correction range | design review, finding 28: the 0.2 V either way at 1.14 V and -40 C is not shown |
 
 The stretch rows are printed and gate nothing. The 25 ns settling stretch is
 missed at the slow corner in both ranges and in the 2 pF range at the typical
