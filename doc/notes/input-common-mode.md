@@ -161,7 +161,7 @@ Each of these was seen in the `clockstop` testbench at the typical corner on the
 
 ### 7.3 Results
 
-The figures below come from `signoff sim` on a schematic configuration (the core not extracted) at the design as built. The `settle` figures were taken before the VR dummy was added, the others after it.
+The figures below come from `signoff sim` on a schematic configuration (the core not extracted) at the first cut of the discrete update, before the search cycles were skipped (section 7.5) and before the integrator went to 4 um channels (section 7.7). The record of the benches outside CI and the CI run hold the present design on the extracted core. The `settle` figures were taken before the VR dummy was added, the others after it.
 
 | figure | typical | slow | cold | fast | budget |
 |---|---|---|---|---|---|
@@ -202,3 +202,19 @@ What is left is a step of VL as READY rises. CHB waits on VICR while READY is lo
 ### 7.6 Operating point of the AC benches
 
 The AC benches hold the core in phi2, where VR, Q, CS, X, VH and VLH have no DC path. `ota_ac` and `noise` found their operating points with those nodes on the shunt conductance alone, but `loop`, which holds two copies of the network, did not. KLU found an operating point, but a wrong one, with the summing nodes at 0.39 V and the outputs at 0.96 V, and its phase margins looked plausible. Every AC bench and the model's step deck now set VR to VCMI, Q and VH to VICR, and X and VLH to VL through 1 GH inductors, which closes the integrator on itself, and `loop` runs on the sparse solver again with the summing nodes at 0.300 V and the outputs at 0.578 V.
+
+### 7.7 The integrator's offset
+
+The correction's loop settles where the sample on CS equals X, the
+integrator's virtual ground, while Q and CS rest at VICR. The integrator's
+offset therefore stands as the correction's error, divided by the
+preamplifier's gain. Its output VL runs up to 0.4 V at the slow corner while
+the drain of its diode sits near 0.2 V, and on 1 um channels that left X
+14 mV below VICR and the summing nodes 8.3 mV from their reset level
+(`convert` at the slow corner, CI run of commit 596abe5, extracted core). All
+four devices of the integrator's amplifier went to 4 um channels. On the
+schematic `convert` then read -2.6 mV at the slow corner and +0.07 mV and
+-1.06 mV at the typical corner, and on the extracted core the CI run of
+commit 04770d1 read -5.6 mV (slow) and -1.5 mV (typical). The rest of the
+error comes from the extracted wiring of the held nodes and from the charge
+of the switches on them, and stands in the pending list.
