@@ -136,8 +136,12 @@ if ready_full > 0.5*v(vdd)[0]
   echo "phi2_error_pct = $&phi2_error_pct"
   echo "phi1_error_pct = $&phi1_error_pct"
   echo "after_ready_error_pct = $&after_ready_error_pct"
-  echo "phi2_samples_pct = $&e2a $&e2b $&e2c"
-  echo "phi1_samples_pct = $&e1a $&e1b $&e1c"
+  echo "phi2_first_pct = $&e2a"
+  echo "phi2_second_pct = $&e2b"
+  echo "phi2_third_pct = $&e2c"
+  echo "phi1_first_pct = $&e1a"
+  echo "phi1_second_pct = $&e1b"
+  echo "phi1_third_pct = $&e1c"
 else
   echo "READY still low at 2770 ns, full scale would start inside the calibration"
 end
