@@ -267,6 +267,32 @@ def crossing_report(results, corners, benches, rows, aims):
             "figures": "\n".join(figure_lines), "problems": problems}
 
 
+def closing_sections(number, report, command, config, place, runs, cpu, wall):
+    """The failures, every figure and the run, numbered from `number`."""
+    return f"""## {number} Failures and misses
+
+The run ended with the following failures, missing figures and misses.
+
+{bullet_list(report['problems'])}
+
+## {number + 1} Every figure
+
+Every figure that a bench printed is given below. A figure printed several
+times with different values is shown as its range.
+
+{report['figures']}
+
+## {number + 2} Run
+
+The tables were made by `{command}`, which runs
+`signoff sim {config} BENCH --corner CORNER --samples 0 -j 1`
+once for each bench and {place}, several at a time (the make variable
+PARALLEL), and collects the figures with `scripts/collect_figures.py`. The
+{runs} runs took {cpu / 60:.1f} CPU minutes and {wall / 60:.1f} minutes of
+wall time.
+"""
+
+
 def crossing_document(report, corner_table, command, runs, cpu, wall):
     return f"""# Bobrec at the crossings of the ranges
 
@@ -300,27 +326,7 @@ to the aims below, and a figure outside its aim is marked in bold.
 
 {report['aims']}
 
-## 4 Failures and misses
-
-The run ended with the following failures, missing figures and misses.
-
-{bullet_list(report['problems'])}
-
-## 5 Every figure
-
-Every figure that a bench printed is given below. A figure printed several
-times with different values is shown as its range.
-
-{report['figures']}
-
-## 6 Run
-
-The tables were made by `{command}`, which runs
-`signoff sim crossings/bobrec.toml BENCH --corner CORNER --samples 0 -j 1`
-once for each bench and crossing, three at a time, and collects the figures
-with `scripts/collect_figures.py`. The {runs} runs took {cpu / 60:.1f} CPU
-minutes and {wall / 60:.1f} minutes of wall time.
-"""
+{closing_sections(4, report, command, "crossings/bobrec.toml", "crossing", runs, cpu, wall)}"""
 
 
 def records_document(report, corner_table, command, config, runs, cpu, wall):
@@ -347,27 +353,7 @@ outside it is marked in bold.
 
 {report['aims']}
 
-## 3 Failures and misses
-
-The run ended with the following failures, missing figures and misses.
-
-{bullet_list(report['problems'])}
-
-## 4 Every figure
-
-Every figure that a bench printed is given below. A figure printed several
-times with different values is shown as its range.
-
-{report['figures']}
-
-## 5 Run
-
-The tables were made by `{command}`, which runs
-`signoff sim {config} BENCH --corner CORNER --samples 0 -j 1`
-once for each bench and corner, three at a time, and collects the figures
-with `scripts/collect_figures.py`. The {runs} runs took {cpu / 60:.1f} CPU
-minutes and {wall / 60:.1f} minutes of wall time.
-"""
+{closing_sections(3, report, command, config, "corner", runs, cpu, wall)}"""
 
 
 # ----------------------------------------------------------------------------

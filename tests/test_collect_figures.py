@@ -262,7 +262,7 @@ def test_records_mark_a_figure_over_its_budget(tmp_path):
     text, problems = records(records_arguments(tmp_path, ["typical", "fast"]))
     assert "| memory.after_ready_error_pct | <= 0.05 | % of FS | 0.031 | **0.18 outside** |" in text
     assert problems == ["OUTSIDE aim: memory.after_ready_error_pct at fast = 0.18 % of FS (<= 0.05)"]
-    assert "The 2 runs took" in text
+    assert "2 runs took 0.4 CPU minutes" in text
 
 
 def test_records_need_a_reason_for_each_corner(tmp_path):
