@@ -62,12 +62,13 @@ def figures(values):
     }
 
 
-def main():
+def main(names=NAMES, reduce=figures):
+    """Reads the run's log for `names` and prints what `reduce` makes of them."""
     try:
         log = run_dir() / "run.log"
         if not log.is_file():
             raise MeasurementError("run.log: file missing")
-        result = figures(parse_figures(log.read_text(errors="replace")))
+        result = reduce(parse_figures(log.read_text(errors="replace"), names))
     except MeasurementError as error:
         fail(error)
     for name, value in result.items():

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from convert_post import FULL_SCALE, parse_figures  # noqa: E402
-from waveform import MeasurementError, fail, run_dir  # noqa: E402
+import convert_post  # noqa: E402
+from convert_post import FULL_SCALE  # noqa: E402
 
 SAMPLES = ("first", "neg_static", "pos_alternate", "pos_static", "neg_alternate",
            "later", "later_static")
@@ -48,17 +48,5 @@ def figures(values):
     return result
 
 
-def main():
-    try:
-        log = run_dir() / "run.log"
-        if not log.is_file():
-            raise MeasurementError("run.log: file missing")
-        result = figures(parse_figures(log.read_text(errors="replace"), NAMES))
-    except MeasurementError as error:
-        fail(error)
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-
-
 if __name__ == "__main__":
-    main()
+    convert_post.main(NAMES, figures)
