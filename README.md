@@ -184,7 +184,7 @@ and the cases of the design review, and their figures from `make records`
 |---|---|
 | common-mode budget of the architecture, section 5.3 | the summing nodes sit -1.5 mV (typical) to -5.6 mV (slow) and +2.8 mV (fast) from their reset level late in phi2 against 1 mV, and the output common mode's swing part reads up to 1.95 mV against 1 mV (0.5 pF range) and 0.87 mV against 0.4 mV (2 pF range) (`doc/design_review.rst`, section 5) |
 | supply steps, architecture section 5.4 | 0.56 mV to 0.76 mV at full scale against 0.4 mV, and 0.094 mV to 0.116 mV balanced against 0.1 mV |
-| sample memory | a full-scale sample after its opposite 0.068 % to 0.169 % of full scale off its static value, and the first one after READY up to 0.125 %, against 0.05 % |
+| sample memory | a full-scale sample after its opposite 0.068 % to 0.169 % of full scale off its static value (0.010 % on the schematic of the core, so its extracted wiring sets it), and the first one after READY up to 0.125 %, against 0.05 % |
 | clock stop | the first sample after a 2 us stop in phi1 0.076 % to 0.103 % off against 0.05 %; the walk of the output common mode in a long stop (design review, finding 32) is not fixed |
 | input correction range | design review, finding 28: the 0.2 V either way at 1.14 V and -40 C is not shown |
 
