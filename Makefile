@@ -178,7 +178,7 @@ $(eval $(call CORNER_RUN,$(CROSSING_CONFIG),$(CROSSING_DIR)))
 # ----------------------------------------------------------------------------
 RECORD_CONFIG  := records/bobrec.toml
 RECORD_CORNERS := typical slow cold fast
-RECORD_BENCHES := memory calrange clockstop supply
+RECORD_BENCHES := memory calrange clockstop supply icmrange
 RECORD_DIR     := build/records
 RECORD_RUNS    := $(foreach corner,$(RECORD_CORNERS), \
                     $(foreach bench,$(RECORD_BENCHES),$(RECORD_DIR)/$(corner)/$(bench).status))

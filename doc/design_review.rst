@@ -475,9 +475,12 @@ CI are in the record of the benches outside CI, made by ``make records``.
    * - 28
      - The correction's range was sized for one sign of the static charge.
      - serious
-     - VL starts from VICR and moves either way. The range at 1.14 V and
-       -40 C is not yet shown by a bench, and stands in the pending list.
-     - Pending (``icm_range``).
+     - VL starts from VICR and moves either way. The step follows VL
+       within 5 % up to +0.150 V at the cold corner and +0.157 V at the slow
+       corner, the side that the references' static charge needs there,
+       against 0.2 V, and down past -0.3 V; this stands in the pending
+       list.
+     - ``icmrange`` (``range_up_v``, ``range_down_v``), in the record.
    * - 29
      - The CI budget of 180 CPU minutes could not come from small savings.
      - serious

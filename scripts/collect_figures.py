@@ -334,8 +334,9 @@ def records_document(report, corner_table, command, config, runs, cpu, wall):
 
 These benches run the whole circuit on cases that the rows of the
 specification do not hold: a sample after other samples, a clock that stands
-still, a supply step within a phase and a calibration at the edge of the
-DAC's span. Each runs once at each corner of the sign-off configuration.
+still, a supply step within a phase, a calibration at the edge of the
+DAC's span and the range of the input correction. Each runs once at each
+corner of the sign-off configuration.
 Where a bench holds `ota_core`, it is the drawn cell extracted (capacitance
 only); every other block is its schematic with estimated wire loads. Devices
 are nominal.

@@ -28,21 +28,21 @@ samples are left out, because the mismatch runs record them.
 
 | row | figure | limit | unit | cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|
-| dc_gain | ota_ac.dc_gain_db | >= 60 | dB | 70.32 | 68.14 | 70.31 | 68.15 |
-| phase_margin_range0 | loop.pm_range0_deg | >= 55 | deg | 87.72 | 84.39 | 87.24 | 84.58 |
-| phase_margin_range1 | loop.pm_range1_deg | >= 55 | deg | 82.98 | 81.02 | 82.67 | 81.24 |
-| cm_phase_margin | cmloop.pm_deg | >= 45 | deg | 68.6 | 71.17 | 68.98 | 70.73 |
-| settling_range0 | settle.range0_ns | <= 40 | ns | 20.87 | 27.76 | 30.39 | 25.48 |
-| settling_range1 | settle.range1_ns | <= 40 | ns | 29.48 | 14.98 | 31.83 | 28.67 |
-| settling_range0_stretch | settle.range0_ns | <= 25 (stretch) | ns | 20.87 | **27.76 missed** | **30.39 missed** | **25.48 missed** |
-| settling_range1_stretch | settle.range1_ns | <= 25 (stretch) | ns | **29.48 missed** | 14.98 | **31.83 missed** | **28.67 missed** |
-| output_noise | noise.out_uv | <= 600 | uV rms | 436.2 | 549.2 | 474.7 | 501.9 |
-| output_noise_stretch | noise.out_uv | <= 400 (stretch) | uV rms | **436.2 missed** | **549.2 missed** | **474.7 missed** | **501.9 missed** |
-| offset_after_calibration_corners | convert.offset_after_mv | <= 30 | mV | 1.464 | 1.192 | 1.491 | 1.725 |
-| gain_ratio_corners | convert.ratio_error_pct | <= 1 | % | 0.227 | 0.4332 | 0.3851 | 0.332 |
-| power | convert.power_mw | <= 1.3 at typical | mW | 1.028 | 1.086 | 1.033 | 1.085 |
-| conversion_typical | convert.fs_error_pct | <= 2 at typical | % | 9.138 | 11.05 | 11.13 | 9.115 |
-| conversion | convert.fs_error_pct | <= 15 | % | 9.138 | 11.05 | 11.13 | 9.115 |
+| dc_gain | ota_ac.dc_gain_db | >= 60 | dB | 70.34 | 68.15 | 70.34 | 68.15 |
+| phase_margin_range0 | loop.pm_range0_deg | >= 55 | deg | 87.72 | 84.42 | 87.25 | 84.61 |
+| phase_margin_range1 | loop.pm_range1_deg | >= 55 | deg | 82.91 | 81.03 | 82.62 | 81.24 |
+| cm_phase_margin | cmloop.pm_deg | >= 45 | deg | 62.52 | 64.62 | 60.54 | 63.79 |
+| settling_range0 | settle.range0_ns | <= 40 | ns | 21.52 | 28.16 | 24.77 | 27.18 |
+| settling_range1 | settle.range1_ns | <= 40 | ns | 30.82 | 23.06 | 33.21 | 16.2 |
+| settling_range0_stretch | settle.range0_ns | <= 25 (stretch) | ns | 21.52 | **28.16 missed** | 24.77 | **27.18 missed** |
+| settling_range1_stretch | settle.range1_ns | <= 25 (stretch) | ns | **30.82 missed** | 23.06 | **33.21 missed** | 16.2 |
+| output_noise | noise.out_uv | <= 600 | uV rms | 435.9 | 548.8 | 474.4 | 501.4 |
+| output_noise_stretch | noise.out_uv | <= 400 (stretch) | uV rms | **435.9 missed** | **548.8 missed** | **474.4 missed** | **501.4 missed** |
+| offset_after_calibration_corners | convert.offset_after_mv | <= 30 | mV | 1.752 | 0.3026 | 0.6851 | 4.898 |
+| gain_ratio_corners | convert.ratio_error_pct | <= 1 | % | 0.0075 | 0.6494 | 0.253 | 0.1613 |
+| power | convert.power_mw | <= 1.3 at typical | mW | 1.087 | 1.131 | 1.087 | 1.133 |
+| conversion_typical | convert.fs_error_pct | <= 2 at typical | % | 8.889 | 10.54 | 10.07 | 7.835 |
+| conversion | convert.fs_error_pct | <= 15 | % | 8.889 | 10.54 | 10.07 | 7.835 |
 
 ## 3 Design aims
 
@@ -53,30 +53,26 @@ to the aims below, and a figure outside its aim is marked in bold.
 |---|---|---|---|---|---|---|
 | comparator.decision_ns | <= 8 | ns | 1.085 | 1.076 | 1.085 | 1.076 |
 | switches.ron_series_out_ohm | <= 150 | ohm | 125.7 | 65.99 | 125.7 | 65.99 |
-| capdac.span_pos_pf | >= 0.5 | pF | 0.6496 | 0.538 | 0.5379 | 0.6498 |
-| capdac.span_neg_pf | <= -0.5 | pF | -0.6496 | -0.538 | -0.5379 | -0.6498 |
-| clockgen.ph1_delay_ns | >= 8 and <= 20 | ns | 15.68 | 10.86 | 11.57 | 15.1 |
+| capdac.span_pos_pf | >= 0.5 | pF | 0.6496 | 0.5379 | 0.5378 | 0.6497 |
+| capdac.span_neg_pf | <= -0.5 | pF | -0.6496 | -0.5379 | -0.5378 | -0.6497 |
+| clockgen.ph1_delay_ns | >= 8 and <= 20 | ns | 15.64 | 10.83 | 11.53 | 15.06 |
 
 ## 4 Failures and misses
 
 The run ended with the following failures, missing figures and misses.
 
-- MISSING figure: cmstep.fast_tau_r0_ns at cold
 - MISSING figure: cmstep.slow_tau_r0_ns at cold
 - MISSING figure: cmstep.fast_tau_r0_ns at fast_hot
-- MISSING figure: cmstep.slow_tau_r0_ns at fast_hot
 - MISSING figure: cmstep.fast_tau_r0_ns at slow_bcs
-- MISSING figure: cmstep.slow_tau_r0_ns at slow_bcs
-- MISSED stretch row: settling_range0_stretch at fast_hot, settle.range0_ns = 27.76 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range0_stretch at slow_bcs, settle.range0_ns = 30.39 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range0_stretch at fast_wcs, settle.range0_ns = 25.48 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range1_stretch at cold, settle.range1_ns = 29.48 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range1_stretch at slow_bcs, settle.range1_ns = 31.83 ns (<= 25 (stretch))
-- MISSED stretch row: settling_range1_stretch at fast_wcs, settle.range1_ns = 28.67 ns (<= 25 (stretch))
-- MISSED stretch row: output_noise_stretch at cold, noise.out_uv = 436.2 uV rms (<= 400 (stretch))
-- MISSED stretch row: output_noise_stretch at fast_hot, noise.out_uv = 549.2 uV rms (<= 400 (stretch))
-- MISSED stretch row: output_noise_stretch at slow_bcs, noise.out_uv = 474.7 uV rms (<= 400 (stretch))
-- MISSED stretch row: output_noise_stretch at fast_wcs, noise.out_uv = 501.9 uV rms (<= 400 (stretch))
+- MISSING figure: cmstep.fast_tau_r0_ns at fast_wcs
+- MISSED stretch row: settling_range0_stretch at fast_hot, settle.range0_ns = 28.16 ns (<= 25 (stretch))
+- MISSED stretch row: settling_range0_stretch at fast_wcs, settle.range0_ns = 27.18 ns (<= 25 (stretch))
+- MISSED stretch row: settling_range1_stretch at cold, settle.range1_ns = 30.82 ns (<= 25 (stretch))
+- MISSED stretch row: settling_range1_stretch at slow_bcs, settle.range1_ns = 33.21 ns (<= 25 (stretch))
+- MISSED stretch row: output_noise_stretch at cold, noise.out_uv = 435.9 uV rms (<= 400 (stretch))
+- MISSED stretch row: output_noise_stretch at fast_hot, noise.out_uv = 548.8 uV rms (<= 400 (stretch))
+- MISSED stretch row: output_noise_stretch at slow_bcs, noise.out_uv = 474.4 uV rms (<= 400 (stretch))
+- MISSED stretch row: output_noise_stretch at fast_wcs, noise.out_uv = 501.4 uV rms (<= 400 (stretch))
 
 ## 5 Every figure
 
@@ -85,181 +81,188 @@ times with different values is shown as its range.
 
 | bench | figure | cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|
-| convert | alternating_error_pct | 0.077 | 0.0908 | 0.0093 | 0.019 |
 | convert | calibration_sequence | 1 | 1 | 1 | 1 |
-| convert | from_rest_error_pct | 0.0438 | 0.2903 | 0.073 | 0.058 |
-| convert | fs_error_pct | 9.138 | 11.05 | 11.13 | 9.115 |
-| convert | idd | -0.0008557 | -0.000908 | -0.0008625 | -0.0009049 |
-| convert | iexc | -4.96e-05 | -4.644e-05 | -4.534e-05 | -5.059e-05 |
-| convert | input_cm_end_mv | -0.265 | 1.696 | -0.2439 | -0.9506 |
-| convert | input_cm_ready_r0_mv | -0.407 | 0.2134 | -0.3724 | -1.28 |
-| convert | input_cm_ready_r1_mv | -0.4994 | -0.209 | -0.2888 | -1.597 |
-| convert | input_cm_shift_r0_mv | -0.5073 | 0.1226 | -0.4933 | -1.435 |
-| convert | input_cm_shift_r1_mv | -0.2624 | 0.1693 | -0.05313 | -1.329 |
-| convert | offset_after_mv | 1.464 | 1.192 | 1.491 | 1.725 |
-| convert | offset_before_mv | 211 | 257.4 | 258.5 | 210.6 |
-| convert | power_mw | 1.028 | 1.086 | 1.033 | 1.085 |
-| convert | ratio_error_pct | 0.227 | 0.4332 | 0.3851 | 0.332 |
+| convert | fs_error_pct | 8.889 | 10.54 | 10.07 | 7.835 |
+| convert | idd | -0.0008976 | -0.0009347 | -0.0008979 | -0.0009368 |
+| convert | iexc | -6.817e-05 | -7.117e-05 | -6.801e-05 | -7.082e-05 |
+| convert | input_cm_full_r0_mv | -2.821 | 2.956 | 4.12 | -11.76 |
+| convert | input_cm_full_r1_mv | -1.885 | 1.153 | 4.185 | -9.265 |
+| convert | input_cm_rest_r0_mv | -2.752 | 3.002 | 4.034 | -11.68 |
+| convert | input_cm_rest_r1_mv | -1.782 | 0.7442 | 4.172 | -9.8 |
+| convert | late0 | 0.2981 | 0.3038 | 0.305 | 0.2891 |
+| convert | late0f | 0.2978 | 0.3036 | 0.3048 | 0.2888 |
+| convert | late1 | 0.2997 | 0.3028 | 0.3056 | 0.2922 |
+| convert | late1f | 0.2992 | 0.3024 | 0.3051 | 0.2919 |
+| convert | offset_after_mv | 1.752 | 0.3026 | 0.6851 | 4.898 |
+| convert | offset_before_mv | 211 | 255.1 | 253.2 | 215.8 |
+| convert | power_mw | 1.087 | 1.131 | 1.087 | 1.133 |
+| convert | ratio_error_pct | 0.0075 | 0.6494 | 0.253 | 0.1613 |
 | convert | ready_first | 1.14 | 1.14 | 1.14 | 1.14 |
-| convert | ready_low | -3.185e-06 | 8.774e-06 | -3.061e-06 | 9.259e-06 |
+| convert | ready_low | -6.847e-05 | -5.728e-05 | -6.881e-05 | -5.143e-05 |
 | convert | ready_second | 1.14 | 1.14 | 1.14 | 1.14 |
-| convert | shift0 | -0.0005073 | 0.0001226 | -0.0004933 | -0.001435 |
-| convert | shift1 | -0.0002624 | 0.0001693 | -5.313e-05 | -0.001329 |
-| convert | shift_end | -0.000265 | 0.001697 | -0.0002439 | -0.0009506 |
-| convert | shift_ready0 | -0.000407 | 0.0002134 | -0.0003724 | -0.00128 |
-| convert | shift_ready1 | -0.0004994 | -0.000209 | -0.0002888 | -0.001597 |
-| convert | t_ready0 | 2.569e-06 | 2.564e-06 | 2.565e-06 | 2.568e-06 |
-| convert | t_ready1 | 4.069e-06 | 4.064e-06 | 4.065e-06 | 4.068e-06 |
-| convert | vn0 | -0.362 | -0.4411 | -0.4414 | -0.3618 |
-| convert | vn1 | -0.3638 | -0.4439 | -0.4441 | -0.3643 |
-| convert | vna1 | -0.3641 | -0.4431 | -0.4446 | -0.3642 |
-| convert | vneg_alternate_r1_v | -0.3641 | -0.4431 | -0.4446 | -0.3642 |
-| convert | vneg_r0_v | -0.362 | -0.4411 | -0.4414 | -0.3618 |
-| convert | vneg_r1_v | -0.3638 | -0.4439 | -0.4441 | -0.3643 |
-| convert | vneg_static_r1_v | -0.3642 | -0.4435 | -0.4445 | -0.3643 |
-| convert | vns1 | -0.3642 | -0.4435 | -0.4445 | -0.3642 |
-| convert | vp0 | 0.3649 | 0.4435 | 0.4442 | 0.3652 |
-| convert | vp1 | 0.3648 | 0.4445 | 0.4449 | 0.3652 |
-| convert | vpa1 | 0.3646 | 0.4437 | 0.4452 | 0.365 |
-| convert | vpos_alternate_r1_v | 0.3646 | 0.4437 | 0.4452 | 0.365 |
-| convert | vpos_r0_v | 0.3649 | 0.4435 | 0.4442 | 0.3652 |
-| convert | vpos_r1_v | 0.3648 | 0.4446 | 0.4449 | 0.3652 |
-| convert | vpos_static_r1_v | 0.3649 | 0.4434 | 0.4452 | 0.365 |
-| convert | vps1 | 0.3649 | 0.4434 | 0.4452 | 0.365 |
-| convert | vr0 | 0.001464 | 0.001192 | 0.001491 | 0.001725 |
-| convert | vrb | 0.211 | 0.2574 | 0.2585 | 0.2106 |
-| convert | vrest_before_v | 0.211 | 0.2574 | 0.2585 | 0.2106 |
-| convert | vrest_r0_v | 0.001464 | 0.001192 | 0.001491 | 0.001725 |
-| settle | range0_error_40ns_pct | 0.0065 | 0.0067 | -0 | 0.0114 |
-| settle | range0_icm_40ns_mv | 2.304 | -0.3557 | -1.648 | 0.5335 |
-| settle | range0_icm_end_mv | 6.138 | -2.932 | 1.233 | -2.992 |
-| settle | range0_ns | 20.87 | 27.76 | 30.39 | 25.48 |
-| settle | range0_ocm_40ns_mv | -0.1191 | 0.0179 | 0.0885 | -0.0375 |
-| settle | range0_select_v | 1.058e-06 | 6.378e-06 | -1.532e-06 | 9.627e-06 |
-| settle | range1_error_40ns_pct | 0.0163 | 0.0083 | -0.0306 | -0.0083 |
-| settle | range1_icm_40ns_mv | -0.333 | 1.544 | 1.529 | -0.0685 |
-| settle | range1_icm_end_mv | 0.1233 | 1.439 | 1.452 | -0.7819 |
-| settle | range1_ns | 29.48 | 14.98 | 31.83 | 28.67 |
-| settle | range1_ocm_40ns_mv | -0.1653 | 0.1727 | 0.2214 | 0.119 |
+| convert | reset0 | 0.3009 | 0.3008 | 0.3009 | 0.3008 |
+| convert | reset0f | 0.3006 | 0.3006 | 0.3007 | 0.3006 |
+| convert | reset1 | 0.3014 | 0.3021 | 0.3014 | 0.302 |
+| convert | reset1f | 0.3011 | 0.3012 | 0.301 | 0.3011 |
+| convert | vn0 | -0.3627 | -0.4396 | -0.4399 | -0.3644 |
+| convert | vn1 | -0.364 | -0.442 | -0.4404 | -0.3677 |
+| convert | vneg_r0_v | -0.3627 | -0.4396 | -0.4399 | -0.3644 |
+| convert | vneg_r1_v | -0.364 | -0.442 | -0.4404 | -0.3677 |
+| convert | vp0 | 0.3662 | 0.439 | 0.4385 | 0.3741 |
+| convert | vp1 | 0.3649 | 0.4423 | 0.4402 | 0.3696 |
+| convert | vpos_r0_v | 0.3663 | 0.439 | 0.4385 | 0.3741 |
+| convert | vpos_r1_v | 0.3649 | 0.4423 | 0.4402 | 0.3696 |
+| convert | vr0 | 0.001752 | -0.0003026 | -0.0006851 | 0.004898 |
+| convert | vrb | 0.211 | 0.2551 | 0.2532 | 0.2158 |
+| convert | vrest_before_v | 0.211 | 0.2551 | 0.2532 | 0.2158 |
+| convert | vrest_r0_v | 0.001752 | -0.0003026 | -0.0006851 | 0.004898 |
+| settle | range0_error_40ns_pct | 0.0189 | -0.0051 | 0.0168 | 0.0034 |
+| settle | range0_icm_40ns_mv | -4.066 | 9.403 | 17.14 | -17.67 |
+| settle | range0_icm_strobe_mv | -3.903 | 9.518 | 17.29 | -17.56 |
+| settle | range0_kink_pct | 0 | 0 | 0 | 0 |
+| settle | range0_ns | 21.52 | 28.16 | 24.77 | 27.18 |
+| settle | range0_ocm_40ns_mv | -0.3085 | 0.1779 | -0.2127 | 0.1818 |
+| settle | range0_select_v | -4.688e-07 | 8.93e-06 | -1.656e-06 | 9.28e-06 |
+| settle | range1_error_40ns_pct | -0.0025 | -0.0158 | -0.0163 | -0.0074 |
+| settle | range1_icm_40ns_mv | -7.854 | 7.809 | 8.4 | -11.82 |
+| settle | range1_icm_strobe_mv | -7.747 | 7.809 | 8.498 | -11.8 |
+| settle | range1_kink_pct | 0 | 0.0005 | 0.0001 | 0.0003 |
+| settle | range1_ns | 30.82 | 23.06 | 33.21 | 16.2 |
+| settle | range1_ocm_40ns_mv | -0.05 | 0.3584 | -0.0063 | 0.2626 |
 | settle | range1_select_v | 1.14 | 1.14 | 1.14 | 1.14 |
-| cmreset | error16 | -0.009186 | -0.001916 | -0.01064 | -0.001499 |
-| cmreset | error28 | -0.009172 | -0.001928 | -0.01064 | -0.001537 |
-| cmreset | error6 | -0.00935 | -0.001697 | -0.0108 | -0.001258 |
-| cmreset | vcm_in_v | 0.2852 | 0.2858 | 0.2852 | 0.284 |
-| cmreset | vocm_error_16_mv | 9.186 | 1.916 | 10.64 | 1.499 |
-| cmreset | vocm_error_6_mv | 9.35 | 1.697 | 10.8 | 1.258 |
-| cmreset | vocm_error_mv | 9.172 | 1.928 | 10.64 | 1.537 |
-| cmreset | vocm_settle_6_mv | 0.1781 | 0.2309 | 0.1647 | 0.2782 |
-| cmstep | creep_50_r0_mv | 0.0255 | -0.0294 | -0.0027 | 0.0744 |
-| cmstep | creep_50_r1_mv | -0.0359 | -0.0092 | 0.0414 | 0.049 |
-| cmstep | err_40_r0_pct | 0.009548 | -0.005568 | -0.003815 | 0.002287 |
-| cmstep | err_40_r1_pct | 0.01215 | 0.01409 | -0.03049 | -0.004908 |
-| cmstep | fast_tau_r0_ns | MISSING | MISSING | MISSING | 2.766 |
-| cmstep | icm_fs0 | 0.0006883 | 0.0002347 | 0.0001131 | -0.001081 |
-| cmstep | icm_fs1 | -0.0004731 | 6.506e-05 | -0.0009954 | -0.001638 |
-| cmstep | icm_fs_r0_mv | 0.6883 | 0.2347 | 0.1131 | -1.081 |
-| cmstep | icm_fs_r1_mv | -0.4731 | 0.06506 | -0.9954 | -1.638 |
-| cmstep | icm_rest0 | -0.0003852 | -0.0008157 | -6.259e-05 | -0.0007516 |
-| cmstep | icm_rest1 | -0.0004445 | -0.0001213 | -0.0002501 | -0.001361 |
-| cmstep | icm_rest_r0_mv | -0.3852 | -0.8157 | -0.06259 | -0.7516 |
-| cmstep | icm_rest_r1_mv | -0.4445 | -0.1213 | -0.2501 | -1.361 |
-| cmstep | ocm_12_0 | 0.5984 | 0.5458 | 0.5972 | 0.5498 |
-| cmstep | ocm_12_1 | 0.6309 | 0.5583 | 0.6269 | 0.5633 |
-| cmstep | ocm_150_0 | 0.5975 | 0.5484 | 0.5971 | 0.5494 |
-| cmstep | ocm_150_1 | 0.5981 | 0.547 | 0.5968 | 0.548 |
-| cmstep | ocm_40_0 | 0.5974 | 0.5482 | 0.5971 | 0.5492 |
-| cmstep | ocm_40_1 | 0.5979 | 0.5469 | 0.597 | 0.5478 |
-| cmstep | ocm_40_r0_mv | -0.1363 | -0.1617 | -0.022 | -0.1277 |
-| cmstep | ocm_40_r1_mv | -0.2034 | -0.098 | 0.1567 | -0.0578 |
-| cmstep | ocm_50_0 | 0.5975 | 0.5483 | 0.5971 | 0.5494 |
-| cmstep | ocm_50_1 | 0.5981 | 0.547 | 0.5969 | 0.548 |
-| cmstep | ocm_6_0 | 0.5962 | 0.5528 | 0.596 | 0.5532 |
-| cmstep | ocm_6_1 | 0.5498 | 0.5166 | 0.5405 | 0.5233 |
-| cmstep | ocm_fin0 | 0.5975 | 0.5484 | 0.5971 | 0.5493 |
-| cmstep | ocm_fin1 | 0.5981 | 0.547 | 0.5968 | 0.5479 |
-| cmstep | ocm_fp1_0 | 0.6022 | 0.5578 | 0.6036 | 0.5572 |
-| cmstep | ocm_fp1_1 | 0.604 | 0.5543 | 0.6036 | 0.5535 |
-| cmstep | ocm_fp2_0 | 0.5976 | 0.5488 | 0.5975 | 0.5503 |
-| cmstep | ocm_fp2_1 | 0.599 | 0.5468 | 0.5977 | 0.5478 |
-| cmstep | ocm_fp40_0 | 0.5975 | 0.5487 | 0.5975 | 0.5501 |
-| cmstep | ocm_fp40_1 | 0.5988 | 0.5467 | 0.5978 | 0.5477 |
-| cmstep | ocm_fs_40_r0_mv | -0.1581 | -0.1216 | -0.0188 | -0.1983 |
-| cmstep | ocm_fs_40_r1_mv | -0.1617 | -0.0769 | 0.1063 | -0.1005 |
-| cmstep | ocm_phase_fs_r0_mv | -4.56 | -9.049 | -6.125 | -6.982 |
-| cmstep | ocm_phase_fs_r1_mv | -5.03 | -7.535 | -5.932 | -5.72 |
-| cmstep | ocm_phase_rest_r0_mv | -4.625 | -9.735 | -5.985 | -7.841 |
-| cmstep | ocm_phase_rest_r1_mv | -5.72 | -7.919 | -6.803 | -6.373 |
-| cmstep | ocm_phase_swing_r0_mv | 0.0652 | 0.686 | -0.1407 | 0.8588 |
-| cmstep | ocm_phase_swing_r1_mv | 0.6901 | 0.3835 | 0.8711 | 0.6531 |
-| cmstep | ocm_rp1_0 | 0.5984 | 0.5603 | 0.6002 | 0.5602 |
-| cmstep | ocm_rp1_1 | 0.6031 | 0.5548 | 0.6027 | 0.554 |
-| cmstep | ocm_rp2_0 | 0.5937 | 0.5506 | 0.5942 | 0.5523 |
-| cmstep | ocm_rp2_1 | 0.5974 | 0.5469 | 0.5959 | 0.5477 |
-| cmstep | slow_tau_r0_ns | MISSING | MISSING | MISSING | 428.1 |
-| cmstep | sum_40_0 | 0.2865 | 0.2847 | 0.2857 | 0.2822 |
-| cmstep | sum_40_1 | 0.2844 | 0.2851 | 0.2842 | 0.2834 |
-| cmstep | sum_40_r0_mv | -0.1127 | -0.1311 | -0.0858 | -0.1859 |
-| cmstep | sum_40_r1_mv | -0.1604 | -0.138 | -0.0017 | -0.1561 |
-| cmstep | sum_fin0 | 0.2866 | 0.2848 | 0.2858 | 0.2824 |
-| cmstep | sum_fin1 | 0.2845 | 0.2852 | 0.2842 | 0.2835 |
-| cmstep | vl_0 | 0.4496 | 0.09155 | 0.0742 | 0.4451 |
-| cmstep | vl_1 | 0.4508 | 0.1027 | 0.07484 | 0.4378 |
-| cmstep | vl_r0_v | 0.4496 | 0.09155 | 0.0742 | 0.4451 |
-| cmstep | vl_r1_v | 0.4508 | 0.1027 | 0.07484 | 0.4378 |
-| cmstep | vod_40_0 | 0.3562 | 0.4339 | 0.4351 | 0.3556 |
-| cmstep | vod_40_1 | 0.3628 | 0.4423 | 0.443 | 0.3628 |
-| cmstep | vod_fin0 | 0.3562 | 0.434 | 0.4351 | 0.3556 |
-| cmstep | vod_fin1 | 0.3627 | 0.4422 | 0.4431 | 0.3629 |
-| cmstep | vod_rest0 | -0.007257 | -0.007867 | -0.007912 | -0.007239 |
-| cmstep | vod_rest1 | -0.001816 | -0.001966 | -0.00198 | -0.001816 |
-| clockgen | gap_ph1_ph2_ns | 0.4443 | 0.3153 | 0.4444 | 0.3153 |
-| clockgen | gap_ph1e_ph1_ns | 0.4149 | 0.3047 | 0.4148 | 0.3046 |
-| clockgen | gap_ph1e_rise_ph1_ns | 0.3913 | 0.2724 | 0.3913 | 0.2725 |
-| clockgen | gap_strb_ph2_ns | 0.5349 | 0.6306 | 0.5349 | 0.6308 |
-| clockgen | nonoverlap_fall_ns | 14.01 | 9.433 | 9.903 | 13.67 |
-| clockgen | nonoverlap_rise_ns | 0.2527 | 0.151 | 0.2527 | 0.151 |
-| clockgen | ph1_delay_ns | 15.68 | 10.86 | 11.57 | 15.1 |
-| clockgen | ph1_fall_edge_ns | 0.2127 | 0.1887 | 0.2127 | 0.1886 |
-| clockgen | ph1_fall_ns | 1.08 | 0.7731 | 1.08 | 0.7731 |
-| clockgen | ph1_rise_edge_ns | 0.263 | 0.235 | 0.2622 | 0.2357 |
-| clockgen | ph1e_delay_ns | 15.29 | 10.59 | 11.18 | 14.82 |
-| clockgen | ph1e_fall_ns | 0.6649 | 0.4684 | 0.6649 | 0.4685 |
-| clockgen | ph2_fall_ns | 1.065 | 0.9934 | 1.065 | 0.9938 |
-| clockgen | ph2_rise_edge_ns | 0.2222 | 0.178 | 0.2222 | 0.178 |
-| clockgen | ph2_rise_ns | 1.524 | 1.088 | 1.524 | 1.088 |
-| clockgen | phs_close_ns | 38.77 | 27.08 | 26.83 | 39.65 |
-| clockgen | phs_lead_ns | 11.76 | 23.28 | 23.7 | 10.72 |
-| clockgen | phs_open_ns | 27.09 | 18.02 | 19.05 | 26.18 |
-| clockgen | strb_delay_ns | 0.5304 | 0.3628 | 0.5301 | 0.363 |
-| clockgen | strb_fall_ns | 0.5512 | 0.3967 | 0.5512 | 0.3967 |
-| clockgen | strb_gated_v | 7.132e-05 | 8.974e-05 | 7.173e-05 | 8.973e-05 |
-| clockgen | strbmax | 7.132e-05 | 8.974e-05 | 7.173e-05 | 8.973e-05 |
+| cmreset | error16 | -0.001108 | -0.001542 | 0.0003188 | -0.002179 |
+| cmreset | error28 | -0.001014 | -0.001522 | 0.0003349 | -0.00208 |
+| cmreset | error6 | -0.003043 | -0.002412 | -0.0004886 | -0.004268 |
+| cmreset | vcm_in_v | 0.2855 | 0.318 | 0.32 | 0.2836 |
+| cmreset | vocm_error_16_mv | 1.108 | 1.542 | 0.3188 | 2.179 |
+| cmreset | vocm_error_6_mv | 3.043 | 2.412 | 0.4886 | 4.268 |
+| cmreset | vocm_error_mv | 1.014 | 1.522 | 0.3349 | 2.08 |
+| cmreset | vocm_settle_6_mv | 2.029 | 0.8898 | 0.8235 | 2.188 |
+| cmstep | creep_50_r0_mv | 0.0165 | 0.0668 | -0.0737 | 0.1931 |
+| cmstep | creep_50_r1_mv | -0.0988 | 0.1235 | -0.2523 | 0.266 |
+| cmstep | err_40_r0_pct | 0.002231 | -0.01016 | 0.01002 | -0.007939 |
+| cmstep | err_40_r1_pct | -0.01142 | -0.03443 | -0.001063 | -0.04477 |
+| cmstep | fast_tau_r0_ns | 1.341 | MISSING | MISSING | MISSING |
+| cmstep | icm_fs0 | -0.01385 | 0.0182 | 0.02073 | -0.01609 |
+| cmstep | icm_fs1 | -0.008444 | 0.01218 | 0.01616 | -0.01212 |
+| cmstep | icm_fs_r0_mv | -13.85 | 18.2 | 20.73 | -16.09 |
+| cmstep | icm_fs_r1_mv | -8.444 | 12.18 | 16.16 | -12.12 |
+| cmstep | icm_rest0 | -0.01306 | 0.02017 | 0.02143 | -0.01398 |
+| cmstep | icm_rest1 | -0.00838 | 0.01305 | 0.01618 | -0.01121 |
+| cmstep | icm_rest_r0_mv | -13.06 | 20.17 | 21.43 | -13.98 |
+| cmstep | icm_rest_r1_mv | -8.38 | 13.05 | 16.18 | -11.21 |
+| cmstep | ocm_12_0 | 0.6073 | 0.5479 | 0.608 | 0.5477 |
+| cmstep | ocm_12_1 | 0.6426 | 0.565 | 0.6478 | 0.5601 |
+| cmstep | ocm_150_0 | 0.6073 | 0.5488 | 0.6085 | 0.5478 |
+| cmstep | ocm_150_1 | 0.6079 | 0.5478 | 0.6083 | 0.5477 |
+| cmstep | ocm_40_0 | 0.6074 | 0.5487 | 0.6084 | 0.548 |
+| cmstep | ocm_40_1 | 0.608 | 0.5481 | 0.6081 | 0.5483 |
+| cmstep | ocm_40_r0_mv | 0.0283 | -0.0912 | -0.1485 | 0.163 |
+| cmstep | ocm_40_r1_mv | 0.0156 | 0.3961 | -0.2278 | 0.5618 |
+| cmstep | ocm_50_0 | 0.6074 | 0.5489 | 0.6085 | 0.548 |
+| cmstep | ocm_50_1 | 0.6079 | 0.5479 | 0.6081 | 0.548 |
+| cmstep | ocm_6_0 | 0.6011 | 0.564 | 0.612 | 0.551 |
+| cmstep | ocm_6_1 | 0.5413 | 0.5232 | 0.5464 | 0.5146 |
+| cmstep | ocm_fin0 | 0.6074 | 0.5488 | 0.6086 | 0.5478 |
+| cmstep | ocm_fin1 | 0.608 | 0.5477 | 0.6083 | 0.5477 |
+| cmstep | ocm_fp1_0 | 0.6063 | 0.554 | 0.6067 | 0.5509 |
+| cmstep | ocm_fp1_1 | 0.6082 | 0.5534 | 0.6076 | 0.5526 |
+| cmstep | ocm_fp2_0 | 0.6073 | 0.5484 | 0.609 | 0.5467 |
+| cmstep | ocm_fp2_1 | 0.6085 | 0.5476 | 0.6088 | 0.5476 |
+| cmstep | ocm_fp40_0 | 0.6073 | 0.5482 | 0.6089 | 0.5467 |
+| cmstep | ocm_fp40_1 | 0.6086 | 0.5479 | 0.6088 | 0.5479 |
+| cmstep | ocm_fs_40_r0_mv | 0.0065 | -0.1616 | -0.0742 | -0.0349 |
+| cmstep | ocm_fs_40_r1_mv | 0.1095 | 0.2419 | 0.0239 | 0.2714 |
+| cmstep | ocm_phase_fs_r0_mv | 0.9943 | -5.56 | 2.231 | -4.201 |
+| cmstep | ocm_phase_fs_r1_mv | 0.3457 | -5.748 | 1.214 | -4.978 |
+| cmstep | ocm_phase_rest_r0_mv | 1.838 | -3.833 | 2.982 | -2.278 |
+| cmstep | ocm_phase_rest_r1_mv | 0.5522 | -4.832 | 1.457 | -4.074 |
+| cmstep | ocm_phase_swing_r0_mv | -0.8439 | -1.727 | -0.7502 | -1.923 |
+| cmstep | ocm_phase_swing_r1_mv | -0.2065 | -0.9161 | -0.2436 | -0.9038 |
+| cmstep | ocm_rp1_0 | 0.6013 | 0.5503 | 0.6035 | 0.5448 |
+| cmstep | ocm_rp1_1 | 0.6073 | 0.5531 | 0.6068 | 0.5523 |
+| cmstep | ocm_rp2_0 | 0.6031 | 0.5465 | 0.6065 | 0.5426 |
+| cmstep | ocm_rp2_1 | 0.6078 | 0.5483 | 0.6083 | 0.5482 |
+| cmstep | slow_tau_r0_ns | MISSING | 68.76 | 119.4 | 32.02 |
+| cmstep | slow_tau_r1_ns | 104.1 | 48.18 | 49.89 | 26.6 |
+| cmstep | sum_40_0 | 0.2867 | 0.3181 | 0.3205 | 0.2848 |
+| cmstep | sum_40_1 | 0.2914 | 0.3125 | 0.3158 | 0.2882 |
+| cmstep | sum_40_r0_mv | -0.064 | -0.0943 | -0.0928 | -0.0523 |
+| cmstep | sum_40_r1_mv | -0.0458 | 0.0701 | -0.1456 | 0.1525 |
+| cmstep | sum_fin0 | 0.2868 | 0.3182 | 0.3206 | 0.2849 |
+| cmstep | sum_fin1 | 0.2914 | 0.3124 | 0.316 | 0.2881 |
+| cmstep | vl_0 | 0.3194 | 0.3066 | 0.3212 | 0.3043 |
+| cmstep | vl_1 | 0.3264 | 0.3075 | 0.3295 | 0.304 |
+| cmstep | vl_r0_v | 0.3194 | 0.3066 | 0.3212 | 0.3043 |
+| cmstep | vl_r1_v | 0.3264 | 0.3075 | 0.3295 | 0.304 |
+| cmstep | vod_40_0 | 0.3645 | 0.4216 | 0.4206 | 0.3653 |
+| cmstep | vod_40_1 | 0.3676 | 0.4333 | 0.4309 | 0.3691 |
+| cmstep | vod_fin0 | 0.3645 | 0.4216 | 0.4205 | 0.3653 |
+| cmstep | vod_fin1 | 0.3676 | 0.4334 | 0.4309 | 0.3693 |
+| cmstep | vod_rest0 | -0.007513 | -0.007531 | -0.007533 | -0.00752 |
+| cmstep | vod_rest1 | -0.001881 | -0.001892 | -0.00189 | -0.001883 |
+| clockgen | gap_ph1_ph2_ns | 0.4444 | 0.313 | 0.4445 | 0.3129 |
+| clockgen | gap_ph1e_ph1_ns | 0.4056 | 0.2972 | 0.4055 | 0.2972 |
+| clockgen | gap_ph1e_rise_ph1_ns | 0.3836 | 0.2659 | 0.3836 | 0.2659 |
+| clockgen | gap_strb_ph2_ns | 0.5315 | 0.6271 | 0.5315 | 0.6271 |
+| clockgen | nonoverlap_fall_ns | 14.01 | 9.429 | 9.897 | 13.66 |
+| clockgen | nonoverlap_rise_ns | 0.2527 | 0.1488 | 0.2528 | 0.1487 |
+| clockgen | ph1_delay_ns | 15.64 | 10.83 | 11.53 | 15.06 |
+| clockgen | ph1_fall_edge_ns | 0.2127 | 0.1887 | 0.2127 | 0.1887 |
+| clockgen | ph1_fall_ns | 1.043 | 0.741 | 1.043 | 0.741 |
+| clockgen | ph1_rise_edge_ns | 0.263 | 0.2351 | 0.2621 | 0.2358 |
+| clockgen | ph1e_delay_ns | 15.26 | 10.56 | 11.15 | 14.8 |
+| clockgen | ph1e_fall_ns | 0.6372 | 0.4438 | 0.6373 | 0.4438 |
+| clockgen | ph2_fall_ns | 1.028 | 0.9626 | 1.028 | 0.9626 |
+| clockgen | ph2_rise_edge_ns | 0.2221 | 0.1781 | 0.222 | 0.1782 |
+| clockgen | ph2_rise_ns | 1.487 | 1.054 | 1.487 | 1.054 |
+| clockgen | phs_after_ph2_ns | 0.3702 | 0.2467 | 0.3701 | 0.2468 |
+| clockgen | phs_close_ns | 50.38 | 50.26 | 50.38 | 50.26 |
+| clockgen | phs_lead_ns | 0.1177 | 0.0741 | 0.1177 | 0.0741 |
+| clockgen | phs_open_ns | 1.849 | 1.288 | 1.849 | 1.288 |
+| clockgen | phu_delay_ns | 0.2809 | 0.1853 | 0.2809 | 0.1854 |
+| clockgen | phu_gated_v | 9.47e-05 | 0.00014 | 9.48e-05 | 0.0001314 |
+| clockgen | phu_lead_ph1e_ns | 26.92 | 34.37 | 33.32 | 27.85 |
+| clockgen | phu_width_ns | 7.996 | 5.178 | 5.702 | 7.458 |
+| clockgen | phumax | 9.47e-05 | 0.00014 | 9.48e-05 | 0.0001314 |
+| clockgen | strb_delay_ns | 0.4962 | 0.3355 | 0.4962 | 0.3355 |
+| clockgen | strb_fall_ns | 0.5122 | 0.363 | 0.5122 | 0.363 |
+| clockgen | strb_gated_v | 8.022e-05 | 8.889e-05 | 8.023e-05 | 8.889e-05 |
+| clockgen | strbmax | 8.022e-05 | 8.889e-05 | 8.023e-05 | 8.889e-05 |
 | clockgen | tcf | 1.603e-07 | 1.603e-07 | 1.603e-07 | 1.603e-07 |
 | clockgen | tcr | 1.103e-07 | 1.103e-07 | 1.103e-07 | 1.103e-07 |
 | clockgen | tf1a | 1.112e-07 | 1.109e-07 | 1.112e-07 | 1.109e-07 |
 | clockgen | tf1b | 1.114e-07 | 1.111e-07 | 1.114e-07 | 1.111e-07 |
-| clockgen | tp1bh | 1.113e-07 | 1.11e-07 | 1.113e-07 | 1.11e-07 |
+| clockgen | tp1bh | 1.112e-07 | 1.109e-07 | 1.112e-07 | 1.109e-07 |
+| clockgen | tp1ea | 3.108e-07 | 3.106e-07 | 3.108e-07 | 3.106e-07 |
 | clockgen | tp1ef | 1.109e-07 | 1.107e-07 | 1.109e-07 | 1.107e-07 |
-| clockgen | tp1er | 1.755e-07 | 1.708e-07 | 1.714e-07 | 1.751e-07 |
+| clockgen | tp1er | 1.755e-07 | 1.708e-07 | 1.714e-07 | 1.75e-07 |
+| clockgen | tp1er3 | 2.755e-07 | 2.708e-07 | 2.714e-07 | 2.751e-07 |
 | clockgen | tp1f | 1.113e-07 | 1.11e-07 | 1.113e-07 | 1.11e-07 |
 | clockgen | tp1lo | 1.114e-07 | 1.111e-07 | 1.114e-07 | 1.111e-07 |
 | clockgen | tp1r | 1.759e-07 | 1.711e-07 | 1.718e-07 | 1.753e-07 |
-| clockgen | tp2bh | 1.119e-07 | 1.114e-07 | 1.119e-07 | 1.114e-07 |
+| clockgen | tp2bh | 1.118e-07 | 1.114e-07 | 1.118e-07 | 1.114e-07 |
 | clockgen | tp2f | 1.613e-07 | 1.612e-07 | 1.613e-07 | 1.612e-07 |
-| clockgen | tp2lo | 1.117e-07 | 1.113e-07 | 1.117e-07 | 1.113e-07 |
-| clockgen | tp2r | 1.118e-07 | 1.113e-07 | 1.118e-07 | 1.113e-07 |
-| clockgen | tq1bh | 1.756e-07 | 1.709e-07 | 1.715e-07 | 1.751e-07 |
-| clockgen | tq1lo | 1.755e-07 | 1.708e-07 | 1.714e-07 | 1.75e-07 |
+| clockgen | tp2lo | 1.117e-07 | 1.112e-07 | 1.117e-07 | 1.112e-07 |
+| clockgen | tp2lo2 | 1.117e-07 | 1.112e-07 | 1.117e-07 | 1.112e-07 |
+| clockgen | tp2r | 1.117e-07 | 1.113e-07 | 1.117e-07 | 1.113e-07 |
+| clockgen | tq1bh | 1.756e-07 | 1.708e-07 | 1.715e-07 | 1.751e-07 |
+| clockgen | tq1lo | 1.754e-07 | 1.708e-07 | 1.713e-07 | 1.75e-07 |
 | clockgen | tq2bh | 1.616e-07 | 1.614e-07 | 1.616e-07 | 1.614e-07 |
 | clockgen | tq2lo | 1.614e-07 | 1.613e-07 | 1.614e-07 | 1.613e-07 |
-| clockgen | tqf | 1.49e-07 | 1.373e-07 | 1.371e-07 | 1.499e-07 |
-| clockgen | tqr | 1.373e-07 | 1.283e-07 | 1.293e-07 | 1.364e-07 |
-| clockgen | tr1a | 1.758e-07 | 1.71e-07 | 1.717e-07 | 1.753e-07 |
-| clockgen | tr1b | 1.761e-07 | 1.713e-07 | 1.72e-07 | 1.755e-07 |
-| clockgen | tr2a | 1.117e-07 | 1.113e-07 | 1.117e-07 | 1.113e-07 |
+| clockgen | tqf | 1.606e-07 | 1.605e-07 | 1.606e-07 | 1.605e-07 |
+| clockgen | tqlo | 1.12e-07 | 1.115e-07 | 1.12e-07 | 1.115e-07 |
+| clockgen | tqr | 1.121e-07 | 1.115e-07 | 1.121e-07 | 1.115e-07 |
+| clockgen | tr1a | 1.758e-07 | 1.71e-07 | 1.717e-07 | 1.752e-07 |
+| clockgen | tr1b | 1.76e-07 | 1.712e-07 | 1.719e-07 | 1.755e-07 |
+| clockgen | tr2a | 1.117e-07 | 1.112e-07 | 1.117e-07 | 1.112e-07 |
 | clockgen | tr2b | 1.119e-07 | 1.114e-07 | 1.119e-07 | 1.114e-07 |
 | clockgen | tsf | 1.108e-07 | 1.106e-07 | 1.108e-07 | 1.106e-07 |
-| clockgen | tsr | 1.608e-07 | 1.606e-07 | 1.608e-07 | 1.606e-07 |
+| clockgen | tsq | 1.607e-07 | 1.606e-07 | 1.607e-07 | 1.606e-07 |
+| clockgen | tsr | 1.607e-07 | 1.606e-07 | 1.607e-07 | 1.606e-07 |
+| clockgen | tuf | 2.838e-07 | 2.762e-07 | 2.774e-07 | 2.827e-07 |
+| clockgen | tuhi | 2.839e-07 | 2.763e-07 | 2.775e-07 | 2.828e-07 |
+| clockgen | tur | 2.758e-07 | 2.71e-07 | 2.717e-07 | 2.752e-07 |
 | switches | cfix_ff | 824.6 | 675.7 | 675.4 | 825.1 |
 | switches | doutn | 0.5721 | 0.5715 | 0.5724 | 0.5714 |
 | switches | doutp | 0.5721 | 0.5715 | 0.5724 | 0.5714 |
@@ -305,52 +308,58 @@ times with different values is shown as its range.
 | comparator | tqb | 7.137e-08 | 7.136e-08 | 7.137e-08 | 7.136e-08 |
 | comparator | ts2 | 4.525e-08 | 4.525e-08 | 4.525e-08 | 4.525e-08 |
 | comparator | ts3 | 7.025e-08 | 7.025e-08 | 7.025e-08 | 7.025e-08 |
-| loop | crossover_range0_hz | 5.789e+07 | 4.097e+07 | 5.759e+07 | 4.105e+07 |
-| loop | crossover_range1_hz | 7.755e+07 | 5.406e+07 | 7.886e+07 | 5.319e+07 |
-| loop | dc_loop0 | 53.3 | 50.23 | 52.5 | 51.03 |
-| loop | dc_loop1 | 62.21 | 59.08 | 61.62 | 59.69 |
-| loop | loop_gain_range0_db | 53.3 | 50.23 | 52.5 | 51.03 |
-| loop | loop_gain_range1_db | 62.21 | 59.08 | 61.62 | 59.69 |
-| loop | phase0 | -92.28 | -95.61 | -92.76 | -95.42 |
-| loop | phase1 | -97.02 | -98.98 | -97.33 | -98.76 |
-| loop | pm_range0_deg | 87.72 | 84.39 | 87.24 | 84.58 |
-| loop | pm_range1_deg | 82.98 | 81.02 | 82.67 | 81.24 |
-| loop | vcm_in_v | 0.285 | 0.285 | 0.285 | 0.285 |
-| loop | vcm_out_v | 0.6056 | 0.549 | 0.6059 | 0.5484 |
-| loop | vout_diff0_v | -2.289e-10 | 1.352e-07 | 9.048e-12 | 1.356e-07 |
-| loop | vout_diff1_v | 1.239e-10 | 1.322e-07 | -2.63e-10 | 1.319e-07 |
-| cmloop | cm_crossover_range0_hz | 7.259e+07 | 5.917e+07 | 7.226e+07 | 5.962e+07 |
-| cmloop | cm_crossover_range1_hz | 3.467e+07 | 2.673e+07 | 3.446e+07 | 2.697e+07 |
-| cmloop | cm_loop_gain_db | 52.81 | 48.9 | 51.9 | 50.11 |
-| cmloop | doublet_hz | 2.615e+09 | 1.886e+09 | 2.615e+09 | 1.886e+09 |
-| cmloop | phase0 | -111.4 | -108.8 | -111 | -109.3 |
-| cmloop | phase1 | -101 | -99.55 | -101.4 | -99.29 |
-| cmloop | pm_deg | 68.6 | 71.17 | 68.98 | 70.73 |
-| cmloop | pm_range0_deg | 68.6 | 71.17 | 68.98 | 70.73 |
-| cmloop | pm_range1_deg | 79.03 | 80.45 | 78.63 | 80.71 |
-| cmloop | vcm_in_v | 0.285 | 0.285 | 0.285 | 0.285 |
-| cmloop | vcm_out_v | 0.6056 | 0.549 | 0.6059 | 0.5484 |
-| capdac | major_step_ff | 20.65 | 17.07 | 17.08 | 20.62 |
-| capdac | qn | -1.944e-13..1.954e-13 | -1.612e-13..1.616e-13 | -1.609e-13..1.618e-13 | -1.947e-13..1.952e-13 |
-| capdac | qp | -1.944e-13..1.954e-13 | -1.612e-13..1.616e-13 | -1.609e-13..1.618e-13 | -1.947e-13..1.952e-13 |
-| capdac | reset_code_ff | -10.32 | -8.534 | -8.541 | -10.31 |
-| capdac | span_neg_pf | -0.6496 | -0.538 | -0.5379 | -0.6498 |
-| capdac | span_pos_pf | 0.6496 | 0.538 | 0.5379 | 0.6498 |
-| capdac | step_ff | 20.63 | 17.08 | 17.08 | 20.63 |
-| noise | onoise_total_uv | 435.1 | 548.3 | 473.5 | 501.1 |
-| noise | out_uv | 436.2 | 549.2 | 474.7 | 501.9 |
-| noise | vcm_in_v | 0.285 | 0.285 | 0.285 | 0.285 |
-| noise | vcm_out_v | 0.6056 | 0.549 | 0.6059 | 0.5484 |
-| ota_ac | dc_gain | 70.32 | 68.14 | 70.31 | 68.15 |
-| ota_ac | dc_gain_db | 70.32 | 68.14 | 70.31 | 68.15 |
-| ota_ac | ugf_hz | 7.894e+08 | 4.74e+08 | 7.922e+08 | 4.703e+08 |
-| ota_ac | vcm_in_v | 0.285 | 0.285 | 0.285 | 0.285 |
-| ota_ac | vcm_out_v | 0.6056 | 0.5488 | 0.6059 | 0.5481 |
+| loop | crossover_range0_hz | 5.76e+07 | 4.079e+07 | 5.727e+07 | 4.09e+07 |
+| loop | crossover_range1_hz | 7.727e+07 | 5.391e+07 | 7.856e+07 | 5.308e+07 |
+| loop | dc_loop0 | 53.3 | 50.22 | 52.51 | 51.03 |
+| loop | dc_loop1 | 62.23 | 59.1 | 61.66 | 59.7 |
+| loop | loop_gain_range0_db | 53.3 | 50.22 | 52.51 | 51.02 |
+| loop | loop_gain_range1_db | 62.23 | 59.1 | 61.66 | 59.7 |
+| loop | phase0 | -92.28 | -95.58 | -92.75 | -95.39 |
+| loop | phase1 | -97.09 | -98.97 | -97.38 | -98.76 |
+| loop | pm_range0_deg | 87.72 | 84.42 | 87.25 | 84.61 |
+| loop | pm_range1_deg | 82.91 | 81.03 | 82.62 | 81.24 |
+| loop | vcm_in_v | 0.3 | 0.3 | 0.3 | 0.3 |
+| loop | vcm_out_v | 0.6042 | 0.5474 | 0.6041 | 0.5471 |
+| loop | vout_diff0_v | -2.665e-10 | 1.352e-07 | -6.064e-11 | 1.35e-07 |
+| loop | vout_diff1_v | -2.57e-10 | 1.313e-07 | 2.549e-11 | 1.317e-07 |
+| cmloop | cm_crossover_range0_hz | 5.544e+07 | 4.445e+07 | 5.358e+07 | 4.634e+07 |
+| cmloop | cm_crossover_range1_hz | 2.603e+07 | 1.932e+07 | 2.653e+07 | 1.917e+07 |
+| cmloop | cm_loop_gain_db | 47.94 | 53.81 | 48.99 | 54.36 |
+| cmloop | doublet_hz | 2.611e+09 | 1.886e+09 | 2.611e+09 | 1.886e+09 |
+| cmloop | phase0 | -117.5 | -115.4 | -119.5 | -116.2 |
+| cmloop | phase1 | -104.1 | -100.9 | -108.2 | 262.5 |
+| cmloop | pm_deg | 62.52 | 64.62 | 60.54 | 63.79 |
+| cmloop | pm_range0_deg | 62.52 | 64.62 | 60.54 | 63.79 |
+| cmloop | pm_range1_deg | 75.87 | 79.1 | 71.78 | 82.48 |
+| cmloop | vcm_in_v | 0.3 | 0.3 | 0.3 | 0.3 |
+| cmloop | vcm_out_v | 0.6051 | 0.5485 | 0.605 | 0.5481 |
+| capdac | half_step_ff | 10.32 | 8.532 | 8.54 | 10.3 |
+| capdac | major_step_ff | 20.65 | 17.06 | 17.08 | 20.61 |
+| capdac | qn | -1.946e-13..1.952e-13 | -1.612e-13..1.615e-13 | -1.611e-13..1.616e-13 | -1.948e-13..1.951e-13 |
+| capdac | qne | 3.411e-15 | 2.711e-15 | 2.848e-15 | 3.256e-15 |
+| capdac | qnh | -2.783e-15 | -2.408e-15 | -2.276e-15 | -2.927e-15 |
+| capdac | qp | -1.946e-13..1.952e-13 | -1.612e-13..1.615e-13 | -1.611e-13..1.616e-13 | -1.948e-13..1.951e-13 |
+| capdac | qpe | -2.783e-15 | -2.408e-15 | -2.276e-15 | -2.927e-15 |
+| capdac | qph | -2.783e-15 | -2.408e-15 | -2.276e-15 | -2.927e-15 |
+| capdac | reset_code_ff | -10.32 | -8.532 | -8.54 | -10.3 |
+| capdac | span_neg_pf | -0.6496 | -0.5379 | -0.5378 | -0.6497 |
+| capdac | span_pos_pf | 0.6496 | 0.5379 | 0.5378 | 0.6497 |
+| capdac | step_ff | 20.62 | 17.08 | 17.07 | 20.63 |
+| noise | onoise_total_uv | 434.8 | 547.9 | 473.2 | 500.6 |
+| noise | out_uv | 435.9 | 548.8 | 474.4 | 501.4 |
+| noise | vcm_in_v | 0.3 | 0.3 | 0.3 | 0.3 |
+| noise | vcm_out_v | 0.6042 | 0.5474 | 0.6041 | 0.5471 |
+| ota_ac | dc_gain | 70.34 | 68.15 | 70.34 | 68.15 |
+| ota_ac | dc_gain_db | 70.34 | 68.15 | 70.34 | 68.15 |
+| ota_ac | ugf_hz | 7.884e+08 | 4.733e+08 | 7.911e+08 | 4.697e+08 |
+| ota_ac | vcm_in_v | 0.3 | 0.3 | 0.3 | 0.3 |
+| ota_ac | vcm_out_v | 0.6042 | 0.5473 | 0.6041 | 0.547 |
 
 ## 6 Run
 
 The tables were made by `make crossings`, which runs
 `signoff sim crossings/bobrec.toml BENCH --corner CORNER --samples 0 -j 1`
-once for each bench and crossing, three at a time, and collects the figures
-with `scripts/collect_figures.py`. The 48 runs took 70.9 CPU
-minutes and 25.8 minutes of wall time.
+once for each bench and crossing, several at a time (the make variable
+PARALLEL), and collects the figures with `scripts/collect_figures.py`. The
+48 runs took 55.9 CPU minutes and 13.2 minutes of
+wall time.

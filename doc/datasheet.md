@@ -239,7 +239,7 @@ of either sign, and compares CALSAT with whether the imbalance lies beyond
 the DAC's span as measured in the same run. It found no disagreement at any
 of the four corners (`make records`, extracted core). At the fast corner, whose
 span of 0.54 pF is the smallest, the residual at rest is within half a step
-for 0.45 pF and about 56 mV for 0.60 pF, with CALSAT high.
+for 0.45 pF (3.8 mV) and 53 mV for 0.60 pF, with CALSAT high.
 
 | event | logic clock edges after the release of RST_N |
 |---|---|
@@ -349,8 +349,7 @@ sees CALSAT high after READY should treat the offset at rest as unknown.
   made on commit a32b39d, before the rounding search (its code check
   now takes the rounded code; the record has not been made again).
 - The longest clock stop after which the first sample stays within 0.05 %
-  (section 4.3), and a forced run of the input correction to the ends of its
-  range at 1.14 V and -40 C.
+  (section 4.3).
 
 The open items of the sign-off's pending list are these:
 - The common-mode budget of the architecture, section 5.3, is missed on the
@@ -368,5 +367,7 @@ The open items of the sign-off's pending list are these:
   (`memory`, the record of the benches outside CI).
 - The first sample after a 2 us clock stop in phi1 misses 0.05 % (section
   4.3).
-- The range of the input correction at 1.14 V and -40 C is not shown.
+- The input correction's VIC follows its learned voltage upward only to
+  +0.150 V at the cold corner and +0.157 V at the slow corner, against
+  0.2 V (`icmrange`).
 - The stretch rows for 25 ns settling and 0.4 mV of noise are missed.
