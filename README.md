@@ -138,7 +138,7 @@ target whose results, failures included, are written into `doc/`.
 | command | record |
 |---|---|
 | `make records` | `memory`, `calrange`, `clockstop`, `supply` and `icmrange` at the four corners (`doc/records.md`, about 145 CPU minutes) |
-| `make crossings` | every bench at four crossings of supply, temperature and passives (`doc/crossings.md`, about 76 CPU minutes) |
+| `make crossings` | every bench at four crossings of supply, temperature and passives (`doc/crossings.md`, about 56 CPU minutes) |
 | `make mismatch` | `convert` with 16 samples at the fast and cold corners (`doc/mismatch.md`, last made at the cold corner alone; `MISMATCH_JOBS` sets its cores) |
 | `make model-records` | the model bench at the four corners, then 257-point ramps and 1,000 calibrations on the model (`doc/model.md`) |
 | `make plots` | the settling and noise curves of the datasheet |
@@ -187,6 +187,12 @@ and the cases of the design review, and their figures from `make records`
 | sample memory | a full-scale sample after its opposite 0.068 % to 0.169 % of full scale off its static value (0.010 % on the schematic of the core, so its extracted wiring sets it), and the first one after READY up to 0.125 %, against 0.05 % |
 | clock stop | the first sample after a 2 us stop in phi1 0.076 % to 0.103 % off against 0.05 %; the walk of the output common mode in a long stop (design review, finding 32) is not fixed |
 | input correction range | design review, finding 28: the step follows the learned voltage up to +0.150 V at the cold corner and +0.157 V at the slow corner against 0.2 V (`icmrange`) |
+
+The crossing record was made again on the present design (the circuits of
+commit 04770d1, extracted core): every row holds at the four crossings, with the
+gain ratio at 0.65 % at fast_hot (ff, 1.14 V, 105 C, passives bcs) and the
+noise there at 548.8 uV, above the design aim of 540 uV and inside the
+limit of 600 uV. Four time constants of `cmstep` were not found, as before.
 
 The stretch rows are printed and gate nothing. The 25 ns settling stretch is
 missed at the slow corner in both ranges and in the 2 pF range at the typical

@@ -344,6 +344,9 @@ sees CALSAT high after READY should treat the offset at rest as unknown.
   the cold corner: gain ratio 0.318 % and offset after calibration 14.9 mV at
   worst) was made on commit a32b39d, before the rounding search and the
   common-mode work.
+- The crossings of supply, temperature and passives beyond the four corners
+  run outside CI (`make crossings`, the crossing record, made again on the
+  present design; every row holds there).
 - Linearity and calibration statistics on the transistors: the 257-point
   ramps and the 1,000 calibrations run on the model, and the model record was
   made on commit a32b39d, before the rounding search (its code check
