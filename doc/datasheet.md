@@ -78,7 +78,7 @@ Every row of the specification is listed in the table below with its limit,
 its value at the typical corner, its worst value over the four corners, the
 worst of 16 fixed-seed mismatch samples at the typical corner where the row
 has samples, and the netlist it was simulated on. The values come from the
-`signoff run signoff/bobrec.toml` of the CI run of commit 04770d1 on a
+`signoff run signoff/bobrec.toml` of the CI run of commit 72d645b on a
 clean clone, and the table is generated from that run by
 `scripts/results_table.py --datasheet`. "Extracted core" means the drawn
 `ota_core` extracted with its capacitance and its fingers joined, with the

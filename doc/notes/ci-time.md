@@ -64,11 +64,12 @@ core's own configuration and 2 in the build and the tests.
 
 ## 3 The whole check
 
-`.ci/run` on a clean clone of commit 04770d1, with the design as it now
-stands, took 24 minutes on 8 cores and printed 101.0 CPU minutes of user and
-system time, against the budget of 180. The `make records` runs shared the
-machine for most of it, which lengthened the wall time but not the CPU time.
-On 2 cores the same run needs at least 51 minutes, inside CI's 120. The
+`.ci/run` on a clean clone of commit 72d645b, with the design as it now
+stands, took 14 minutes on 8 cores with nothing else running and printed
+96.9 CPU minutes of user and system time, against the budget of 180. The run
+of commit 04770d1, with the same circuits, printed 101.0 CPU minutes while
+`make records` shared the machine. On 2 cores the same run needs at least 49
+minutes, inside CI's 120. The
 planted faults took 13 s, because each reruns a short bench: `dc_gain` on
 `ota_ac`, `logic_bench` once, and `feedback_balance` on the AC run of the
 `feedback` block. The CPU time of each bench at the four corners is not
