@@ -253,8 +253,8 @@ for 0.45 pF (3.8 mV) and 53 mV for 0.60 pF, with CALSAT high.
 The learned correction moves only on the transfer pulse of each phi1, so a
 clock that stands still leaves it alone but for leakage. After the clock has
 stood still for 2 us, the first three full-scale samples in the 0.5 pF range
-read as below against those before the stop (`clockstop`, extracted core,
-`make records`).
+read as below against the mean of the three before the stop (`clockstop`,
+extracted core, `make records`); a second run without the stop was not made.
 
 | stop | typical | slow | cold | fast | budget |
 |---|---|---|---|---|---|
