@@ -312,9 +312,11 @@ VEXC sets the gain directly, so its noise and ripple in the band of interest
 appear at the output as dC x dVEXC / Cf, and its level error as a gain error.
 Each cycle draws about 4.6 pC from it, 2.4 pC into the rotor, the sensor and
 the pin in phi2 and about 2 pC into the references and the DAC plates in
-phi1, so 46 uA on average at 10 MHz. It needs a low-impedance source with
-100 nF of decoupling at the pin, as the benches use, which holds each step
-within about 25 uV.
+phi1, so 46 uA on average at 10 MHz. The common-mode levels VCMI, VICR,
+VCMR, VBCM and VCMO are taken from VEXC as well, so that a supply step moves
+none of them, and their rppd dividers draw about 21 uA more, worked out from
+the divider values. It needs a low-impedance source with 100 nF of decoupling
+at the pin, as the benches use, which holds each step within about 25 uV.
 
 ### 6.3 IREF
 
