@@ -148,9 +148,10 @@ target whose results, failures included, are written into `doc/`.
 
 The datasheet is `doc/datasheet.md`. `signoff run signoff/ota_core.toml`
 judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an
-LVS match of 97 devices and 24 ports, and the DC gain row on the extracted
-netlist at every corner, and the layout fault is caught by LVS. The core is
-95.1 um by 235.5 um, 22391 um2 (`doc/ota_core_layout.png`, written by
+LVS match of 106 devices and 25 ports, and the DC gain row on the extracted
+netlist at every corner, and the layout fault is caught by LVS (CI run of
+72d645b). The core is 106.4 um by 249.2 um, 26519 um2
+(`doc/ota_core_layout.png`, written by
 `scripts/layout_png.py` from the GDS of `make layout`). Its logs list the
 latch-up rules LU.a, LU.b, LU.c, LU.c1, LU.d and LU.d1 and the wide-metal
 spacing rules M1.e to M5.f as executed, with no violation. Density and

@@ -272,23 +272,26 @@ should discard the first sample after any stop of the clock in phi1.
 ## 5 Typical curves
 
 The settling of both ranges at the slow corner after the full-scale step of
-the `settle` bench, extracted core (`make plots` on commit a32b39d; 26.0 ns
-and 31.0 ns to 0.1 %):
+the `settle` bench, extracted core (`make plots` on the circuits of commit
+72d645b; 28.6 ns and 32.5 ns to 0.1 %). The 2 pF range settles onto a slow
+common-mode tail, 0.052 % at 40 ns, because the step falls in the wait after
+reset, before the input correction has learned:
 
 ![settling](settling_slow.png)
 
 The output noise density of the amplification phase at the typical corner,
-extracted core (`make plots` on commit a32b39d; 498 uV rms):
+extracted core (`make plots` on the circuits of commit 72d645b; 498 uV rms):
 
 ![noise](noise_density.png)
 
 The output over the dC ramp of both ranges from the model, with the
 transistor points of the `model` bench, and the model's INL (`make
-model-records`, the model record):
+model-records`, the model record, made on commit a32b39d, before the rounding
+search and the common-mode work):
 
 ![ramp](model_ramp.png)
 
-The drawn `ota_core`, 95.1 um by 235.5 um (`scripts/layout_png.py`):
+The drawn `ota_core`, 106.4 um by 249.2 um (`scripts/layout_png.py`):
 
 ![layout](ota_core_layout.png)
 
