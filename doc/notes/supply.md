@@ -48,7 +48,7 @@ VBP, VBPC and VBNC needed no change. VBP and VBPC are PMOS gate levels fed by cu
 
 ## 4 Results
 
-Every figure below is from the schematic with nominal devices (`signoff sim build/schematic.toml BENCH --samples 0`, with `rfc_ota`, `sc_cmfb` and `icmfb` added to the cells of the sign-off configuration). The table gives `supply` in millivolts, the largest magnitude over the step and its return. The first design moved the held output by 5.8 mV for a phi2 step in the 0.5 pF range at the typical corner.
+Every figure below is from the schematic with nominal devices (`signoff sim build/schematic.toml BENCH --samples 0`, with `rfc_ota`, `sc_cmfb` and `icmfb` added to the cells of the sign-off configuration). They were taken on the common-mode loop alone (commit 0408e36), with the input correction of the design before, so the present design, with the new input correction and the drawn core, differs; its figures on the extracted core are in the record of the benches outside CI (0.56 mV to 0.76 mV at full scale). The table gives `supply` in millivolts, the largest magnitude over the step and its return. The first design moved the held output by 5.8 mV for a phi2 step in the 0.5 pF range at the typical corner.
 
 | case | typical | slow | cold | fast | budget |
 |---|---|---|---|---|---|
