@@ -4,7 +4,7 @@
 
 The core is drawn by a Magic script, `layout/ota_core.tcl`, from the kit's own MOS, MIM and poly resistor generators. `make layout` runs it in an emptied `build/layout/` and writes `ota_core.gds` with one `.mag` for each generated device, then adds EXTBlock over every resistor body, which Magic leaves out. The script places every device by the centre of its Activ and wires it with three metals: the generator's Metal1 strips and gate pads, horizontal Metal2 tracks over the Activ of each row, and vertical Metal3 columns between rows. The capacitors add Metal4, Metal5 and TopMetal1 at their plates. In the `rfc_ota` and `sc_cmfb` sections the w, l and ng of each device, as the netlist gives them, are variables at the top of the section, with its number of units where it is split. The `icmfb` section reads them, with the nets of every terminal, from `spice/icmfb.spice` itself. Each row takes its finger width from them, and the script stops if a Metal2 track of a row misses its strips, as it would after a large cut in finger width.
 
-The cell is 106.4 um wide and 249.2 um high, and the sign-off tool gives its area as 26519 um2. It holds `rfc_ota` and `sc_cmfb` at their netlists of commit 231f20a, which references the output common-mode control to VSS and shortens the NMOS halves of the transfer switches to 0.13 um, and `icmfb` at its netlist of commit ddbb1dc, which updates the input correction once a cycle by a charge transfer against the summing nodes' own reset level. `icmfb` takes the lower 117 um of the cell, most of it for its nine capacitors (4.05 pF in all) and its two 71.5 um load resistors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS. After that cut the four devices of the integrator's amplifier (XMOR, XMOX, XMOD, XMOL) went to 4 um channels; the script drew them with the cell's size unchanged, and the CI run of commit 72d645b found the layout DRC clean and matched by LVS. The figures below are from the cuts they name, before that change.
+The cell is 106.4 um wide and 249.2 um high, and the sign-off tool gives its area as 26519 um2. It holds `rfc_ota` and `sc_cmfb` at their netlists of commit 231f20a, which references the output common-mode control to VSS and shortens the NMOS halves of the transfer switches to 0.13 um, and `icmfb` at its netlist of commit ddbb1dc, which updates the input correction once a cycle by a charge transfer against the summing nodes' own reset level. `icmfb` takes the lower 117 um of the cell, most of it for its nine capacitors (4.05 pF in all) and its two 71.5 um load resistors. The lower left corner is at the origin. The picture `doc/ota_core_layout.png` is written by `scripts/layout_png.py` from the GDS. After that cut the four devices of the integrator's amplifier (XMOR, XMOX, XMOD, XMOL) went to 4 um channels; the script drew them with the cell's size unchanged, and the CI run of commit 72d645b found the layout DRC clean and matched by LVS. The picture was written again from that layout. The figures below are from the cuts they name, before that change.
 
 ## 2 Floorplan
 
