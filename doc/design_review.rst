@@ -514,4 +514,5 @@ CI are in the record of the benches outside CI, made by ``make records``.
        from VCMFB to VBCM does not bound the walk; a DC reference for the
        output common mode itself is needed. The longest stop after which
        the first sample stays within 0.05 % is not yet measured.
-     - Pending (``clock_stop_leakage``).
+     - ``clockstop`` (``phi1_error_pct``), in the record; the longest stop
+       is not yet measured and stands in the pending list (``clock_stop``).

@@ -89,7 +89,10 @@ ramp and balance cycles are unchanged (46 cycles). The step run keeps the
 configuration's tolerance and its 0.05 ns step.
 
 The deck alone was run on both settings at the typical corner, extracted
-core, with the bench's other figures held. The changes are given below.
+core of commit de2ea29 (before the present input correction, output
+common-mode loop and drawn core), with the bench's other figures held. The
+CI run of 72d645b gives the bench on the present design (error_mv 0.17 mV
+at the typical corner). The changes are given below.
 
 | figure | reltol 1e-4, 0.2 ns | reltol 1e-3, 0.5 ns |
 |---|---|---|
