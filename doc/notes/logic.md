@@ -80,7 +80,7 @@ The Icarus reset test (`bench/sar_reset_tb.sv`) counts every output bit that is 
 
 ## 6 Results on the circuit
 
-The figures below come from the schematic configuration (the core's schematic in place of its extracted netlist), one bench and one corner a run, with nominal devices. The truncating figures come from a copy of the same tree whose INN code follows the INP code throughout.
+The figures below come from the schematic configuration (the core's schematic in place of its extracted netlist), one bench and one corner a run, with nominal devices. The analog core was that of commit 537e2bb, before the present input correction and output common-mode loop; the record of the benches outside CI and the CI run of 72d645b hold the present design (`calrange` at the fast corner: 3.8 mV residual for 0.45 pF, CALSAT high for 0.60 pF). The truncating figures come from a copy of the same tree whose INN code follows the INP code throughout.
 
 | bench | corner | figure | rounding | truncating | budget |
 |---|---|---|---|---|---|
