@@ -44,7 +44,7 @@ The top cell `bobrec` has the pins in the table below.
 |---|---|---|
 | VDD, VSS | supply | 1.14 V to 1.26 V |
 | CLK | input | sample clock, 10 MHz, 50 % duty cycle; phi2 (amplification) while high |
-| RST_N | input | reset, active low, asserted at once and released through two flops of the logic clock; its release starts a calibration |
+| RST_N | input | reset, active low, asserted at once and released through two flops of the logic clock; its release starts a calibration. RST_N must be held low while VDD ramps and until CLK runs, because the logic has no power-on reset. |
 | RANGE | input | 0 selects +-0.5 pF (Cf = 0.75 pF), 1 selects +-2 pF (Cf = 3 pF); a change starts a calibration |
 | IREF | input | 20 uA reference current, sunk by the bias block |
 | VEXC | input | 0.6 V excitation reference |
@@ -121,7 +121,9 @@ The offset before calibration is quoted, not limited. The power is drawn at
 from VDD. The conversion rows hold the full-scale output against
 dC x 0.6 V / Cf with the design's Cf, and the MIM corner's 10 % moves the
 slow, cold and fast values. The gain ratio between the ranges does not move
-with it.
+with it. The settling rows step the sensor in the wait after reset, before
+calibration. After a calibration the 2 pF range settles more slowly at the
+slow corner.
 
 ### 3.3 Output noise
 
@@ -274,8 +276,8 @@ should discard the first sample after any stop of the clock in phi1.
 The settling of both ranges at the slow corner after the full-scale step of
 the `settle` bench, extracted core (`make plots` on the circuits of commit
 72d645b; 28.6 ns and 32.5 ns to 0.1 %). The 2 pF range settles onto a slow
-common-mode tail, 0.052 % at 40 ns, because the step falls in the wait after
-reset, before the input correction has learned:
+common-mode tail, 0.052 % at 40 ns, with the step in the wait after reset,
+before calibration; the tail is larger after a calibration:
 
 ![settling](settling_slow.png)
 
@@ -330,8 +332,9 @@ settling time, not the gain.
 ### 6.4 Clock, reset and range
 
 CLK must run during reset and calibration, because the common-mode loops
-settle and the logic counts on it. RST_N may be released at any time against
-CLK. Samples taken while READY is low are not calibrated.
+settle and the logic counts on it. RST_N must be held low while VDD ramps and
+until CLK runs, because the logic has no power-on reset. RST_N may be released
+at any time against CLK. Samples taken while READY is low are not calibrated.
 After READY the clock may stand still in either phase. After a stop in phi1
 the first sample should be discarded (section 4.3). A readout chip that
 sees CALSAT high after READY should treat the offset at rest as unknown.
