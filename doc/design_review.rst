@@ -217,7 +217,10 @@ The first cut and then the common-mode change were read again, with
 that of the architecture, section 5.3. Finding 15 concerns the logic. The
 figures in the table come from the CI run of commit cd0b353 on the extracted
 core at the four corners with nominal devices, unless the table says
-otherwise. Section 5 gives the budget figure by figure.
+otherwise. Findings 21 to 32 (section 6) changed these fixes again: the
+correction now moves once a cycle and the output common-mode loop controls a
+current referenced to VSS. Section 5 gives the budget figure by figure for
+the design as it now stands.
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +254,7 @@ otherwise. Section 5 gives the budget figure by figure.
        the cold corner read 1.42 %, and the crossing slow_bcs 1.22 %, with
        the low output's cascode in triode at full swing. With VCMO following
        the folding nodes they read 0.318 % (worst of 16 at cold) and
-       0.385 %.
+       0.385 % (mismatch and crossing records of commit a32b39d).
      - ``convert`` at every corner (``ratio_error_pct``,
        ``input_cm_shift_rN_mv``); ``make mismatch`` at the fast and cold
        corners, recorded in the mismatch record.

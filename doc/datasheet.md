@@ -267,7 +267,9 @@ A stop in phi2 leaves the samples within 0.005 %. A stop in phi1 leaves the
 first sample up to 0.10 % high, and the next within 0.03 %. The output
 common-mode loop's control node floats on its capacitors within a phase, so
 leakage walks the output common mode during a long stop, about 0.3 mV/us at
-the slow corner on the earlier design. The longest stop after which the
+the slow corner, worked out from 170 pA of leakage into the control node on
+0.6 pF (schematic operating point of `ota_ac` on commit 0408e36, before the
+present input correction and the redrawn core). The longest stop after which the
 first sample stays within 0.05 % has not been measured, so a readout chip
 should discard the first sample after any stop of the clock in phi1.
 
@@ -288,8 +290,7 @@ extracted core (`make plots` on the circuits of commit 72d645b; 498 uV rms):
 
 The output over the dC ramp of both ranges from the model, with the
 transistor points of the `model` bench, and the model's INL (`make
-model-records`, the model record, made on commit a32b39d, before the rounding
-search and the common-mode work):
+model-records`, the model record, made on the circuits of commit 2c9535c):
 
 ![ramp](model_ramp.png)
 
@@ -356,9 +357,8 @@ sees CALSAT high after READY should treat the offset at rest as unknown.
   run outside CI (`make crossings`, the crossing record, made again on the
   present design; every row holds there).
 - Linearity and calibration statistics on the transistors: the 257-point
-  ramps and the 1,000 calibrations run on the model, and the model record was
-  made on commit a32b39d, before the rounding search (its code check
-  now takes the rounded code; the record has not been made again).
+  ramps and the 1,000 calibrations run on the model (the model record, made
+  on the circuits of commit 2c9535c).
 - The longest clock stop after which the first sample stays within 0.05 %
   (section 4.3).
 

@@ -10,11 +10,11 @@ Each corner's parameters were fitted by one run of the model bench, and the comp
 
 | run | command | exit status | agreement row | CPU (min) |
 |---|---|---|---|---|
-| model, typical | `signoff sim signoff/bobrec.toml model --corner typical --samples 0 -j 1 --out build/model/typical` | 0 | model_agreement, met on the schematic: 0.3707 mV (at most 2) at typical | 4.6 |
-| model, slow | `signoff sim signoff/bobrec.toml model --corner slow --samples 0 -j 1 --out build/model/slow` | 0 | model_agreement, met on the schematic: 0.1768 mV (at most 2) at slow | 4.7 |
-| model, cold | `signoff sim signoff/bobrec.toml model --corner cold --samples 0 -j 1 --out build/model/cold` | 0 | model_agreement, met on the schematic: 0.8095 mV (at most 2) at cold | 5.0 |
-| model, fast | `signoff sim signoff/bobrec.toml model --corner fast --samples 0 -j 1 --out build/model/fast` | 0 | model_agreement, met on the schematic: 1.0141 mV (at most 2) at fast | 4.5 |
-| comparator, typical | `signoff sim signoff/bobrec.toml comparator --corner typical --samples 16 -j 1 --out build/model/comparator` | 0 | - | 3.5 |
+| model, typical | `signoff sim signoff/bobrec.toml model --corner typical --samples 0 -j 1 --out build/model/typical` | 0 | model_agreement, met on the schematic: 0.1728 mV (at most 2) at typical | 3.0 |
+| model, slow | `signoff sim signoff/bobrec.toml model --corner slow --samples 0 -j 1 --out build/model/slow` | 0 | model_agreement, met on the schematic: 0.2677 mV (at most 2) at slow | 2.9 |
+| model, cold | `signoff sim signoff/bobrec.toml model --corner cold --samples 0 -j 1 --out build/model/cold` | 0 | model_agreement, met on the schematic: 0.3174 mV (at most 2) at cold | 3.2 |
+| model, fast | `signoff sim signoff/bobrec.toml model --corner fast --samples 0 -j 1 --out build/model/fast` | 0 | model_agreement, met on the schematic: 0.1892 mV (at most 2) at fast | 3.3 |
+| comparator, typical | `signoff sim signoff/bobrec.toml comparator --corner typical --samples 16 -j 1 --out build/model/comparator` | 0 | - | 4.4 |
 
 ## 2 Linearity
 
@@ -24,14 +24,14 @@ The model's figures at the parameters fitted in each corner's run of section 1 a
 
 | corner | range | INL to ideal (mV) | (% FS) | INL to end points (mV) | (% FS) | DNL (%) | gain error (%) |
 |---|---|---|---|---|---|---|---|
-| typical | 0.5 pF | 0.579 | 0.0724 | 0.12 | 0.014 | -0.2860 | -0.0742 |
-| typical | 2 pF | 0.902 | 0.1128 | 0.038 | 0.0047 | 0.2109 | 0.1907 |
-| slow | 0.5 pF | -56.865 | -7.1081 | -0.18 | -0.022 | -9.5500 | -9.1988 |
-| slow | 2 pF | -40.658 | -5.0823 | -0.053 | -0.0066 | -9.0236 | -8.9182 |
-| cold | 0.5 pF | -56.703 | -7.0879 | -0.17 | -0.021 | -9.4876 | -9.1604 |
-| cold | 2 pF | -40.594 | -5.0742 | -0.049 | -0.0061 | -8.9996 | -8.9017 |
-| fast | 0.5 pF | 69.358 | 8.6697 | 0.088 | 0.011 | 11.0679 | 11.0323 |
-| fast | 2 pF | 51.464 | 6.4329 | 0.023 | 0.0029 | 11.2879 | 11.2757 |
+| typical | 0.5 pF | 0.896 | 0.1120 | 0.085 | 0.011 | 0.1197 | 0.0767 |
+| typical | 2 pF | 0.906 | 0.1133 | 0.028 | 0.0035 | 0.2073 | 0.1920 |
+| slow | 0.5 pF | -51.096 | -6.3870 | -0.19 | -0.023 | -8.6380 | -8.2652 |
+| slow | 2 pF | -38.131 | -4.7664 | -0.055 | -0.0069 | -8.4707 | -8.3585 |
+| cold | 0.5 pF | -55.180 | -6.8975 | -0.17 | -0.021 | -9.2245 | -8.9001 |
+| cold | 2 pF | -40.161 | -5.0201 | -0.05 | -0.0063 | -8.8923 | -8.7945 |
+| fast | 0.5 pF | 64.946 | 8.1183 | 0.058 | 0.0073 | 10.3436 | 10.3191 |
+| fast | 2 pF | 48.410 | 6.0512 | 0.016 | 0.002 | 10.6058 | 10.5973 |
 
 The only term of the model that bends the transfer is the amplifier's saturation, v = S tanh(A vin / S), which the feedback holds to a small part of the input, so the INL to the end points is small and the DNL stays near the gain error. The INL to the ideal line holds the gain error of the capacitors at the corner, the finite gain and the settling, together with the offsets that the bench fitted.
 
@@ -39,14 +39,14 @@ For comparison, the same figures of the nine transistor points of each model ben
 
 | corner | range | INL to ideal (mV) | (% FS) | INL to end points (mV) | (% FS) | DNL (%) | model against transistors (mV) |
 |---|---|---|---|---|---|---|---|
-| typical | 0.5 pF | 0.359 | 0.0449 | 0.184 | 0.0230 | -0.192 | 0.228 |
-| typical | 2 pF | -0.994 | -0.1243 | 0.180 | 0.0224 | 0.342 | 0.371 |
-| slow | 0.5 pF | -57.041 | -7.1301 | 0.332 | 0.0415 | -9.507 | 0.176 |
-| slow | 2 pF | -40.668 | -5.0835 | 0.136 | 0.0170 | -9.036 | -0.071 |
-| cold | 0.5 pF | -57.047 | -7.1309 | -0.784 | -0.0980 | -10.089 | -0.810 |
-| cold | 2 pF | -40.921 | -5.1151 | 0.253 | 0.0317 | -9.181 | 0.327 |
-| fast | 0.5 pF | 69.467 | 8.6834 | 0.225 | 0.0282 | 11.160 | 0.218 |
-| fast | 2 pF | 52.222 | 6.5278 | 0.349 | 0.0436 | 11.846 | 1.015 |
+| typical | 0.5 pF | 0.976 | 0.1220 | 0.091 | 0.0114 | 0.136 | -0.095 |
+| typical | 2 pF | 1.022 | 0.1278 | 0.177 | 0.0221 | 0.389 | -0.173 |
+| slow | 0.5 pF | -51.210 | -6.4013 | 0.359 | 0.0448 | -8.663 | -0.257 |
+| slow | 2 pF | -38.200 | -4.7750 | -0.159 | -0.0199 | -8.534 | -0.268 |
+| cold | 0.5 pF | -55.152 | -6.8940 | 0.126 | 0.0157 | -9.002 | 0.115 |
+| cold | 2 pF | -40.059 | -5.0074 | -0.212 | -0.0265 | -9.007 | -0.318 |
+| fast | 0.5 pF | 64.866 | 8.1082 | -0.083 | -0.0104 | 10.331 | -0.107 |
+| fast | 2 pF | 48.551 | 6.0689 | 0.246 | 0.0308 | 10.885 | 0.189 |
 
 The figure below shows the model's output over both ramps at the typical corner's fitted parameters (lines) with the nine transistor points of the same corner's model bench run (circles), and the INL to the ideal line of both below.
 
@@ -54,16 +54,16 @@ The figure below shows the model's output over both ramps at the typical corner'
 
 ## 3 Calibration at rest
 
-The SAR logic was run around the model in the 0.5 pF range for 1000 rest imbalances drawn uniformly across +-0.5 pF (seed 20261), each calibrated from a reset. Each case takes its own comparator offset from a normal distribution with the mean (-0.413 mV) and standard deviation (2.081 mV) of the 16 samples of the comparator's mismatch run at the typical corner (least -2.897 mV, greatest 3.353 mV). The same cases were run at each corner's fitted parameters. The ideal code is that of a truncating search with no offset and the DAC unit fitted at the corner, and a case more than one code from it is listed. Because the sensor does not follow the MIM corner, the code also moves away from the one that the design's 4.71 fF unit would give, so that difference is given as a range of its own. The residual offset is the output at rest at the first strobe after READY, and the specification's limit on it is 30 mV.
+The SAR logic was run around the model in the 0.5 pF range for 1000 rest imbalances drawn uniformly across +-0.5 pF (seed 20261), each calibrated from a reset. Each case takes its own comparator offset from a normal distribution with the mean (-0.413 mV) and standard deviation (2.081 mV) of the 16 samples of the comparator's mismatch run at the typical corner (least -2.897 mV, greatest 3.353 mV). The same cases were run at each corner's fitted parameters. The search rounds, so the ideal code is the one whose level 2 (2 D - 63) Cu lies nearest the imbalance, with no offset and the DAC unit fitted at the corner, and a case more than one code from it is listed. The code recorded is the INP side's, which the INN side equals once READY is high. Because the sensor does not follow the MIM corner, the code also moves away from the one that the design's 4.71 fF unit would give, so that difference is given as a range of its own. The residual offset is the output at rest at the first strobe after READY, and the specification's limit on it is 30 mV.
 
 The model's results at the parameters fitted in each corner's run of section 1 are given below.
 
 | corner | cases | code - ideal (cases) | outside one step | code - design code | residual mean (mV) | sigma (mV) | least (mV) | greatest (mV) | worst (mV) | over limit | no READY |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1000 | -1: 81, +0: 868, +1: 51 | 0 | -1 to +1 | 8.169 | 4.923 | -3.608 | 19.584 | 19.584 | 0 | 0 |
-| slow | 1000 | -1: 61, +0: 892, +1: 47 | 0 | -3 to +3 | 8.084 | 4.688 | -3.781 | 18.918 | 18.918 | 0 | 0 |
-| cold | 1000 | -1: 60, +0: 894, +1: 46 | 0 | -3 to +3 | 8.089 | 4.689 | -3.762 | 18.905 | 18.905 | 0 | 0 |
-| fast | 1000 | -1: 81, +0: 886, +1: 33 | 0 | -3 to +3 | 7.881 | 4.634 | -3.298 | 19.898 | 19.898 | 0 | 0 |
+| typical | 1000 | -1: 77, +0: 879, +1: 44 | 0 | -1 to +1 | 0.320 | 4.752 | -10.301 | 12.368 | 12.368 | 0 | 0 |
+| slow | 1000 | -1: 126, +0: 808, +1: 66 | 0 | -3 to +2 | 0.710 | 4.782 | -10.233 | 13.853 | 13.853 | 0 | 0 |
+| cold | 1000 | -1: 96, +0: 858, +1: 46 | 0 | -3 to +3 | 0.599 | 4.888 | -10.892 | 13.493 | 13.493 | 0 | 0 |
+| fast | 1000 | -1: 80, +0: 864, +1: 56 | 0 | -3 to +3 | 0.292 | 4.926 | -11.124 | 11.871 | 11.871 | 0 | 0 |
 
 No case fell outside one step of the ideal code or over the limit, and every case reached READY.
 
