@@ -362,6 +362,8 @@ outside it is marked in bold.
 # ----------------------------------------------------------------------------
 def mismatch_report(run, rows, bench, corner):
     problems = []
+    if run["status"] and all(verdict in ("met", "measured") for verdict in run["rows"].values()):
+        problems.append(f"FAILED run: exit status {run['status']} with every row met")
     samples = run["samples"]
     for index, sample in samples.items():
         if sample["failure"]:

@@ -168,7 +168,7 @@ def test_worst_without_a_limit_is_the_largest_magnitude(values, expected):
     assert worst({}, values) == expected
 
 
-def write_samples(folder, corner, offsets):
+def write_samples(folder, corner, offsets, status=0):
     stem = folder / corner / "convert"
     lines = []
     for index, offset in enumerate(offsets, 1):
@@ -183,7 +183,7 @@ def write_samples(folder, corner, offsets):
     (nominal / "post.log").write_text("offset_after_mv = 6.4\npower_mw = 1.08\n")
     lines.append(f"convert {corner}: offset_after_mv=6.4, power_mw=1.08")
     lines.append(f"row offset, met on the schematic: 1 mV (at most 30) at {corner}")
-    stem.with_suffix(".status").write_text("0\n")
+    stem.with_suffix(".status").write_text(f"{status}\n")
     stem.with_suffix(".time").write_text("600 590 5\n")
     stem.with_suffix(".log").write_text("\n".join(lines) + "\n")
     return stem
@@ -203,6 +203,20 @@ def test_mismatch_sample_without_figures_fails(tmp_path):
     (stem / "spec" / "convert" / "cold_sample_2" / "post.log").unlink()
     report = mismatch_report(read_samples(stem, "convert", "cold", 2), ROWS, "convert", "cold")
     assert "FAILED sample 2: no figure printed" in report["problems"]
+
+
+def test_mismatch_run_that_exits_with_every_row_met_fails(tmp_path):
+    stem = write_samples(tmp_path, "cold", [11.6, 12.0], status=1)
+    report = mismatch_report(read_samples(stem, "convert", "cold", 2), ROWS, "convert", "cold")
+    assert "FAILED run: exit status 1 with every row met" in report["problems"]
+
+
+def test_mismatch_run_that_exits_on_a_missed_row_is_not_a_failed_run(tmp_path):
+    stem = write_samples(tmp_path, "cold", [11.6, 12.0], status=1)
+    log = stem.with_suffix(".log")
+    log.write_text(log.read_text() + "row power, missed on the schematic: 1.35 mW (at most 1.3) at cold\n")
+    report = mismatch_report(read_samples(stem, "convert", "cold", 2), ROWS, "convert", "cold")
+    assert not any(problem.startswith("FAILED run") for problem in report["problems"])
 
 
 def test_row_of_the_typical_corner_is_printed_without_a_verdict(tmp_path):
