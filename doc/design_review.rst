@@ -254,7 +254,9 @@ the design as it now stands.
        the cold corner read 1.42 %, and the crossing slow_bcs 1.22 %, with
        the low output's cascode in triode at full swing. With VCMO following
        the folding nodes they read 0.318 % (worst of 16 at cold) and
-       0.385 % (mismatch and crossing records of commit a32b39d).
+       0.385 % (mismatch and crossing records of commit a32b39d). On the
+       circuits of commit 2c9535c the worst of 16 samples reads 0.312 % at
+       the fast corner and 0.199 % at the cold corner (mismatch record).
      - ``convert`` at every corner (``ratio_error_pct``,
        ``input_cm_shift_rN_mv``); ``make mismatch`` at the fast and cold
        corners, recorded in the mismatch record.

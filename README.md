@@ -139,7 +139,7 @@ target whose results, failures included, are written into `doc/`.
 |---|---|
 | `make records` | `memory`, `calrange`, `clockstop`, `supply` and `icmrange` at the four corners (`doc/records.md`, about 145 CPU minutes) |
 | `make crossings` | every bench at four crossings of supply, temperature and passives (`doc/crossings.md`, about 56 CPU minutes) |
-| `make mismatch` | `convert` with 16 samples at the fast and cold corners (`doc/mismatch.md`, last made at the cold corner alone; `MISMATCH_JOBS` sets its cores) |
+| `make mismatch` | `convert` with 16 samples at the fast and cold corners (`doc/mismatch.md`; `MISMATCH_JOBS` sets its cores) |
 | `make model-records` | the model bench at the four corners, then 257-point ramps and 1,000 calibrations on the model (`doc/model.md`) |
 | `make plots` | the settling and noise curves of the datasheet |
 | `make logic`, `make flow` | the logic testbenches, and the OpenROAD flow of the SAR |

@@ -348,11 +348,11 @@ sees CALSAT high after READY should treat the offset at rest as unknown.
   milliseconds of conversion.
 - Extraction of the blocks other than `ota_core`: they are schematics with
   estimated wire loads.
-- Mismatch at the slow, cold and fast corners on the present circuit. The
-  typical corner runs 16 samples in CI; the mismatch record (16 samples at
-  the cold corner: gain ratio 0.318 % and offset after calibration 14.9 mV at
-  worst) was made on commit a32b39d, before the rounding search and the
-  common-mode work.
+- Mismatch at the slow corner. The typical corner runs 16 samples in CI,
+  and the mismatch record runs 16 at the fast and cold corners (`make
+  mismatch` on the circuits of commit 2c9535c, extracted core: gain ratio
+  0.312 % and offset after calibration 10.6 mV at worst, against 1 % and
+  30 mV).
 - The crossings of supply, temperature and passives beyond the four corners
   run outside CI (`make crossings`, the crossing record, made again on the
   present design; every row holds there).

@@ -87,7 +87,7 @@ The sample of the mismatch record that reads 1.42 % at the cold corner is sample
 | attempt 1 (same draw, the divider keeps its four resistors) | 0.328 | 0.209 | -1.48 | 213.5 |
 | attempt 3 (a new draw) | 0.234 | 0.182 | -1.18 | 220.4 |
 
-On the tree before the change the memory from rest and the summing nodes match the mismatch record exactly, while the gain ratio reads 1.37 % against 1.42 %, which was not explained. With the output common mode raised the same draw reads 0.33 %, so that sample failed for the same lack of headroom. Attempt 3 draws the mismatch anew, so seed 15 there is another sample, and it reads 0.23 %. The mismatch record itself was not made again (16 samples at about 8 CPU minutes each).
+On the tree before the change the memory from rest and the summing nodes match the mismatch record exactly, while the gain ratio reads 1.37 % against 1.42 %, which was not explained. With the output common mode raised the same draw reads 0.33 %, so that sample failed for the same lack of headroom. Attempt 3 draws the mismatch anew, so seed 15 there is another sample, and it reads 0.23 %. The mismatch record itself was not made again then (16 samples at about 8 CPU minutes each); it was made later at the fast and cold corners on the circuits of commit 2c9535c.
 
 ### 3.5 Crossing record made again
 
