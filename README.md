@@ -105,7 +105,8 @@ The design benches below have no row in the specification. Their figures come
 from `signoff sim signoff/bobrec.toml BENCH --corner CORNER`, one run each,
 schematic, nominal devices unless noted. The `switches` and `cmreset` rows come
 from one run of both at the four corners (`--samples 0`) on commit cd0b353,
-`cmreset` with the extracted core.
+`cmreset` with the extracted core, and the `capdac` and `clockgen` rows from
+one run of each at the four corners on the circuits of commit 1087f19.
 
 | bench | figure | typical | slow | cold | fast | aim |
 |---|---|---|---|---|---|---|
@@ -116,7 +117,7 @@ from one run of both at the four corners (`--samples 0`) on commit cd0b353,
 | switches | ron_rot_up_ohm, rotor pull-up at 0.6 V | 54 | 103 | 127 | 30 | |
 | capdac | span_pos_pf, equivalent imbalance of the full code | 0.594 | 0.650 | 0.650 | 0.538 | 0.5 or more |
 | capdac | step_ff, one code | 18.9 | 20.6 | 20.6 | 17.1 | |
-| clockgen | ph1_delay_ns, CLK fall to PH1 rise | 12.6 | 15.9 | 15.6 | 9.9 | 8 to 20 |
+| clockgen | ph1_delay_ns, CLK fall to PH1 rise | 12.6 | 16.0 | 15.6 | 10.0 | 8 to 20 |
 | cmreset | vocm_error_6_mv, output common mode 6 cycles after reset | 6.5 | 7.2 | 7.8 | 4.7 | |
 
 

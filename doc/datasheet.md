@@ -205,7 +205,7 @@ The cycle below is given at the typical corner.
 | input correction sample | from about 1.4 ns until CLK falls | summing nodes' common-mode change since the end of phi1 |
 | output valid to 0.1 % | 40 ns at the latest (section 3.2) | |
 | CLK falls, comparator strobe | 50 ns | while the logic searches |
-| phi1e, then phi1, rise | 12.6 ns after CLK falls (9.9 ns fast, 15.9 ns slow) | summing nodes held at VCMI, outputs shorted, logic clock |
+| phi1e, then phi1, rise | 12.6 ns after CLK falls (10.0 ns fast, 16.0 ns slow) | summing nodes held at VCMI, outputs shorted, logic clock |
 | input correction transfer (PHU) | for about 6 ns from the rise of phi1e | the learned voltage moves once; skipped after a cycle in which the search tried a bit |
 
 A following stage samples the output between 40 ns and 50 ns after CLK
