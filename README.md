@@ -103,10 +103,10 @@ samples run at the typical corner with fixed seeds. The project's own row
 
 The design benches below have no row in the specification. Their figures come
 from `signoff sim signoff/bobrec.toml BENCH --corner CORNER`, one run each,
-schematic, nominal devices unless noted. The `switches` and `cmreset` rows come
-from one run of both at the four corners (`--samples 0`) on commit cd0b353,
-`cmreset` with the extracted core, and the `capdac` and `clockgen` rows from
-one run of each at the four corners on the circuits of commit 1087f19.
+schematic, nominal devices unless noted. The `switches`, `cmreset`, `capdac`
+and `clockgen` rows come from one run of each at the four corners
+(`--samples 0`) on the circuits of commit 1087f19, `cmreset` with the
+extracted core.
 
 | bench | figure | typical | slow | cold | fast | aim |
 |---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ one run of each at the four corners on the circuits of commit 1087f19.
 | capdac | span_pos_pf, equivalent imbalance of the full code | 0.594 | 0.650 | 0.650 | 0.538 | 0.5 or more |
 | capdac | step_ff, one code | 18.9 | 20.6 | 20.6 | 17.1 | |
 | clockgen | ph1_delay_ns, CLK fall to PH1 rise | 12.6 | 16.0 | 15.6 | 10.0 | 8 to 20 |
-| cmreset | vocm_error_6_mv, output common mode 6 cycles after reset | 6.5 | 7.2 | 7.8 | 4.7 | |
+| cmreset | vocm_error_6_mv, output common mode 6 cycles after reset | 3.6 | 5.7 | 3.0 | 1.0 | |
 
 
 ## 3 Set-up
