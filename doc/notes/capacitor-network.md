@@ -1,5 +1,7 @@
 # Capacitor network and switches
 
+The figures of this note come from schematic runs on the circuits of commit 610464b, with which it was written. The output short of `feedback` is three times wider since (note on the output short), and `capdac` takes a code for each side since the rounding search (note on the logic); the unit sizes are unchanged.
+
 ## 1 Design
 
 The capacitor network is built from cap_cmim units and transmission gates (`tgate`). In the kit's model the PLUS terminal is the top plate (Metal5 side) and MINUS the bottom plate. Every MIM in these cells has MINUS on the driven node (an output, EXC, EXCB or a DAC plate node) and PLUS on a summing node, so the bottom-plate parasitic never loads INP or INN.

@@ -1,5 +1,7 @@
 # CMFB accuracy, reset recovery and settling tail
 
+The figures of this note come from runs on the circuits of commit f88e3db, with which it was written. The output common-mode loop has changed since (double sampling in 611236b, a control current referenced to VSS in 231f20a) and the core is drawn; the present start-up figures are in the README's results and its design benches.
+
 ## 1 Design
 
 The switched-capacitor CMFB holds two 0.1 pF sense capacitors from the outputs to the control node VCMFB, and two 0.2 pF refresh capacitors that are charged to VCMO and VBCM in phi1 and placed in parallel with the sense capacitors in phi2. The refresh capacitors share one top plate node. In steady state every capacitor holds VCMO - VBCM, so the output common mode settles to VCMO + (V_need - VBCM) plus the offset that switch charge injection leaves, where V_need is the control voltage the amplifier really needs. While RST is high the control node is held at VBCM and the outputs are free.

@@ -1,5 +1,7 @@
 # Comparator and clock generator
 
+The comparator is that of commit 610464b, with which this note was written, and has not changed since. The clock generator has since gained the input correction's phases PHS and PHU and the EN latch; its phi1 delay on the present circuits is in the README's design benches.
+
 ## 1 Comparator
 
 The comparator is a StrongARM stage followed by two equal inverters and a NOR set-reset latch. CLK high evaluates, and CLK low resets the StrongARM outputs high while the latch holds Q and QB at full swing. Q rises when INP is above INN.

@@ -1,5 +1,7 @@
 # Input common-mode feedback
 
+Sections 1 to 6 describe the first correction, a continuous integrator driven from a window late in phi2 (commits 611236b to a6410e3). Section 7 describes the discrete update that replaced it (from ddbb1dc), which is the design as it now stands.
+
 ## 1 Design
 
 `icmfb` cancels the static common-mode charge that reaches the summing nodes in phi2, mostly the MIM references against the bench sensor at the MIM corners. Two 0.5 pF capacitors Cic run from one node VIC to INP and INN. VIC sits at VICR plus a gate-source voltage in phi1 and at VL plus the same voltage from the end of phi1, so each summing node receives Cic x (VL - VICR). An integrator moves VL from the summing nodes' common mode against VCMI, sampled in a window PHS late in phi2 that closes before the comparator's strobe rises.

@@ -1,5 +1,7 @@
 # OTA gain and headroom
 
+The figures of this note come from runs on the amplifier of commits ee4bb93 and f88e3db. M9 and M10, the folding nodes and the common-mode control have changed since (611236b, 231f20a), and the present gain, on the extracted core, is in the README's results.
+
 ## 1 Cascode gain without boosting
 
 The first cut of the RFC amplifier gave 48.7 dB of open-loop gain at the typical corner, against 66 dB. Two faults added up. The cascode bias VBPC sat at 0.08 V, because the triode device of its generator was too weak to carry the branch current, so M7 and M8 ran in triode. With that fixed the NMOS side still limited the gain near 52 dB. The three M3a units at 0.3 um and about 0.3 V of drain voltage leave about 4 kohm at each folding node, and the NMOS cascodes reach an intrinsic gain of only 20 to 30 at that drain voltage, whatever their length between 0.6 um and 3 um.

@@ -1,5 +1,7 @@
 # Output common mode between phases
 
+Sections 1 to 6 come from schematic runs on the circuits of commits 611236b to a0412c0, and section 7 from the core as drawn at commit a6410e3. The control has been referenced to VSS since (231f20a, note on supply steps), and the input correction and the core's layout have been redrawn (ddbb1dc, note on the core's layout); the present figures are in the budget table of the design review, section 5.
+
 ## 1 Cause
 
 In the first cut the output common mode at full scale differed between phi1 and phi2 by several millivolts, and the summing nodes followed it through Cf. The control node VCMFB floated in phi1 on the 0.2 pF of sense capacitance against about 2 pF of M9 and M10 gate. Charge conservation on that node then turns any change of control voltage that the swing needs into an output error (Cs + Cg) / Cs times larger.
@@ -95,7 +97,7 @@ The 2 pF range is over its 0.4 mV at the cold corner. Its error at the cold corn
 
 ## 7 On the extracted core
 
-The drawn core changed the figures of section 6. The table gives `cmstep` on the extracted core with nominal devices and the final layout: the typical corner from the run in the note on the core's layout, the slow and fast corners from `signoff sim signoff/bobrec.toml cmstep --corner slow,fast --samples 0`, and the cold corner from the crossing run. The `sc_cmfb` sizes are those of section 3, and `icmfb` is the final one.
+The drawn core changed the figures of section 6. The table gives `cmstep` on the extracted core with nominal devices and the final layout: the typical corner from the run in the note on the core's layout, the slow and fast corners from `signoff sim signoff/bobrec.toml cmstep --corner slow,fast --samples 0`, and the cold corner from the crossing run. The `sc_cmfb` sizes are those of section 3, and `icmfb` that of the same commit.
 
 | corner | swing r0 | swing r1 | 40 ns r0 | 40 ns r1 | error r0 (%) | error r1 (%) |
 |---|---|---|---|---|---|---|

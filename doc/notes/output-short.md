@@ -1,5 +1,7 @@
 # Output short in phi1
 
+The figures of this note come from schematic runs on the circuits of commit c17393b, with which it was written; the present memory figures, on the extracted core, are in the record of the benches outside CI.
+
 ## 1 Failure
 
 `convert` compares a full-scale sample that follows its opposite, and one that follows a rest sample, with the same sample repeated (`alternating_error_pct`, `from_rest_error_pct`, 2 pF range). On the schematic with nominal devices the figures were as follows.

@@ -1,5 +1,7 @@
 # Whole-circuit bring-up
 
+The faults below were seen on the circuits of commit 665c612.
+
 The first runs of the whole circuit (`settle` and `convert` at the typical corner, schematic) showed four faults. Each is listed with its cause and fix.
 
 ## 1 CMFB reset input left floating
